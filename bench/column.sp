@@ -1,0 +1,30 @@
+* hatchreadout column, 16 conversions at 2 MS/s
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/jot.spice
+.include $ROOT/spice/sources.spice
+.include $ROOT/spice/sequencer.spice
+.include $ROOT/spice/testbench.spice
+.include $ROOT/build/bench/column_stimulus.spice
+
+.tran 0.5n {stop_time}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+run
+let i_vdd = i(vdd)
+let i_jot = i(vjot)
+let p_vdd = v(vdd) * i(vdd)
+let p_vpre = v(vpre_drive) * i(vmeter_vpre)
+let p_ref = v(ref_drive) * i(vmeter_ref)
+let p_vbias = v(vbias) * i(vbias)
+let a = v(xcolumn.xcta.a)
+let b = v(xcolumn.xcta.b)
+let ar = v(xcolumn.xcta.ar)
+let br = v(xcolumn.xcta.br)
+let out = v(xcolumn.out)
+let outr = v(xcolumn.outr)
+wrdata column.dat strobe transfer reset valid dout col i_vdd i_jot p_vdd p_vpre p_ref p_vbias a b ar br out outr
+.endc
+.end

@@ -1,0 +1,72 @@
+import sys
+
+import numpy as np
+
+from . import conversions as conv
+from .benchio import run
+from .stimulus import COLUMN_BITS
+from .waveforms import MeasurementError, read
+
+PHASES = ("strobe", "transfer", "reset", "valid", "dout", "col")
+SUPPLIES = ("vdd", "vpre", "ref", "vbias")
+PROBES = ("a", "b", "ar", "br", "out", "outr")
+# column fall at which the decision is meant to flip, used to refer out - outr to the input
+NOMINAL_THRESHOLD_MV = 0.5
+
+
+def supply_power(waves, start, stop, vdd):
+    """Magnitude of the mean power from each source of the macro, and of the sink current through the jot."""
+    power = {}
+    for name in SUPPLIES:
+        power[name] = abs(waves.mean(f"p_{name}", start, stop))
+    power["sink"] = abs(waves.mean("i_jot", start, stop)) * vdd
+    return power
+
+
+def peak_precharge(waves, conversions):
+    """Peak vdd current, averaged over 5 ns, during slots 0 to 9 of the given conversions."""
+    time = waves.time
+    current = np.abs(waves["i_vdd"])
+    peak = 0.0
+    for conversion in conversions:
+        start = conversion.end - conv.CONVERSION
+        grid = np.arange(start, start + 10 * conv.SLOT, 0.5e-9)
+        smooth = np.convolve(np.interp(grid, time, current), np.ones(10) / 10, mode="valid")
+        peak = max(peak, float(smooth.max()))
+    return peak
+
+
+def measure(path, vdd, intended=COLUMN_BITS):
+    waves = read(path, PHASES + PROBES + ("i_vdd", "i_jot") + tuple(f"p_{name}" for name in SUPPLIES))
+    found = conv.valid(conv.find(waves, vdd))
+    if not conv.both_orders(intended):
+        raise MeasurementError("the pattern lacks six steps of each size in both orders")
+    if len(found) < len(intended):
+        raise MeasurementError(f"{len(found)} valid conversions, {len(intended)} intended")
+    found = found[:len(intended)]
+    conv.check_steps(found, intended)
+
+    lines = [("correct_pct", conv.score(found, intended))]
+    start, stop = found[0].end - conv.CONVERSION, found[-1].end
+    power = supply_power(waves, start, stop, vdd)
+    lines.append(("power_uw", 1e6 * sum(power.values())))
+    lines += [(f"power_{name}_uw", 1e6 * value) for name, value in power.items()]
+    lines.append(("peak_precharge_ua", 1e6 * peak_precharge(waves, found)))
+
+    for index, conversion in enumerate(found, start=1):
+        difference = waves.at("out", conversion.strobe - 0.5e-9) - waves.at("outr", conversion.strobe - 0.5e-9)
+        effective_mv = -conversion.step_mv - NOMINAL_THRESHOLD_MV
+        lines += [
+            (f"a_reset_{index:02d}_v", waves.at("a", conversion.reset_end)),
+            (f"b_reset_{index:02d}_v", waves.at("b", conversion.reset_end)),
+            (f"gain_{index:02d}", difference / (effective_mv * 1e-3)),
+        ]
+    return lines
+
+
+def main():
+    return run(measure, "column.dat")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

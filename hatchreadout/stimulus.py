@@ -1,0 +1,155 @@
+"""Bench stimulus: clock, rst_n, pd and the two-jot column pattern.
+
+Writes ngspice include files. Run as python3 -m hatchreadout.stimulus OUTDIR.
+"""
+import sys
+from pathlib import Path
+
+from .conversions import CONVERSION, SLOT
+
+CLOCK_FIRST_EDGE = 12.5e-9
+RESET_RELEASE = 105e-9
+# rising clock edges from an input change to the first slot of the settling period:
+# rst_n passes two synchroniser flops and then pd two more, while pd alone passes two
+RELEASE_LATENCY_EDGES = 5
+WAKE_LATENCY_EDGES = 3
+SETTLE_SLOTS = 20
+EDGE = 1e-9
+
+# follower thresholds differ by this much between the two alternating jots
+FOLLOWER_OFFSET = 0.030
+# row-to-row level change of the selected jot
+ROW_LEVELS = (0.0, 0.010, -0.010, 0.005)
+# the follower gain sits near 0.99, so the gate moves a little more than the column
+GATE_STEP = 1.01e-3
+
+COLUMN_BITS = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0)
+WAKEUP_BEFORE = (0, 1, 0, 1)
+WAKEUP_AFTER = (0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
+WAKEUP_SLEEP = 2e-6
+THRESHOLD_CONVERSIONS = 12
+# code 0 is a column rise of 0.78 mV, and each code step adds 0.01 mV of column fall
+SEARCH_LOWEST_MV = 0.78
+SEARCH_STEP_MV = 0.01
+
+
+def edge_after(time):
+    """First rising clock edge (start of its ramp) at or after time."""
+    cycles = max(0, -(-(time - CLOCK_FIRST_EDGE) // SLOT))
+    return CLOCK_FIRST_EDGE + cycles * SLOT
+
+
+def first_conversion(release, latency=RELEASE_LATENCY_EDGES):
+    """Slot 0 of the init conversion after power_down is released by an input change at `release`."""
+    settle = edge_after(release) + (latency - 1) * SLOT
+    return settle + SETTLE_SLOTS * SLOT
+
+
+def pwl(points):
+    if len(points) == 1:
+        return f"{points[0][1]:.6g}"
+    text = " ".join(f"{time * 1e9:.4f}n {value:.6g}" for time, value in points)
+    return f"pwl({text})"
+
+
+def levels(times_values, start_value):
+    """Piecewise-constant waveform with EDGE ramps at each change."""
+    points = [(0.0, start_value)]
+    value = start_value
+    for time, new in times_values:
+        if new != value:
+            points += [(time, value), (time + EDGE, new)]
+            value = new
+    return points
+
+
+def jot_lines(starts, bits):
+    """Gate and select sources for jots a and b, one conversion starting at each time in starts."""
+    lines = []
+    for jot, parity in (("a", 0), ("b", 1)):
+        select, level, step = [], [], []
+        for index, (start, bit) in enumerate(zip(starts, bits)):
+            selected = index % 2 == parity
+            select.append((start - 2 * SLOT, 0 if selected else 1))
+            if selected:
+                # change the idle jot's level and step half a conversion before its turn
+                change = start - CONVERSION / 2 if index else 0.0
+                level.append((change, ROW_LEVELS[index // 2 % len(ROW_LEVELS)]))
+                step.append((change, GATE_STEP * bit))
+        offset = FOLLOWER_OFFSET * parity
+        lines += [
+            f"vselect_{jot} select_{jot} 0 {pwl(levels(select, 0 if parity == 0 else 1))}",
+            f"bselect_{jot} select_b_{jot} 0 v = {{vdd}} * v(select_{jot})",
+            f"vlevel_{jot} level_{jot} 0 {pwl(levels(level, 0.0))}",
+            f"vstep_{jot} step_{jot} 0 {pwl(levels(step, 0.0))}",
+            f"bgate_{jot} gate_drive_{jot} 0 v = {{vdd}} - {offset} - v(level_{jot}) - v(step_{jot}) * max(0, min(1, v(transfer) / {{vdd}}))",
+            f"rgate_{jot} gate_drive_{jot} gate_{jot} 10k",
+            f"cgate_{jot} gate_{jot} 0 1p",
+        ]
+    return lines
+
+
+def clock_lines(stop):
+    return [
+        f"vclk clk 0 pulse(0 {{vdd}} {CLOCK_FIRST_EDGE * 1e9:.4f}n {EDGE * 1e9:.4f}n {EDGE * 1e9:.4f}n "
+        f"{(SLOT / 2 - EDGE) * 1e9:.4f}n {SLOT * 1e9:.4f}n)",
+        f"vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE * 1e9:.4f}n 0 {(RESET_RELEASE + EDGE) * 1e9:.4f}n {{vdd}})",
+        f".param stop_time={stop:.6g}",
+    ]
+
+
+def column_bench():
+    first = first_conversion(RESET_RELEASE)
+    bits = (0,) + COLUMN_BITS
+    starts = [first + index * CONVERSION for index in range(len(bits))]
+    stop = starts[-1] + CONVERSION + 2 * SLOT
+    lines = clock_lines(stop) + ["vpd pd 0 0"] + jot_lines(starts, bits)
+    return lines
+
+
+def wakeup_bench():
+    first = first_conversion(RESET_RELEASE)
+    before = (0,) + WAKEUP_BEFORE
+    starts = [first + index * CONVERSION for index in range(len(before))]
+    sleep = starts[-1] + CONVERSION + 5e-9
+    wake = sleep + WAKEUP_SLEEP
+    after = (0,) + WAKEUP_AFTER
+    restart = first_conversion(wake, WAKE_LATENCY_EDGES)
+    starts += [restart + index * CONVERSION for index in range(len(after))]
+    stop = starts[-1] + CONVERSION + 2 * SLOT
+    lines = clock_lines(stop)
+    lines += [f"vpd pd 0 pwl(0 0 {sleep * 1e9:.4f}n 0 {(sleep + EDGE) * 1e9:.4f}n {{vdd}} "
+              f"{wake * 1e9:.4f}n {{vdd}} {(wake + EDGE) * 1e9:.4f}n 0)",
+              f".param wake_time={wake:.6g}"]
+    lines += jot_lines(starts, before + after)
+    return lines
+
+
+def threshold_bench():
+    first = first_conversion(RESET_RELEASE)
+    starts = [first + index * CONVERSION for index in range(THRESHOLD_CONVERSIONS + 1)]
+    stop = starts[-1] + CONVERSION + 2 * SLOT
+    # the search module sets the step; the pattern only alternates the jots and their levels
+    lines = clock_lines(stop) + ["vpd pd 0 0"] + jot_lines(starts, (0,) * len(starts))
+    lines = [line for line in lines if not line.startswith("vstep_")]
+    step_mv = f"({SEARCH_STEP_MV} * v(code) - {SEARCH_LOWEST_MV})"
+    return lines + [f"bstep_{jot} step_{jot} 0 v = {GATE_STEP} * {step_mv}" for jot in "ab"]
+
+
+def powerdown_bench():
+    lines = clock_lines(50e-6) + [f"vpd pd 0 {{vdd}}"] + jot_lines([first_conversion(RESET_RELEASE)], (0,))
+    return [line for line in lines if not line.startswith("vselect_b")] + ["vselect_b select_b 0 1"]
+
+
+def main(argv):
+    out = Path(argv[1])
+    out.mkdir(parents=True, exist_ok=True)
+    for name, build in (("column", column_bench), ("wakeup", wakeup_bench), ("threshold", threshold_bench),
+                        ("powerdown", powerdown_bench)):
+        text = "* generated by hatchreadout.stimulus; do not edit\n" + "\n".join(build()) + "\n"
+        (out / f"{name}_stimulus.spice").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

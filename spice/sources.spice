@@ -1,0 +1,19 @@
+* bench sources for the column
+
+* precharge reference: a shared buffer with 100 ohm output resistance
+.subckt vpre_source vpre
+vsource drive 0 0.75
+rout drive vpre 100
+.ends
+
+* bias generator: 1 uA from vdd, off while power_down is high
+.subckt ibias_source ibias power_down vdd
+bgen vdd ibias i = 1u * max(0, min(1, 1 - v(power_down) / {vdd}))
+rout vdd ibias 1g
+.ends
+
+* reference step: follows transfer, through 1 kOhm
+.subckt ref_source ref transfer vref=0.75 vstep=0.05
+bstep drive 0 v = {vref} + {vstep} * max(0, min(1, v(transfer) / {vdd}))
+rout drive ref 1k
+.ends

@@ -1,0 +1,178 @@
+"""Writes the synthetic waveform files in this folder: python3 tests/cases/synthetic.py
+
+Each file has the form ngspice's wrdata gives with wr_singlescale and wr_vecnames, with
+phases placed as the sequencer places them and a decision chosen per conversion.
+"""
+from pathlib import Path
+
+SLOT = 25e-9
+VDD = 1.8
+EDGE = 0.5e-9
+HERE = Path(__file__).resolve().parent
+
+# slots at which each phase changes within a conversion: (slot, reset, transfer, strobe)
+PHASE_SLOTS = ((0, 1, 0, 0), (4, 0, 0, 0), (11, 0, 1, 0), (17, 0, 1, 1), (18, 0, 0, 1))
+
+
+def conversion_rows(start, step_mv, decision, previous, valid, col, strobe=True):
+    """Rows for one conversion starting at `start`; dout moves to `decision` when strobe rises."""
+    rows = []
+    state = dict(reset=0, transfer=0, strobe=int(strobe and previous is not None), dout=previous or 0, col=col)
+    for slot, reset, transfer, strobe in PHASE_SLOTS:
+        time = start + slot * SLOT
+        rows.append((time - EDGE, dict(state)))
+        state.update(reset=reset, transfer=transfer, strobe=strobe)
+        if slot == 11:
+            rows.append((time, dict(state)))
+            state["col"] = col - step_mv * 1e-3
+        if slot == 17:
+            state["dout"] = decision
+        rows.append((time + EDGE, dict(state)))
+    return rows, state["col"]
+
+
+def build(bits, decisions, valid, start=1e-6, gaps=None, pd_times=None, extra=None):
+    """Rows for a run of conversions; gaps maps a conversion index to idle time before it."""
+    rows, previous, previous_valid, col = [], None, 0, 1.0
+    time = start
+    for index, (bit, decision, is_valid) in enumerate(zip(bits, decisions, valid)):
+        gap = (gaps or {}).get(index, 0.0)
+        if gap:
+            # power-down ends the strobe of the last conversion on time
+            last = dict(rows[-1][1])
+            rows.append((time - EDGE, dict(last)))
+            last.update(strobe=0, valid=0)
+            rows.append((time + EDGE, last))
+            time += gap
+        conversion, col = conversion_rows(time, bit, decision, previous, is_valid, col, strobe=not gap)
+        col += 0.03 if index % 2 == 0 else -0.03
+        # the row before slot 0 still belongs to the previous conversion
+        for position, (row_time, state) in enumerate(conversion):
+            state["valid"] = is_valid if position else previous_valid * (not gap)
+            rows.append((row_time, state))
+        previous, previous_valid = decision, is_valid
+        time += 20 * SLOT
+    rows.insert(0, (0.0, dict(rows[0][1])))
+    last = dict(rows[-1][1])
+    rows.append((time - EDGE, dict(last)))
+    last.update(strobe=0)
+    rows.append((time + EDGE, dict(last)))
+    rows.append((time + 10 * SLOT, dict(last)))
+    return rows
+
+
+def write(name, rows, columns, signal):
+    """signal(name, time, state) gives each column's value."""
+    lines = [" ".join(["time"] + list(columns))]
+    for time, state in rows:
+        values = [signal(column, time, state) for column in columns]
+        lines.append(" ".join(f"{value:.8g}" for value in [time] + values))
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
+def logic(value):
+    return VDD * value
+
+
+def column_signal(name, time, state):
+    if name in ("strobe", "transfer", "reset", "valid", "dout"):
+        return logic(state[name])
+    if name == "col":
+        return state["col"]
+    if name in ("a", "ar"):
+        return 1.45
+    if name in ("b", "br"):
+        return 0.25
+    if name == "out":
+        return 0.75 + (0.02 if state["dout"] else -0.02)
+    if name == "outr":
+        return 0.75
+    if name == "i_vdd":
+        return -5e-6
+    if name == "i_jot":
+        return -4e-6
+    if name == "p_vdd":
+        return -VDD * 5e-6
+    return 0.0
+
+
+COLUMN = ("strobe", "transfer", "reset", "valid", "dout", "col", "a", "b", "ar", "br", "out", "outr",
+          "i_vdd", "i_jot", "p_vdd", "p_vpre", "p_ref", "p_vbias")
+COLUMN_BITS = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0)
+
+
+def column_case(name, bits, decisions, steps=None):
+    """An init conversion, then the valid ones; steps default to the intended bits."""
+    steps = [1.0 * bit for bit in bits] if steps is None else steps
+    rows = build((0,) + tuple(steps), (0,) + tuple(decisions), (0,) + (1,) * len(bits))
+    write(name, rows, COLUMN, column_signal)
+
+
+def threshold_case(name, threshold_mv, trials_mv=None):
+    """Three warm-up conversions and eight trials; a fall larger than threshold_mv decides 1."""
+    if trials_mv is None:
+        trials_mv, code = [], 0
+        for bit in range(7, -1, -1):
+            trial = code | 1 << bit
+            step = 0.01 * trial - 0.78
+            decide = step > threshold_mv
+            trials_mv.append((step, decide))
+            if not decide:
+                code = trial
+    steps = [0.0] * 4 + [step for step, _ in trials_mv]
+    decisions = [0] * 4 + [int(decide) for _, decide in trials_mv]
+    rows = build(steps, decisions, (0,) + (1,) * (len(steps) - 1))
+    write(name, rows, ("strobe", "transfer", "reset", "valid", "dout", "col"), column_signal)
+
+
+def wakeup_case(name, after_decisions):
+    before_bits, after_bits = (0, 0, 1, 0, 1), (0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
+    decisions = before_bits + tuple(after_decisions)
+    valid = (0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1)
+    sleep_at = 1e-6 + 5 * 20 * SLOT + 5e-9
+    wake_at = sleep_at + 2e-6
+    rows = build(before_bits + after_bits, decisions, valid, gaps={5: 2e-6 + 21 * SLOT + 5e-9})
+    for time in (sleep_at - EDGE, sleep_at + EDGE, wake_at - EDGE, wake_at + EDGE):
+        earlier = [state for row_time, state in rows if row_time < time]
+        rows.append((time, dict(earlier[-1])))
+    rows.sort(key=lambda row: row[0])
+
+    def signal(column, time, state):
+        if column == "pd":
+            return logic(1 if sleep_at <= time < wake_at else 0)
+        return column_signal(column, time, state)
+
+    write(name, rows, ("strobe", "transfer", "reset", "valid", "dout", "col", "pd"), signal)
+
+
+def powerdown_case(name, currents_na):
+    columns = ("i_vdd", "i_vpre", "i_ref", "i_vbias", "i_jot", "ibias")
+    lines = [" ".join(("time",) + columns)]
+    for time in (0.0, 1e-6, 5e-6, 20e-6, 50e-6):
+        values = [-1e-9 * current for current in currents_na] + [-15e-9, 0.0]
+        if time < 5e-6:
+            values = [value * 100 for value in values]
+        lines.append(" ".join(f"{value:.8g}" for value in [time] + values))
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    column_case("column_correct.dat", COLUMN_BITS, COLUMN_BITS)
+    column_case("column_flipped.dat", COLUMN_BITS, [1 - bit for bit in COLUMN_BITS])
+    column_case("column_stuck_low.dat", COLUMN_BITS, [0] * len(COLUMN_BITS))
+    column_case("column_stuck_high.dat", COLUMN_BITS, [1] * len(COLUMN_BITS))
+    column_case("column_dead_sink.dat", COLUMN_BITS, [0] * len(COLUMN_BITS), steps=[0.0] * len(COLUMN_BITS))
+    threshold_case("threshold_half.dat", 0.5)
+    threshold_case("threshold_one.dat", 1.0)
+    threshold_case("threshold_negative.dat", -0.2)
+    wakeup_case("wakeup_correct.dat", (0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0))
+    wakeup_case("wakeup_stuck_low.dat", (0,) * 12)
+    wakeup_case("wakeup_stuck_high.dat", (1,) * 12)
+    wakeup_case("wakeup_third.dat", (0, 1, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0))
+    wakeup_case("wakeup_second_wrong.dat", (0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0))
+    powerdown_case("powerdown_known.dat", (20.0, 3.0, 0.5, 1.5))
+    (HERE / "garbled.dat").write_text("time strobe\n0.0 0.0\n1e-9 zz\n2e-9 0.0\n")
+
+
+if __name__ == "__main__":
+    main()

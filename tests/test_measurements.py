@@ -1,0 +1,140 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hatchreadout import column, conversions, powerdown, threshold, wakeup
+from hatchreadout.waveforms import MeasurementError, crossings, read, window_mean
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+def figures(module, case):
+    return dict(module.measure(CASES / case, VDD))
+
+
+# column
+
+def test_column_correct():
+    values = figures(column, "column_correct.dat")
+    assert values["correct_pct"] == 100
+    assert values["gain_01"] == pytest.approx(40, rel=1e-3)
+    assert values["a_reset_01_v"] == pytest.approx(1.45)
+
+
+def test_column_flipped_polarity():
+    assert figures(column, "column_flipped.dat")["correct_pct"] == 0
+
+
+@pytest.mark.parametrize("case", ["column_stuck_low.dat", "column_stuck_high.dat"])
+def test_column_stuck(case):
+    assert figures(column, case)["correct_pct"] == 50
+
+
+def test_column_dead_sink_prints_nothing():
+    with pytest.raises(MeasurementError, match="column step"):
+        column.measure(CASES / "column_dead_sink.dat", VDD)
+
+
+def test_column_power_adds_sink_current():
+    values = figures(column, "column_correct.dat")
+    assert values["power_vdd_uw"] == pytest.approx(9.0)
+    assert values["power_sink_uw"] == pytest.approx(7.2)
+    assert values["power_uw"] == pytest.approx(16.2)
+
+
+def test_column_missing_decision_counts_as_wrong():
+    with pytest.raises(MeasurementError, match="valid conversions"):
+        column.measure(CASES / "column_correct.dat", VDD, intended=column.COLUMN_BITS * 2)
+
+
+def test_pattern_needs_both_orders():
+    assert conversions.both_orders((0, 1) * 6)
+    assert not conversions.both_orders((0,) * 6 + (1,) * 5)
+    assert not conversions.both_orders((0,) * 6 + (1,) * 6)
+
+
+# threshold
+
+@pytest.mark.parametrize("case, expected", [
+    ("threshold_half.dat", 0.5),
+    ("threshold_one.dat", 1.0),
+    ("threshold_negative.dat", -0.2),
+])
+def test_threshold_known(case, expected):
+    values = figures(threshold, case)
+    assert values["threshold_mv"] == pytest.approx(expected, abs=0.01)
+    assert values["threshold_bracket_mv"] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_threshold_column_stuck_never_crosses():
+    with pytest.raises(MeasurementError, match="never crossed"):
+        threshold.measure(CASES / "column_stuck_low.dat", VDD)
+
+
+# wakeup
+
+def test_wakeup_correct():
+    wake = figures(wakeup, "wakeup_correct.dat")["wake_us"]
+    assert 1.0 < wake < 1.6
+
+
+@pytest.mark.parametrize("case", [
+    "wakeup_stuck_low.dat",
+    "wakeup_stuck_high.dat",
+    "wakeup_third.dat",
+    "wakeup_second_wrong.dat",
+])
+def test_wakeup_bad_column_prints_nothing(case):
+    with pytest.raises(MeasurementError):
+        wakeup.measure(CASES / case, VDD)
+
+
+# power-down
+
+def test_powerdown_sums_magnitudes_after_settling():
+    values = figures(powerdown, "powerdown_known.dat")
+    assert values["current_na"] == pytest.approx(25.0)
+    assert values["current_vdd_na"] == pytest.approx(20.0)
+    assert values["jot_supply_na"] == pytest.approx(15.0)
+
+
+# waveform files
+
+@pytest.mark.parametrize("module", [column, threshold, wakeup, powerdown])
+def test_missing_file_fails(module, tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        module.measure(tmp_path / "absent.dat", VDD)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasurementError, match="unreadable"):
+        read(CASES / "garbled.dat")
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("time a b\n0 1 2\n1e-9 1\n2e-9 1 2\n")
+    with pytest.raises(MeasurementError, match="fields"):
+        read(path)
+
+
+def test_missing_signal_fails():
+    with pytest.raises(MeasurementError, match="missing signals"):
+        read(CASES / "threshold_half.dat", ("strobe", "i_vdd"))
+
+
+def test_crossings_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 2.0, 0.0, 2.0])
+    assert list(crossings(time, values, 1.0, rising=True)) == [0.5, 2.5]
+    assert list(crossings(time, values, 1.0, rising=False)) == [1.5]
+
+
+def test_window_mean_of_ramp():
+    time = np.array([0.0, 2.0])
+    values = np.array([0.0, 2.0])
+    assert window_mean(time, values, 0.5, 1.5) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        window_mean(time, values, 1.0, 3.0)
