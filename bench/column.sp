@@ -21,8 +21,8 @@ let p_ref = v(ref_drive) * i(vmeter_ref)
 let p_vbias = v(vbias) * i(vbias)
 let a = v(xcolumn.xcta.a)
 let b = v(xcolumn.xcta.b)
-let ar = v(xcolumn.xcta.ar)
-let br = v(xcolumn.xcta.br)
+let ar = v(xcolumn.xcta.a_replica)
+let br = v(xcolumn.xcta.b_replica)
 let out = v(xcolumn.out)
 let outr = v(xcolumn.outr)
 wrdata column.dat strobe transfer reset valid dout col i_vdd i_jot p_vdd p_vpre p_ref p_vbias a b ar br out outr

@@ -19,10 +19,14 @@ def supply():
     return float(value)
 
 
-def run(measure, data_name):
-    """Entry point for a post script: prints figures, or fails with the reason and prints none."""
+def run(measure, data_name=None):
+    """Entry point for a post script: prints figures, or fails with the reason and prints none.
+
+    measure gets the named waveform file in the run folder, or the folder itself.
+    """
     try:
-        lines = measure(run_folder() / data_name, supply())
+        folder = run_folder()
+        lines = measure(folder / data_name if data_name else folder, supply())
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

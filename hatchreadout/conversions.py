@@ -6,6 +6,7 @@ from .waveforms import MeasurementError, crossings
 
 SLOT = 25e-9
 CONVERSION = 20 * SLOT
+EDGE_GUARD = 2e-9
 
 
 @dataclass
@@ -45,8 +46,8 @@ def find(waves, vdd):
             reset_end=reset_end,
             valid=waves.at("valid", read) > half,
             decision=int(waves.at("dout", read) > half),
-            # before the transfer edge, which kicks the column through Cref and CS
-            step_mv=1e3 * (waves.at("col", strobe) - waves.at("col", transfer - 2e-9)),
+            # just before the transfer and strobe edges, which kick the column through CS
+            step_mv=1e3 * (waves.at("col", strobe - EDGE_GUARD) - waves.at("col", transfer - EDGE_GUARD)),
         ))
     return found
 

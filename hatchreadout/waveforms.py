@@ -26,7 +26,7 @@ class Waveforms:
         return window_mean(self.time, self[name], start, stop)
 
 
-def read(path, required=()):
+def read(path, required=(), scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -35,8 +35,8 @@ def read(path, required=()):
     if len(lines) < 3:
         raise MeasurementError(f"{path}: too few lines")
     names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise MeasurementError(f"{path}: no header with time first")
+    if not names or names[0] != scale:
+        raise MeasurementError(f"{path}: no header with {scale} first")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -52,7 +52,7 @@ def read(path, required=()):
     data = np.array(rows)
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time goes backwards")
+        raise MeasurementError(f"{path}: {scale} goes backwards")
     signals = {name: data[:, column] for column, name in enumerate(names) if column}
     missing = [name for name in required if name.lower() not in signals]
     if missing:

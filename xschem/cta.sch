@@ -10,7 +10,7 @@ C {devices/ipin.sym} -600 -120 0 0 {name=p3 lab=ref}
 C {devices/opin.sym} -600 -80 0 0 {name=p4 lab=out}
 C {devices/opin.sym} -600 -40 0 0 {name=p5 lab=outr}
 C {devices/ipin.sym} -600 0 0 0 {name=p6 lab=vpre}
-C {devices/ipin.sym} -600 40 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} -600 40 0 0 {name=p7 lab=bias}
 C {devices/ipin.sym} -600 80 0 0 {name=p8 lab=reset}
 C {devices/ipin.sym} -600 120 0 0 {name=p9 lab=clamp}
 C {devices/ipin.sym} -600 160 0 0 {name=p10 lab=precharge}
@@ -26,39 +26,39 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 380 0 0 0 {name=CREF model=cap_mim_m3_1 W=2.1 
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l3 lab=in}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l4 lab=ref}
 T {10 ff, 50 mv on ref gives 0.5 mv at the column} 320 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 0 0 0 {name=MP L=0.15 W=40 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 760 0 0 0 {name=MP L=0.18 W=40 nf=2 mult=1
 ad=5.8 as=11.6 pd=40.58 ps=81.16
 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l6 lab=a}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l7 lab=out}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l8 lab=a}
-T {wide and short for headroom at ss_cold, nf=2 halves the drain on out} 700 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=MN L=0.15 W=40 nf=2 mult=1
+T {wide for headroom, l=0.18 for gm/gds on out, nf=2 halves the drain on out} 700 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=MN L=0.25 W=40 nf=2 mult=1
 ad=5.8 as=11.6 pd=40.58 ps=81.16
 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l9 lab=in}
 C {devices/lab_pin.sym} 1160 -30 0 1 {name=l10 lab=out}
 C {devices/lab_pin.sym} 1160 30 0 1 {name=l11 lab=b}
 C {devices/lab_pin.sym} 1160 0 0 1 {name=l12 lab=vss}
-T {wide and short for headroom at ss_cold, nf=2 halves the drain on out} 1080 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 0 0 0 {name=MPD L=0.18 W=4 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide for headroom, l=0.25 for gm/gds on out, nf=2 halves the drain on out} 1080 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 0 0 0 {name=MPD L=0.18 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 0 0 0 {name=l13 lab=vpre}
 C {devices/lab_pin.sym} 1540 -30 0 1 {name=l14 lab=a}
 C {devices/lab_pin.sym} 1540 30 0 1 {name=l15 lab=vpre}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l16 lab=a}
-T {l=0.18 raises |vth| so mp takes most of the reset current} 1460 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MND L=0.18 W=4 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {narrow, so mp takes over 90 % of the reset current} 1460 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MND L=0.18 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l17 lab=vpre}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l18 lab=vpre}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l19 lab=b}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l20 lab=vss}
-T {l=0.18 raises vth so mn takes most of the reset current} 1840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 0 0 0 {name=CTA model=cap_mim_m3_1 W=20.4 L=20.4 MF=2 spiceprefix=X}
+T {narrow, so mn takes about 95 % of the reset current} 1840 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 0 0 0 {name=CTA model=cap_mim_m3_1 W=19.3 L=19.3 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 -30 0 1 {name=l21 lab=a}
 C {devices/lab_pin.sym} 2280 30 0 1 {name=l22 lab=vss}
 T {ratioed to ctb by n_n/n_p to balance the tails} 2220 45 0 0 0.2 0.2 {}
@@ -94,7 +94,7 @@ T {reset current for a} 0 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MREF L=2 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l37 lab=vbn}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l37 lab=vbn_local}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l38 lab=reference_drain}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l39 lab=reference_source}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l40 lab=vss}
@@ -107,7 +107,7 @@ T {50 k, half the unit resistor} 320 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 260 0 0 {name=MREF_SWITCH L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 260 0 0 {name=l44 lab=reset}
+C {devices/lab_pin.sym} 740 260 0 0 {name=l44 lab=reset_late}
 C {devices/lab_pin.sym} 780 230 0 1 {name=l45 lab=mirror_diode}
 C {devices/lab_pin.sym} 780 290 0 1 {name=l46 lab=reference_drain}
 C {devices/lab_pin.sym} 780 260 0 1 {name=l47 lab=vss}
@@ -120,14 +120,14 @@ C {devices/lab_pin.sym} 1160 230 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1160 290 0 1 {name=l50 lab=mirror_diode}
 C {devices/lab_pin.sym} 1160 260 0 1 {name=l51 lab=vdd}
 T {large area for about 2 % matching, l=3 for leakage in power-down} 1080 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 260 0 0 {name=MHOLD L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1520 260 0 0 {name=MHOLD L=0.5 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 260 0 0 {name=l52 lab=reset_b}
-C {devices/lab_pin.sym} 1540 230 0 1 {name=l53 lab=mirror_diode}
-C {devices/lab_pin.sym} 1540 290 0 1 {name=l54 lab=mirror_gate}
-C {devices/lab_pin.sym} 1540 260 0 1 {name=l55 lab=vdd}
-T {holds the mirror gate between resets, long for low leakage} 1460 305 0 0 0.2 0.2 {}
+nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 260 0 0 {name=l52 lab=reset_late}
+C {devices/lab_pin.sym} 1540 230 0 1 {name=l53 lab=mirror_gate}
+C {devices/lab_pin.sym} 1540 290 0 1 {name=l54 lab=mirror_diode}
+C {devices/lab_pin.sym} 1540 260 0 1 {name=l55 lab=vss}
+T {nfet, the gate sits about 1.2 v below vdd, long for low leakage} 1460 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 260 0 0 {name=MPARK_GATE L=0.5 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -188,7 +188,7 @@ T {reset current for b and parking} 0 410 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSINK L=2 W=16 nf=1 mult=1
 ad=4.64 as=4.64 pd=32.58 ps=32.58
 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l84 lab=vbn}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l84 lab=vbn_local}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l85 lab=sink_drain}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l86 lab=sink_source}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l87 lab=vss}
@@ -218,44 +218,44 @@ T {replica core} 0 670 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CS_REPLICA model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l99 lab=in_replica}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l100 lab=vss}
-T {equal to cs, onto a quiet plate} -60 825 0 0 0.2 0.2 {}
+T {equal to cs, far plate on vss} -60 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 780 0 0 {name=CREF_REPLICA model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 750 0 1 {name=l101 lab=in_replica}
 C {devices/lab_pin.sym} 380 810 0 1 {name=l102 lab=vss}
 T {equal to cref} 320 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 780 0 0 {name=MP_REPLICA L=0.15 W=40 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 760 780 0 0 {name=MP_REPLICA L=0.18 W=40 nf=2 mult=1
 ad=5.8 as=11.6 pd=40.58 ps=81.16
 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 780 0 0 {name=l103 lab=in_replica}
 C {devices/lab_pin.sym} 780 750 0 1 {name=l104 lab=a_replica}
 C {devices/lab_pin.sym} 780 810 0 1 {name=l105 lab=outr}
 C {devices/lab_pin.sym} 780 780 0 1 {name=l106 lab=a_replica}
-T {wide and short for headroom at ss_cold, nf=2 halves the drain on out} 700 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 780 0 0 {name=MN_REPLICA L=0.15 W=40 nf=2 mult=1
+T {wide for headroom, l=0.18 for gm/gds on out, nf=2 halves the drain on out} 700 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 780 0 0 {name=MN_REPLICA L=0.25 W=40 nf=2 mult=1
 ad=5.8 as=11.6 pd=40.58 ps=81.16
 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 780 0 0 {name=l107 lab=in_replica}
 C {devices/lab_pin.sym} 1160 750 0 1 {name=l108 lab=outr}
 C {devices/lab_pin.sym} 1160 810 0 1 {name=l109 lab=b_replica}
 C {devices/lab_pin.sym} 1160 780 0 1 {name=l110 lab=vss}
-T {wide and short for headroom at ss_cold, nf=2 halves the drain on out} 1080 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 780 0 0 {name=MPD_REPLICA L=0.18 W=4 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide for headroom, l=0.25 for gm/gds on out, nf=2 halves the drain on out} 1080 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 780 0 0 {name=MPD_REPLICA L=0.18 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 780 0 0 {name=l111 lab=vpre}
 C {devices/lab_pin.sym} 1540 750 0 1 {name=l112 lab=a_replica}
 C {devices/lab_pin.sym} 1540 810 0 1 {name=l113 lab=vpre}
 C {devices/lab_pin.sym} 1540 780 0 1 {name=l114 lab=a_replica}
-T {l=0.18 raises |vth| so mp takes most of the reset current} 1460 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 780 0 0 {name=MND_REPLICA L=0.18 W=4 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {narrow, so mp takes over 90 % of the reset current} 1460 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 780 0 0 {name=MND_REPLICA L=0.18 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 780 0 0 {name=l115 lab=vpre}
 C {devices/lab_pin.sym} 1920 750 0 1 {name=l116 lab=vpre}
 C {devices/lab_pin.sym} 1920 810 0 1 {name=l117 lab=b_replica}
 C {devices/lab_pin.sym} 1920 780 0 1 {name=l118 lab=vss}
-T {l=0.18 raises vth so mn takes most of the reset current} 1840 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 780 0 0 {name=CTA_REPLICA model=cap_mim_m3_1 W=20.4 L=20.4 MF=2 spiceprefix=X}
+T {narrow, so mn takes about 95 % of the reset current} 1840 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 780 0 0 {name=CTA_REPLICA model=cap_mim_m3_1 W=19.3 L=19.3 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 750 0 1 {name=l119 lab=a_replica}
 C {devices/lab_pin.sym} 2280 810 0 1 {name=l120 lab=vss}
 T {ratioed to ctb by n_n/n_p to balance the tails} 2220 825 0 0 0.2 0.2 {}
@@ -307,7 +307,7 @@ T {reset current for a_replica} 0 930 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MREF_REPLICA L=2 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l143 lab=vbn}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l143 lab=vbn_local}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l144 lab=reference_drain_replica}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l145 lab=reference_source_replica}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l146 lab=vss}
@@ -320,7 +320,7 @@ T {50 k, half the unit resistor} 320 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 1040 0 0 {name=MREF_SWITCH_REPLICA L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1040 0 0 {name=l150 lab=reset}
+C {devices/lab_pin.sym} 740 1040 0 0 {name=l150 lab=reset_late}
 C {devices/lab_pin.sym} 780 1010 0 1 {name=l151 lab=mirror_diode_replica}
 C {devices/lab_pin.sym} 780 1070 0 1 {name=l152 lab=reference_drain_replica}
 C {devices/lab_pin.sym} 780 1040 0 1 {name=l153 lab=vss}
@@ -333,14 +333,14 @@ C {devices/lab_pin.sym} 1160 1010 0 1 {name=l155 lab=vdd}
 C {devices/lab_pin.sym} 1160 1070 0 1 {name=l156 lab=mirror_diode_replica}
 C {devices/lab_pin.sym} 1160 1040 0 1 {name=l157 lab=vdd}
 T {large area for about 2 % matching, l=3 for leakage in power-down} 1080 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 1040 0 0 {name=MHOLD_REPLICA L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1520 1040 0 0 {name=MHOLD_REPLICA L=0.5 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1040 0 0 {name=l158 lab=reset_b}
-C {devices/lab_pin.sym} 1540 1010 0 1 {name=l159 lab=mirror_diode_replica}
-C {devices/lab_pin.sym} 1540 1070 0 1 {name=l160 lab=mirror_gate_replica}
-C {devices/lab_pin.sym} 1540 1040 0 1 {name=l161 lab=vdd}
-T {holds the mirror gate between resets, long for low leakage} 1460 1085 0 0 0.2 0.2 {}
+nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1040 0 0 {name=l158 lab=reset_late}
+C {devices/lab_pin.sym} 1540 1010 0 1 {name=l159 lab=mirror_gate_replica}
+C {devices/lab_pin.sym} 1540 1070 0 1 {name=l160 lab=mirror_diode_replica}
+C {devices/lab_pin.sym} 1540 1040 0 1 {name=l161 lab=vss}
+T {nfet, the gate sits about 1.2 v below vdd, long for low leakage} 1460 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 1040 0 0 {name=MPARK_GATE_REPLICA L=0.5 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -401,7 +401,7 @@ T {reset current for b_replica and parking} 0 1190 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MSINK_REPLICA L=2 W=16 nf=1 mult=1
 ad=4.64 as=4.64 pd=32.58 ps=32.58
 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l190 lab=vbn}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l190 lab=vbn_local}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l191 lab=sink_drain_replica}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l192 lab=sink_source_replica}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l193 lab=vss}
@@ -492,3 +492,90 @@ C {devices/lab_pin.sym} 2300 1610 0 1 {name=l234 lab=power_down_b}
 C {devices/lab_pin.sym} 2300 1670 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 2300 1640 0 1 {name=l236 lab=vss}
 T {minimum} 2220 1685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 1520 0 0 {name=MINV_RESET_LATE_P L=0.25 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 1520 0 0 {name=l237 lab=reset_b}
+C {devices/lab_pin.sym} 3060 1490 0 1 {name=l238 lab=vdd}
+C {devices/lab_pin.sym} 3060 1550 0 1 {name=l239 lab=reset_late}
+C {devices/lab_pin.sym} 3060 1520 0 1 {name=l240 lab=vdd}
+T {second stage delays reset_late behind mhold} 2980 1565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1640 0 0 {name=MINV_RESET_LATE_N L=0.15 W=0.42 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 1640 0 0 {name=l241 lab=reset_b}
+C {devices/lab_pin.sym} 3060 1610 0 1 {name=l242 lab=reset_late}
+C {devices/lab_pin.sym} 3060 1670 0 1 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 3060 1640 0 1 {name=l244 lab=vss}
+T {minimum} 2980 1685 0 0 0.2 0.2 {}
+T {local bias, kept apart from the column sink} 0 1700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MBIAS_DIODE
+L=2
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=lb1 lab=vdd}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=lb2 lab=bias}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=lb3 lab=bias}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=lb4 lab=vdd}
+T {takes the sink's 0.5 uA copy, so switching here never reaches vbn} 50 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 1800 0 0 {name=MBIAS_COPY
+L=2
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 400 1770 0 1 {name=lb5 lab=vdd}
+C {devices/lab_pin.sym} 360 1800 0 0 {name=lb6 lab=bias}
+C {devices/lab_pin.sym} 400 1830 0 1 {name=lb7 lab=vbn_local}
+C {devices/lab_pin.sym} 400 1800 0 1 {name=lb8 lab=vdd}
+T {twice the diode, 1 uA into the local unit} 430 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 1800 0 0 {name=MBIAS_UNIT
+L=2
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 1770 0 1 {name=lb9 lab=vbn_local}
+C {devices/lab_pin.sym} 740 1800 0 0 {name=lb10 lab=vbn_local}
+C {devices/lab_pin.sym} 780 1830 0 1 {name=lb11 lab=bias_source}
+C {devices/lab_pin.sym} 780 1800 0 1 {name=lb12 lab=vss}
+T {copy of the sink unit, so vbn_local sits at the sink's vbn} 810 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 1800 0 0 {name=RBIAS_UNIT
+W=0.35
+L=92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1140 1770 0 0 {name=lb13 lab=bias_source}
+C {devices/lab_pin.sym} 1140 1830 0 0 {name=lb14 lab=vss}
+C {devices/lab_pin.sym} 1120 1800 0 0 {name=lb15 lab=vss}
+T {100 k, the unit resistor} 1160 1790 0 0 0.2 0.2 {}

@@ -30,8 +30,8 @@ L 7 -120 100 -100 100 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=vpre dir=in}
 T {vpre} -95 94 0 0 0.2 0.2 {}
 L 7 -120 120 -100 120 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=vbn dir=in}
-T {vbn} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=bias dir=in}
+T {bias} -95 114 0 0 0.2 0.2 {}
 L 7 100 0 120 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=reset dir=in}
 T {reset} 95 -6 0 1 0.2 0.2 {}

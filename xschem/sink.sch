@@ -7,10 +7,81 @@ E {}
 T {reference branch} 0 -260 0 0 0.3 0.3 {}
 T {output branch, 1:4} 320 -260 0 0 0.3 0.3 {}
 T {power-down} 640 -260 0 0 0.3 0.3 {}
+T {cta bias copy, 0.5 uA} 960 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -120 0 0 {name=Mbcas
+L=0.5
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 -150 0 1 {name=l30 lab=bias}
+C {devices/lab_pin.sym} 1020 -120 0 0 {name=l31 lab=ibias}
+C {devices/lab_pin.sym} 1060 -90 0 1 {name=l32 lab=bmid}
+C {devices/lab_pin.sym} 1060 -120 0 1 {name=l33 lab=vss}
+T {cascode keeps the cta's reset switching off vbn} 1090 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=Mbias
+L=2
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l34 lab=bmid}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l35 lab=vbn}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l36 lab=sbias}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 lab=vss}
+T {half a unit} 1090 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1060 110 0 0 {name=Rbias
+W=0.35
+L=184
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1060 80 0 0 {name=l38 lab=sbias}
+C {devices/lab_pin.sym} 1060 140 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 1040 110 0 0 {name=l40 lab=vss}
+T {200 k: 0.1 V at 0.5 uA} 1080 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=Mdecouple
+L=8
+W=8
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.036
+nrs=0.036
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 380 260 0 0 {name=l42 lab=vbn}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 420 260 0 1 {name=l44 lab=vss}
+T {gate capacitance, about 0.5 pF on vbn} 450 240 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=col}
 C {devices/ipin.sym} -200 -160 0 0 {name=p2 lab=ibias}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=power_down}
-C {devices/opin.sym} -200 -80 0 0 {name=p4 lab=vbn}
+C {devices/opin.sym} -200 -80 0 0 {name=p4 lab=bias}
 C {devices/iopin.sym} -200 -40 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 0 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 100 -150 0 0 {name=Rcas

@@ -12,10 +12,8 @@ vpre vpre 0 0.75
 vref_source ref_source 0 pulse(0.75 0.80 {11*slot-0.5n} 1n 1n {7*slot-1n} {period})
 rref ref_source ref 1k
 
-* sink unit that sets vbn
-ibias 0 vbn 1u
-xunit vbn vbn unit_source 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xunit_resistor 0 unit_source 0 sky130_fd_pr__res_high_po W=0.35 L=99.5 mult=1 m=1
+* the sink's 0.5 uA bias copy
+ibias bias 0 0.5u
 
 * column source, -1 mv at slot 11 of every second conversion
 vcolumn column 0 pulse(1.0 0.999 {period+11*slot-0.5n} 1n 1n {7*slot-1n} {2*period})
@@ -41,45 +39,70 @@ xclamp_inv_n clamp_b clamp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1
 xlatch_p 0 out 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xlatch_n 0 outr 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-x1 top in ref out outr vpre vbn reset clamp precharge power_down vdd 0 cta
+x1 top in ref out outr vpre bias reset clamp precharge power_down vdd 0 cta
 
 .control
 set num_threads=1
-save v(out) v(outr) v(in) v(x1.in_replica) v(x1.a) v(x1.b) v(x1.a_replica) v(x1.b_replica)
+save v(out) v(outr) v(x1.a) v(x1.b) v(x1.a_replica) v(x1.b_replica)
 let conversions = 8
-let period = 500n
 tran 0.2n 4u 0 0.5n
 
-echo "conversion  step_mv  a  b  a_replica  b_replica  outr_mv  out-outr_mv  gain"
-let k = 0
+* a and b at the end of reset, out - outr at the end of slot 17
 let difference = vector(8)
+let k = 0
+echo "conversion  step_mv  a_v  b_v  a_replica_v  b_replica_v  out-outr_mv"
 while k < conversions
-  let t_reset = k*period + 99n
-  let t_strobe = k*period + 449n
-  let step = -1*(k % 2)
+  let t_reset = k*500n + 99n
+  let t_strobe = k*500n + 449n
+  let step = 0 - (k % 2)
   meas tran a_end find v(x1.a) at=$&t_reset
   meas tran b_end find v(x1.b) at=$&t_reset
-  meas tran ar_end find v(x1.a_replica) at=$&t_reset
-  meas tran br_end find v(x1.b_replica) at=$&t_reset
+  meas tran a_replica_end find v(x1.a_replica) at=$&t_reset
+  meas tran b_replica_end find v(x1.b_replica) at=$&t_reset
   meas tran out_end find v(out) at=$&t_strobe
   meas tran outr_end find v(outr) at=$&t_strobe
-  let d = 1000*(out_end - outr_end)
-  let difference[k] = d
-  let gain = d/(-step - 0.5)
-  let outr_mv = 1000*(outr_end - 0.75)
+  let difference[k] = 1000*(out_end - outr_end)
+  let d = difference[k]
   let number = k + 1
-  echo "$&number  $&step  $&a_end  $&b_end  $&ar_end  $&br_end  $&outr_mv  $&d  $&gain"
+  echo "$&number  $&step  $&a_end  $&b_end  $&a_replica_end  $&b_replica_end  $&d"
   let k = k + 1
 end
 
-* gain from each pair of neighbouring conversions
+* gain per mv of column step, each conversion against its neighbour
+let gain = vector(8)
+let gain[0] = abs(difference[1] - difference[0])
 let k = 1
 while k < conversions
-  let pair_gain = (difference[k] - difference[k-1])/1
+  let gain[k] = abs(difference[k] - difference[k-1])
   let number = k + 1
-  echo "pair gain at conversion $&number: $&pair_gain per mv"
+  let g = gain[k]
+  echo "conversion $&number: gain $&g mv per mv"
   let k = k + 1
 end
+let g = gain[0]
+echo "conversion 1: gain $&g mv per mv"
+
+let last = conversions - 1
+let high = max(gain[0], max(gain[1], gain[last]))
+let low = min(gain[0], min(gain[1], gain[last]))
+let spread = 100*(high - low)/low
+echo "gain spread over conversions 1, 2 and $&conversions = $&spread %, limit 10 %"
+
+* 0 mv steps must give out below outr, -1 mv steps out above outr, by 5 mv
+let margin = 1000
+let k = 0
+while k < conversions
+  if k % 2 = 0
+    let signed = -1*difference[k]
+  else
+    let signed = difference[k]
+  end
+  if signed < margin
+    let margin = signed
+  end
+  let k = k + 1
+end
+echo "smallest out - outr with the right sign = $&margin mv, limit 5 mv"
 .endc
 
 .end

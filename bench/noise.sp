@@ -1,0 +1,35 @@
+* hatchreadout input-referred noise estimate from .noise and sampled kT/C
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/jot.spice
+.include $ROOT/spice/sources.spice
+.include $ROOT/spice/sequencer.spice
+.include $ROOT/spice/testbench.spice
+.include $ROOT/build/bench/noise_stimulus.spice
+
+* column path alone for .noise: bias, sink, line, one follower, track gate on and CS
+vnoise_gate noise_gate 0 dc {vdd} ac 1
+xnoise_bias noise_ibias 0 vbias ibias_source
+xnoise_sink noise_col noise_ibias 0 noise_vbn vdd 0 sink
+xnoise_line noise_col noise_far column_line
+xnoise_jot noise_far noise_gate 0 vjot 0 jot
+xnoise_sampler noise_col noise_top noise_in vpre_drive vdd vdd vdd 0 sampler
+cnoise_cs noise_top noise_in 1p
+
+.tran 0.5n {stop_time}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+noise v(noise_col) vnoise_gate dec 20 1e3 1e10 1
+setplot noise1
+wrdata noise_spectra.dat all
+run
+let a = v(xcolumn.xcta.a)
+let b = v(xcolumn.xcta.b)
+let out = v(xcolumn.out)
+let outr = v(xcolumn.outr)
+let clamp_phase = v(clamp)
+wrdata noise_transient.dat strobe transfer reset valid dout col clamp_phase precharge a b out outr
+.endc
+.end
