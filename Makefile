@@ -6,7 +6,7 @@ STIMULUS := $(foreach bench,column wakeup threshold powerdown noise,build/bench/
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist stimulus test clean
+.PHONY: all netlist stimulus column test clean
 
 all: netlist rtl stimulus
 
@@ -20,11 +20,14 @@ $(STIMULUS) &: hatchreadout/stimulus.py hatchreadout/conversions.py
 	python3 -m hatchreadout.stimulus build/bench
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+column: all
+	signoff sim signoff/hatchreadout.toml column --corner tt
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL
 test: all

@@ -10,8 +10,6 @@ from .waveforms import MeasurementError, read
 PHASES = ("strobe", "transfer", "reset", "valid", "dout", "col")
 SUPPLIES = ("vdd", "vpre", "ref", "vbias")
 PROBES = ("a", "b", "ar", "br", "out", "outr")
-# column fall at which the decision is meant to flip, used to refer out - outr to the input
-NOMINAL_THRESHOLD_MV = 0.5
 
 
 def supply_power(waves, start, stop, vdd):
@@ -53,14 +51,31 @@ def measure(path, vdd, intended=COLUMN_BITS):
     lines += [(f"power_{name}_uw", 1e6 * value) for name, value in power.items()]
     lines.append(("peak_precharge_ua", 1e6 * peak_precharge(waves, found)))
 
-    for index, conversion in enumerate(found, start=1):
-        difference = waves.at("out", conversion.strobe - 0.5e-9) - waves.at("outr", conversion.strobe - 0.5e-9)
-        effective_mv = -conversion.step_mv - NOMINAL_THRESHOLD_MV
+    # charge-transfer gain from all conversions, and the spread of out - outr (design review R1)
+    differences = np.array([waves.at("out", c.strobe - conv.EDGE_GUARD) - waves.at("outr", c.strobe - conv.EDGE_GUARD)
+                            for c in found])
+    falls = -conv.as_array(found, "step_mv")
+    gain, offset = np.polyfit(falls, 1e3 * differences, 1)
+    lines += [("gain_mv_per_mv", gain), ("offset_mv", -offset / gain)]
+
+    # the two jots alternate, so a settling residual after each change shows as two thresholds
+    thresholds = []
+    for parity in (0, 1):
+        jot_gain, jot_offset = np.polyfit(falls[parity::2], 1e3 * differences[parity::2], 1)
+        thresholds.append(-jot_offset / jot_gain)
+    lines += [("threshold_first_jot_mv", thresholds[0]), ("threshold_second_jot_mv", thresholds[1]),
+              ("jot_threshold_difference_mv", abs(thresholds[0] - thresholds[1]))]
+    for index, (conversion, difference) in enumerate(zip(found, differences), start=1):
         lines += [
             (f"a_reset_{index:02d}_v", waves.at("a", conversion.reset_end)),
             (f"b_reset_{index:02d}_v", waves.at("b", conversion.reset_end)),
-            (f"gain_{index:02d}", difference / (effective_mv * 1e-3)),
+            (f"out_difference_{index:02d}_mv", 1e3 * difference),
         ]
+    spread = 0.0
+    for index in (0, 1, len(found) - 1):
+        same = [difference for difference, bit in zip(differences, intended) if bit == intended[index]]
+        spread = max(spread, abs(differences[index] / np.mean(same) - 1))
+    lines.append(("r1_spread_pct", 100 * spread))
     return lines
 
 

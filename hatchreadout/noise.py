@@ -17,10 +17,10 @@ BOLTZMANN = 1.380649e-23
 # parts of one device's noise, which its total already holds
 PARTS = re.compile(r"\.(id|1overf|ig[bds]|rb[a-z]{2}|r[dgs])$|_(1overf|thermal)$")
 # cap_mim_m3_1 of the kit: capacitance per area and the growth of each side, per cap corner
-MIM = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
+MIM = {"typ": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 
 
-def mim_capacitance(netlist, subcircuit, node, corner="nom"):
+def mim_capacitance(netlist, subcircuit, node, corner="typ"):
     """Sum of the cap_mim_m3_1 capacitance on one node of one subcircuit."""
     area, growth = MIM[corner]
     total, inside = 0.0, False
@@ -33,8 +33,8 @@ def mim_capacitance(netlist, subcircuit, node, corner="nom"):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and "sky130_fd_pr__cap_mim_m3_1" in words and node in words[1:3]:
-            values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
-            width, length = float(values["W"]), float(values["L"])
+            values = {key.lower(): value for key, value in re.findall(r"(\w+)=([\d.eE+-]+)", line)}
+            width, length = float(values["w"]), float(values["l"])
             total += area * (width + growth) * (length + growth) * float(values.get("m", 1))
     if not total:
         raise MeasurementError(f"no capacitor on {subcircuit}.{node}")
@@ -61,7 +61,9 @@ def settled_fraction(start, stop, t0):
 
 def measure(folder, vdd):
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    corner = os.environ.get("SIGNOFF_CAP", "nom")
+    corner = os.environ.get("SIGNOFF_CAP", "typ")
+    if corner not in MIM:
+        raise MeasurementError(f"unknown capacitor corner {corner}")
     kt = BOLTZMANN * temperature
     thermal = kt / 1.602176634e-19
 

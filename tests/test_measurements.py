@@ -19,8 +19,22 @@ def figures(module, case):
 def test_column_correct():
     values = figures(column, "column_correct.dat")
     assert values["correct_pct"] == 100
-    assert values["gain_01"] == pytest.approx(40, rel=1e-3)
+    assert values["gain_mv_per_mv"] == pytest.approx(40, rel=1e-3)
+    assert values["offset_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert values["r1_spread_pct"] == pytest.approx(0, abs=1e-6)
+    assert values["jot_threshold_difference_mv"] == pytest.approx(0, abs=1e-6)
     assert values["a_reset_01_v"] == pytest.approx(1.45)
+
+
+@pytest.mark.parametrize("case, first, second", [
+    ("column_jots_apart.dat", 0.6, 0.4),
+    ("column_jots_apart_swapped.dat", 0.4, 0.6),
+])
+def test_column_threshold_per_jot(case, first, second):
+    values = figures(column, case)
+    assert values["threshold_first_jot_mv"] == pytest.approx(first, abs=1e-3)
+    assert values["threshold_second_jot_mv"] == pytest.approx(second, abs=1e-3)
+    assert values["jot_threshold_difference_mv"] == pytest.approx(0.2, abs=1e-3)
 
 
 def test_column_flipped_polarity():

@@ -58,26 +58,6 @@ C {devices/lab_pin.sym} 1060 80 0 0 {name=l38 lab=sbias}
 C {devices/lab_pin.sym} 1060 140 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1040 110 0 0 {name=l40 lab=vss}
 T {200 k: 0.1 V at 0.5 uA} 1080 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=Mdecouple
-L=8
-W=8
-nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.036
-nrs=0.036
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 380 260 0 0 {name=l42 lab=vbn}
-C {devices/lab_pin.sym} 420 290 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 420 260 0 1 {name=l44 lab=vss}
-T {gate capacitance, about 0.5 pF on vbn} 450 240 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=col}
 C {devices/ipin.sym} -200 -160 0 0 {name=p2 lab=ibias}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=power_down}

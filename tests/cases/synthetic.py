@@ -14,10 +14,11 @@ HERE = Path(__file__).resolve().parent
 PHASE_SLOTS = ((0, 1, 0, 0), (4, 0, 0, 0), (11, 0, 1, 0), (17, 0, 1, 1), (18, 0, 0, 1))
 
 
-def conversion_rows(start, step_mv, decision, previous, valid, col, strobe=True):
+def conversion_rows(start, step_mv, decision, previous, valid, col, strobe=True, threshold_mv=0.5):
     """Rows for one conversion starting at `start`; dout moves to `decision` when strobe rises."""
     rows = []
-    state = dict(reset=0, transfer=0, strobe=int(strobe and previous is not None), dout=previous or 0, col=col)
+    state = dict(reset=0, transfer=0, strobe=int(strobe and previous is not None), dout=previous or 0, col=col,
+                 out=0.75)
     for slot, reset, transfer, strobe in PHASE_SLOTS:
         time = start + slot * SLOT
         rows.append((time - EDGE, dict(state)))
@@ -25,13 +26,15 @@ def conversion_rows(start, step_mv, decision, previous, valid, col, strobe=True)
         if slot == 11:
             rows.append((time, dict(state)))
             state["col"] = col - step_mv * 1e-3
+            # a gain of 40
+            state["out"] = 0.75 + 40e-3 * (step_mv - threshold_mv)
         if slot == 17:
             state["dout"] = decision
         rows.append((time + EDGE, dict(state)))
     return rows, state["col"]
 
 
-def build(bits, decisions, valid, start=1e-6, gaps=None, pd_times=None, extra=None):
+def build(bits, decisions, valid, start=1e-6, gaps=None, thresholds=(0.5, 0.5)):
     """Rows for a run of conversions; gaps maps a conversion index to idle time before it."""
     rows, previous, previous_valid, col = [], None, 0, 1.0
     time = start
@@ -44,7 +47,8 @@ def build(bits, decisions, valid, start=1e-6, gaps=None, pd_times=None, extra=No
             last.update(strobe=0, valid=0)
             rows.append((time + EDGE, last))
             time += gap
-        conversion, col = conversion_rows(time, bit, decision, previous, is_valid, col, strobe=not gap)
+        conversion, col = conversion_rows(time, bit, decision, previous, is_valid, col, strobe=not gap,
+                                          threshold_mv=thresholds[index % 2])
         col += 0.03 if index % 2 == 0 else -0.03
         # the row before slot 0 still belongs to the previous conversion
         for position, (row_time, state) in enumerate(conversion):
@@ -84,7 +88,7 @@ def column_signal(name, time, state):
     if name in ("b", "br"):
         return 0.25
     if name == "out":
-        return 0.75 + (0.02 if state["dout"] else -0.02)
+        return state["out"]
     if name == "outr":
         return 0.75
     if name == "i_vdd":
@@ -101,10 +105,13 @@ COLUMN = ("strobe", "transfer", "reset", "valid", "dout", "col", "a", "b", "ar",
 COLUMN_BITS = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0)
 
 
-def column_case(name, bits, decisions, steps=None):
-    """An init conversion, then the valid ones; steps default to the intended bits."""
+def column_case(name, bits, decisions, steps=None, thresholds=(0.5, 0.5)):
+    """An init conversion, then the valid ones; steps default to the intended bits.
+
+    thresholds are those of the jot of the init conversion and of the other jot.
+    """
     steps = [1.0 * bit for bit in bits] if steps is None else steps
-    rows = build((0,) + tuple(steps), (0,) + tuple(decisions), (0,) + (1,) * len(bits))
+    rows = build((0,) + tuple(steps), (0,) + tuple(decisions), (0,) + (1,) * len(bits), thresholds=thresholds)
     write(name, rows, COLUMN, column_signal)
 
 
@@ -158,6 +165,8 @@ def powerdown_case(name, currents_na):
 
 def main():
     column_case("column_correct.dat", COLUMN_BITS, COLUMN_BITS)
+    column_case("column_jots_apart.dat", COLUMN_BITS, COLUMN_BITS, thresholds=(0.4, 0.6))
+    column_case("column_jots_apart_swapped.dat", COLUMN_BITS, COLUMN_BITS, thresholds=(0.6, 0.4))
     column_case("column_flipped.dat", COLUMN_BITS, [1 - bit for bit in COLUMN_BITS])
     column_case("column_stuck_low.dat", COLUMN_BITS, [0] * len(COLUMN_BITS))
     column_case("column_stuck_high.dat", COLUMN_BITS, [1] * len(COLUMN_BITS))
