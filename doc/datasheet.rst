@@ -186,6 +186,10 @@ Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER`` on the s
      - 10.5
      - planned 40
 
+.. figure:: column_tt.png
+
+   The column testbench at tt on the schematic (``signoff sim signoff/hatchreadout.toml column --corner tt``): the column with the two alternating jots, A and B of the main CTA, out - outr at the strobe and dout over the wake-up, the init conversion and 16 conversions. The plot is made from that run's column.dat by ``python3 -m hatchreadout.plot``.
+
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of main and replica less the share that the first interrogation absorbs, the sink noise at the column from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise and is printed beside the estimate.
 
 At tt the 19.7 uW splits into 10.6 uW from vdd, 7.1 uW for the sink current through the jot follower, 1.8 uW for ibias and 0.2 uW from vpre. The figures at ss_cold show the open faults of doc/failures/reset-headroom.rst. The power at ff_hot is printed for reference only, because the specification states active power at typical.

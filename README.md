@@ -18,7 +18,18 @@ hatchreadout is one column of a photon-counting readout for a quanta image senso
 
 Every figure below comes from the schematic (no block is drawn yet), run by `signoff run signoff/hatchreadout.toml` in CI, and is taken from that run's spec/table.md. "Worst" is the worst corner of the row's corners.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Correct decisions, typical | at least 100 % | 100 % | tt | met, schematic |
+| Correct decisions, every corner | at least 100 % | 81.25 % | ss_cold | missed, schematic (100 % at tt and ff_hot) |
+| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.319 mV | ss_cold | met, schematic (0.566 mV greatest) |
+| Threshold mismatch sigma | at most 0.3 mV | no figure | tt, ss_cold | not measured |
+| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.143 mV | ff_hot | missed, schematic (0.109 mV least) |
+| Active power per column, sink included | at most 20 uW | 19.7 uW | tt | met, schematic |
+| Power-down current per column | at most 50 nA | 4.9 nA | ff_hot | met, schematic |
+| Power-down release to the first correct decision | at most 2 us | no figure | ss_cold | not measured |
+| Threshold difference between two alternating jots | at most 0.04 mV | 2.18 mV | ss_cold | missed, schematic (0.157 mV at tt) |
+| Model, sequencer bench, sequencer flow | | no figure | | not built |
 
 Rows not yet met, and parts of the specification not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -31,7 +42,7 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Verilator,
 | `make column` | Netlists the cells, builds the sequencer for d_cosim and runs the column testbench at tt |
 | `make test` | Builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`.ci/run` installs the Python packages in requirements.txt and calls `make test`. WALL_TIME
+`.ci/run` installs the Python packages in requirements.txt and calls `make test`. On this 8-core machine the whole CI run took 6 minutes of wall time and 38 minutes of CPU time. One threshold sample (a successive approximation in one transient) takes about 34 s of CPU time at tt.
 
 ## Contents
 
