@@ -1,7 +1,7 @@
 cta block conversions with alternating column steps
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/xschem/cta.spice
+.include build/xschem/cta.spice
 .option num_threads=1
 .temp 27
 .param supply=1.8 slot=25n period=500n

@@ -3,7 +3,7 @@ cta block reset headroom at ss_cold
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include /work/main/build/xschem/cta.spice
+.include build/xschem/cta.spice
 .option num_threads=1
 .temp -20
 .param supply=1.62 slot=25n period=500n

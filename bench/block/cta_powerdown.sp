@@ -3,7 +3,7 @@ cta block power-down leakage at ff_hot
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
-.include /work/main/build/xschem/cta.spice
+.include build/xschem/cta.spice
 .option num_threads=1
 .temp 85
 .param supply=1.98

@@ -1,6 +1,6 @@
 latch decisions and delay at 0.75 V with 1, 5 and 20 mV steps in both orders
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/xschem/latch.spice
+.include build/xschem/latch.spice
 .param vdd=1.8
 .temp 27
 .option num_threads=1

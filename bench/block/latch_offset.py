@@ -5,14 +5,15 @@ Every sample is its own latch instance in one deck, so the kit's per-instance
 mismatch draws give independent samples from a single model load.
 """
 import argparse
+import os
 import pathlib
 import re
 import statistics
 import subprocess
 import sys
 
-KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-NETLIST = "/work/main/build/xschem/latch.spice"
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+NETLIST = pathlib.Path(__file__).resolve().parents[2] / "build/xschem/latch.spice"
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, -20), "ff_hot": ("ff", 1.98, 85)}
 VPRE = 0.75
 

@@ -1,6 +1,6 @@
 latch supply current over seven conversions and leakage with the strobe held low
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/xschem/latch.spice
+.include build/xschem/latch.spice
 .param vdd=1.8
 .temp 27
 .option num_threads=1
