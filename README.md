@@ -42,7 +42,7 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Verilator,
 | `make column` | Netlists the cells, builds the sequencer for d_cosim and runs the column testbench at tt |
 | `make test` | Builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI. They run from the project root after `make`, for example `ngspice -b bench/block/cta_conversion.sp`, except sequencer_phases.sp, which uses signoff's `$ROOT` and runs with `signoff sim` conventions only. On this 8-core machine the whole CI run took 6 minutes of wall time and 38 minutes of CPU time. One threshold sample (a successive approximation in one transient) takes about 34 s of CPU time at tt.
+`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI. They run from the project root after `make`, for example `ngspice -b bench/block/cta_conversion.sp`. Decks that include spice/sequencer.spice, such as bench/block/sequencer_phases.sp, name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first. On this 8-core machine the whole CI run took 6 minutes of wall time and 38 minutes of CPU time. One threshold sample (a successive approximation in one transient) takes about 34 s of CPU time at tt.
 
 ## Contents
 
