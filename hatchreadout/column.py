@@ -52,17 +52,12 @@ def measure(path, vdd, intended=COLUMN_BITS):
     lines.append(("peak_precharge_ua", 1e6 * peak_precharge(waves, found)))
 
     # charge-transfer gain from all conversions, and the spread of out - outr (design review R1)
-    differences = np.array([waves.at("out", c.strobe - conv.EDGE_GUARD) - waves.at("outr", c.strobe - conv.EDGE_GUARD)
-                            for c in found])
-    falls = -conv.as_array(found, "step_mv")
-    gain, offset = np.polyfit(falls, 1e3 * differences, 1)
-    lines += [("gain_mv_per_mv", gain), ("offset_mv", -offset / gain)]
+    differences = conv.output_differences(waves, found)
+    gain, offset = conv.transfer_gain(differences, found)
+    lines += [("gain_mv_per_mv", gain), ("offset_mv", offset)]
 
     # the two jots alternate, so a settling residual after each change shows as two thresholds
-    thresholds = []
-    for parity in (0, 1):
-        jot_gain, jot_offset = np.polyfit(falls[parity::2], 1e3 * differences[parity::2], 1)
-        thresholds.append(-jot_offset / jot_gain)
+    thresholds = [conv.transfer_gain(differences[parity::2], found[parity::2])[1] for parity in (0, 1)]
     lines += [("threshold_first_jot_mv", thresholds[0]), ("threshold_second_jot_mv", thresholds[1]),
               ("jot_threshold_difference_mv", abs(thresholds[0] - thresholds[1]))]
     for index, (conversion, difference) in enumerate(zip(found, differences), start=1):

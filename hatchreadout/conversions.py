@@ -82,3 +82,15 @@ def score(conversions, intended_bits):
 
 def as_array(conversions, field):
     return np.array([getattr(conversion, field) for conversion in conversions])
+
+
+def output_differences(waves, conversions, guard=EDGE_GUARD):
+    """out - outr just before each strobe, in V."""
+    return np.array([waves.at("out", c.strobe - guard) - waves.at("outr", c.strobe - guard) for c in conversions])
+
+
+def transfer_gain(differences, conversions):
+    """Gain in mV of out - outr per mV of column fall, and the column fall where out - outr crosses zero."""
+    falls = -as_array(conversions, "step_mv")
+    gain, offset = np.polyfit(falls, 1e3 * np.asarray(differences), 1)
+    return gain, -offset / gain

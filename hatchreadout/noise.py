@@ -88,16 +88,17 @@ def measure(folder, vdd):
     f_p = settled_fraction(transfer, strobe, t0_p)
     f_n = settled_fraction(transfer, strobe, t0_n)
 
-    netlist = (folder / "cells.spice").read_text() if (folder / "cells.spice").is_file() else ""
+    if not (folder / "cells.spice").is_file():
+        raise MeasurementError(f"missing {folder / 'cells.spice'}")
+    netlist = (folder / "cells.spice").read_text()
     ct_a = mim_capacitance(netlist, "cta", "a", corner)
     ct_b = mim_capacitance(netlist, "cta", "b", corner)
     cs = mim_capacitance(netlist, "cta", "in", corner)
     current_p = ct_a * n_ut_p / (transfer + t0_p)
 
     # effective gain from the steps of the run
-    differences = [waves.at("out", c.strobe - 0.5e-9) - waves.at("outr", c.strobe - 0.5e-9) for c in found]
-    steps = [c.step_mv * 1e-3 for c in found]
-    gain = abs(np.polyfit(steps, differences, 1)[0])
+    differences = conv.output_differences(waves, found, guard=0.5e-9)
+    gain = abs(conv.transfer_gain(differences, found)[0])
     output_capacitance = (ct_a * f_p + ct_b * f_n) / gain
 
     terms = {}
