@@ -1,5 +1,5 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := sink sampler cta latch
+CELLS := sink sampler latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 STIMULUS := $(foreach bench,column wakeup threshold powerdown noise,build/bench/$(bench)_stimulus.spice)

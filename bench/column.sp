@@ -16,7 +16,9 @@ run
 let i_vdd = i(vdd)
 let i_jot = i(vjot)
 let p_vdd = v(vdd) * i(vdd)
-let p_vpre = v(vpre_drive) * i(vmeter_vpre)
+let p_vpre_p = v(vpre_p_drive) * i(vmeter_vpre_p)
+let p_vpre_n = v(vpre_n_drive) * i(vmeter_vpre_n)
+let p_vout = v(vout_drive) * i(vmeter_vout)
 let p_ref = v(ref_drive) * i(vmeter_ref)
 let p_vbias = v(vbias) * i(vbias)
 let a = v(xcolumn.xcta.a)
@@ -25,6 +27,6 @@ let ar = v(xcolumn.xcta.a_replica)
 let br = v(xcolumn.xcta.b_replica)
 let out = v(xcolumn.out)
 let outr = v(xcolumn.outr)
-wrdata column.dat strobe transfer reset valid dout col i_vdd i_jot p_vdd p_vpre p_ref p_vbias a b ar br out outr
+wrdata column.dat strobe transfer reset valid dout col i_vdd i_jot p_vdd p_vpre_p p_vpre_n p_vout p_ref p_vbias a b ar br out outr
 .endc
 .end

@@ -14,10 +14,12 @@ set wr_vecnames
 option numdgt=8
 run
 let i_vdd = i(vdd)
-let i_vpre = i(vmeter_vpre)
+let i_vpre_p = i(vmeter_vpre_p)
+let i_vpre_n = i(vmeter_vpre_n)
+let i_vout = i(vmeter_vout)
 let i_ref = i(vmeter_ref)
 let i_vbias = i(vbias)
 let i_jot = i(vjot)
-wrdata powerdown.dat i_vdd i_vpre i_ref i_vbias i_jot ibias
+wrdata powerdown.dat i_vdd i_vpre_p i_vpre_n i_vout i_ref i_vbias i_jot ibias
 .endc
 .end

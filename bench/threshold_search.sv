@@ -1,13 +1,14 @@
 module threshold_search #(
   parameter int WARMUP_CONVERSIONS = 3,
-  parameter int STROBE_SLOTS = 3
+  parameter int STROBE_SLOTS = 3,
+  parameter int BITS = 9
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       valid,
   input  logic       strobe,
   input  logic       dout,
-  output logic [7:0] code,
+  output logic [BITS-1:0] code,
   output logic       done
 );
 
@@ -16,7 +17,7 @@ module threshold_search #(
 
   logic [STROBE_WIDTH-1:0] strobe_count;
   logic [WARMUP_WIDTH-1:0] warmup_count;
-  logic [7:0] trial_bit;
+  logic [BITS-1:0] trial_bit;
   logic conversion_end;
 
   // Strobe reaches this module through the bridges after the clock edge, so
@@ -28,8 +29,8 @@ module threshold_search #(
     if (!rst_n) begin
       strobe_count <= '0;
       warmup_count <= '0;
-      trial_bit <= 8'h80;
-      code <= 8'h80;
+      trial_bit <= 1'b1 << (BITS - 1);
+      code <= 1'b1 << (BITS - 1);
       done <= 1'b0;
     end else begin
       if (!strobe) strobe_count <= '0;

@@ -1,6 +1,6 @@
 module threshold_search_cosim (
   input  logic [4:0] digital_in,
-  output logic [8:0] digital_out
+  output logic [9:0] digital_out
 );
 
   // d_cosim takes the first node of each list as the vector's top bit
@@ -10,7 +10,7 @@ module threshold_search_cosim (
     .valid(digital_in[2]),
     .strobe(digital_in[1]),
     .dout(digital_in[0]),
-    .code(digital_out[8:1]),
+    .code(digital_out[9:1]),
     .done(digital_out[0])
   );
 

@@ -8,7 +8,7 @@ from .stimulus import COLUMN_BITS
 from .waveforms import MeasurementError, read
 
 PHASES = ("strobe", "transfer", "reset", "valid", "dout", "col")
-SUPPLIES = ("vdd", "vpre", "ref", "vbias")
+SUPPLIES = ("vdd", "vpre_p", "vpre_n", "vout", "ref", "vbias")
 PROBES = ("a", "b", "ar", "br", "out", "outr")
 
 

@@ -36,7 +36,7 @@ def find(waves, vdd):
         if not len(transfer) or not len(reset_end) or not len(end):
             continue
         transfer, reset_end, end = transfer[-1], reset_end[-1], end[0]
-        if not (strobe - transfer < 8 * SLOT and end - strobe < 4 * SLOT and transfer - reset_end < 9 * SLOT):
+        if not (strobe - transfer < 9 * SLOT and end - strobe < 4 * SLOT and transfer - reset_end < 9 * SLOT):
             raise MeasurementError(f"phases out of order near {strobe * 1e6:.3f} us")
         read = end - 1e-9
         found.append(Conversion(

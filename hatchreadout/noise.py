@@ -93,7 +93,8 @@ def measure(folder, vdd):
     netlist = (folder / "cells.spice").read_text()
     ct_a = mim_capacitance(netlist, "cta", "a", corner)
     ct_b = mim_capacitance(netlist, "cta", "b", corner)
-    cs = mim_capacitance(netlist, "cta", "in", corner)
+    cs_p = mim_capacitance(netlist, "cta", "in_p", corner)
+    cs_n = mim_capacitance(netlist, "cta", "in_n", corner)
     current_p = ct_a * n_ut_p / (transfer + t0_p)
 
     # effective gain from the steps of the run
@@ -107,7 +108,9 @@ def measure(folder, vdd):
         ct_a * f_p + ct_b * f_n)
     # clamp kT/C of main and replica, less what the first interrogation absorbs before out floats
     absorbed = settled_fraction(clamp_end - last.reset_end, precharge_end - last.reset_end, (t0_p + t0_n) / 2)
-    terms["clamp"] = np.sqrt(2 * kt / cs) * (1 - absorbed)
+    # each gate's clamp weighs by its device's share of the transferred charge
+    share_p = ct_a * f_p / (ct_a * f_p + ct_b * f_n)
+    terms["clamp"] = np.sqrt(2 * kt * (share_p ** 2 / cs_p + (1 - share_p) ** 2 / cs_n)) * (1 - absorbed)
     # sink through the follower, double sampled from clamp release to strobe
     spectra = read(folder / "noise_spectra.dat", scale="frequency")
     frequency = spectra.time
@@ -131,7 +134,7 @@ def measure(folder, vdd):
     lines += [(f"noise_{name}_uv", 1e6 * value) for name, value in terms.items()]
     lines += [("jot_follower_uv", 1e6 * sampled("xnoise_jot")),
               ("f_p", f_p), ("f_n", f_n), ("n_p", n_ut_p / thermal), ("n_n", n_ut_n / thermal),
-              ("t0_p_ns", 1e9 * t0_p), ("t0_n_ns", 1e9 * t0_n), ("slot11_current_na", 1e9 * current_p),
+              ("t0_p_ns", 1e9 * t0_p), ("t0_n_ns", 1e9 * t0_n), ("transfer_current_na", 1e9 * current_p),
               ("gain", gain), ("output_capacitance_ff", 1e15 * output_capacitance)]
     return lines
 

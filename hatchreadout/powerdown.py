@@ -4,7 +4,7 @@ from .benchio import run
 from .waveforms import read
 
 SETTLE = 5e-6
-SOURCES = ("vdd", "vpre", "ref", "vbias")
+SOURCES = ("vdd", "vpre_p", "vpre_n", "vout", "ref", "vbias")
 
 
 def measure(path, vdd):

@@ -28,9 +28,10 @@ WAKEUP_BEFORE = (0, 1, 0, 1)
 WAKEUP_AFTER = (0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
 WAKEUP_SLEEP = 2e-6
 NOISE_BITS = (0, 1, 0, 1)
-THRESHOLD_CONVERSIONS = 12
-# code 0 is a column rise of 0.78 mV, and each code step adds 0.01 mV of column fall
-SEARCH_LOWEST_MV = 0.78
+THRESHOLD_CONVERSIONS = 13
+# code 0 is a column rise of 2.06 mV, and each code step adds 0.01 mV of column fall, so the nine-bit
+# search spans 2.06 mV of rise to 3.05 mV of fall, four times a 0.4 mV sigma either side of the corners
+SEARCH_LOWEST_MV = 2.06
 SEARCH_STEP_MV = 0.01
 
 

@@ -5,7 +5,7 @@ from .benchio import run
 from .waveforms import MeasurementError, read
 
 WARM_UP = 3
-TRIALS = 8
+TRIALS = 9
 
 
 def measure(path, vdd):

@@ -18,11 +18,11 @@ module sequencer #(
 
   // slot table edges
   localparam int RESET_END = 4;
-  localparam int CLAMP_END = 7;
-  localparam int PRECHARGE_END = 10;
-  localparam int TRANSFER_START = 11;
+  localparam int CLAMP_END = 6;
+  localparam int PRECHARGE_END = 8;
+  localparam int TRANSFER_START = 9;
   localparam int STROBE_START = SLOTS - 3;
-  localparam int TRACK_END = SLOTS - 2;
+  localparam int TRANSFER_END = SLOTS - 2;
 
   localparam int COUNT_MAX = (SLOTS > SETTLE_SLOTS) ? SLOTS : SETTLE_SLOTS;
   localparam int COUNT_WIDTH = $clog2(COUNT_MAX);
@@ -135,9 +135,11 @@ module sequencer #(
           reset <= count_next < COUNT_WIDTH'(RESET_END);
           clamp <= count_next < COUNT_WIDTH'(CLAMP_END);
           precharge <= count_next < COUNT_WIDTH'(PRECHARGE_END);
-          track <= count_next < COUNT_WIDTH'(TRACK_END);
+          // The track gate stays on through the next jot's selection in slots 18 and 19,
+          // because opening it there left CS at the old jot's level to kick the column at slot 0.
+          track <= 1'b1;
           transfer <= count_next >= COUNT_WIDTH'(TRANSFER_START)
-                      && count_next < COUNT_WIDTH'(TRACK_END);
+                      && count_next < COUNT_WIDTH'(TRANSFER_END);
           strobe <= count_next >= COUNT_WIDTH'(STROBE_START);
         end
       endcase

@@ -1,9 +1,9 @@
 * bench sources for the column
 
-* precharge reference: a shared buffer with 100 ohm output resistance
-.subckt vpre_source vpre
-vsource drive 0 0.75
-rout drive vpre 100
+* clamp and precharge levels: shared buffers with 100 ohm output resistance
+.subckt level_source level level=0.75
+vsource drive 0 {level}
+rout drive level 100
 .ends
 
 * bias generator: 1 uA from vdd, off while power_down is high

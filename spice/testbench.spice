@@ -8,8 +8,12 @@ vbias vbias 0 {vdd}
 xsequencer clk rst_n pd power_down reset clamp precharge track init transfer strobe valid vdd 0 sequencer_model
 
 * sources of the macro
-xvpre vpre_drive vpre_source
-vmeter_vpre vpre_drive vpre 0
+xvpre_p vpre_p_drive level_source level=0.25
+vmeter_vpre_p vpre_p_drive vpre_p 0
+xvpre_n vpre_n_drive level_source level=0.97
+vmeter_vpre_n vpre_n_drive vpre_n 0
+xvout vout_drive level_source level=0.85
+vmeter_vout vout_drive vout 0
 xibias ibias power_down vbias ibias_source
 xref ref_drive transfer ref_source
 vmeter_ref ref_drive ref 0
@@ -19,4 +23,4 @@ xline col far column_line
 xjot_a far gate_a select_b_a vjot 0 jot
 xjot_b far gate_b select_b_b vjot 0 jot
 
-xcolumn col ibias vpre ref power_down reset clamp precharge track strobe dout vdd 0 column
+xcolumn col ibias vpre_p vpre_n vout ref power_down reset clamp precharge track strobe dout vdd 0 column

@@ -1,5 +1,5 @@
 .subckt threshold_search_model clk rst_n valid strobe dout
-+ code7 code6 code5 code4 code3 code2 code1 code0 done vdd vss
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 done vdd vss
 
 * inputs
 ainputs [%vd(clk vss) %vd(rst_n vss) %vd(valid vss) %vd(strobe vss) %vd(dout vss)]
@@ -9,15 +9,15 @@ ainputs [%vd(clk vss) %vd(rst_n vss) %vd(valid vss) %vd(strobe vss) %vd(dout vss
 * logic
 * irreversible place 2 follows the sequencer, which holds place 1
 asearch [clk_d rst_n_d valid_d strobe_d dout_d]
-+ [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d]
++ [code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d]
 + search_logic
 .model search_logic d_cosim(simulation="$ROOT/build/rtl/threshold_search_cosim.so" delay=0.5n irreversible=2)
 
 * outputs
 * The bridge levels come from the vdd parameter because a dac_bridge cannot
 * follow the vdd pin, so the including deck must set .param vdd.
-aoutputs [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d]
-+ [%vd(code7 vss) %vd(code6 vss) %vd(code5 vss) %vd(code4 vss) %vd(code3 vss)
+aoutputs [code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d]
++ [%vd(code8 vss) %vd(code7 vss) %vd(code6 vss) %vd(code5 vss) %vd(code4 vss) %vd(code3 vss)
 + %vd(code2 vss) %vd(code1 vss) %vd(code0 vss) %vd(done vss)]
 + search_dac
 .model search_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)

@@ -75,11 +75,19 @@ def test_pattern_needs_both_orders():
     ("threshold_half.dat", 0.5),
     ("threshold_one.dat", 1.0),
     ("threshold_negative.dat", -0.2),
+    ("threshold_lowest.dat", -2.045),
+    ("threshold_highest.dat", 3.035),
 ])
 def test_threshold_known(case, expected):
     values = figures(threshold, case)
     assert values["threshold_mv"] == pytest.approx(expected, abs=0.01)
     assert values["threshold_bracket_mv"] == pytest.approx(0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["threshold_below_range.dat", "threshold_above_range.dat"])
+def test_threshold_outside_range_fails(case):
+    with pytest.raises(MeasurementError, match="never crossed"):
+        threshold.measure(CASES / case, VDD)
 
 
 def test_threshold_column_stuck_never_crosses():
@@ -109,7 +117,7 @@ def test_wakeup_bad_column_prints_nothing(case):
 
 def test_powerdown_sums_magnitudes_after_settling():
     values = figures(powerdown, "powerdown_known.dat")
-    assert values["current_na"] == pytest.approx(25.0)
+    assert values["current_na"] == pytest.approx(26.5)
     assert values["current_vdd_na"] == pytest.approx(20.0)
     assert values["jot_supply_na"] == pytest.approx(15.0)
 

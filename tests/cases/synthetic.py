@@ -11,7 +11,8 @@ EDGE = 0.5e-9
 HERE = Path(__file__).resolve().parent
 
 # slots at which each phase changes within a conversion: (slot, reset, transfer, strobe)
-PHASE_SLOTS = ((0, 1, 0, 0), (4, 0, 0, 0), (11, 0, 1, 0), (17, 0, 1, 1), (18, 0, 0, 1))
+TRANSFER_SLOT = 9
+PHASE_SLOTS = ((0, 1, 0, 0), (4, 0, 0, 0), (TRANSFER_SLOT, 0, 1, 0), (17, 0, 1, 1), (18, 0, 0, 1))
 
 
 def conversion_rows(start, step_mv, decision, previous, valid, col, strobe=True, threshold_mv=0.5):
@@ -23,7 +24,7 @@ def conversion_rows(start, step_mv, decision, previous, valid, col, strobe=True,
         time = start + slot * SLOT
         rows.append((time - EDGE, dict(state)))
         state.update(reset=reset, transfer=transfer, strobe=strobe)
-        if slot == 11:
+        if slot == TRANSFER_SLOT:
             rows.append((time, dict(state)))
             state["col"] = col - step_mv * 1e-3
             # a gain of 40
@@ -101,7 +102,7 @@ def column_signal(name, time, state):
 
 
 COLUMN = ("strobe", "transfer", "reset", "valid", "dout", "col", "a", "b", "ar", "br", "out", "outr",
-          "i_vdd", "i_jot", "p_vdd", "p_vpre", "p_ref", "p_vbias")
+          "i_vdd", "i_jot", "p_vdd", "p_vpre_p", "p_vpre_n", "p_vout", "p_ref", "p_vbias")
 COLUMN_BITS = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0)
 
 
@@ -116,12 +117,12 @@ def column_case(name, bits, decisions, steps=None, thresholds=(0.5, 0.5)):
 
 
 def threshold_case(name, threshold_mv, trials_mv=None):
-    """Three warm-up conversions and eight trials; a fall larger than threshold_mv decides 1."""
+    """Three warm-up conversions and nine trials; a fall larger than threshold_mv decides 1."""
     if trials_mv is None:
         trials_mv, code = [], 0
-        for bit in range(7, -1, -1):
+        for bit in range(8, -1, -1):
             trial = code | 1 << bit
-            step = 0.01 * trial - 0.78
+            step = 0.01 * trial - 2.06
             decide = step > threshold_mv
             trials_mv.append((step, decide))
             if not decide:
@@ -153,7 +154,7 @@ def wakeup_case(name, after_decisions):
 
 
 def powerdown_case(name, currents_na):
-    columns = ("i_vdd", "i_vpre", "i_ref", "i_vbias", "i_jot", "ibias")
+    columns = ("i_vdd", "i_vpre_p", "i_vpre_n", "i_vout", "i_ref", "i_vbias", "i_jot", "ibias")
     lines = [" ".join(("time",) + columns)]
     for time in (0.0, 1e-6, 5e-6, 20e-6, 50e-6):
         values = [-1e-9 * current for current in currents_na] + [-15e-9, 0.0]
@@ -174,12 +175,16 @@ def main():
     threshold_case("threshold_half.dat", 0.5)
     threshold_case("threshold_one.dat", 1.0)
     threshold_case("threshold_negative.dat", -0.2)
+    threshold_case("threshold_lowest.dat", -2.045)
+    threshold_case("threshold_highest.dat", 3.035)
+    threshold_case("threshold_below_range.dat", -2.2)
+    threshold_case("threshold_above_range.dat", 3.2)
     wakeup_case("wakeup_correct.dat", (0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0))
     wakeup_case("wakeup_stuck_low.dat", (0,) * 12)
     wakeup_case("wakeup_stuck_high.dat", (1,) * 12)
     wakeup_case("wakeup_third.dat", (0, 1, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0))
     wakeup_case("wakeup_second_wrong.dat", (0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0))
-    powerdown_case("powerdown_known.dat", (20.0, 3.0, 0.5, 1.5))
+    powerdown_case("powerdown_known.dat", (20.0, 3.0, -1.0, 0.5, 0.5, 1.5))
     (HERE / "garbled.dat").write_text("time strobe\n0.0 0.0\n1e-9 zz\n2e-9 0.0\n")
 
 
