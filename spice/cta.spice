@@ -21,7 +21,7 @@ xmnd level_n vpre_n b vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 p
 xlevel_switch_p level_p reset vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xlevel_switch_nn level_n reset vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xlevel_switch_np level_n reset_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xct_a a vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=9 m=9
+xct_a a vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=11 m=11
 xct_b b vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=12 m=12
 * 43 fF with about 55 fF of drain, switch and latch gives a gain near 20
 xco out vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
@@ -57,7 +57,7 @@ xmnd_replica level_n_replica vpre_n b_replica vss sky130_fd_pr__nfet_01v8 L=1 W=
 xlevel_switch_p_replica level_p_replica reset vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xlevel_switch_nn_replica level_n_replica reset vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xlevel_switch_np_replica level_n_replica reset_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xct_a_replica a_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=9 m=9
+xct_a_replica a_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=11 m=11
 xct_b_replica b_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=12 m=12
 xco_replica outr vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
 xclamp_p_replica in_p_replica clamp vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
@@ -72,13 +72,12 @@ xswitch_b_replica b_replica reset sink_b_replica vss sky130_fd_pr__nfet_01v8 L=0
 xpark_a_replica a_replica power_down vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xpark_b_replica b_replica power_down vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* local bias from the sink's 0.5 uA copy
+* local bias from the sink's 0.5 uA copy; the mirror gates are left to the diodes in power-down,
+* because the drain switches already block the sources and a gate parked at a rail takes about
+* 1 us to return at 0.5 uA
 xbias_diode bias bias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xbias_copy vbn_local bias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xbias_unit vbn_local vbn_local vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-* the sink stops pulling bias in power-down; these hold both mirrors off, l = 0.25 um for leakage
-xpark_bias bias power_down_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xpark_vbn vbn_local power_down vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
 * local inverters, l = 0.25 um pfets for leakage in power-down
 xinv_reset_p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
@@ -87,7 +86,5 @@ xinv_clamp_p clamp_b clamp vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.
 xinv_clamp_n clamp_b clamp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xinv_precharge_p precharge_b precharge vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xinv_precharge_n precharge_b precharge vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xinv_power_down_p power_down_b power_down vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xinv_power_down_n power_down_b power_down vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
 .ends

@@ -12,8 +12,8 @@ bgen vdd ibias i = 1u * max(0, min(1, 1 - v(power_down) / {vdd}))
 rout vdd ibias 1g
 .ends
 
-* reference step: follows transfer, through 1 kOhm
-.subckt ref_source ref transfer vref=0.75 vstep=0.05
+* reference step: follows transfer, through 1 kOhm; 25 mV through 10 fF on 0.5 pF is 0.5 mV at the column
+.subckt ref_source ref transfer vref=0.75 vstep=0.025
 bstep drive 0 v = {vref} + {vstep} * max(0, min(1, v(transfer) / {vdd}))
 rout drive ref 1k
 .ends

@@ -47,7 +47,8 @@ def vth_sigma_mv(kind, width, length):
 def instrument(cell, text):
     """The cell's netlist with a shift on every device, and the list of (parameter, 3 sigma, label)."""
     lines, shifts = [], []
-    for line in text.splitlines():
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
         words = line.split()
         model = next((word for word in words if word.startswith("sky130_fd_pr__")), "")
         name = words[0].lower() if words else ""
