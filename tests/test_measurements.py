@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hatchreadout import column, conversions, powerdown, threshold, wakeup
+from hatchreadout import column, conversions, powerdown, settling, threshold, wakeup
 from hatchreadout.waveforms import MeasurementError, crossings, read, window_mean
 
 CASES = Path(__file__).parent / "cases"
@@ -152,3 +152,74 @@ def test_window_mean_of_ramp():
     assert window_mean(time, values, 0.5, 1.5) == pytest.approx(1.0)
     with pytest.raises(MeasurementError):
         window_mean(time, values, 1.0, 3.0)
+
+
+# column settling
+
+def settling_file(path, amplitude_mv, tau=30e-9, conversions=14, sleep_after=5):
+    """Phases as the sequencer places them, with col falling into even conversions and rising
+    into odd ones as amplitude * exp(-t / tau) from slot 18 of the conversion before."""
+    slot = 25e-9
+    step = 0.25e-9
+    starts, time = [], 1e-6
+    for index in range(conversions):
+        if index == sleep_after:
+            release = time + 100e-9
+            time += 2e-6
+        starts.append(time)
+        time += 20 * slot
+    grid = np.arange(0.0, time + 100e-9, step)
+
+    def phase(first, last):
+        wave = np.zeros_like(grid)
+        for start in starts:
+            wave[(grid >= start + first * slot) & (grid < start + last * slot)] = VDD
+        return wave
+
+    clamp, transfer, strobe = phase(0, 7), phase(11, 18), phase(17, 20)
+    valid = np.full_like(grid, VDD)
+    power_down = np.where((grid > starts[sleep_after] - 2e-6) & (grid < release), VDD, 0.0)
+    col = np.full_like(grid, 1.2)
+    for index, start in enumerate(starts):
+        sign = 1 if index % 2 == 0 else -1
+        since = grid - (start - 2 * slot)
+        inside = (since >= 0) & (grid < start + 18 * slot)
+        col[inside] += sign * amplitude_mv * 1e-3 * np.exp(-since[inside] / tau)
+    names = ("clamp", "transfer", "strobe", "valid", "power_down", "col", "top")
+    lines = ["time " + " ".join(names)]
+    for row in zip(grid, clamp, transfer, strobe, valid, power_down, col, col):
+        lines.append(" ".join(f"{value:.12g}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return amplitude_mv * np.exp(-(9 * slot - 2e-9) / tau), amplitude_mv * np.exp(-(13 * slot - 2e-9) / tau)
+
+
+def test_settling_known_residual(tmp_path):
+    path = tmp_path / "settling.dat"
+    at_opening, at_transfer = settling_file(path, 30.0)
+    values = dict(settling.measure(path, VDD))
+    assert values["residual_7_worst_mv"] == pytest.approx(at_opening, rel=0.02)
+    assert values["residual_11_worst_mv"] == pytest.approx(at_transfer, rel=0.05)
+    assert values["residual_7_01_mv"] == pytest.approx(at_opening, rel=0.02)
+    assert values["residual_7_02_mv"] == pytest.approx(-at_opening, rel=0.02)
+    assert values["residual_7_jot_difference_mv"] == pytest.approx(2 * at_opening, rel=0.02)
+
+
+def test_settling_slower_column_gives_larger_residual(tmp_path):
+    fast, slow = tmp_path / "fast.dat", tmp_path / "slow.dat"
+    settling_file(fast, 30.0, tau=25e-9)
+    settling_file(slow, 30.0, tau=50e-9)
+    fast_value = dict(settling.measure(fast, VDD))["residual_7_worst_mv"]
+    slow_value = dict(settling.measure(slow, VDD))["residual_7_worst_mv"]
+    assert slow_value > 20 * fast_value
+
+
+def test_settling_needs_wake_up(tmp_path):
+    path = tmp_path / "settling.dat"
+    settling_file(path, 30.0, sleep_after=1)
+    with pytest.raises(MeasurementError, match="before power-down"):
+        settling.measure(path, VDD)
+
+
+def test_settling_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        settling.measure(tmp_path / "absent.dat", VDD)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {reference branch} 0 -260 0 0 0.3 0.3 {}
-T {output branch, 1:4} 320 -260 0 0 0.3 0.3 {}
+T {output branch, 1:6} 320 -260 0 0 0.3 0.3 {}
 T {power-down} 640 -260 0 0 0.3 0.3 {}
 T {cta bias copy, 0.5 uA} 960 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -120 0 0 {name=Mbcas
@@ -50,14 +50,14 @@ C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 lab=vss}
 T {half a unit} 1090 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1060 110 0 0 {name=Rbias
 W=0.35
-L=184
+L=368
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1060 80 0 0 {name=l38 lab=sbias}
 C {devices/lab_pin.sym} 1060 140 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1040 110 0 0 {name=l40 lab=vss}
-T {200 k: 0.1 V at 0.5 uA} 1080 100 0 0 0.2 0.2 {}
+T {400 k: 0.2 V at 0.5 uA, as in the mirror} 1080 100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=col}
 C {devices/ipin.sym} -200 -160 0 0 {name=p2 lab=ibias}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=power_down}
@@ -96,25 +96,25 @@ C {devices/lab_pin.sym} 100 0 0 1 {name=l7 lab=vss}
 T {long unit: mirror matching, 1 uA near weak inversion} 130 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 110 0 0 {name=Rref
 W=0.35
-L=92
+L=184
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 80 0 0 {name=l8 lab=sref}
 C {devices/lab_pin.sym} 100 140 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 80 110 0 0 {name=l10 lab=vss}
-T {100 k: 0.1 V degeneration at 1 uA} 120 100 0 0 0.2 0.2 {}
+T {200 k: 0.2 V degeneration at 1 uA halves the mirror noise current} 120 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=Mcas
 L=0.5
-W=8
+W=12
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.036
-nrs=0.036
+ad=3.48
+pd=24.58
+as=3.48
+ps=24.58
+nrd=0.024
+nrs=0.024
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 420 -150 0 1 {name=l11 lab=col}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l12 lab=ibias}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l13 lab=mid}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l14 lab=vss}
-T {wide: low vgs keeps compliance near 0.45 V} 450 -140 0 0 0.2 0.2 {}
+T {wide: low vgs keeps compliance near 0.5 V} 450 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mout
 L=2
 W=2
 nf=1
-mult=4
+mult=6
 ad=0.58
 pd=4.58
 as=0.58
@@ -143,17 +143,17 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l15 lab=mid}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l16 lab=vbn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l17 lab=sout}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l18 lab=vss}
-T {four units for 4 uA} 450 -20 0 0 0.2 0.2 {}
+T {six units: 6 uA sets the follower gm for the column settling} 450 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 110 0 0 {name=Rout
 W=0.35
-L=92
+L=184
 model=res_high_po
 spiceprefix=X
-mult=4}
+mult=6}
 C {devices/lab_pin.sym} 420 80 0 0 {name=l19 lab=sout}
 C {devices/lab_pin.sym} 420 140 0 0 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 400 110 0 0 {name=l21 lab=vss}
-T {four unit resistors in parallel} 440 100 0 0 0.2 0.2 {}
+T {six unit resistors in parallel} 440 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -120 0 0 {name=Moffn
 L=0.15
 W=1

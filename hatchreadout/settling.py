@@ -1,0 +1,76 @@
+"""Column residual after each change of jot: col at the clamp opening and at the transfer
+against its level at the strobe, in conversions without a jot step."""
+import sys
+
+import numpy as np
+
+from .benchio import run
+from .conversions import EDGE_GUARD, SLOT
+from .waveforms import MeasurementError, crossings, read
+
+SIGNALS = ("clamp", "transfer", "strobe", "valid", "power_down", "col", "top")
+
+
+def residuals(waves, vdd, node="col"):
+    """(strobe time, level at slot 7 minus slot 17, slot 11 minus slot 17) in mV, one per valid conversion."""
+    half = vdd / 2
+    time = waves.time
+    clamp_fall = crossings(time, waves["clamp"], half, rising=False)
+    transfer_rise = crossings(time, waves["transfer"], half, rising=True)
+    found = []
+    for strobe in crossings(time, waves["strobe"], half, rising=True):
+        opening = clamp_fall[clamp_fall < strobe]
+        transfer = transfer_rise[transfer_rise < strobe]
+        if not len(opening) or not len(transfer):
+            continue
+        opening, transfer = opening[-1], transfer[-1]
+        if not (strobe - transfer < 7 * SLOT and transfer - opening < 5 * SLOT):
+            raise MeasurementError(f"phases out of order near {strobe * 1e6:.3f} us")
+        if waves.at("valid", strobe) < half:
+            continue
+        final = waves.at(node, strobe - EDGE_GUARD)
+        found.append((strobe,
+                      1e3 * (waves.at(node, opening - EDGE_GUARD) - final),
+                      1e3 * (waves.at(node, transfer - EDGE_GUARD) - final)))
+    return found
+
+
+def wake_release(waves, vdd):
+    falls = crossings(waves.time, waves["power_down"], vdd / 2, rising=False)
+    if not len(falls):
+        raise MeasurementError("power_down is never released")
+    return falls[-1]
+
+
+def measure(path, vdd):
+    waves = read(path, SIGNALS)
+    found = residuals(waves, vdd)
+    release = wake_release(waves, vdd)
+    after = [entry for entry in found if entry[0] > release]
+    before = [entry for entry in found if entry[0] < release]
+    if len(before) < 4 or len(after) < 8:
+        raise MeasurementError(f"{len(before)} valid conversions before power-down and {len(after)} after, "
+                               "4 and 8 needed")
+
+    lines = []
+    for index, (_, at_opening, at_transfer) in enumerate(found, start=1):
+        lines += [(f"residual_7_{index:02d}_mv", at_opening), (f"residual_11_{index:02d}_mv", at_transfer)]
+    opening = np.array([entry[1] for entry in found])
+    transfer = np.array([entry[2] for entry in found])
+    # the jots alternate, so the column rises into one parity and falls into the other
+    lines += [
+        ("residual_7_worst_mv", float(np.max(np.abs(opening)))),
+        ("residual_11_worst_mv", float(np.max(np.abs(transfer)))),
+        ("residual_7_jot_difference_mv", float(abs(np.mean(opening[0::2]) - np.mean(opening[1::2])))),
+        ("residual_7_wake_mv", abs(after[0][1])),
+        ("top_residual_7_worst_mv", float(np.max(np.abs([entry[1] for entry in residuals(waves, vdd, "top")])))),
+    ]
+    return lines
+
+
+def main():
+    return run(measure, "settling.dat")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
