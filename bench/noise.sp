@@ -12,8 +12,8 @@ xnoise_bias noise_ibias 0 vbias ibias_source
 xnoise_sink noise_col noise_ibias 0 noise_vbn vdd 0 sink
 xnoise_line noise_col noise_far column_line
 xnoise_jot noise_far noise_gate 0 vjot 0 jot
-xnoise_sampler noise_col noise_top noise_in vout_drive vdd vdd vdd 0 sampler
-cnoise_cs noise_top noise_in 1p
+xnoise_sampler noise_col noise_top vdd vdd 0 sampler
+cnoise_cs noise_top vout_drive 1p
 
 .tran 0.5n {stop_time}
 .control

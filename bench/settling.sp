@@ -11,7 +11,7 @@ vbias vbias 0 {vdd}
 
 * phases and sources
 xsequencer clk rst_n pd power_down reset clamp precharge track init transfer strobe valid vdd 0 sequencer_model
-xvpre vpre vpre_source
+xvpre vpre level_source level=0.78
 xibias ibias power_down vbias ibias_source
 
 * column line and two alternating jots
@@ -21,7 +21,7 @@ xjot_b far gate_b select_b_b vjot 0 jot
 
 * column path
 xsink col ibias power_down bias vdd 0 sink
-xsampler col top vpre vpre track clamp vdd 0 sampler
+xsampler col top track vdd 0 sampler
 cw_col col 0 10f
 cw_bias bias 0 15f
 

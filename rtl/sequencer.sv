@@ -133,10 +133,11 @@ module sequencer #(
         default: begin
           power_down <= 1'b0;
           reset <= count_next < COUNT_WIDTH'(RESET_END);
-          clamp <= count_next < COUNT_WIDTH'(CLAMP_END);
+          clamp <= count_next < COUNT_WIDTH'(CLAMP_END) || count_next >= COUNT_WIDTH'(TRANSFER_END);
           precharge <= count_next < COUNT_WIDTH'(PRECHARGE_END);
-          // The track gate stays on through the next jot's selection in slots 18 and 19,
-          // because opening it there left CS at the old jot's level to kick the column at slot 0.
+          // The track gate stays on and the clamp closes again at slot 18, so CS follows the
+          // next jot's selection with its far plates held; released at slot 0, CS would draw its
+          // change of charge from the column then.
           track <= 1'b1;
           transfer <= count_next >= COUNT_WIDTH'(TRANSFER_START)
                       && count_next < COUNT_WIDTH'(TRANSFER_END);

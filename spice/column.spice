@@ -2,7 +2,7 @@
 
 .subckt column col ibias vpre_p vpre_n vout ref power_down reset clamp precharge track strobe dout vdd vss
 xsink col ibias power_down bias vdd vss sink
-xsampler col top sampler_in vout track clamp vdd vss sampler
+xsampler col top track vdd vss sampler
 xcta top ref out outr vpre_p vpre_n vout bias reset clamp precharge power_down vdd vss cta
 xlatch out outr strobe dout vdd vss latch
 

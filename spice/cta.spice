@@ -26,10 +26,10 @@ xct_b b vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=12 m=12
 * 43 fF with about 55 fF of drain, switch and latch gives a gain near 20
 xco out vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
 
-* clamps: an nfet alone passes 0.3 V, a transmission gate 1 V
+* clamps: an nfet alone passes 0.2 V; at 1 V the pfet carries the clamp, 4 um for 20 kohm on 0.5 pF at ss_cold
 xclamp_p in_p clamp vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xclamp_nn in_n clamp vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xclamp_np in_n clamp_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xclamp_np in_n clamp_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 * out switch, minimum to keep injection and capacitance off out
 xpre_n out precharge vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xpre_p out precharge_b vout vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
@@ -62,7 +62,7 @@ xct_b_replica b_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=12 m=12
 xco_replica outr vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
 xclamp_p_replica in_p_replica clamp vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xclamp_nn_replica in_n_replica clamp vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xclamp_np_replica in_n_replica clamp_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xclamp_np_replica in_n_replica clamp_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xpre_n_replica outr precharge vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xpre_p_replica outr precharge_b vout vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 xsource_a_replica source_a_replica bias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1

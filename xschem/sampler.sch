@@ -5,14 +5,10 @@ V {}
 S {}
 E {}
 T {track gate} 0 -260 0 0 0.3 0.3 {}
-T {clamp gate} 400 -260 0 0 0.3 0.3 {}
 T {local inverters} 800 -260 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=col}
 C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=top}
-C {devices/iopin.sym} -200 -120 0 0 {name=p3 lab=in}
-C {devices/ipin.sym} -200 -80 0 0 {name=p4 lab=vpre}
 C {devices/ipin.sym} -200 -40 0 0 {name=p5 lab=track}
-C {devices/ipin.sym} -200 0 0 0 {name=p6 lab=clamp}
 C {devices/iopin.sym} -200 40 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -200 80 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -120 0 0 {name=Mtn
@@ -63,46 +59,6 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 70 0 1 {name=l9 lab=top}
 C {devices/lab_pin.sym} 200 130 0 1 {name=l10 lab=vss}
 T {wire-load estimate, top to CS} 230 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -120 0 0 {name=Mcn
-L=0.15
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 -150 0 1 {name=l11 lab=in}
-C {devices/lab_pin.sym} 460 -120 0 0 {name=l12 lab=clamp}
-C {devices/lab_pin.sym} 500 -90 0 1 {name=l13 lab=vpre}
-C {devices/lab_pin.sym} 500 -120 0 1 {name=l14 lab=vss}
-T {small: injection, matched by the replica clamp} 530 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=Mcp
-L=0.15
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 -30 0 1 {name=l15 lab=in}
-C {devices/lab_pin.sym} 460 0 0 0 {name=l16 lab=clamp_b}
-C {devices/lab_pin.sym} 500 30 0 1 {name=l17 lab=vpre}
-C {devices/lab_pin.sym} 500 0 0 1 {name=l18 lab=vdd}
-T {twice the nfet: opposite injection} 530 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -120 0 0 {name=Mitp
 L=0.25
 W=1
@@ -142,41 +98,3 @@ C {devices/lab_pin.sym} 900 -70 0 1 {name=l23 lab=track_b}
 C {devices/lab_pin.sym} 860 -40 0 0 {name=l24 lab=track}
 C {devices/lab_pin.sym} 900 -10 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 900 -40 0 1 {name=l26 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 880 60 0 0 {name=Micp
-L=0.25
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 860 60 0 0 {name=l28 lab=clamp}
-C {devices/lab_pin.sym} 900 90 0 1 {name=l29 lab=clamp_b}
-C {devices/lab_pin.sym} 900 60 0 1 {name=l30 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 140 0 0 {name=Micn
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905
-nrs=0.6905
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 900 110 0 1 {name=l31 lab=clamp_b}
-C {devices/lab_pin.sym} 860 140 0 0 {name=l32 lab=clamp}
-C {devices/lab_pin.sym} 900 170 0 1 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 900 140 0 1 {name=l34 lab=vss}

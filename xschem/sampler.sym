@@ -17,18 +17,9 @@ T {col} -95 -6 0 0 0.2 0.2 {}
 L 7 -120 20 -100 20 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=top dir=inout}
 T {top} -95 14 0 0 0.2 0.2 {}
-L 7 -120 40 -100 40 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=in dir=inout}
-T {in} -95 34 0 0 0.2 0.2 {}
-L 7 -120 60 -100 60 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=vpre dir=in}
-T {vpre} -95 54 0 0 0.2 0.2 {}
 L 7 -120 80 -100 80 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=track dir=in}
 T {track} -95 74 0 0 0.2 0.2 {}
-L 7 -120 100 -100 100 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=clamp dir=in}
-T {clamp} -95 94 0 0 0.2 0.2 {}
 L 7 -120 120 -100 120 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=vdd dir=inout}
 T {vdd} -95 114 0 0 0.2 0.2 {}
