@@ -99,3 +99,23 @@ The B-side currents return through VOUT, which the A-side currents feed.
 **Noise**, referred to the column, at ff_hot. CTA nodes 2·kT·Σ(CT·n·f)/(Σ CT·f)² with f = 0.58 and ΣCT = 5 pF, about 75 uV. Clamps of main and replica after partial auto-zero, about 55 uV. Sink, about 35 uV after its filter. Output and latch over a gain of 20, about 20 uV. Together about 102 uV against 120 uV.
 
 **Mismatch**. The tails depend on CT, n and t0 but not on threshold, so MP and MN mismatch enters only through the start current and the drain conductance. The latch offset over the gain (2.5 mV over 20) is 0.13 mV, the reset sources (2 % on I_R moves t0) about 0.02 mV, the clamps' injection about 0.02 mV, and the MIM capacitors under 0.01 mV. The target is 0.2 mV on the schematic, and each share is measured by shifting each device by three kit sigmas.
+
+Layout
+------
+
+The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets. MP and MN are each split into two halves and placed ABBA with their replica halves. CT_A, CT_B and CO of main and replica share one array of 0.25 pF units with a common vss bottom plate. Its four rows run main, replica, replica, main, each row is point-symmetric with its partner, and a ring of dummy units with both plates on vss surrounds it. The single units of CT_A and CT_A', and the two CO units, sit in the centre column. The coupling and reference capacitors of main and replica stand side by side in one row in the order CS_P, CS_P', CS_N, CS_N', CS_N', CS_N, CS_P', CS_P. Nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the left edge, where the ports are labelled.
+
+==================================  ======================
+Figure (extracted)                  Value
+==================================  ======================
+Width x height                      229 um x 194 um
+Area                                44,345 um2
+Wiring on out, outr                 108 fF, 115 fF
+Wiring on in_p, in_n                95 fF, 111 fF
+Wiring on top                       68 fF
+Coupling out to outr                20 fF
+Coupling a to b                     59 fF (replica 65 fF)
+Power-down current, ff_hot          0.16 nA
+==================================  ======================
+
+The wiring on ``out`` is about twice the 55 fF of drain, switch and latch capacitance that CO was sized against, so the gain is lower on the extracted cell than on the schematic. Most of it comes from the long metal2 buses to the trunks and from the metal5 tracks that cross the units of CT_A and CT_B.
