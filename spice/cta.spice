@@ -13,29 +13,31 @@ xcref_n ref in_n sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 * L = 1 um for gm/gds over 100 on out; W = 20 um keeps A under vdd - 0.18 V at 4 uA, ss_cold
 xmp out in_p a a sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xmn out in_n b vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-* a tenth of mp and mn, so they take a small share of the reset current
-xmpd level_p vpre_p a a sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xmnd level_n vpre_n b vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+* a fortieth of mp and mn, so their own mismatch moves little of the reset current
+xmpd level_p vpre_p a a sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xmnd level_n vpre_n b vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 * ct_a/ct_b near n_n/n_p balances the two tails on out, 2.24 pF and 3 pF
 * level shifters act in reset alone, so their own mismatch never reaches the transfer
 xlevel_switch_p level_p reset vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xlevel_switch_nn level_n reset vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xlevel_switch_np level_n reset_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xct_a a vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=11 m=11
-xct_b b vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=12 m=12
+xlevel_switch_np level_n reset_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xct_a a vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=9 m=9
+xct_b b vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=14 m=14
 * 43 fF with about 55 fF of drain, switch and latch gives a gain near 20
 xco out vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
 
-* clamps: an nfet alone passes 0.2 V; at 1 V the pfet carries the clamp, 4 um for 20 kohm on 0.5 pF at ss_cold
+* clamps: an nfet alone passes 0.2 V. At 1 V the pfet carries the clamp, in its own well on vpre_n
+* because body effect leaves it too weak at ss_cold, and 6 um wide so its injection cancels the nfets' on top
 xclamp_p in_p clamp vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xclamp_nn in_n clamp vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xclamp_np in_n clamp_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-* out switch, minimum to keep injection and capacitance off out
-xpre_n out precharge vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xpre_p out precharge_b vout vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+xclamp_np in_n clamp_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
+* out switch: its resistance times the net tail current at release sets out, so not minimum
+xpre_n out precharge vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xpre_p out precharge_b vout vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* reset sources: 8 copies of the bias diode, 4 uA for 100 ns returns about 1.4 times the tail charge
-xsource_a source_a bias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+* reset sources: 12 copies of the bias diode, 6 uA on the A side brings MP within about 10 % of the
+* reset current by the end of reset, so the start depends little on the charge returned; 4 uA on the B side
+xsource_a source_a bias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=4 ad=3.48 as=4.35 pd=27.16 ps=30.16 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 mult=1 m=1
 * l = 0.25 um for leakage in power-down
 xswitch_a a reset_b source_a vdd sky130_fd_pr__pfet_01v8 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xsink_b sink_b vbn_local vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
@@ -52,20 +54,20 @@ xcref_p_replica in_p_replica vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xcref_n_replica in_n_replica vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xmp_replica outr in_p_replica a_replica a_replica sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xmn_replica outr in_n_replica b_replica vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-xmpd_replica level_p_replica vpre_p a_replica a_replica sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xmnd_replica level_n_replica vpre_n b_replica vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xmpd_replica level_p_replica vpre_p a_replica a_replica sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xmnd_replica level_n_replica vpre_n b_replica vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xlevel_switch_p_replica level_p_replica reset vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xlevel_switch_nn_replica level_n_replica reset vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xlevel_switch_np_replica level_n_replica reset_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xct_a_replica a_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=11 m=11
-xct_b_replica b_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=12 m=12
+xlevel_switch_np_replica level_n_replica reset_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xct_a_replica a_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=9 m=9
+xct_b_replica b_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=14 m=14
 xco_replica outr vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
 xclamp_p_replica in_p_replica clamp vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xclamp_nn_replica in_n_replica clamp vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xclamp_np_replica in_n_replica clamp_b vpre_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xpre_n_replica outr precharge vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xpre_p_replica outr precharge_b vout vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
-xsource_a_replica source_a_replica bias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xclamp_np_replica in_n_replica clamp_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
+xpre_n_replica outr precharge vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xpre_p_replica outr precharge_b vout vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xsource_a_replica source_a_replica bias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=4 ad=3.48 as=4.35 pd=27.16 ps=30.16 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 mult=1 m=1
 xswitch_a_replica a_replica reset_b source_a_replica vdd sky130_fd_pr__pfet_01v8 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xsink_b_replica sink_b_replica vbn_local vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
 xswitch_b_replica b_replica reset sink_b_replica vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
@@ -75,8 +77,8 @@ xpark_b_replica b_replica power_down vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
 * local bias from the sink's 0.5 uA copy; the mirror gates are left to the diodes in power-down,
 * because the drain switches already block the sources and a gate parked at a rail takes about
 * 1 us to return at 0.5 uA
-xbias_diode bias bias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xbias_copy vbn_local bias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xbias_diode bias bias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xbias_copy vbn_local bias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbias_unit vbn_local vbn_local vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * local inverters, l = 0.25 um pfets for leakage in power-down

@@ -9,16 +9,16 @@ T {output branch, 1:6} 320 -260 0 0 0.3 0.3 {}
 T {power-down} 640 -260 0 0 0.3 0.3 {}
 T {cta bias copy, 0.5 uA} 960 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -120 0 0 {name=Mbcas
-L=0.5
-W=2
+L=1
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 1060 -150 0 1 {name=l30 lab=bias}
 C {devices/lab_pin.sym} 1020 -120 0 0 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} 1060 -90 0 1 {name=l32 lab=bmid}
 C {devices/lab_pin.sym} 1060 -120 0 1 {name=l33 lab=vss}
-T {cascode keeps the cta's reset switching off vbn} 1090 -140 0 0 0.2 0.2 {}
+T {cascode keeps the cta's reset switching off vbn; small, so its source sits low enough to leave it saturated with bias at 0.5 V} 1090 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=Mbias
 L=2
 W=1
