@@ -35,8 +35,8 @@ xclamp_np in_n clamp_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=
 xpre_n out precharge vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xpre_p out precharge_b vout vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* reset sources: 12 copies of the bias diode, 6 uA on the A side brings MP within about 10 % of the
-* reset current by the end of reset, so the start depends little on the charge returned; 4 uA on the B side
+* reset sources: 6 uA on the A side brings MP within about 10 % of its source current by the end
+* of reset, so the start depends little on the charge returned; 4 uA on the B side
 xsource_a source_a bias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=4 ad=3.48 as=4.35 pd=27.16 ps=30.16 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 mult=1 m=1
 * l = 0.25 um for leakage in power-down
 xswitch_a a reset_b source_a vdd sky130_fd_pr__pfet_01v8 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
@@ -74,12 +74,16 @@ xswitch_b_replica b_replica reset sink_b_replica vss sky130_fd_pr__nfet_01v8 L=0
 xpark_a_replica a_replica power_down vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xpark_b_replica b_replica power_down vout vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* local bias from the sink's 0.5 uA copy; the mirror gates are left to the diodes in power-down,
-* because the drain switches already block the sources and a gate parked at a rail takes about
-* 1 us to return at 0.5 uA
+* local bias from the sink's 0.5 uA copy
+* the mirror gates are left to their diodes in power-down, because the drain switches already
+* block the sources and a gate parked at a rail takes about 1 us to return at 0.5 uA
 xbias_diode bias bias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbias_copy vbn_local bias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbias_unit vbn_local vbn_local vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+* the source and sink drains jump when their switches close and kick these gates through the
+* overlap capacitance; these cancel most of it from the opposite edge of the switch signals
+xcomp_bias bias reset sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1 m=1
+xcomp_vbn vbn_local reset_b sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1 m=1
 
 * local inverters, l = 0.25 um pfets for leakage in power-down
 xinv_reset_p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
