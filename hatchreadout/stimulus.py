@@ -13,7 +13,7 @@ RESET_RELEASE = 105e-9
 # rst_n passes two synchroniser flops and then pd two more, while pd alone passes two
 RELEASE_LATENCY_EDGES = 5
 WAKE_LATENCY_EDGES = 3
-SETTLE_SLOTS = 20
+SETTLE_SLOTS = 28
 EDGE = 1e-9
 
 # follower thresholds differ by this much between the two alternating jots

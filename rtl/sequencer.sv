@@ -1,6 +1,6 @@
 module sequencer #(
   parameter int SLOTS = 20,
-  parameter int SETTLE_SLOTS = 20
+  parameter int SETTLE_SLOTS = 28
 ) (
   input  logic clk,
   input  logic rst_n,
