@@ -8,9 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist stimulus column test clean
 
-all: netlist rtl stimulus
+all: netlist rtl stimulus layout
 
 include rtl/rtl.mk
+include layout/cta.mk
 
 netlist: $(NETLISTS)
 
