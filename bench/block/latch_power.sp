@@ -1,8 +1,6 @@
 latch supply current over seven conversions and leakage with the strobe held low
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/latch.spice
-.param vdd=1.8
-.temp 27
 .option num_threads=1
 .param vpre=0.75 step=5m
 
@@ -19,8 +17,8 @@ Vinp inp_source 0 pulse({vpre+step/2} {vpre-step/2} 500n 1n 1n 499n 1000n 4)
 Vinn inn_source 0 pulse({vpre-step/2} {vpre+step/2} 500n 1n 1n 499n 1000n 4)
 Rinp inp_source inp 1meg
 Rinn inn_source inn 1meg
-Cinp inp 0 50f
-Cinn inn 0 50f
+Cinp inp 0 60f
+Cinn inn 0 60f
 
 * next stage and wire, estimate
 Cdout dout 0 10f
