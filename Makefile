@@ -12,6 +12,7 @@ all: netlist rtl stimulus layout
 
 include rtl/rtl.mk
 include layout/cta.mk
+include layout/latch.mk
 
 netlist: $(NETLISTS)
 
