@@ -60,6 +60,13 @@ def measure(path, vdd, intended=COLUMN_BITS):
     thresholds = [conv.transfer_gain(differences[parity::2], found[parity::2])[1] for parity in (0, 1)]
     lines += [("threshold_first_jot_mv", thresholds[0]), ("threshold_second_jot_mv", thresholds[1]),
               ("jot_threshold_difference_mv", abs(thresholds[0] - thresholds[1]))]
+
+    # threshold after a 1 less threshold after a 0: what the cta keeps of the previous conversion;
+    # the discarded init conversion before the pattern has no step
+    earlier = (0,) + tuple(intended[:-1])
+    after = [[index for index, bit in enumerate(earlier) if bit == value] for value in (0, 1)]
+    previous = [conv.transfer_gain(differences[group], [found[index] for index in group])[1] for group in after]
+    lines.append(("memory_mv", previous[1] - previous[0]))
     for index, (conversion, difference) in enumerate(zip(found, differences), start=1):
         lines += [
             (f"a_reset_{index:02d}_v", waves.at("a", conversion.reset_end)),

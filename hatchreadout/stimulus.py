@@ -23,7 +23,9 @@ ROW_LEVELS = (0.0, 0.010, -0.010, 0.005)
 # the follower gain sits near 0.99, so the gate moves a little more than the column
 GATE_STEP = 1.01e-3
 
-COLUMN_BITS = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0)
+# each jot sees every pair of previous and present bit twice, so a memory of the previous
+# decision cannot pass for a difference between the jots
+COLUMN_BITS = (0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0)
 WAKEUP_BEFORE = (0, 1, 0, 1)
 WAKEUP_AFTER = (0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
 WAKEUP_SLEEP = 2e-6

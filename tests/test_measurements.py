@@ -35,6 +35,13 @@ def test_column_threshold_per_jot(case, first, second):
     assert values["threshold_first_jot_mv"] == pytest.approx(first, abs=1e-3)
     assert values["threshold_second_jot_mv"] == pytest.approx(second, abs=1e-3)
     assert values["jot_threshold_difference_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert values["memory_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_column_memory_kept_apart_from_jots():
+    values = figures(column, "column_memory.dat")
+    assert values["memory_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert values["jot_threshold_difference_mv"] == pytest.approx(0, abs=1e-3)
 
 
 def test_column_flipped_polarity():

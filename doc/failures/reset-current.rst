@@ -1,8 +1,6 @@
 A-side reset current above its design value
 ===========================================
 
-The cta block testbench (schematic, tt) measured 10.1 uA into A during reset against the 8 uA design value, and the cell drew 6.2 uA from vdd on average against the 3.2 uA budgeted for the reset currents. VPRE took in 1.1 uA net, because the A currents exceed the B currents.
+The first cut's cta block testbench (schematic, tt) measured 10.1 uA into A during reset against the 8 uA design value, because its pfet mirror held its gate between resets and charge sharing pulled the held gate down when reset rose.
 
-Cause: the pfet mirror holds its gate between resets. When reset rises, charge sharing pulls the held gate down, and it has not recovered within the 100 ns of reset.
-
-This is not fixed and costs active power. The column testbench prints the supply powers separately (power_vdd_uw, power_vpre_uw).
+Fix: the reset sources are biased continuously from the bias diode and switched at their drains, so their gates are not held. The drain switching still kicks the gates through the overlap capacitance, which is treated in the note on mirror drain kicks.

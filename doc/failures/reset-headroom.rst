@@ -1,8 +1,8 @@
 Reset headroom at ss_cold
 =========================
 
-The cta headroom testbench (bench/block/cta_headroom.sp, schematic, ss_cold) misses the plan's headroom budget: A sits 37 mV below VDD, B at 97 mV, and the A source and B sink keep 31 mV and 16 mV across them. The A current falls to 3.2 uA. At tt the B sink also runs with only 38 mV across it.
+The first cut's cta headroom testbench (schematic, ss_cold) missed the plan's headroom budget: A sat 37 mV below VDD, B at 97 mV, and the A source and B sink kept 31 mV and 16 mV across them. The column decided 81 % correctly at ss_cold.
 
-Cause: at 8 uA the level shifts of MP (with MPD) and MN (with MND) add up to about 1.55 V at ss_cold, against a 1.62 V supply. Lengthening MP and MN for gain raised A by a further 0.1 V. The degenerated B sink needs about 0.2 V, which B never offers.
+Cause: with one gate node, A - B is |VGS| of MP plus VGS of MN at the reset current, about 1.55 V at ss_cold, against at most 1.32 V that 1.62 V allows with 0.1 V across each source and 50 mV of margin.
 
-This is not fixed. Decisions at ss_cold were still correct in the cta block testbench, but the start condition then depends on history. Candidates are wider MP and MN, a lower reset current with a longer reset, and an undegenerated B sink.
+Fix: the gate is split. MP's gate in_p is clamped to VPRE_P = 0.20 V and MN's gate in_n to VPRE_N = 0.97 V, each through its own 0.5 pF from top, so A - B falls by 0.77 V. The B sink lost its degeneration. In the column testbench at ss_cold (schematic) A ends the reset at 1.301 V and B at 0.298 V, so the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V, and the column decides 100 % correctly at every corner.

@@ -35,7 +35,7 @@ def conversion_rows(start, step_mv, decision, previous, valid, col, strobe=True,
     return rows, state["col"]
 
 
-def build(bits, decisions, valid, start=1e-6, gaps=None, thresholds=(0.5, 0.5)):
+def build(bits, decisions, valid, start=1e-6, gaps=None, thresholds=(0.5, 0.5), memory=0.0):
     """Rows for a run of conversions; gaps maps a conversion index to idle time before it."""
     rows, previous, previous_valid, col = [], None, 0, 1.0
     time = start
@@ -49,7 +49,7 @@ def build(bits, decisions, valid, start=1e-6, gaps=None, thresholds=(0.5, 0.5)):
             rows.append((time + EDGE, last))
             time += gap
         conversion, col = conversion_rows(time, bit, decision, previous, is_valid, col, strobe=not gap,
-                                          threshold_mv=thresholds[index % 2])
+                                          threshold_mv=thresholds[index % 2] + memory * (previous or 0))
         col += 0.03 if index % 2 == 0 else -0.03
         # the row before slot 0 still belongs to the previous conversion
         for position, (row_time, state) in enumerate(conversion):
@@ -103,16 +103,17 @@ def column_signal(name, time, state):
 
 COLUMN = ("strobe", "transfer", "reset", "valid", "dout", "col", "a", "b", "ar", "br", "out", "outr",
           "i_vdd", "i_jot", "p_vdd", "p_vpre_p", "p_vpre_n", "p_vout", "p_ref", "p_vbias")
-COLUMN_BITS = (0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0)
+COLUMN_BITS = (0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0)
 
 
-def column_case(name, bits, decisions, steps=None, thresholds=(0.5, 0.5)):
+def column_case(name, bits, decisions, steps=None, thresholds=(0.5, 0.5), memory=0.0):
     """An init conversion, then the valid ones; steps default to the intended bits.
 
     thresholds are those of the jot of the init conversion and of the other jot.
     """
     steps = [1.0 * bit for bit in bits] if steps is None else steps
-    rows = build((0,) + tuple(steps), (0,) + tuple(decisions), (0,) + (1,) * len(bits), thresholds=thresholds)
+    rows = build((0,) + tuple(steps), (0,) + tuple(decisions), (0,) + (1,) * len(bits), thresholds=thresholds,
+                 memory=memory)
     write(name, rows, COLUMN, column_signal)
 
 
@@ -167,6 +168,7 @@ def powerdown_case(name, currents_na):
 def main():
     column_case("column_correct.dat", COLUMN_BITS, COLUMN_BITS)
     column_case("column_jots_apart.dat", COLUMN_BITS, COLUMN_BITS, thresholds=(0.4, 0.6))
+    column_case("column_memory.dat", COLUMN_BITS, COLUMN_BITS, memory=0.2)
     column_case("column_jots_apart_swapped.dat", COLUMN_BITS, COLUMN_BITS, thresholds=(0.6, 0.4))
     column_case("column_flipped.dat", COLUMN_BITS, [1 - bit for bit in COLUMN_BITS])
     column_case("column_stuck_low.dat", COLUMN_BITS, [0] * len(COLUMN_BITS))
