@@ -103,19 +103,24 @@ The B-side currents return through VOUT, which the A-side currents feed.
 Layout
 ------
 
-The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets. MP and MN are each split into two halves and placed ABBA with their replica halves. CT_A, CT_B and CO of main and replica share one array of 0.25 pF units with a common vss bottom plate. Its four rows run main, replica, replica, main, each row is point-symmetric with its partner, and a ring of dummy units with both plates on vss surrounds it. The single units of CT_A and CT_A', and the two CO units, sit in the centre column. The coupling and reference capacitors of main and replica stand side by side in one row in the order CS_P, CS_P', CS_N, CS_N', CS_N', CS_N, CS_P', CS_P. Nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the left edge, where the ports are labelled.
+The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the two pfets on vpre_n (the in_n clamp pfet and the level switch, in main and replica) each have their own n-well on vpre_n. MP and MN are each split into two halves and placed ABBA with their replica halves, and the out switches stand beside them. CO and CO' sit between the nfet and pfet rows next to the drains. ``out`` and ``outr`` each run on their own metal2 tracks at the foot of the transistor buses, joined by one metal3 strap from the nfet to the pfet drains, where the ports are labelled. A vss or vdd track lies between them, and ``a`` and ``b`` are two tracks or more away.
 
-==================================  ======================
-Figure (extracted)                  Value
-==================================  ======================
-Width x height                      229 um x 194 um
-Area                                44,345 um2
-Wiring on out, outr                 108 fF, 115 fF
-Wiring on in_p, in_n                95 fF, 111 fF
-Wiring on top                       68 fF
-Coupling out to outr                20 fF
-Coupling a to b                     59 fF (replica 65 fF)
-Power-down current, ff_hot          0.16 nA
-==================================  ======================
+CT_A and CT_B of main and replica share one array of 0.25 pF units with a common vss bottom plate. Its four rows run main, replica, replica, main, each row is point-symmetric with its partner, and a ring of dummy units with both plates on vss surrounds it. The single units of CT_A and CT_A' sit in the centre column, and two dummies hold the other two places there. The reference and compensation capacitors stand at the left end of the coupling row, so ``ref``, ``bias`` and ``vbn_local`` stay short and away from ``top``. The coupling capacitors follow in the order CS_P, CS_P', CS_N, CS_N', CS_N', CS_N, CS_P', CS_P. The other nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the left edge. The gate nets take the last bus tracks with an empty track before each, and the trunks of ``in_p`` and ``in_n`` are far apart.
 
-The wiring on ``out`` is about twice the 55 fF of drain, switch and latch capacitance that CO was sized against, so the gain is lower on the extracted cell than on the schematic. Most of it comes from the long metal2 buses to the trunks and from the metal5 tracks that cross the units of CT_A and CT_B.
+====================================  ======================
+Figure (extracted)                    Value
+====================================  ======================
+Width x height                        235.8 um x 207.3 um
+Area                                  48,868 um2
+Wiring on out, outr                   31.4 fF, 33.4 fF
+Wiring on in_p, in_n                  77.4 fF, 108.1 fF
+Wiring on top                         67.9 fF
+Wiring on a, b                        285 fF, 339 fF
+Coupling out to outr                  0.3 fF
+Coupling in_p to in_n                 1.6 fF
+Coupling out to a, b                  3.7 fF, 1.9 fF
+Coupling a to b                       63 fF (replica 69 fF)
+Power-down current, ff_hot            0.16 nA
+====================================  ======================
+
+The wiring on ``out`` and ``outr`` is within the 55 fF that CO was sized against. Most of the rest on ``a`` and ``b`` is the metal5 tracks across the array and the array's own fringe, which add to CT_A and CT_B.

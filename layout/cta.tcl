@@ -102,7 +102,7 @@ set nfets {
 # trunks on metal4 at the left, spaced wider where a metal5 track lands
 # in_p and in_n stay apart, with quiet trunks between
 set ports {top ref out outr vpre_p vpre_n vout bias reset clamp precharge power_down vdd vss}
-set wide_nets {in_p top ref in_p_replica a a_replica b b_replica in_n_replica vss in_n}
+set wide_nets {in_p top in_p_replica ref a a_replica b b_replica in_n_replica vss in_n}
 set narrow_nets {vdd vpre_p vpre_n vout bias reset clamp precharge power_down
     reset_b clamp_b precharge_b vbn_local source_a source_a_replica
     sink_b sink_b_replica level_p level_n level_p_replica level_n_replica}
@@ -110,7 +110,9 @@ set narrow_nets {vdd vpre_p vpre_n vout bias reset clamp precharge power_down
 # out and outr stay local to the drains, out switches and CO, on their own tracks
 set local_nets {out outr}
 set channel_front {out vss vdd outr vout}
-set channel_back {in_p in_p_replica}
+# the gate nets go last, each with an empty track before it, because a long
+# neighbour such as clamp_b or level_n kicks one gate and not its replica
+set channel_back {- in_p - in_p_replica - in_n - in_n_replica}
 
 proc u {x} {return [expr {round($x * 200)}]}
 proc um {x} {return [expr {$x / 200.0}]}
@@ -221,14 +223,22 @@ proc channel {taps y0 direction stub bus tap_via {front {}} {back {}}} {
     array unset channel_tracks
     set present [lsort -unique [lmap t $taps {lindex $t 0}]]
     set nets {}
-    foreach net $front {if {$net in $present} {lappend nets $net}}
+    foreach net $front {if {$net in $present || $net eq "-"} {lappend nets $net}}
     foreach net $present {if {$net ni $front && $net ni $back} {lappend nets $net}}
-    foreach net $back {if {$net in $present} {lappend nets $net}}
+    set blank 0
+    foreach net $back {
+        if {$net eq "-"} {set blank 1; continue}
+        if {$net ni $present || $net in $front} continue
+        if {$blank} {lappend nets -}
+        lappend nets $net
+        set blank 0
+    }
     set pitch [expr {$bus eq "metal2" ? 0.7 : 1.0}]
     set width [expr {$bus eq "metal2" ? 0.3 : 0.5}]
     set stub_width [expr {$stub eq "metal1" ? 0.26 : 0.5}]
     set track 0
     foreach net $nets {
+        if {$net eq "-"} {incr track; continue}
         set y [expr {$y0 + $direction * $track * $pitch}]
         set local [expr {$net in $local_nets}]
         set channel_tracks($net) $y
@@ -276,7 +286,7 @@ foreach net $narrow_nets {
 set taps_up {}
 set taps_down {}
 lassign [device_row nfet_01v8 $nfets 0 0] nfet_end nfet_top
-set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1]
+set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1 {} $channel_back]
 set y [channel $taps_up [expr {$nfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back]
 set vss_track $channel_tracks(vss)
 
@@ -285,9 +295,9 @@ set co_y [expr {$y + 1.0 + $co_size / 2.0 + 0.5}]
 set taps_up {}
 set taps_down {}
 set gate_nets [lsort -unique [lmap {inst key d g s b} $pfets {set g}]]
-set pfet_base [expr {$co_y + $co_size / 2.0 + 3.5 + 0.7 * [llength $gate_nets]}]
+set pfet_base [expr {$co_y + $co_size / 2.0 + 3.5 + 0.7 * ([llength $gate_nets] + 4)}]
 lassign [device_row pfet_01v8 $pfets 0 $pfet_base] pfet_end pfet_top
-channel $taps_down [expr {$pfet_base - 1.5}] -1 metal1 metal2 via1
+channel $taps_down [expr {$pfet_base - 1.5}] -1 metal1 metal2 via1 {} $channel_back
 set y [channel $taps_up [expr {$pfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back]
 
 # coupling and reference capacitors, main beside replica
@@ -367,15 +377,9 @@ foreach {inst topnet bottomnet} $coupling {
 set cap_row_y [expr {$y + 10.0 + $unit_size / 2.0}]
 set taps_up {}
 set taps_down {}
-set x [expr {2.0 + $unit_size / 2.0}]
-set count 0
-foreach inst $order {
-    lassign $cap_nets($inst) topnet bottomnet
-    lassign [place_cap $unit_size ${inst}_[incr count] $x $cap_row_y] bx by
-    lappend taps_up [list $topnet $x [expr {$cap_row_y}]]
-    lappend taps_down [list $bottomnet $bx $by]
-    set x [expr {$x + $unit_size + 4.0}]
-}
+# small capacitors at the left end, so ref, bias and vbn_local stay short and
+# away from top; a parasitic from ref to top would kick the column at the transfer
+set x 4.0
 foreach {inst side topnet bottomnet} [list \
     cref_p $cref_size ref in_p cref_p_replica $cref_size in_p_replica vss \
     cref_n $cref_size ref in_n cref_n_replica $cref_size in_n_replica vss \
@@ -385,10 +389,19 @@ foreach {inst side topnet bottomnet} [list \
     lappend taps_down [list $bottomnet $bx $by]
     set x [expr {$x + $side + 4.0}]
 }
+set x [expr {$x + $unit_size / 2.0}]
+set count 0
+foreach inst $order {
+    lassign $cap_nets($inst) topnet bottomnet
+    lassign [place_cap $unit_size ${inst}_[incr count] $x $cap_row_y] bx by
+    lappend taps_up [list $topnet $x [expr {$cap_row_y}]]
+    lappend taps_down [list $bottomnet $bx $by]
+    set x [expr {$x + $unit_size + 4.0}]
+}
 set half [expr {$unit_size / 2.0}]
 channel $taps_down [expr {$cap_row_y - $half - 2.0}] -1 metal4 metal3 via3 \
-    {in_p in_p_replica vss in_n_replica in_n}
-set y [channel $taps_up [expr {$cap_row_y + $half + 2.0}] 1 metal4 metal3 via3]
+    {in_p - in_p_replica vss in_n_replica - in_n}
+set y [channel $taps_up [expr {$cap_row_y + $half + 2.0}] 1 metal4 metal3 via3 {top bias vbn_local ref}]
 
 # tail array: rows main, replica, replica, main, each point-symmetric with its
 # partner, and a ring of dummies with both plates on vss

@@ -15,3 +15,26 @@ Column step check with the extracted cta
 ----------------------------------------
 
 ``signoff sim signoff/hatchreadout.toml column --corner tt -j 1`` with the extracted cta stopped in the column post with "conversion 0: column step -0.6914 mV, intended 0.0 mV". The same command with ``--schematic`` stopped on "conversion 1: column step -0.8962 mV, intended -1.0 mV", so the column step check already fails at tt on the schematic and the layout is not its first cause. The extraction adds about 70 to 110 fF of wiring on ``top``, ``in_p`` and ``in_n``, which loads the column further. This stays open until the column settles on the schematic.
+
+Second cta layout
+=================
+
+Bottom-plate buses on the pfet trunk vias
+-----------------------------------------
+
+With the compensation capacitors added, the bottom-plate channel under the coupling row grew to seven metal3 buses and reached down to the metal3 landings of the pfet trunk vias. ``signoff extract signoff/cta.toml cta`` reported "port vpre_n also has 1 cap_mim_m3_1 bottom plate ... unmatched nets of the schematic: reset_b", a short of reset_b to vpre_n. The coupling row now starts 4 um higher.
+
+CO beside its strap
+-------------------
+
+The first placement of CO 3.1 um from the metal3 strap of ``out`` failed ``signoff run signoff/cta.toml`` with capm.2b_a in KLayout and "MiM cap spacing to unrelated metal3 < 1.34um (capm.11)" in Magic. CO now stands 4.2 um from the strap.
+
+Gate buses beside switching nets
+--------------------------------
+
+With the gate nets in alphabetical bus order, ``in_n`` ran beside ``clamp_b`` (18 fF) and ``in_n_replica`` beside ``level_n`` (16 fF), with nothing alike on the other side. ``signoff sim signoff/hatchreadout.toml column --corner tt -j 1`` on the extracted cta stopped with "conversion 0: column step -0.1270 mV, intended 0.0 mV", and at ss_cold it gave 50 % correct with ``out`` about 280 mV under ``outr`` at the strobe. The gate nets now take the last tracks, each after an empty one, and the column step check passes at tt (+0.02 to +0.03 mV).
+
+Main and replica out of balance
+-------------------------------
+
+After that fix the column on the extracted cta still gives 50 % correct at tt, ss_cold and ff_hot, with offsets of 4.5 to 7.6 mV and gains of 13.6 to 16.0 (schematic: 100 %, 0.55 to 0.61 mV, 18.8 to 23.4). At the end of reset ``a`` is 3 mV under ``a_replica`` at tt, and ``out`` ends 70 to 90 mV under ``outr`` at the strobe. The extracted couplings of main and replica still differ (``in_n`` to vpre_n 15.5 fF against 7.1 fF, ``a`` to ``b`` 63 fF against 69 fF, ``top`` 24 fF on each main gate). This stays open.
