@@ -2,13 +2,14 @@
 
 .subckt cta top ref out outr vpre_p vpre_n vout bias reset clamp precharge power_down vdd vss
 
-* main: coupling from top, 0.5 pF per gate keeps the column load at 1 pF
+* main: coupling from top, 0.5 pF per gate keeps the column load at 1 pF; every gate
+* node takes the top plate, away from the substrate, in main and replica alike
 * capacitors in units of 0.25 pF for the common-centroid array
-xcs_p top in_p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=2 m=2
-xcs_n top in_n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=2 m=2
+xcs_p in_p top sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=2 m=2
+xcs_n in_n top sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=2 m=2
 * reference, 10 fF on 0.5 pF: 25 mV on ref moves each gate as 0.5 mV on the column
-xcref_p ref in_p sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
-xcref_n ref in_n sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+xcref_p in_p ref sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+xcref_n in_n ref sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 
 * L = 1 um for gm/gds over 100 on out; W = 20 um keeps A under vdd - 0.18 V at 4 uA, ss_cold
 xmp out in_p a a sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
