@@ -1,7 +1,8 @@
-# latch layout, mirror-symmetric about the tail devices: an nfet row with its
-# gates below and a pfet row with its gates above, both facing one channel of
-# met2 tracks for their diffusion nets, and met3 lines joining the channels.
-# Run from the project root with the kit's magicrc; writes build/layout/latch.gds
+# latch layout, a mirror image about x = 0 except for the strobe inverters at
+# the two ends; only the left half is listed and the right half is drawn from
+# it with the nets exchanged, and the input pair is a cross quad below the vss
+# rail. Run from the project root with the kit's magicrc; writes
+# build/layout/latch.gds
 
 set out build/layout
 file mkdir $out
@@ -12,85 +13,41 @@ snap internal
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-# device rows
-# name, l, w, left and right diffusion nets, gate net, x from the axis; the
-# tail device is drawn as two halves so that tail sits on both sides of it
-set nrow {
-    MIN2 0.15 0.42 clock vss strobe_b -14.155
-    MIN1 0.15 0.42 strobe_b vss strobe -12.825
-    MN2 0.15 0.6 vss setstack setb -11.495
-    MN1 0.15 0.6 setstack dout doutb -10.165
-    M3 0.3 1 setb pdrain resetb -8.76
-    M1A 1.5 2 pdrain tail pgate -6.68
-    M2A 1.5 2 tail ndrain ngate -4.0
-    MSN1 0.15 0.42 inp pgate strobe_b -1.995
-    MTA 0.15 1 vss tail clock -0.665
-    MTB 0.15 1 tail vss clock 0.665
-    MSN2 0.15 0.42 ngate inn strobe_b 1.995
-    M2B 1.5 2 ndrain tail ngate 4.0
-    M1B 1.5 2 tail pdrain pgate 6.68
-    M4 0.3 1 ndrain resetb setb 8.76
-    MN3 0.15 0.6 doutb resetstack dout 10.165
-    MN4 0.15 0.6 resetstack vss resetb 11.495
-}
-set prow {
-    MIP2 0.25 0.84 clock vdd strobe_b -14.155
-    MIP1 0.15 0.42 strobe_b vdd strobe -12.825
-    MP2 0.25 0.42 vdd dout doutb -11.495
-    MP1 0.25 0.42 dout vdd setb -10.165
-    M5 0.15 1 vdd setb resetb -7.315
-    M7 0.15 0.42 vdd setb clock -5.985
-    M9 0.15 0.42 vdd pdrain clock -4.655
-    MSP1 0.15 0.42 inp pgate strobe -1.995
-    MSP2 0.15 0.42 ngate inn strobe 1.995
-    M10 0.15 0.42 ndrain vdd clock 4.655
-    M8 0.15 0.42 resetb vdd clock 5.985
-    M6 0.15 1 resetb vdd setb 7.315
-    MP3 0.25 0.42 vdd doutb resetb 10.165
-    MP4 0.25 0.42 doutb vdd dout 11.495
+# both halves of a rectangle, the right one mirrored
+proc pair {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
 }
 
-# tracks, bottom up: nfet gates (g), diffusion nets of both rows (m), pfet
-# gates (h); "a|b" shares a track between nets on either side of the axis,
-# and the gate nets of the pair lie between vss shields on tracks of equal
-# length
-set tracks(g) {dout doutb setb resetb strobe clock strobe_b shield pgate ngate shield}
-set tracks(m) {vss tail setstack resetstack dout doutb shield pgate|ngate shield inp|inn pdrain ndrain strobe_b clock setb resetb vdd}
-set tracks(h) {clock strobe setb resetb strobe_b dout doutb}
-
-set pitch 0.7
-set half 0.17
-set centre 15.0
-
-# y of rails, tracks and rows
-set yvss 2.6
-set y [expr {$yvss + 1.2}]
-foreach channel {g m h} {
-    if {$channel eq "m"} {
-        set ynrow [expr {$y + 0.95}]
-        set y [expr {$ynrow + 1.3}]
-    } elseif {$channel eq "h"} {
-        set yprow [expr {$y + 1.2}]
-        set y [expr {$yprow + 1.45}]
-    }
-    foreach entry $tracks($channel) {
-        foreach name [split $entry |] { set track($channel,$name) $y }
-        if {$entry eq "shield"} { lappend shields($channel) $y }
-        set y [expr {$y + $pitch}]
-    }
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
 }
-set yvdd [expr {$y + 0.2}]
-set track(r,vss) [expr {$yvss + 0.3}]
-set track(r,vdd) [expr {$yvdd + 0.3}]
 
-# the generator places a cell by its lower left corner and centres the cell on
-# its bounding box, so it is placed again by its origin, shifted by the offset
-# of the device centre: 0.155 um for an nfet and 0.18 um for a pfet, away from
-# the side of its gate contact
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+# net names of the right half
+array set mirror {
+    inp inn pgate ngate pdrain ndrain setb resetb dout doutb setstack resetstack
+}
+foreach name [array names mirror] { set mirror($mirror($name)) $name }
+proc other {name} {
+    global mirror
+    if {[info exists mirror($name)]} { return $mirror($name) }
+    return $name
+}
+
+# the generator centres a cell on its bounding box, so it is placed again by
+# its origin, which lies 0.155 um (nfet) or 0.18 um (pfet) off the middle of
+# the diffusion, away from the gate contact
 proc generate {device name x y args} {
     box 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
@@ -102,217 +59,365 @@ proc generate {device name x y args} {
     return $def
 }
 
-# terminal list: channel, net, x, y of the metal1 end
+# device rows
+# left name, right name, l, w, left and right diffusion nets, gate net, x
+set nrow {
+    MSN1 MSN2 0.15 0.42 inp pgate strobe_b -2.0
+    M3 M4 0.3 1 setb pdrain resetb -3.4
+    MN1 MN3 0.15 0.6 dout setstack doutb -4.8
+    MN2 MN4 0.15 0.6 setstack vss setb -6.2
+}
+set prow {
+    MSP1 MSP2 0.15 0.42 inp pgate strobe -2.0
+    M9 M10 0.15 0.42 pdrain vdd clock -3.4
+    M7 M8 0.15 0.42 setb vdd clock -4.8
+    M5 M6 0.15 1 setb vdd resetb -6.2
+    MP1 MP3 0.25 0.42 dout vdd setb -7.6
+    MP2 MP4 0.25 0.42 dout vdd doutb -9.0
+}
+
+# strobe inverters at the two ends, the only devices without a mirror
+# image; near the axis their drains coupled 0.35 fF more clock to one gate
+set ncentre {
+    MIN1 0.15 0.42 strobe_b vss strobe -10.4
+    MIN2 0.15 0.42 vss clock strobe_b 10.4
+}
+set pcentre {
+    MIP1 0.15 0.42 strobe_b vdd strobe -10.4
+    MIP2 0.25 0.84 vdd clock strobe_b 10.4
+}
+
+# tracks, bottom up, for the nfet gates (g), nfet diffusions (n), pfet
+# diffusions (p) and pfet gates (h); "a|b" is net a on the left and b on the
+# right, and other nets run the whole width
+set tracks(g) {strobe strobe_b setb|resetb doutb|dout resetb|setb}
+set tracks(n) {vss strobe_b clock setstack|resetstack dout|doutb pdrain|ndrain setb|resetb pgate|ngate inp|inn}
+set tracks(p) {inp|inn pgate|ngate setb|resetb pdrain|ndrain dout|doutb clock strobe_b vdd}
+set tracks(h) {strobe strobe_b clock shield setb resetb shield doutb dout}
+
+# met3 lines, x on the left; a line of a net on the left is mirrored as the
+# line of its partner, and the clock line lies on the axis
+set lines {strobe_b -0.7 pgate -1.4 strobe -2.1 inp -2.8 pdrain -3.5 vss -4.2 setb -4.9 resetb -5.6 dout -6.3 doutb -7.0 vdd -7.7}
+
+set pitch 0.7
+set half 0.17
+
+# y of rails, tracks and rows
+set yvss 0.0
+set y [expr {$yvss + 1.2}]
+foreach channel {g n p h} {
+    if {$channel eq "n"} {
+        set ynrow [expr {$y + 0.95}]
+        set y [expr {$ynrow + 1.3}]
+    } elseif {$channel eq "p"} {
+        set y [expr {$y + 0.3}]
+    } elseif {$channel eq "h"} {
+        set yprow [expr {$y + 1.2}]
+        set y [expr {$yprow + 1.45}]
+    }
+    foreach entry $tracks($channel) {
+        set names [split $entry |]
+        if {$entry eq "shield"} {
+            lappend shields($channel) $y
+        } elseif {[llength $names] == 1} {
+            set track($channel,$entry,F) $y
+        } else {
+            set track($channel,[lindex $names 0],L) $y
+            set track($channel,[lindex $names 1],R) $y
+        }
+        set y [expr {$y + $pitch}]
+    }
+}
+set yvdd [expr {$y + 0.2}]
+
+# terminals: channel, net, x, y of the metal1 end
 set terminals {}
 
-# an nfet terminal and a pfet terminal of different nets clash when they face
-# each other and the nfet's track is not well below the pfet's
-proc clash {xleft left xright right} {
-    global terminals track
-    foreach {channel name x yend} $terminals {
-        if {$channel ne "m"} continue
-        foreach {xp net} [list $xleft $left $xright $right] {
-            if {abs($x - $xp) < 0.45 && $name ne $net && $track(m,$name) > $track(m,$net) - 0.5} { return 1 }
-        }
-    }
-    return 0
+proc nfet {name l w left right gate x y} {
+    global terminals
+    set l [expr {double($l)}]
+    set w [expr {double($w)}]
+    generate sky130_fd_pr__nfet_01v8 $name $x [expr {$y - 0.155}] w $w l $l nf 1 guard 0 topc 0 botc 1
+    set offset [expr {$l / 2 + 0.145}]
+    lappend terminals n $left [expr {$x - $offset}] [expr {$y + $w / 2}]
+    lappend terminals n $right [expr {$x + $offset}] [expr {$y + $w / 2}]
+    lappend terminals g $gate $x [expr {$y - $w / 2 - 0.275}]
 }
 
-proc crowded {x halfwidth} {
-    global placed
-    foreach {other width} $placed {
-        if {abs($x - $other) < $halfwidth + $width + 0.6} { return 1 }
-    }
-    return 0
+proc pfet {name l w left right gate x y} {
+    global terminals
+    set l [expr {double($l)}]
+    set w [expr {double($w)}]
+    generate sky130_fd_pr__pfet_01v8 $name $x [expr {$y + 0.18}] w $w l $l nf 1 guard 0 topc 1 botc 0
+    set offset [expr {$l / 2 + 0.145}]
+    lappend terminals p $left [expr {$x - $offset}] [expr {$y - $w / 2}]
+    lappend terminals p $right [expr {$x + $offset}] [expr {$y - $w / 2}]
+    lappend terminals h $gate $x [expr {$y + $w / 2 + 0.32}]
 }
 
-proc place {kind row yrow} {
-    global terminals centre placed
-    set placed {}
-    set entries [lmap {name l w left right gate position} $row {list $name $l $w $left $right $gate $position}]
-    foreach entry [lsort -real -command {apply {{a b} {expr {abs([lindex $a 6]) < abs([lindex $b 6]) ? -1 : 1}}}} $entries] {
-        lassign $entry name l w left right gate position
-        set l [expr {double($l)}]
-        set w [expr {double($w)}]
-        set x [expr {$centre + $position}]
-        set offset [expr {$l / 2 + 0.145}]
-        set halfwidth [expr {$l / 2 + 0.29}]
-
-        # a pfet moves outwards, from the axis out, until no diffusion terminal
-        # of another net faces its own and it clears the pfets placed before it
-        set step [expr {$position < 0 ? -0.05 : 0.05}]
-        while {$kind eq "pfet" && ([clash [expr {$x - $offset}] $left [expr {$x + $offset}] $right] || [crowded $x $halfwidth])} {
-            set x [expr {$x + $step}]
-        }
-        lappend placed $x $halfwidth
-        if {$kind eq "nfet"} {
-            generate sky130_fd_pr__nfet_01v8 $name $x [expr {$yrow - 0.155}] w $w l $l nf 1 guard 0 topc 0 botc 1
-            set pad [expr {$w / 2 + 0.275}]
-            lappend terminals m $left [expr {$x - $offset}] [expr {$yrow + $w / 2}]
-            lappend terminals m $right [expr {$x + $offset}] [expr {$yrow + $w / 2}]
-            lappend terminals g $gate $x [expr {$yrow - $pad}]
-        } else {
-            generate sky130_fd_pr__pfet_01v8 $name $x [expr {$yrow + 0.18}] w $w l $l nf 1 guard 0 topc 1 botc 0
-            set pad [expr {$w / 2 + 0.32}]
-            lappend terminals m $left [expr {$x - $offset}] [expr {$yrow - $w / 2}]
-            lappend terminals m $right [expr {$x + $offset}] [expr {$yrow - $w / 2}]
-            lappend terminals h $gate $x [expr {$yrow + $pad}]
-        }
+foreach {kind row yrow} [list nfet $nrow $ynrow pfet $prow $yprow] {
+    foreach {name partner l w left right gate x} $row {
+        $kind $name $l $w $left $right $gate $x $yrow
+        $kind $partner $l $w [other $right] [other $left] [other $gate] [expr {-$x}] $yrow
+    }
+}
+foreach {kind row yrow} [list nfet $ncentre $ynrow pfet $pcentre $yprow] {
+    foreach {name l w left right gate x} $row {
+        $kind $name $l $w $left $right $gate $x $yrow
     }
 }
 
-place nfet $nrow $ynrow
-place pfet $prow $yprow
-set xend [expr {2 * $centre}]
+proc side {x} { return [expr {$x < 0 ? "L" : "R"}] }
+
+proc trackof {channel name x} {
+    global track
+    if {[info exists track($channel,$name,F)]} { return F }
+    return [side $x]
+}
+
+# line x of every net on each side
+set line(clock,F) 0.0
+foreach {name x} $lines {
+    if {[other $name] eq $name} {
+        set line($name,L) $x
+        set line($name,R) [expr {-$x}]
+    } else {
+        set line($name,L) $x
+        set line([other $name],R) [expr {-$x}]
+    }
+}
+
+# the lower net of each whole-width pair reaches as far as its partner, on
+# its stubs and lines, so that both nets carry the same metal
+array set upper {setb resetb doutb dout}
+proc reach_of {channel name ytrack} {
+    global upper track
+    if {$channel eq "h" && [info exists upper($name)]} {
+        return [expr {max($ytrack, $track(h,$upper($name),F))}]
+    }
+    return $ytrack
+}
 
 # metal1 from each terminal to a via on its net's track
 foreach {channel name x yend} $terminals {
-    set ytrack $track($channel,$name)
-    rect metal1 [expr {$x - 0.115}] [expr {min($ytrack - 0.16, $yend)}] [expr {$x + 0.115}] [expr {max($ytrack + 0.16, $yend)}]
+    set key $channel,$name,[trackof $channel $name $x]
+    set ytrack $track($key)
+    set yfar [reach_of $channel $name $ytrack]
+    rect metal1 [expr {$x - 0.115}] [expr {min($ytrack - 0.16, $yend)}] [expr {$x + 0.115}] [expr {max($yfar + 0.16, $yend)}]
     set near {}
-    if {[info exists reach($channel,$name)]} {
-        set near [lsearch -inline -real -bisect [lsort -real $reach($channel,$name)] [expr {$x + 0.45}]]
+    foreach other [expr {[info exists reach($key)] ? $reach($key) : {}}] {
+        if {abs($other - $x) < 0.45} { set near $other }
     }
-    if {$near ne "" && abs($near - $x) < 0.45} {
-        # a second terminal this close to a via shares it
+    if {$near ne ""} {
         rect metal1 [expr {min($near, $x) - 0.13}] [expr {$ytrack - 0.16}] [expr {max($near, $x) + 0.13}] [expr {$ytrack + 0.16}]
     } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$ytrack - 0.16}] [expr {$x + 0.13}] [expr {$ytrack + 0.16}]
-        rect via1 [expr {$x - 0.13}] [expr {$ytrack - 0.13}] [expr {$x + 0.13}] [expr {$ytrack + 0.13}]
+        via1 $x $ytrack
     }
-    lappend reach($channel,$name) $x
-    lappend spread($name) $x
+    lappend reach($key) $x
 }
 
-# met3 lines: the pair's gate nets and clock on the axis and beside it, the
-# rest at the mean x of their terminals, kept 1 um apart and out of the middle
-set line(clock) $centre
-set line(pgate) [expr {$centre - 1.75}]
-set line(ngate) [expr {$centre + 1.75}]
-set lines {}
-foreach name [lsort -unique [array names spread]] {
-    if {[info exists line($name)]} continue
-    set channels [llength [lmap channel {g m h} {if {[info exists reach($channel,$name)]} {set channel} else continue}]]
-    if {$channels > 1 || $name in {vss vdd}} {
-        set sum 0.0
-        foreach x $spread($name) { set sum [expr {$sum + $x}] }
-        lappend lines [list $name [expr {$sum / [llength $spread($name)]}]]
-    }
-}
-set left {}
-set right {}
-foreach item [lsort -real -index 1 $lines] {
-    if {[lindex $item 1] < $centre} { set left [linsert $left 0 $item] } else { lappend right $item }
-}
-set x [expr {$centre - 3.0}]
-foreach item $left {
-    lassign $item name mean
-    set x [expr {min($x - 1.0, $mean)}]
-    set line($name) [expr {round($x / 0.005) * 0.005}]
-}
-set x [expr {$centre + 3.0}]
-foreach item $right {
-    lassign $item name mean
-    set x [expr {max($x + 1.0, $mean)}]
-    set line($name) [expr {round($x / 0.005) * 0.005}]
-}
-
-# tracks from their leftmost to rightmost point, with a via2 onto the net's
-# line; the pair's gate tracks and the shields span the widest of them
-set wide [list $line(pgate) $line(ngate)]
-foreach channel {g m} {
-    foreach name {pgate ngate} { set wide [concat $wide $reach($channel,$name)] }
-}
-foreach channel {g m h} {
-    foreach entry $tracks($channel) {
-        foreach name [split $entry |] {
-            set y $track($channel,$name)
-            if {![info exists reach($channel,$name)]} continue
-            set points $reach($channel,$name)
-            if {$channel eq "g" && $name in {pgate ngate}} { set points [concat $points $wide] }
-            # clock runs in from one side only, so its track is mirrored
-            # across the pair's gate lines to load both equally
-            if {$channel eq "m" && $name eq "clock"} {
-                lappend points [expr {2 * $centre - [tcl::mathfunc::min {*}$points]}]
-            }
-            if {[info exists line($name)]} {
-                lappend points $line($name)
-                rect via2 [expr {$line($name) - 0.14}] [expr {$y - 0.14}] [expr {$line($name) + 0.14}] [expr {$y + 0.14}]
-                lappend ends($name) $y
-            }
-            set xl [expr {[tcl::mathfunc::min {*}$points] - 0.2}]
-            set xr [expr {[tcl::mathfunc::max {*}$points] + 0.2}]
-            rect metal2 $xl [expr {$y - $half}] $xr [expr {$y + $half}]
-        }
-    }
-}
-set xl [expr {[tcl::mathfunc::min {*}$wide $line(vss)] - 0.2}]
-set xr [expr {[tcl::mathfunc::max {*}$wide $line(vss)] + 0.2}]
-foreach channel {g m} {
-    foreach y $shields($channel) {
-        rect metal2 $xl [expr {$y - $half}] $xr [expr {$y + $half}]
-        rect via2 [expr {$line(vss) - 0.14}] [expr {$y - 0.14}] [expr {$line(vss) + 0.14}] [expr {$y + 0.14}]
-        lappend ends(vss) $y
+# via2 where a line meets a track of its net
+foreach key [array names track] {
+    lassign [split $key ,] channel name where
+    foreach candidate [list $name,F $name,L $name,R] {
+        if {![info exists line($candidate)]} continue
+        set x $line($candidate)
+        if {$where ne "F" && [side $x] ne $where} continue
+        via2 $x $track($key)
+        lappend reach($key) $x
+        lappend ends($candidate) [reach_of $channel $name $track($key)]
     }
 }
 
-# rails with their substrate and well ties, reached from the supply lines
-rect metal1 0 $yvss $xend [expr {$yvss + 0.6}]
-rect psubstratepdiff 0.2 [expr {$yvss + 0.1}] [expr {$xend - 0.2}] [expr {$yvss + 0.5}]
-rect locali 0.2 [expr {$yvss + 0.1}] [expr {$xend - 0.2}] [expr {$yvss + 0.5}]
-rect psubstratepcontact 0.35 [expr {$yvss + 0.215}] [expr {$xend - 0.35}] [expr {$yvss + 0.385}]
-rect viali 0.35 [expr {$yvss + 0.215}] [expr {$xend - 0.35}] [expr {$yvss + 0.385}]
-set ytop [expr {$yvdd + 0.6}]
-rect nwell 0 [expr {$yprow - 1.2}] $xend [expr {$ytop + 0.2}]
-rect metal1 0 $yvdd $xend $ytop
-rect nsubstratendiff 0.2 [expr {$yvdd + 0.1}] [expr {$xend - 0.2}] [expr {$ytop - 0.1}]
-rect locali 0.2 [expr {$yvdd + 0.1}] [expr {$xend - 0.2}] [expr {$ytop - 0.1}]
-rect nsubstratencontact 0.35 [expr {$yvdd + 0.215}] [expr {$xend - 0.35}] [expr {$yvdd + 0.385}]
-rect viali 0.35 [expr {$yvdd + 0.215}] [expr {$xend - 0.35}] [expr {$yvdd + 0.385}]
-foreach name {vss vdd} {
-    set x $line($name)
-    set y $track(r,$name)
-    rect metal2 [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
+# tracks; a whole-width track spans the same distance either side
+foreach key [array names track] {
+    if {![info exists reach($key)]} continue
+    set y $track($key)
+    set points $reach($key)
+    if {[string match *,F $key]} {
+        set extent [tcl::mathfunc::max {*}[lmap x $points {expr {abs($x)}}]]
+        set points [list [expr {-$extent}] $extent]
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$points] - 0.2}] [expr {$y - $half}] [expr {[tcl::mathfunc::max {*}$points] + 0.2}] [expr {$y + $half}]
+}
+
+# vdd shields between the pairs of whole-width tracks, as wide as the widest
+set extent 0.0
+foreach key [array names track h,*,F] {
+    foreach x $reach($key) { set extent [expr {max($extent, abs($x))}] }
+}
+foreach y $shields(h) {
+    rect metal2 [expr {-$extent - 0.2}] [expr {$y - $half}] [expr {$extent + 0.2}] [expr {$y + $half}]
+    foreach where {L R} {
+        via2 $line(vdd,$where) $y
+        lappend ends(vdd,$where) $y
+    }
+}
+
+# rails with their substrate and well ties
+set xend 11.3
+proc rail {y well} {
+    global xend
+    rect metal1 -$xend $y $xend [expr {$y + 0.6}]
+    rect locali [expr {0.2 - $xend}] [expr {$y + 0.1}] [expr {$xend - 0.2}] [expr {$y + 0.5}]
+    rect viali [expr {0.35 - $xend}] [expr {$y + 0.215}] [expr {$xend - 0.35}] [expr {$y + 0.385}]
+    if {$well eq "p"} {
+        rect psubstratepdiff [expr {0.2 - $xend}] [expr {$y + 0.1}] [expr {$xend - 0.2}] [expr {$y + 0.5}]
+        rect psubstratepcontact [expr {0.35 - $xend}] [expr {$y + 0.215}] [expr {$xend - 0.35}] [expr {$y + 0.385}]
+    } else {
+        rect nsubstratendiff [expr {0.2 - $xend}] [expr {$y + 0.1}] [expr {$xend - 0.2}] [expr {$y + 0.5}]
+        rect nsubstratencontact [expr {0.35 - $xend}] [expr {$y + 0.215}] [expr {$xend - 0.35}] [expr {$y + 0.385}]
+    }
+}
+proc stack {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - $::half}] [expr {$x + 0.2}] [expr {$y + $::half}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    lappend ends($name) $y
+    via2 $x $y
+}
+rail $yvss p
+rail $yvdd n
+rect nwell -$xend [expr {$yprow - 1.2}] $xend [expr {$yvdd + 0.8}]
+foreach where {L R} {
+    stack $line(vss,$where) [expr {$yvss + 0.3}]
+    lappend ends(vss,$where) [expr {$yvss + 0.3}]
+    stack $line(vdd,$where) [expr {$yvdd + 0.3}]
+    lappend ends(vdd,$where) [expr {$yvdd + 0.3}]
 }
 
-# boost capacitors below the vss rail, mirrored about the axis; top plates
-# reached on met4 from the gate lines, bottom plates joined to clock on met3
-set ymim -0.5
-set ylanding [expr {$yvss + 0.6}]
-foreach {name gate side} {CBP pgate -1 CBN ngate 1} {
-    set xmim [expr {$centre + 2.6 * $side}]
-    generate sky130_fd_pr__cap_mim_m3_1 $name $xmim $ymim w 1 l 1 wmin 1 lmin 1
-    if {$side > 0} { sideways }
-    set xplate [expr {$xmim + 0.73 * $side}]
-    set xl [expr {min($xplate, $line($gate)) - 0.3}]
-    set xr [expr {max($xplate, $line($gate)) + 0.3}]
-    rect metal4 [expr {$xplate - 0.3}] $ymim [expr {$xplate + 0.3}] [expr {$ylanding + 0.25}]
-    rect metal4 $xl [expr {$ylanding - 0.25}] $xr [expr {$ylanding + 0.25}]
-    rect metal3 [expr {$line($gate) - 0.25}] [expr {$ylanding - 0.25}] [expr {$line($gate) + 0.25}] [expr {$ylanding + 0.25}]
-    rect via3 [expr {$line($gate) - 0.16}] [expr {$ylanding - 0.16}] [expr {$line($gate) + 0.16}] [expr {$ylanding + 0.16}]
-    lappend ends($gate) $ylanding
-}
-rect metal3 [expr {$centre - 4.0}] [expr {$ymim - 0.5}] [expr {$centre + 4.0}] [expr {$ymim + 0.5}]
-lappend ends(clock) $ymim
+# input pair, a cross quad: M1A and M2B on the left, M2A and M1B mirrored
+# on the right, with the gate contacts facing a gap that holds pgate and ngate
+set xpair 1.9
+set ytop -2.2
+set ybottom -6.475
+set ypgate -4.0
+set yngate -4.7
+set offset [expr {0.75 + 0.145}]
+generate sky130_fd_pr__nfet_01v8 M1A -$xpair [expr {$ytop - 0.155}] w 2 l 1.5 nf 1 guard 0 topc 0 botc 1
+generate sky130_fd_pr__nfet_01v8 M2A $xpair [expr {$ytop - 0.155}] w 2 l 1.5 nf 1 guard 0 topc 0 botc 1
+generate sky130_fd_pr__nfet_01v8 M2B -$xpair [expr {$ybottom + 0.155}] w 2 l 1.5 nf 1 guard 0 topc 1 botc 0
+generate sky130_fd_pr__nfet_01v8 M1B $xpair [expr {$ybottom + 0.155}] w 2 l 1.5 nf 1 guard 0 topc 1 botc 0
 
-# met3 lines between their lowest and highest point
-foreach name [array names line] {
-    set low [expr {[tcl::mathfunc::min {*}$ends($name)] - 0.17}]
-    set high [expr {[tcl::mathfunc::max {*}$ends($name)] + 0.17}]
-    rect metal3 [expr {$line($name) - 0.17}] $low [expr {$line($name) + 0.17}] $high
+# gates: the upper devices reach their tracks from the outer end of their
+# contacts and the lower ones from the inner end, and every stub runs on to
+# the farther track, so both nets carry the same metal and each crosses one
+# stub of the other
+set ypadtop [expr {$ytop - 1.275}]
+set ypadbottom [expr {$ybottom + 1.275}]
+set xouter [expr {$xpair + 0.3}]
+set xinner [expr {$xpair - 0.4}]
+pair metal1 [expr {-$xouter - 0.115}] $ypadtop [expr {-$xouter + 0.115}] [expr {$yngate - 0.115}]
+pair metal1 [expr {-$xinner - 0.115}] $ypadbottom [expr {-$xinner + 0.115}] [expr {$ypgate + 0.115}]
+via1 -$xouter $ypgate
+via1 $xouter $yngate
+via1 -$xinner $yngate
+via1 $xinner $ypgate
+rect metal2 [expr {-$xouter - 0.2}] [expr {$ypgate - $half}] [expr {$xinner + 0.2}] [expr {$ypgate + $half}]
+rect metal2 [expr {-$xinner - 0.2}] [expr {$yngate - $half}] [expr {$xouter + 0.2}] [expr {$yngate + $half}]
+
+# vss shield between the quad and the nfet gate tracks; without it the
+# upper gate track alone faced the strobe track on met2
+set yquadshield -1.6
+rect metal2 [expr {$line(vss,L) - 0.2}] [expr {$yquadshield - $half}] [expr {$line(vss,R) + 0.2}] [expr {$yquadshield + $half}]
+foreach where {L R} { via2 $line(vss,$where) $yquadshield }
+via2 $line(pgate,L) $ypgate
+via2 $line(ngate,R) $yngate
+lappend ends(pgate,L) $ypgate
+lappend ends(ngate,R) $yngate
+
+# drains: pdrain leaves M1A at the top and M1B at the bottom, each net has
+# one upper and one lower track, and the stubs run to the lower one on both
+set xdrain [expr {$xpair + $offset}]
+set yjog -0.7
+set yshield -8.0
+set ypdrain -8.7
+set yndrain -9.4
+pair metal1 [expr {-$xdrain - 0.115}] [expr {$ytop + 1.0}] [expr {-$xdrain + 0.115}] $yjog
+foreach x [list -$xdrain $xdrain] {
+    via1 $x $yjog
+    rect metal1 [expr {$x - 0.115}] [expr {$ybottom - 1.0}] [expr {$x + 0.115}] $yndrain
+}
+via1 $xdrain $ypdrain
+via1 -$xdrain $yndrain
+pair metal2 [expr {-$xdrain + 0.2}] [expr {$yjog - $half}] [expr {$line(pdrain,L) - 0.2}] [expr {$yjog + $half}]
+rect metal2 [expr {$xdrain + 0.2}] [expr {$ypdrain - $half}] [expr {$line(pdrain,L) - 0.2}] [expr {$ypdrain + $half}]
+rect metal2 [expr {-$xdrain - 0.2}] [expr {$yndrain - $half}] [expr {$line(ndrain,R) + 0.2}] [expr {$yndrain + $half}]
+foreach {name where ytrack} [list pdrain L $ypdrain ndrain R $yndrain] {
+    via2 $line($name,$where) $yjog
+    via2 $line($name,$where) $ytrack
+    lappend ends($name,$where) $yjog $yndrain
 }
 
-# ports on metal2 tracks and on the rails
+# tail: inner diffusions joined above and below the quad and on the axis
+set xtail [expr {$xpair - $offset}]
+set ytailtop [expr {$ytop + 1.2}]
+set ytailbottom [expr {$ybottom - 1.25}]
+pair metal1 [expr {-$xtail - 0.115}] [expr {$ytop + 1.0}] [expr {-$xtail + 0.115}] [expr {$ytailtop + 0.115}]
+pair metal1 [expr {-$xtail - 0.115}] [expr {$ybottom - 1.0}] [expr {-$xtail + 0.115}] [expr {$ytailbottom - 0.115}]
+rect metal1 [expr {-$xtail - 0.115}] [expr {$ytailtop - 0.115}] [expr {$xtail + 0.115}] [expr {$ytailtop + 0.115}]
+rect metal1 [expr {-$xtail - 0.115}] [expr {$ytailbottom - 0.115}] [expr {$xtail + 0.115}] [expr {$ytailbottom + 0.115}]
+rect metal1 -0.115 $ytailbottom 0.115 $ytailtop
+
+# clocked tail in two halves, vss outside and tail inside
+set ymt -11.0
+set xmt 0.6
+set yquadvss -10.1
+set yclock -12.4
+generate sky130_fd_pr__nfet_01v8 MTA -$xmt [expr {$ymt - 0.155}] w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+generate sky130_fd_pr__nfet_01v8 MTB $xmt [expr {$ymt - 0.155}] w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+set xin [expr {$xmt - 0.22}]
+set xout [expr {$xmt + 0.22}]
+pair metal1 [expr {-$xin - 0.115}] [expr {$ymt + 0.5}] [expr {-$xin + 0.115}] $ytailbottom
+pair metal1 [expr {-$xout - 0.115}] [expr {$ymt + 0.5}] [expr {-$xout + 0.115}] $yquadvss
+via1 -$xout $yquadvss
+via1 $xout $yquadvss
+rect metal2 [expr {$line(vss,L) - 0.2}] [expr {$yquadvss - $half}] [expr {$line(vss,R) + 0.2}] [expr {$yquadvss + $half}]
+rect metal2 [expr {$line(vss,L) - 0.2}] [expr {$yshield - $half}] [expr {$line(vss,R) + 0.2}] [expr {$yshield + $half}]
+foreach where {L R} {
+    via2 $line(vss,$where) $yquadvss
+    via2 $line(vss,$where) $yshield
+    lappend ends(vss,$where) $yquadvss
+}
+pair metal1 [expr {-$xmt - 0.115}] [expr {$ymt - 0.775}] [expr {-$xmt + 0.115}] $yclock
+via1 -$xmt $yclock
+via1 $xmt $yclock
+rect metal2 [expr {-$xmt - 0.2}] [expr {$yclock - $half}] [expr {$xmt + 0.2}] [expr {$yclock + $half}]
+via2 0 $yclock
+lappend ends(clock,F) $yclock
+
+# boost capacitors, bottom plates on the clock line, top plates reached on
+# met4 above them
+set xmim 2.2
+set ymim -15.3
+set ylanding -13.0
+generate sky130_fd_pr__cap_mim_m3_1 CBP -$xmim $ymim w 1 l 1 wmin 1 lmin 1
+generate sky130_fd_pr__cap_mim_m3_1 CBN $xmim $ymim w 1 l 1 wmin 1 lmin 1
+sideways
+rect metal3 [expr {-$xmim + 1.2}] [expr {$ymim - 0.5}] [expr {$xmim - 1.2}] [expr {$ymim + 0.5}]
+lappend ends(clock,F) $ymim
+set xplate [expr {$xmim + 0.73}]
+foreach {name where sign} {pgate L -1 ngate R 1} {
+    set x $line($name,$where)
+    rect via3 [expr {$x - 0.16}] [expr {$ylanding - 0.16}] [expr {$x + 0.16}] [expr {$ylanding + 0.16}]
+    rect metal3 [expr {$x - 0.17}] [expr {$ylanding - 0.25}] [expr {$x + 0.17}] [expr {$ylanding + 0.25}]
+    rect metal4 [expr {$x - 0.3 * $sign}] [expr {$ylanding - 0.25}] [expr {$sign * ($xplate + 0.3)}] [expr {$ylanding + 0.25}]
+    rect metal4 [expr {$sign * ($xplate - 0.3)}] [expr {$ylanding + 0.25}] [expr {$sign * ($xplate + 0.3)}] $ymim
+    lappend ends($name,$where) $ylanding
+}
+
+# lines between their lowest and highest via
+foreach key [array names line] {
+    if {![info exists ends($key)]} continue
+    set x $line($key)
+    set low [expr {[tcl::mathfunc::min {*}$ends($key)] - 0.17}]
+    set high [expr {[tcl::mathfunc::max {*}$ends($key)] + 0.17}]
+    rect metal3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
+}
+
+# ports on tracks and rails
 set index 0
-foreach {name class} {inp input inn input strobe input dout output} {
-    foreach channel {m g h} {
-        if {[info exists reach($channel,$name)]} break
-    }
-    set x [lindex $reach($channel,$name) 0]
-    set y $track($channel,$name)
+foreach {name channel where class} {inp n L input inn n R input strobe g F input dout h F output} {
+    set y $track($channel,$name,$where)
+    set x [lindex $reach($channel,$name,$where) 0]
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c metal2
     port make $index
@@ -320,7 +425,7 @@ foreach {name class} {inp input inn input strobe input dout output} {
     incr index
 }
 foreach {name y} [list vss [expr {$yvss + 0.3}] vdd [expr {$yvdd + 0.3}]] {
-    box [um 0.5] [um [expr {$y - 0.1}]] [um 0.7] [um [expr {$y + 0.1}]]
+    box [um [expr {0.5 - $xend}]] [um [expr {$y - 0.1}]] [um [expr {0.7 - $xend}]] [um [expr {$y + 0.1}]]
     label $name c metal1
     port make $index
     port class inout

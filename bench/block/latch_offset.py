@@ -21,15 +21,15 @@ class OffsetError(Exception):
     pass
 
 
-def write_deck(path, corner, samples, seed, span, steps, common, netlist=NETLIST):
+def write_deck(path, corner, samples, seed, span, steps, common, netlist=NETLIST, mismatch=True):
     process, vdd, temp = CORNERS[corner]
     lines = [
-        f"latch offset, {samples} mismatch samples at {corner}",
+        f"latch offset, {samples} {'mismatch' if mismatch else 'nominal'} samples at {corner}",
         f".option seed={seed} num_threads=1",
         f".lib {KIT} {process}",
         "* the corner section leaves MC_MM_SWITCH at 0, and 1 switches on the kit's",
         "* per-instance vth and mim draws at this corner, as its _mm sections do",
-        ".param MC_MM_SWITCH=1",
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
         f".include {netlist}",
         f".temp {temp}",
         "",
@@ -130,6 +130,8 @@ def main():
     parser.add_argument("--span-mv", type=float, default=25.0, help="bisection range, +/- mV")
     parser.add_argument("--steps", type=int, default=10)
     parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
+    parser.add_argument("--nominal", action="store_true",
+                        help="mismatch off, for the systematic offset of a drawn cell")
     args = parser.parse_args()
     if args.samples < 2:
         parser.error("at least two samples are needed for a sigma")
@@ -138,7 +140,7 @@ def main():
 
     deck = pathlib.Path("latch_offset.sp")
     write_deck(deck, args.corner, args.samples, args.seed, args.span_mv * 1e-3, args.steps, args.common,
-               args.netlist.resolve())
+               args.netlist.resolve(), mismatch=not args.nominal)
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
     pathlib.Path("latch_offset.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
