@@ -6,7 +6,7 @@ STIMULUS := $(foreach bench,column wakeup settling threshold powerdown noise,bui
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist stimulus column test clean
+.PHONY: all netlist stimulus column crossings test clean
 
 all: netlist rtl stimulus layout
 
@@ -30,6 +30,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 column: all
 	signoff sim signoff/hatchreadout.toml column --corner tt
+
+# the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI
+crossings: all
+	signoff sim signoff/crossings/crossings.toml column settling -j 4 --out build/signoff/crossings
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL
 test: all

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown" and "wakeup" are the benches of signoff/hatchreadout.toml run with ``signoff sim`` on the schematic.
+The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The first cut was then reviewed from its netlists, waveforms and CI run (F1 to F9), its revision by one reviewer (G1 to G5), and the split-gate cta plan of the design document by one reviewer who had no part in it, before it was simulated (H1 to H7). The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown" and "wakeup" are the benches of signoff/hatchreadout.toml run with ``signoff sim --schematic`` at the corner named, and "shares" is bench/block/cta_shares.py at tt.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,108 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Risks wakeup
      - wake_us is the time to the first valid decision, which must be correct and begin nine correct ones. Any wrong valid decision before the end of that run fails the measurement.
      - pytest: a wrong second decision after wake fails.
+   * - F1
+     - The cta has no CO. Out is the midpoint of MP and MN in series and the gain is their drain-conductance limit, 13 at tt, 11.5 at ff_hot and 17.6 at ss_cold.
+     - Blocks threshold_sigma, risks noise
+     - An explicit CO of 43 fF (cap_mim_m3_1) in the common-centroid array, and MP and MN at L = 1 um, where gm/gds is over 100 at every corner. No cascodes, because four stacked devices do not fit between A and B at ff_hot.
+     - column: gain 20.2 at tt, 21.2 at ss_cold and 17.4 at ff_hot. With CO doubled the gain falls to 14.5, 14.7 and 13.4, so the gain follows the capacitance on out (f·ΣCT of 2.2, 2.1 and 2.5 pC/V over 110, 97 and 145 fF).
+   * - F2
+     - Threshold sigma about 0.74 mV at tt from 23 of 30 samples, with A and B moving a hundred times the signal in every conversion.
+     - Blocks threshold_sigma
+     - Shares of each device measured first (shares, plus and minus three kit sigmas, out - outr over the gain), then the largest fixed: switched level shifters, 6 uA A-side reset, stronger out switch.
+     - shares: 1.05 mV for the cta before, 0.33 mV after (A-side sources 0.21 mV each). threshold with 30 samples at tt: 0.69 mV, all samples inside the search. The sum does not close on the Monte Carlo run and the row stays open (see the mismatch section of the design document).
+   * - F3
+     - The threshold search spanned a column rise of 0.78 mV to a fall of 1.77 mV, and a third of the samples printed no value.
+     - Blocks threshold_sigma
+     - A nine-bit search at 0.01 mV from a rise of 2.06 mV to a fall of 3.05 mV, four times 0.4 mV either side of the corners. A sample outside fails its run.
+     - pytest: thresholds at -2.045 and 3.035 mV read right, -2.2 and 3.2 mV fail. threshold at tt with 30 samples: every sample inside, from -0.63 to 1.95 mV.
+   * - F4
+     - Reset headroom at ss_cold: both reset sources ran out and decisions were 81 % correct.
+     - Blocks decisions at ss_cold
+     - Split gate (see G1) and an undegenerated B sink.
+     - column at ss_cold: A ends the reset at 1.301 V and B at 0.298 V, 0.32 V and 0.30 V across source and sink, 100 % correct.
+   * - F5
+     - The nominal threshold ran from 0.319 mV at ss_cold to 0.566 mV at tt.
+     - Risks threshold
+     - The split gate, the gain from CO and the balanced clamp injection leave the circuit's own offset near zero (-0.09 mV at tt with no REF step), and the REF step of 25 mV on 10 fF against 0.5 pF sets 0.5 mV.
+     - threshold: 0.544 mV at tt, 0.592 mV at ss_cold, 0.592 mV at ff_hot.
+   * - F6
+     - The latch kicked out and outr by about 120 mV at the strobe against a few mV of signal.
+     - Risks threshold_sigma
+     - Latch inputs isolated at the strobe edge by transmission gates, with a clock-boosted gate.
+     - latch_decide (signoff/latch.toml, schematic): common-mode kick at most 5.5 mV, differential 0.012 mV over the corners. column at tt: out - outr 2 ns before and after the strobe differ by 0.23 mV.
+   * - F7
+     - The column had not settled a 30 mV change of jot: the jots' thresholds differed by 0.157 mV at tt and 0.301 mV at ff_hot.
+     - Blocks wakeup, risks threshold
+     - The slow pole is the follower's gm against 3.4 pF: the sink runs 6 uA. The track gate stays on and the clamps close again at slot 18, so CS never draws charge from the column at slot 0. The column pattern gives each jot the same history, so a memory of the last bit is not read as a jot difference.
+     - settling testbench: col within 0.015, 0.012 and 0.029 mV of its final level at slot 7. column: jot difference 0.003 mV at tt, 0.034 mV at ff_hot and 0.074 mV at ss_cold, memory 0.06, 0.03 and 0.09 mV. ss_cold stays open.
+   * - F8
+     - Noise 0.143 mV at ff_hot, with the sink term 74 uV at tt against 50 uV budgeted.
+     - Blocks noise
+     - Sink degeneration at 0.2 V, f raised from 0.43 to 0.56 by moving the transfer two slots earlier, the sink term taken at top, the node CS samples.
+     - noise at ff_hot: 0.123 mV (CTA nodes 75 uV, clamp 68 uV, sink 68 uV, output 14 uV). Open.
+   * - F9
+     - Power 19.7 uW at tt with the A-side reset at 10 uA against 8 uA.
+     - Costs margin
+     - Reset sources always biased and switched at their drains, with overlap-kick compensation, so the reset current no longer overshoots.
+     - column at tt: 18.03 uW (sink 10.7 uW, vdd 5.2 uW, bias 1.8 uW).
+   * - G1
+     - With one gate node A - B at ss_cold is 1.55 V at 8 uA, against 1.32 V allowed.
+     - Blocks decisions and threshold at ss_cold
+     - Split gate: in_p clamped to VPRE_P = 0.20 V and in_n to VPRE_N = 0.97 V, each through its own 0.5 pF from top.
+     - column at ss_cold, see F4.
+   * - G2
+     - Parking A at VDD and B at VSS in power-down turns MP and MN on from rail to rail.
+     - Would block powerdown_current
+     - A and B parked at VOUT, the gates at their clamp levels, out at VOUT.
+     - powerdown at ff_hot: 4.3 nA.
+   * - G3
+     - CTA-node, clamp and sink terms alone are 140 uV at ff_hot.
+     - Blocks noise
+     - See F8.
+     - noise at ff_hot: 0.123 mV. Open.
+   * - G4
+     - A 1 mV shift per gate moves the threshold below the search step, so it cannot rank the sources.
+     - Risks threshold_sigma
+     - Plus and minus three kit sigmas per device, read as out - outr over the gain, reset sources, switches, latch pair and MIMs included.
+     - shares at tt, table in the design document.
+   * - G5
+     - Power had 0.3 uW of margin, and the reset pushed two to three times the drained charge.
+     - Risks power
+     - See F9.
+     - column at tt: 18.03 uW.
+   * - H1
+     - MPD and MND stay connected through the transfer, and the 100 ns reset does not finish, so I_R and every device in the reset path enter the threshold.
+     - Blocks threshold_sigma
+     - MPD and MND switched out when reset falls, and the A-side reset at 6 uA.
+     - shares: MPD 26 uV and MND 10 uV per kit sigma, A-side source 213 uV. Open on threshold_sigma.
+   * - H2
+     - Out drifts into MN's triode region at ff_hot, and the gain is drain-limited again.
+     - Risks threshold and threshold_sigma
+     - VOUT at 0.78 V and CT_A/CT_B = 9/14 units, set from the measured tails.
+     - column: out drifts -10 mV at tt, 0 mV at ff_hot and -190 mV at ss_cold, at least 0.2 V from A and B.
+   * - H3
+     - The gain claim used 50 nA where the tails carry 0.3 to 0.7 uA, so the gain was 15 with CO = 60 fF.
+     - Costs margin
+     - CO of 43 fF sized from the measured gain.
+     - column: gain 17.4 to 21.2 over the corners.
+   * - H4
+     - A switched reset reference cannot turn on within a reset or a wake-up.
+     - Blocks decisions and wakeup
+     - The reference and mirror gates stay biased, and the sources are switched at their drains. The settling phase after power-down is 28 slots.
+     - wakeup at ss_cold: 1.70 us.
+   * - H5
+     - A-side headroom at ss_cold was 57 mV over 0.1 V, not 80 mV.
+     - Costs margin
+     - VPRE_P lowered to 0.20 V.
+     - column at ss_cold: 0.32 V across the A source and its switch at the end of reset.
+   * - H6
+     - Opening the clamp one slot earlier leaves more of the column's settling residual.
+     - Risks threshold and wakeup
+     - The sink at 6 uA and the clamp closed from slot 18, so the jot change settles from slot 18 with CS held.
+     - column, jot difference, see F7.
+   * - H7
+     - Noise margin thinner than budgeted once f and the gain are taken from a transient.
+     - Risks noise
+     - See F8.
+     - noise at ff_hot: 0.123 mV. Open.
