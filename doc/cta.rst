@@ -1,28 +1,40 @@
 Charge-transfer amplifier
 =========================
 
-The cta cell holds the main CTA, the replica CTA, their coupling and reference capacitors, their clamps and out switches, and the switched reset currents. It is a hand-written SPICE subcircuit (spice/cta.spice). This section gives the revised design, which replaces the first cut's single gate node and drain-limited output.
+The cta cell holds the main CTA, the replica CTA, their coupling and reference capacitors, their clamps and out switches, the switched reset currents and their local bias. It is a hand-written SPICE subcircuit (spice/cta.spice) and is drawn by layout/cta.tcl.
 
 Circuit
 -------
 
-Each CTA has a split gate. MP takes the sampled column from ``top`` through CS_P onto ``in_p``, and MN through CS_N onto ``in_n``. During the clamp ``in_p`` is held at VPRE_P and ``in_n`` at VPRE_N, so the two gates sit about 0.7 V apart and A and B can both reset inside the supply at ss_cold. MP's source is A (CT_A to vss), MN's source is B (CT_B to vss), and both drains meet at ``out``, which carries CO (cap_mim_m3_1) and is precharged to VOUT by a transmission gate. The REF step reaches ``in_p`` and ``in_n`` through CREF_P and CREF_N.
+Each CTA has a split gate. MP takes the sampled column from ``top`` through CS_P onto ``in_p``, and MN through CS_N onto ``in_n``. While the clamps are closed, ``in_p`` is held at VPRE_P and ``in_n`` at VPRE_N, so the two gates sit 0.77 V apart and A and B both reset inside the supply at ss_cold. MP's source is A (CT_A to vss), MN's source is B (CT_B to vss), and both drains meet at ``out``, which carries CO and is precharged to VOUT by a transmission gate. The REF step reaches ``in_p`` and ``in_n`` through CREF_P and CREF_N. Every gate node is on the top plate of its capacitors.
 
-The gain is -f·(CT_A + CT_B)/CO_total, where CO_total is CO plus the drain, switch, wiring and latch capacitance on ``out``. MP and MN are drawn at L = 1 um instead of 0.15 to 0.25 um. At 50 nA the kit's devices then show gm/gds of 300 to 400 (pfet) and 127 to 145 (nfet) over the three corners, against 8 to 21 at L = 0.15 um, so the drain conductance on ``out`` is about 15 nS against CO_total/150 ns of about 500 nS over the transfer window. No cascode is needed, which saves two bias branches and their headroom. The cta testbench shows the gain against CO for two CO values.
+The gain is f·(CT_A + CT_B)/C_out, where C_out is CO plus the drain, switch, wiring and latch capacitance on ``out``. MP and MN are drawn at L = 1 um, where the kit's devices show gm/gds of 300 to 400 (pfet) and 127 to 145 (nfet) at 50 nA over the three corners, so the drain conductance stays small against C_out over the transfer window and no cascode is needed. Doubling CO from 43 fF to 86 fF lowers the gain as the capacitance ratio predicts:
+
+==========  =================  =================  ============  ==========
+Corner      Gain, CO = 43 fF   Gain, CO = 86 fF   f·ΣCT         C_out
+==========  =================  =================  ============  ==========
+tt          20.2               14.5               2.2 pC/V      110 fF
+ss_cold     21.2               14.7               2.1 pC/V      97 fF
+ff_hot      17.4               13.4               2.5 pC/V      145 fF
+==========  =================  =================  ============  ==========
+
+The gains come from the column testbench (``signoff sim --schematic``), and f·ΣCT and C_out from fitting 1/gain against CO. C_out holds the drain conductance and the Miller charge of MP and MN as an equivalent load.
 
 The replica is built and timed exactly as the main CTA, with its own clamps onto its own CS_P' and CS_N' (to vss) and CREF dummies to vss. It shares no node with the main CTA.
 
 Reset
 -----
 
-During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current I_R flows into each A node and out of each B node. A settles where MP and MPD (diode-connected to VPRE_P) carry it, near VPRE_P + |VGS,MP|, and B near VPRE_N - VGS,MN. MPD and MND are narrow, so MP and MN carry most of the current. The A-side source is a pfet mirror with L = 3 um from a local reference fed by the sink's 0.5 uA bias copy, and the B-side source an nfet mirror from the same reference, both without degeneration to leave the headroom to the devices.
+During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node (6 uA) and out of each B node (4 uA), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A settles where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B near VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um and take about 2 % of the current, so their own mismatch moves little. At the end of reset MP carries about 90 % of the A-side current, and the first interrogation starts at a known current, whatever the thresholds.
 
-I_R is set by the charge that the tails drain, CT·n·Ut·ln((t0 + 500 ns)/t0), about 0.3 pC on CT_A with n near 1.75, and the target is 1.5 times that in 100 ns, about 4 uA, which gives t0 = CT_A·n·Ut/I_R near 22 ns.
+The sources are copies of a pfet diode fed by the sink's 0.5 uA bias copy (A side, twelve times) and of an nfet diode fed by a pfet copy (B side, eight times). They stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal cancels most of the kick that the jumping drains put on the gates (doc/failures, mirror drain kicks).
+
+In power-down the clamps and out switches stay on and A and B are parked at VOUT, so MP and MN see no drain-source voltage. The bias diodes are left to float, because a gate parked at a rail takes about 1 us to return at 0.5 uA. After power-down the sequencer holds reset, clamp and precharge for 28 slots before the init conversion.
 
 Slot table
 ----------
 
-The transfer is moved two slots earlier than in the first cut, so a larger fraction of the step reaches ``out`` by the strobe.
+The transfer is two slots earlier than in the first cut, so a larger fraction of the step reaches ``out`` by the strobe, and the clamps close again at slot 18, so that CS follows the next jot's selection with its far plates held.
 
 ======  =====  =====  =========  =====  ========  ======
 Slots   reset  clamp  precharge  track  transfer  strobe
@@ -33,10 +45,10 @@ Slots   reset  clamp  precharge  track  transfer  strobe
 8       0      0      0          1      0         0
 9-16    0      0      0          1      1         0
 17      0      0      0          1      1         1
-18-19   0      0      0          0      0         1
+18-19   0      1      0          1      0         1
 ======  =====  =====  =========  =====  ========  ======
 
-With times from the end of reset, the step at slot 9 (ta = 125 ns) reaches ``out`` by the strobe (t2 = 325 ns) with f = (t2 - ta)/(t2 + t0) = 200/347 = 0.58, against 0.43 before.
+The tail fit of the noise testbench gives f of 0.55 for MP and 0.56 for MN at ff_hot.
 
 Ports
 -----
@@ -46,59 +58,49 @@ Port           Direction  Level           Description
 =============  =========  ==============  ===========================================
 top            inout      0.8 to 1.5 V    Sampled column, from the track gate
 ref            input      step of 25 mV   Reference step at the transfer
-out, outr      output     0.5 to 1.0 V    Main and replica outputs, to the latch
-vpre_p         input      0.30 V          Clamp level of MP's gate, bench source
-vpre_n         input      1.00 V          Clamp level of MN's gate, bench source
-vout           input      0.70 V          Precharge level of out and outr, bench source
-bias           input      0.5 uA          Current copy from the sink, sets I_R
+out, outr      output     0.7 to 0.9 V    Main and replica outputs, to the latch
+vpre_p         input      0.20 V          Clamp level of MP's gate, bench source
+vpre_n         input      0.97 V          Clamp level of MN's gate, bench source
+vout           input      0.78 V          Precharge level of out and outr, bench source
+bias           input      0.5 uA          Current copy from the sink
 reset, clamp,  input      logic           Phases from the sequencer
 precharge
-power_down     input      logic           High: reset currents off, every node parked
+power_down     input      logic           High: sources off, A and B parked at VOUT
 vdd, vss       supply     1.62 to 1.98 V
 =============  =========  ==============  ===========================================
 
-The three levels come from the bench through 100 ohm source impedances and are fixed over corners. In power-down the clamps and out switches stay on, A is parked at VPRE_P and B at VPRE_N, so MP and MN have no gate drive.
+The three levels come from the bench through 100 ohm source impedances and are fixed over corners.
 
-Sizes
------
+Operating point
+---------------
 
-=========================  ==============================  ================================
-Device                     Size                            Reason
-=========================  ==============================  ================================
-CS_P, CS_N (and replica)   0.5 pF each                     1 pF column load as before
-CREF_P, CREF_N             10 fF each                      25 mV REF step gives 0.5 mV
-MP, MN (and replica)       W = 20 um, L = 1 um             gm/gds over 100, headroom at 4 uA
-MPD, MND                   W = 2 um, L = 1 um              carry a small share of I_R
-CT_A, CT_B                 2 pF, 3 pF                      tails balanced by n_n/n_p
-CO                         about 60 fF                     gain near 20 with 30 fF parasitic
-=========================  ==============================  ================================
+Column testbench, schematic, ``signoff sim --schematic`` at each corner, from the last of 16 conversions:
+
+==========  ==========  ==========  =============  ============  ======
+Corner      A, reset    B, reset    out at strobe  Gain          Power
+==========  ==========  ==========  =============  ============  ======
+tt          1.221 V     0.335 V     0.83 V         20.2          18.0 uW
+ss_cold     1.301 V     0.298 V     0.76 V         21.2          15.8 uW
+ff_hot      1.126 V     0.375 V     0.83 V         17.4          20.6 uW
+==========  ==========  ==========  =============  ============  ======
+
+At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
+
+Mismatch
+--------
+
+bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. It runs at tt and ss_cold on the schematic, with the kit's process corners and nominal passives.
+
+SHARES_TABLE
+
+The latch's own offset does not show in out - outr and is taken from bench/block/latch_offset.py (3.44 mV at tt on the schematic), which adds about 0.16 mV over the gain. The threshold testbench with 30 mismatch samples at tt gives 0.69 mV, against a quadrature sum near 0.37 mV. A run of the same deck as the shares with the kit's mismatch on, over 12 seeds, gives 0.47 mV for out - outr alone, so part of the spread is not captured by the shares. This is recorded with its attempts in the failure notes, and the threshold_sigma row stays open.
 
 Budgets
 -------
 
-**Headroom at ss_cold** (ss, 1.62 V, -20 C) at I_R = 4 uA. The kit gives |VGS| = 1.14 V for pfet_01v8 at W = 20 um, L = 1 um and 0.81 V for nfet_01v8. A = 0.30 + 1.14 = 1.44 V, which leaves 0.18 V across the A-side source, and B = 1.00 - 0.81 = 0.19 V across the B-side source. The margin over 0.1 V for each source is about 80 mV. During the transfer, at about 50 nA, A is near 1.22 V and B near 0.33 V, so ``out`` has 0.45 to 1.1 V at ss_cold and 0.55 to 0.95 V at ff_hot, against VOUT = 0.70 V and a swing of about ±50 mV.
+**Power at tt** (column testbench, schematic): 18.03 uW, of which the sink carries 10.7 uW (6 uA from the jot supply), vdd 5.2 uW (reset sources, bias diodes, latch and local inverters), the bias input 1.8 uW and the level sources under 0.1 uW.
 
-**Power at tt**, per column:
-
-========================================  =======
-Branch                                    uW
-========================================  =======
-Sink, 4 uA from the jot supply            7.2
-Bias input, 1 uA                          1.8
-Reset currents, two A nodes, 4 uA for
-100 ns every 500 ns, from vdd             2.9
-Reset reference branches, during reset    0.4
-Sink bias copy, 0.5 uA                    0.9
-Latch and SR                              0.5
-Local switch drivers                      1.5
-Total                                     15.2
-========================================  =======
-
-The B-side currents return through VOUT, which the A-side currents feed.
-
-**Noise**, referred to the column, at ff_hot. CTA nodes 2·kT·Σ(CT·n·f)/(Σ CT·f)² with f = 0.58 and ΣCT = 5 pF, about 75 uV. Clamps of main and replica after partial auto-zero, about 55 uV. Sink, about 35 uV after its filter. Output and latch over a gain of 20, about 20 uV. Together about 102 uV against 120 uV.
-
-**Mismatch**. The tails depend on CT, n and t0 but not on threshold, so MP and MN mismatch enters only through the start current and the drain conductance. The latch offset over the gain (2.5 mV over 20) is 0.13 mV, the reset sources (2 % on I_R moves t0) about 0.02 mV, the clamps' injection about 0.02 mV, and the MIM capacitors under 0.01 mV. The target is 0.2 mV on the schematic, and each share is measured by shifting each device by three kit sigmas.
+**Noise at ff_hot** (noise testbench, schematic): 0.123 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 68 uV and the output 14 uV, against 0.12 mV. The row stays open.
 
 Layout
 ------

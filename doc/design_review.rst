@@ -176,7 +176,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Out drifts into MN's triode region at ff_hot, and the gain is drain-limited again.
      - Risks threshold and threshold_sigma
      - VOUT at 0.78 V and CT_A/CT_B = 9/14 units, set from the measured tails.
-     - column: out drifts -10 mV at tt, 0 mV at ff_hot and -190 mV at ss_cold, at least 0.2 V from A and B.
+     - column: out drifts +50 to +65 mV at tt and ff_hot and -20 to 0 mV at ss_cold, and stays at least 0.25 V from A and B.
    * - H3
      - The gain claim used 50 nA where the tails carry 0.3 to 0.7 uA, so the gain was 15 with CO = 60 fF.
      - Costs margin

@@ -5,4 +5,4 @@ With CT_A = 11 and CT_B = 12 units (2.74 pF and 3.0 pF) and a 4 uA reset, out dr
 
 Cause: the tails balance only where CT_A·n_p = CT_B·n_n. The weak, unfinished A-side reset (see the note on the threshold following the reset current) lowered the P tail most at ss_cold, and CT_A had been raised to make up for it at tt.
 
-Fix: with the 6 uA A-side reset the P tail starts where the plan expects, and CT_A = 9, CT_B = 14 units (2.24 pF and 3.49 pF) balance the tails. The drift is now about -10 mV at tt, 0 mV at ff_hot and -190 mV at ss_cold against VOUT = 0.78 V, and out stays at least 0.2 V from A and B at every corner. The replica carries the same drift, so out - outr is not moved by it.
+Fix: with the 6 uA A-side reset the P tail starts where the plan expects, and CT_A = 9, CT_B = 14 units (2.24 pF and 3.49 pF) balance the tails. With the reset kicks compensated (see the note on mirror drain kicks) out drifts by +50 to +65 mV at tt and ff_hot and by -20 to 0 mV at ss_cold from VOUT = 0.78 V, and stays at least 0.25 V from A and B at every corner (column testbench, schematic). The replica carries the same drift, so out - outr is not moved by it.
