@@ -103,24 +103,30 @@ The B-side currents return through VOUT, which the A-side currents feed.
 Layout
 ------
 
-The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the two pfets on vpre_n (the in_n clamp pfet and the level switch, in main and replica) each have their own n-well on vpre_n. MP and MN are each split into two halves and placed ABBA with their replica halves, and the out switches stand beside them. CO and CO' sit between the nfet and pfet rows next to the drains. ``out`` and ``outr`` each run on their own metal2 tracks at the foot of the transistor buses, joined by one metal3 strap from the nfet to the pfet drains, where the ports are labelled. A vss or vdd track lies between them, and ``a`` and ``b`` are two tracks or more away.
+The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The only difference is the one that the schematic makes: the bottom plates of main's coupling and reference capacitors go to ``top`` and ``ref``, and the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate. The shared devices (the local bias, the three switch-signal inverters and the two compensation capacitors) stand below the two halves on the axis, and their buses run from the trunks of main to those of the replica.
 
-CT_A and CT_B of main and replica share one array of 0.25 pF units with a common vss bottom plate. Its four rows run main, replica, replica, main, each row is point-symmetric with its partner, and a ring of dummy units with both plates on vss surrounds it. The single units of CT_A and CT_A' sit in the centre column, and two dummies hold the other two places there. The reference and compensation capacitors stand at the left end of the coupling row, so ``ref``, ``bias`` and ``vbn_local`` stay short and away from ``top``. The coupling capacitors follow in the order CS_P, CS_P', CS_N, CS_N', CS_N', CS_N, CS_P', CS_P. The other nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the left edge. The gate nets take the last bus tracks with an empty track before each, and the trunks of ``in_p`` and ``in_n`` are far apart.
+Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the two pfets on vpre_n (the in_n clamp pfet and the level switch) each have their own n-well on vpre_n. In each half MP and MN are split into two halves placed side by side, with the out switches beside them. CO sits between the nfet and pfet rows next to the drains. ``out`` runs on its own metal2 tracks at the foot of the transistor buses, joined by one metal3 strap from the nfet to the pfet drains, where the port is labelled.
+
+CT_A and CT_B of each half form one array of 0.25 pF units with a common vss bottom plate and a ring of dummy units with both plates on vss. Every row holds units of one tail only, in the order CT_B, CT_A, CT_B, CT_A, CT_B from the bottom, and the fourth CT_B row and the second CT_A row leave their centre unit as a dummy. The metal5 track of a row therefore passes over its own units alone. A metal4 line on vss lies in the gap between every two rows and screens ``a`` from ``b``. The reference capacitors stand at the left end of the coupling row, followed by CS_P, CS_N, CS_N and CS_P. The nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the outer edge of each half. ``vdd`` lies between the trunks of ``a`` and ``b``, and ``bias`` and ``vbn_local`` lie between quiet nets on every trunk and bus.
+
+The twin capacitances are compared by layout/compare_twins.py on the extracted netlist (build/extracted/cta.spice, from ``signoff extract signoff/cta.toml cta``). It prints, for every main net and its replica, the total wiring capacitance and each coupling, with ``top`` and ``ref`` counted against vss.
 
 ====================================  ======================
 Figure (extracted)                    Value
 ====================================  ======================
-Width x height                        235.8 um x 207.3 um
-Area                                  48,868 um2
-Wiring on out, outr                   31.4 fF, 33.4 fF
-Wiring on in_p, in_n                  77.4 fF, 108.1 fF
-Wiring on top                         67.9 fF
-Wiring on a, b                        285 fF, 339 fF
-Coupling out to outr                  0.3 fF
-Coupling in_p to in_n                 1.6 fF
-Coupling out to a, b                  3.7 fF, 1.9 fF
-Coupling a to b                       63 fF (replica 69 fF)
+Width x height                        267.9 um x 275.8 um
+Area                                  73,900 um2
+Wiring on out, outr                   26.9 fF each
+Wiring on in_p, in_n                  53.4 fF, 67.6 fF (replica the same)
+Wiring on top                         66.2 fF
+Wiring on a, b                        203.7 fF, 272.4 fF (replica the same)
+Difference, main against replica      under 0.01 fF on every twin net
+Coupling out to outr                  none
+Coupling in_p to in_n                 3.7 fF
+Coupling out to a, b                  4.3 fF, 1.9 fF
+Coupling a to b                       6.0 fF (replica the same)
+Coupling of main to the replica       none on a, b, out, in_p, in_n
 Power-down current, ff_hot            0.16 nA
 ====================================  ======================
 
-The wiring on ``out`` and ``outr`` is within the 55 fF that CO was sized against. Most of the rest on ``a`` and ``b`` is the metal5 tracks across the array and the array's own fringe, which add to CT_A and CT_B.
+The wiring on ``out`` is within the 55 fF that CO was sized against. Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B.

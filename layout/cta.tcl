@@ -93,8 +93,8 @@ array set unit_net {A a B b}
 # between a and b, and top and ref beside vss, where the replica ties them
 set ports {top ref out vpre_p vpre_n vout bias reset clamp precharge power_down vdd vss}
 set wide_nets {in_p top vss ref in_n a vdd b}
-set narrow_nets {vpre_p vpre_n vout bias reset clamp precharge power_down
-    reset_b clamp_b precharge_b vbn_local source_a sink_b level_p level_n}
+set narrow_nets {vpre_p bias vpre_n vbn_local vout power_down reset clamp precharge
+    reset_b clamp_b precharge_b source_a sink_b level_p level_n}
 set shared_nets {vss vdd vpre_p vpre_n vout bias reset clamp precharge power_down
     reset_b clamp_b precharge_b vbn_local}
 
@@ -104,6 +104,9 @@ set channel_front {out vss vdd vout}
 # the gate nets go last, each with an empty track before it, because a long
 # neighbour such as clamp_b or level_n kicks one gate alone
 set channel_back {- in_p - in_n}
+# bias and vbn_local lie between quiet nets and empty tracks, because every
+# edge of the switch drivers would kick the reset currents
+set gate_front {bias vbn_local vpre_p vpre_n -}
 
 proc u {x} {return [expr {round($x * 200)}]}
 proc um {x} {return [expr {$x / 200.0}]}
@@ -359,7 +362,7 @@ foreach flip {0 1} {
     set taps_up {}
     set taps_down {}
     lassign [device_row nfet_01v8 $nfets 0 0] nfet_end nfet_top
-    set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1 {} $channel_back]
+    set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1 $gate_front $channel_back]
     set y [channel $taps_up [expr {$nfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back]
     set vss_track $channel_tracks(vss)
 
@@ -370,7 +373,7 @@ foreach flip {0 1} {
     set gate_nets [lsort -unique [lmap {inst key d g s b} $pfets {set g}]]
     set pfet_base [expr {$co_y + $co_size / 2.0 + 3.5 + 0.7 * ([llength $gate_nets] + 4)}]
     lassign [device_row pfet_01v8 $pfets 0 $pfet_base] pfet_end pfet_top
-    channel $taps_down [expr {$pfet_base - 1.5}] -1 metal1 metal2 via1 {} $channel_back
+    channel $taps_down [expr {$pfet_base - 1.5}] -1 metal1 metal2 via1 $gate_front $channel_back
     set y [channel $taps_up [expr {$pfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back]
 
     # out: a metal3 strap from the nfet bus to the pfet bus at the outer end of
@@ -494,8 +497,8 @@ foreach {inst key d g s b} $shared_pfets {
 }
 load cta
 lassign [device_row pfet_01v8 $shared_pfets [expr {$axis - $width / 2.0}] $shared_y] end top
-channel $taps_up [expr {$top + 1.5}] 1 metal1 metal2 via1 {vss vdd} {} 1
-set y [channel $taps_down [expr {$shared_y - 1.5}] -1 metal1 metal2 via1 {} {} 1]
+channel $taps_up [expr {$top + 1.5}] 1 metal1 metal2 via1 {bias vbn_local vdd - -} {} 1
+set y [channel $taps_down [expr {$shared_y - 1.5}] -1 metal1 metal2 via1 {bias - -} {} 1]
 
 set taps_up {}
 set taps_down {}
@@ -508,8 +511,8 @@ foreach {inst key d g s b} $shared_nfets {
 }
 load cta
 lassign [device_row nfet_01v8 $shared_nfets [expr {$axis - $width / 2.0}] $shared_y] end top
-channel $taps_up [expr {$top + 1.5}] 1 metal1 metal2 via1 {vss vdd} {} 1
-set y [channel $taps_down [expr {$shared_y - 1.5}] -1 metal1 metal2 via1 {} {} 1]
+channel $taps_up [expr {$top + 1.5}] 1 metal1 metal2 via1 {vbn_local vss - -} {} 1
+set y [channel $taps_down [expr {$shared_y - 1.5}] -1 metal1 metal2 via1 {vbn_local - -} {} 1]
 
 # compensation capacitors
 set taps_up {}

@@ -37,4 +37,16 @@ With the gate nets in alphabetical bus order, ``in_n`` ran beside ``clamp_b`` (1
 Main and replica out of balance
 -------------------------------
 
-After that fix the column on the extracted cta still gives 50 % correct at tt, ss_cold and ff_hot, with offsets of 4.5 to 7.6 mV and gains of 13.6 to 16.0 (schematic: 100 %, 0.55 to 0.61 mV, 18.8 to 23.4). At the end of reset ``a`` is 3 mV under ``a_replica`` at tt, and ``out`` ends 70 to 90 mV under ``outr`` at the strobe. The extracted couplings of main and replica still differ (``in_n`` to vpre_n 15.5 fF against 7.1 fF, ``a`` to ``b`` 63 fF against 69 fF, ``top`` 24 fF on each main gate). This stays open.
+After that fix the column on the extracted cta still gave 50 % correct at tt, ss_cold and ff_hot, with offsets of 4.5 to 7.6 mV and gains of 13.6 to 16.0 (schematic: 100 %, 0.55 to 0.61 mV, 18.8 to 23.4). At the end of reset ``a`` was 3 mV under ``a_replica`` at tt, and ``out`` ended 70 to 90 mV under ``outr`` at the strobe. The cause was the drawing, not the extraction. Main and replica were interleaved on shared buses and trunks, so each net of one had other neighbours and other bus lengths than its twin. The extracted couplings differed by up to 18 fF on the level and switch nets, ``in_n`` to vpre_n was 15.5 fF against 7.1 fF, and ``a`` to ``b`` was 63 fF against 69 fF. The ``a`` to ``b`` coupling came from the metal5 tracks of each tail row, which crossed the units of the other tail, and from the vertical neighbours in the mixed rows.
+
+Main is now drawn once and mirrored into the replica, each half with its own tail array, trunks and capacitors. Every row of a tail array holds one tail, with a vss screen on metal4 between the rows. layout/compare_twins.py shows under 0.01 fF of difference on every twin net of the extracted cta, and ``a`` to ``b`` is 6 fF.
+
+Coupling and reference plates in the old order
+----------------------------------------------
+
+With the gate nodes moved to the top plates in the schematic, the second layout failed ``signoff extract signoff/cta.toml cta`` with "in the layout, port top lacks 2 cap_mim_m3_1 bottom plate and also has 2 cap_mim_m3_1 top plate". The coupling and reference capacitors of main now take ``in_p`` and ``in_n`` on their top plates and ``top`` and ``ref`` on their bottom plates.
+
+Reset currents kicked by the shared buses
+-----------------------------------------
+
+In the first mirrored drawing the shared buses ran the whole width of the cell beside each other, and ``vbn_local`` took 38 fF from reset_b and 36 fF from precharge_b, and ``bias`` 37 fF from reset. The column on the extracted cta then gave 50 % correct at tt with a gain of 1.3. B reset to 0.42 V, its tail moved only 23 mV during the transfer against 57 mV on A, and ``out`` and ``outr`` rose to 1.08 V by the strobe, where MP leaves saturation. With ``bias`` and ``vbn_local`` between quiet nets and empty tracks, B resets to 0.39 V and the column decides 100 % at tt with an offset of 0.76 mV, but the gain is still 10.6 against 20.2 on the schematic and ``out`` still rises to about 0.92 V by the strobe. The remaining couplings are ``bias`` to reset (24 fF) and ``vbn_local`` to precharge_b (20 fF), and the inverters now drive about 190 fF each, which adds about 2.8 uW on vdd. This stays open until the shared devices stand between the halves with short buses.
