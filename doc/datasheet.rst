@@ -1,7 +1,7 @@
 hatchreadout datasheet
 ======================
 
-hatchreadout is one column of a photon-counting readout for a quanta image sensor on SKY130. It turns the difference between two interrogations of a jot, 0 mV or 1 mV on the column line, into a bit at 2 MS/s with an improved charge-transfer amplifier (CTA), a replica CTA and a StrongARM latch. Every figure here is from the schematic with junction areas and estimated wire loads. No block is drawn yet, so there is no area and no extracted figure.
+hatchreadout is one column of a photon-counting readout for a quanta image sensor on SKY130. It turns the difference between two interrogations of a jot, 0 mV or 1 mV on the column line, into a bit at 2 MS/s with an improved charge-transfer amplifier (CTA) with split gates, a replica CTA and a StrongARM latch with isolated inputs. The figures here are from the schematic with junction areas and estimated wire loads. The cta and the latch are drawn, and their areas are given below. The column is not yet simulated with the extracted cells.
 
 Ports
 -----
@@ -21,18 +21,26 @@ Ports
      - input
      - 1 uA
      - Bias current into the column, from a bias generator that power-down also turns off
-   * - vpre
+   * - vpre_p
      - input
-     - 0.75 V
-     - Precharge reference, fixed over corners
+     - 0.20 V
+     - Clamp level of MP's gate, fixed over corners
+   * - vpre_n
+     - input
+     - 0.97 V
+     - Clamp level of MN's gate, fixed over corners
+   * - vout
+     - input
+     - 0.78 V
+     - Precharge level of out and outr, fixed over corners
    * - ref
      - input
-     - 0.75 V, step of 50 mV
-     - Reference step at the transfer, through Cref onto in
+     - 0.75 V, step of 25 mV
+     - Reference step at the transfer, through CREF_P and CREF_N
    * - power_down
      - input
      - logic
-     - High: sink and reset currents off, ibias shunted, A, B, in and out parked at vpre
+     - High: sink and reset currents off, ibias shunted, A and B parked at vout
    * - reset, clamp, precharge, track, strobe
      - input
      - logic
@@ -70,28 +78,28 @@ A conversion is 20 slots of 25 ns (clk at 40 MHz).
      - 1
      - 0
      - 0
-   * - 4-6
+   * - 4-5
      - 0
      - 1
      - 1
      - 1
      - 0
      - 0
-   * - 7-9
+   * - 6-7
      - 0
      - 0
      - 1
      - 1
      - 0
      - 0
-   * - 10
+   * - 8
      - 0
      - 0
      - 0
      - 1
      - 0
      - 0
-   * - 11-16
+   * - 9-16
      - 0
      - 0
      - 0
@@ -107,13 +115,13 @@ A conversion is 20 slots of 25 ns (clk at 40 MHz).
      - 1
    * - 18-19
      - 0
+     - 1
      - 0
-     - 0
-     - 0
+     - 1
      - 0
      - 1
 
-In power-down the sequencer holds power_down, clamp and precharge high and the other phases low. After pd falls it waits two clock edges in its synchroniser, holds reset, clamp, precharge and track high for 20 slots, runs one init conversion, and raises valid for the conversions that follow.
+In power-down the sequencer holds power_down, clamp and precharge high and the other phases low. After pd falls it waits two clock edges in its synchroniser, holds reset, clamp, precharge and track high for 28 slots, runs one init conversion, and raises valid for the conversions that follow.
 
 Blocks
 ------
@@ -124,72 +132,80 @@ Blocks
    * - Cell
      - Contents
    * - sink
-     - Cascoded 1:4 NMOS mirror from ibias with 0.1 V of res_high_po degeneration, 4 uA into the column, and a cascoded 0.5 uA copy that biases the cta. In power-down the mirror gates and ibias are grounded.
+     - Cascoded 1:6 NMOS mirror from ibias with 0.2 V of res_high_po degeneration, 6 uA into the column, and a cascoded 0.5 uA copy that biases the cta. In power-down the mirror gates and ibias are grounded.
    * - sampler
-     - Transmission gate col to top (track) with its pfet well on col, transmission gate in to vpre (clamp), local inverters.
+     - Transmission gate col to top (track), its pfet in a well on col, and its local inverter.
    * - cta
-     - CS (1 pF), Cref (10 fF), MP (40/0.18 um), MN (40/0.25 um), MPD and MND to vpre, CT_A (1.45 pF), CT_B (3 pF), the out switch, switched reset currents of about 8 uA, parking switches, and the replica with its own clamp. A local bias copies the sink unit from the 0.5 uA input.
+     - Main and replica CTAs with split gates: CS_P and CS_N (0.5 pF each), CREF_P and CREF_N (10 fF), MP and MN (20/1 um), switched level shifters MPD and MND (1/2 um), CT_A (2.24 pF), CT_B (3.49 pF), CO (43 fF), clamps to vpre_p and vpre_n, out switch to vout, 6 uA and 4 uA switched reset currents from a local bias. Described in the cta design document.
    * - latch
-     - StrongARM with a 4/1 um NMOS input pair and a clocked tail, and a NAND SR stage. Offset sigma 2.6 mV at tt in a 30-sample block run.
-
-Results
--------
-
-Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER`` on the schematic. The limits are the specification's.
+     - StrongARM with inputs isolated at the strobe edge and clock-boosted input gates, a cross-quad input pair of 2/1.5 um halves, and a NAND SR stage. Offset sigma 3.44 mV at tt (30 samples, schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Drawn cell
+     - Area
+   * - cta
+     - 73,900 um2
+   * - latch
+     - 1,019 um2
+
+Results
+-------
+
+Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER --schematic``. The limits are the specification's. A figure at a corner that the specification does not name is printed for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
      - tt
      - ss_cold
      - ff_hot
-     - Limit
-   * - Correct decisions (column)
-     - 100 %
-     - 81.25 %
+   * - Correct decisions
      - 100 %
      - 100 %
-   * - Threshold, referred to the column (threshold)
-     - 0.567 mV
-     - 0.319 mV
-     - 0.544 mV
+     - 100 %
+     - 100 %
+   * - Decision threshold
      - 0.3 to 0.7 mV
-   * - Noise estimate (noise)
-     - 0.123 mV
-     - 0.109 mV
-     - 0.143 mV
-     - 0.12 mV
-   * - Active power, sink included (column)
-     - 19.7 uW
-     - 14.9 uW
-     - 23.0 uW
-     - 20 uW at tt
-   * - Peak precharge current, 5 ns average (column)
-     - 32.5 uA
-     - 41.0 uA
-     - 43.4 uA
-     - reported
-   * - Power-down current (powerdown)
-     - 2.1 nA
-     - 1.8 nA
-     - 4.9 nA
-     - 50 nA at ff_hot
-   * - Wake-up to the first correct decision (wakeup)
-     - 1.50 us
-     - no figure
+     - 0.544 mV
+     - 0.592 mV
+     - 0.592 mV
+   * - Threshold mismatch sigma, 30 samples
+     - 0.3 mV
+     - 0.69 mV
      - not run
-     - 2 us at ss_cold
-   * - Charge-transfer gain, out - outr per mV (column)
-     - 13.1
-     - 10.8
-     - 10.5
-     - planned 40
+     - specified at tt and ss_cold
+   * - Input-referred noise (estimate)
+     - 0.12 mV
+     - 0.105 mV
+     - 0.090 mV
+     - 0.123 mV
+   * - Active power
+     - 20 uW
+     - 18.03 uW
+     - 15.78 uW (reference)
+     - 20.56 uW (reference)
+   * - Power-down current
+     - 50 nA
+     - specified at ff_hot
+     - specified at ff_hot
+     - 4.3 nA
+   * - Wake-up to the first correct decision
+     - 2 us
+     - specified at ss_cold
+     - 1.70 us
+     - specified at ss_cold
+   * - Threshold difference between jots (project row)
+     - 0.04 mV
+     - 0.003 mV
+     - 0.074 mV
+     - 0.034 mV
 
-.. figure:: column_tt.png
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise and is printed beside the estimate.
 
-   The column testbench at tt on the schematic (``signoff sim signoff/hatchreadout.toml column --corner tt``): the column with the two alternating jots, A and B of the main CTA, out - outr at the strobe and dout over the wake-up, the init conversion and 16 conversions. The plot is made from that run's column.dat by ``python3 -m hatchreadout.plot``.
+At tt the 18.03 uW splits into 10.7 uW for the sink current through the jot follower, 5.2 uW from vdd, 1.8 uW for ibias and under 0.1 uW from the three level sources.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of main and replica less the share that the first interrogation absorbs, the sink noise at the column from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise and is printed beside the estimate.
-
-At tt the 19.7 uW splits into 10.6 uW from vdd, 7.1 uW for the sink current through the jot follower, 1.8 uW for ibias and 0.2 uW from vpre. The figures at ss_cold show the open faults of doc/failures/reset-headroom.rst. The power at ff_hot is printed for reference only, because the specification states active power at typical.
+The column plot (column_tt.png beside this document) shows col, A and B, out - outr and dout over the 16 conversions of the column testbench at tt on the schematic. It is drawn by ``python3 -m hatchreadout.plot`` from that run's column.dat.

@@ -73,6 +73,9 @@ def measure(path, vdd, intended=COLUMN_BITS):
             (f"b_reset_{index:02d}_v", waves.at("b", conversion.reset_end)),
             (f"out_difference_{index:02d}_mv", 1e3 * difference),
         ]
+    # what the reset sources keep at the end of reset, switch included (design review G1)
+    lines += [("a_source_headroom_v", vdd - max(waves.at("a", c.reset_end) for c in found)),
+              ("b_sink_headroom_v", min(waves.at("b", c.reset_end) for c in found))]
     spread = 0.0
     for index in (0, 1, len(found) - 1):
         same = [difference for difference, bit in zip(differences, intended) if bit == intended[index]]

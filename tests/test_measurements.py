@@ -24,6 +24,8 @@ def test_column_correct():
     assert values["r1_spread_pct"] == pytest.approx(0, abs=1e-6)
     assert values["jot_threshold_difference_mv"] == pytest.approx(0, abs=1e-6)
     assert values["a_reset_01_v"] == pytest.approx(1.45)
+    assert values["a_source_headroom_v"] == pytest.approx(0.35)
+    assert values["b_sink_headroom_v"] == pytest.approx(0.25)
 
 
 @pytest.mark.parametrize("case, first, second", [

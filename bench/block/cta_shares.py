@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Share of each device's mismatch in the column threshold, from shifts of plus and minus three kit sigmas.
+"""Threshold share of each device of the cta and the latch: python3 bench/block/cta_shares.py tt
 
-Each MOSFET of the cta and the latch gets a source in series with its gate, which moves its
-threshold as the kit's vth0 draw does, and each MIM capacitor a parallel capacitor of three
-sigmas of its capacitance. The column runs an init conversion and four conversions (0, 1, 0, 1
-mV), and the threshold is the column fall where out - outr before the strobe crosses zero.
-Run from the project root after make: python3 bench/block/cta_shares.py tt
+Each MOSFET is shifted by a source in series with its gate and each MIM capacitor by a capacitor
+in parallel, three kit sigmas either way, and the threshold is read from out - outr.
 """
 import argparse
 import math
