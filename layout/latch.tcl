@@ -1,8 +1,8 @@
-# latch layout, a mirror image about x = 0 except for the strobe inverters at
-# the two ends; only the left half is listed and the right half is drawn from
-# it with the nets exchanged, and the input pair is a cross quad below the vss
-# rail. Run from the project root with the kit's magicrc; writes
-# build/layout/latch.gds
+# latch layout, a mirror image about x = 0 except for the two strobe
+# inverters at the ends; the left half is listed and the right half is drawn
+# from it with the nets exchanged. The input quad, the cross-coupled pair and
+# the precharge devices share one band around the axis. Run from the project
+# root with the kit's magicrc; writes build/layout/latch.gds
 
 set out build/layout
 file mkdir $out
@@ -17,8 +17,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# both halves of a rectangle, the right one mirrored
-proc pair {layer x1 y1 x2 y2} {
+# a rectangle and its mirror image
+proc both {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
 }
@@ -30,19 +30,38 @@ proc via1 {x y} {
 }
 
 proc via2 {x y} {
+    rect metal2 [expr {$x - 0.225}] [expr {$y - 0.185}] [expr {$x + 0.225}] [expr {$y + 0.185}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
-# net names of the right half
-array set mirror {
-    inp inn pgate ngate pdrain ndrain setb resetb dout doutb setstack resetstack
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
 }
-foreach name [array names mirror] { set mirror($mirror($name)) $name }
-proc other {name} {
-    global mirror
-    if {[info exists mirror($name)]} { return $mirror($name) }
-    return $name
+
+# li to metal1, the same contact as the generator's gate contacts
+proc mcon {x y} {
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# metal1 to metal3
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc wire {layer x y1 y2} {
+    set half [expr {$layer eq "metal1" ? 0.115 : 0.14}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc track {layer y x1 x2} {
+    set half [expr {$layer eq "metal3" ? 0.15 : 0.14}]
+    rect $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}]
 }
 
 # the generator centres a cell on its bounding box, so it is placed again by
@@ -59,203 +78,305 @@ proc generate {device name x y args} {
     return $def
 }
 
-# device rows
-# left name, right name, l, w, left and right diffusion nets, gate net, x
-set nrow {
-    MSN1 MSN2 0.15 0.42 inp pgate strobe_b -2.0
-    M3 M4 0.3 1 setb pdrain resetb -3.4
-    MN1 MN3 0.15 0.6 dout setstack doutb -4.8
-    MN2 MN4 0.15 0.6 setstack vss setb -6.2
-}
-set prow {
-    MSP1 MSP2 0.15 0.42 inp pgate strobe -2.0
-    M9 M10 0.15 0.42 pdrain vdd clock -3.4
-    M7 M8 0.15 0.42 setb vdd clock -4.8
-    M5 M6 0.15 1 setb vdd resetb -6.2
-    MP1 MP3 0.25 0.42 dout vdd setb -7.6
-    MP2 MP4 0.25 0.42 dout vdd doutb -9.0
+# gate contacts on li only, so that metal1 runs over them, unless asked
+proc nfet {name x middle w l side {via 0}} {
+    set shift [expr {$side eq "top" ? 0.155 : -0.155}]
+    set top [expr {$side eq "top" ? 1 : 0}]
+    generate sky130_fd_pr__nfet_01v8 $name $x [expr {$middle + $shift}] w $w l $l nf 1 guard 0 \
+        topc $top botc [expr {1 - $top}] viagate [expr {$via ? 100 : 0}]
 }
 
-# strobe inverters at the two ends, the only devices without a mirror
-# image; near the axis their drains coupled 0.35 fF more clock to one gate
-set ncentre {
-    MIN1 0.15 0.42 strobe_b vss strobe -10.4
-    MIN2 0.15 0.42 vss clock strobe_b 10.4
-}
-set pcentre {
-    MIP1 0.15 0.42 strobe_b vdd strobe -10.4
-    MIP2 0.25 0.84 vdd clock strobe_b 10.4
+proc pfet {name x middle w l side {via 0}} {
+    set shift [expr {$side eq "top" ? 0.18 : -0.18}]
+    set top [expr {$side eq "top" ? 1 : 0}]
+    generate sky130_fd_pr__pfet_01v8 $name $x [expr {$middle + $shift}] w $w l $l nf 1 guard 0 \
+        topc $top botc [expr {1 - $top}] viagate [expr {$via ? 100 : 0}]
 }
 
-# tracks, bottom up, for the nfet gates (g), nfet diffusions (n), pfet
-# diffusions (p) and pfet gates (h); "a|b" is net a on the left and b on the
-# right, and other nets run the whole width
-set tracks(g) {strobe strobe_b setb|resetb doutb|dout resetb|setb}
-set tracks(n) {vss strobe_b clock setstack|resetstack dout|doutb pdrain|ndrain setb|resetb pgate|ngate inp|inn}
-set tracks(p) {inp|inn pgate|ngate setb|resetb pdrain|ndrain dout|doutb clock strobe_b vdd}
-set tracks(h) {strobe strobe_b clock shield setb resetb shield doutb dout}
+# rows: the nfet row ends at ntop and the pfet row starts at pbottom; the
+# nfet gate contacts lie at yn and the pfet ones at yp between them, and a
+# gate shared by a column is joined across on poly and li
+set ntop 7.9
+set pbottom 8.84
+set yn [expr {$ntop + 0.275}]
+set yp [expr {$pbottom - 0.32}]
+set yvss -3.8
+set yvdd 11.2
+set xend 11.6
 
-# met3 lines, x on the left; a line of a net on the left is mirrored as the
-# line of its partner, and the clock line lies on the axis
-set lines {strobe_b -0.7 pgate -1.4 strobe -2.1 inp -2.8 pdrain -3.5 vss -4.2 setb -4.9 resetb -5.6 dout -6.3 doutb -7.0 vdd -7.7}
+# tracks on metal2
+set yclock 6.0
+set ysetb 7.05
+set yresetb 7.55
+set yjoin 9.05
+set ydout 10.15
+set ydoutb 10.65
 
-set pitch 0.7
-set half 0.17
+# tracks on metal3 above the vdd rail
+set ystrobe 12.2
+set ystrobeb 12.9
 
-# y of rails, tracks and rows
-set yvss 0.0
-set y [expr {$yvss + 1.2}]
-foreach channel {g n p h} {
-    if {$channel eq "n"} {
-        set ynrow [expr {$y + 0.95}]
-        set y [expr {$ynrow + 1.3}]
-    } elseif {$channel eq "p"} {
-        set y [expr {$y + 0.3}]
-    } elseif {$channel eq "h"} {
-        set yprow [expr {$y + 1.2}]
-        set y [expr {$yprow + 1.45}]
-    }
-    foreach entry $tracks($channel) {
-        set names [split $entry |]
-        if {$entry eq "shield"} {
-            lappend shields($channel) $y
-        } elseif {[llength $names] == 1} {
-            set track($channel,$entry,F) $y
-        } else {
-            set track($channel,[lindex $names 0],L) $y
-            set track($channel,[lindex $names 1],R) $y
-        }
-        set y [expr {$y + $pitch}]
-    }
+# input quad: M1A and M2B on the left, M2A and M1B on the right; the drains
+# face the axis and the tails lie outside
+set xq 1.715
+set yqbottom 0.0
+set yqtop 5.4
+nfet M1A -$xq $yqtop 2 1.5 bottom 1
+nfet M2A $xq $yqtop 2 1.5 bottom 1
+nfet M2B -$xq $yqbottom 2 1.5 top 1
+nfet M1B $xq $yqbottom 2 1.5 top 1
+
+# cross-coupled pair and precharge
+nfet M3 -1.115 [expr {$ntop - 0.5}] 1 0.3 top
+nfet M4 1.115 [expr {$ntop - 0.5}] 1 0.3 top
+pfet M9 -0.57 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+pfet M10 0.57 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+pfet M5 -1.63 [expr {$pbottom + 0.5}] 1 0.15 bottom
+pfet M6 1.63 [expr {$pbottom + 0.5}] 1 0.15 bottom
+pfet M7 -2.63 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+pfet M8 2.63 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+
+# nand stage and isolation gates, in columns that share the gate contact row
+nfet MN2 -4.0 [expr {$ntop - 0.3}] 0.6 0.15 top
+nfet MN4 4.0 [expr {$ntop - 0.3}] 0.6 0.15 top
+pfet MP1 -4.0 [expr {$pbottom + 0.21}] 0.42 0.25 bottom
+pfet MP3 4.0 [expr {$pbottom + 0.21}] 0.42 0.25 bottom
+nfet MN1 -5.6 [expr {$ntop - 0.3}] 0.6 0.15 top
+nfet MN3 5.6 [expr {$ntop - 0.3}] 0.6 0.15 top
+pfet MP2 -5.6 [expr {$pbottom + 0.21}] 0.42 0.25 bottom
+pfet MP4 5.6 [expr {$pbottom + 0.21}] 0.42 0.25 bottom
+nfet MSN1 -7.2 [expr {$ntop - 0.21}] 0.42 0.15 bottom
+nfet MSN2 7.2 [expr {$ntop - 0.21}] 0.42 0.15 bottom
+pfet MSP1 -7.2 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+pfet MSP2 7.2 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+
+# strobe inverters at the two ends, the only devices without a mirror image
+nfet MIN1 -10.4 [expr {$ntop - 0.21}] 0.42 0.15 top
+pfet MIP1 -10.4 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+nfet MIN2 10.4 [expr {$ntop - 0.21}] 0.42 0.15 top
+pfet MIP2 10.4 [expr {$pbottom + 0.42}] 0.84 0.25 bottom
+
+# clocked tail in two halves, tail inside and vss outside
+set ytail -2.1
+nfet MTA -0.75 $ytail 1 0.15 bottom
+nfet MTB 0.75 $ytail 1 0.15 bottom
+
+# boost capacitors beside the quad; the top plate contact lies outside
+set xmim 5.0
+set ymim 4.6
+generate sky130_fd_pr__cap_mim_m3_1 CBP -$xmim $ymim w 1 l 1 wmin 1 lmin 1
+generate sky130_fd_pr__cap_mim_m3_1 CBN $xmim $ymim w 1 l 1 wmin 1 lmin 1
+sideways
+
+# quad gates: the upper devices reach their tracks from the outer part of
+# their contacts and the lower ones from the inner part, and every stub runs
+# on to the farther track, so both nets carry the same metal and each crosses
+# one stub of the other
+set yngate 1.7
+set ypgate 2.2
+set ypadtop [expr {$yqtop - 1.16}]
+set ypadbottom [expr {$yqbottom + 1.16}]
+set xouter [expr {$xq + 0.3}]
+set xinner [expr {$xq - 0.4}]
+both metal1 [expr {-$xouter - 0.115}] $ypadtop [expr {-$xouter + 0.115}] [expr {$yngate - 0.16}]
+both metal1 [expr {-$xinner - 0.115}] $ypadbottom [expr {-$xinner + 0.115}] [expr {$ypgate + 0.16}]
+via1 -$xouter $ypgate
+via1 $xouter $yngate
+via1 -$xinner $yngate
+via1 $xinner $ypgate
+
+# the gate tracks leave the quad outwards to the isolation gates
+set xisolation 6.98
+track metal2 $ypgate -$xisolation $xinner
+track metal2 $yngate -$xinner $xisolation
+
+# quad drains: the upper ones step to 0.6 um and the lower ones to 0.2 um
+# from the axis before they enter the gap, and pdrain crosses above ndrain;
+# each net has one upper and one lower stub, so both carry the same metal.
+# Both pairs of tracks lie between vss tracks, so that each track has one
+# vss neighbour and its partner as the other
+set xdrain [expr {$xq - 0.895}]
+set ypdrain 3.7
+set yndrain 3.2
+foreach y {1.2 2.7 4.2} {
+    track metal2 $y -3.78 3.78
+    via1 -3.78 $y
+    via1 3.78 $y
 }
-set yvdd [expr {$y + 0.2}]
+set yjogtop [expr {$yqtop - 1.0}]
+set yjogbottom [expr {$yqbottom + 1.0}]
+both metal1 [expr {-$xdrain - 0.115}] $yjogtop -0.485 [expr {$yjogtop + 0.23}]
+both metal1 [expr {-$xdrain - 0.115}] [expr {$yjogbottom - 0.23}] -0.085 $yjogbottom
+wire metal1 -0.6 [expr {$ypdrain - 0.16}] [expr {$yjogtop + 0.23}]
+wire metal1 0.6 [expr {$yndrain - 0.16}] [expr {$yjogtop + 0.23}]
+wire metal1 0.2 [expr {$yjogbottom - 0.23}] [expr {$ypdrain + 0.16}]
+wire metal1 -0.2 [expr {$yjogbottom - 0.23}] [expr {$yndrain + 0.16}]
+via1 -0.6 $ypdrain
+via1 0.2 $ypdrain
+via1 0.6 $yndrain
+via1 -0.2 $yndrain
+track metal2 $ypdrain -0.6 0.2
+track metal2 $yndrain -0.2 0.6
 
-# terminals: channel, net, x, y of the metal1 end
-set terminals {}
+# pdrain runs straight up from the quad through M3 to M9
+both metal1 -0.935 [expr {$yqtop + 1.0}] -0.675 [expr {$pbottom + 0.42}]
 
-proc nfet {name l w left right gate x y} {
-    global terminals
-    set l [expr {double($l)}]
-    set w [expr {double($w)}]
-    generate sky130_fd_pr__nfet_01v8 $name $x [expr {$y - 0.155}] w $w l $l nf 1 guard 0 topc 0 botc 1
-    set offset [expr {$l / 2 + 0.145}]
-    lappend terminals n $left [expr {$x - $offset}] [expr {$y + $w / 2}]
-    lappend terminals n $right [expr {$x + $offset}] [expr {$y + $w / 2}]
-    lappend terminals g $gate $x [expr {$y - $w / 2 - 0.275}]
+# tail: outer diffusions joined outside the quad and below it
+set xtail [expr {$xq + 0.895}]
+set ytailbar -1.3
+both metal1 -3.115 $yjogtop [expr {-$xtail + 0.115}] [expr {$yjogtop + 0.23}]
+both metal1 -3.115 [expr {$ytailbar - 0.115}] -2.885 [expr {$yjogtop + 0.23}]
+both metal1 -3.115 [expr {$ytailbar - 0.115}] [expr {-$xtail + 0.115}] $yjogbottom
+rect metal1 -3.115 [expr {$ytailbar - 0.115}] 3.115 [expr {$ytailbar + 0.115}]
+both metal1 -0.645 [expr {$ytail + 0.5}] -0.415 $ytailbar
+
+# clocked tail: gates joined on li, sources down to the vss rail
+set ytailgate [expr {$ytail - 0.775}]
+rect locali -0.915 [expr {$ytailgate - 0.085}] 0.915 [expr {$ytailgate + 0.085}]
+mcon 0 $ytailgate
+stack 0 $ytailgate
+both metal1 -1.085 [expr {$yvss + 0.6}] -0.855 [expr {$ytail - 0.5}]
+
+# cross-coupled pair: M3 and M5 gates joined on poly and li, with the li run
+# on to a contact at 2.05 um
+both poly -1.795 [expr {$ntop + 0.11}] -0.95 [expr {$pbottom - 0.155}]
+both locali -2.215 [expr {$yn - 0.085}] -0.95 [expr {$yp + 0.085}]
+mcon -2.05 $yn
+mcon 2.05 $yn
+
+# setb and resetb cross on two tracks over the nfet row; every stub runs
+# down to the lower track, so both nets carry the same metal
+set xcolumn 3.29
+foreach x [list -2.05 2.05 -$xcolumn $xcolumn] {
+    wire metal1 $x [expr {$ysetb - 0.16}] [expr {$yn + 0.115}]
+}
+via1 -2.05 $yresetb
+via1 $xcolumn $yresetb
+via1 1.41 $yresetb
+via1 2.05 $ysetb
+via1 -$xcolumn $ysetb
+via1 -1.41 $ysetb
+track metal2 $ysetb -$xcolumn 2.05
+track metal2 $yresetb -2.05 $xcolumn
+
+# drains of M3 and M5, and M7 joined on metal2
+both metal1 -1.525 [expr {$ntop - 1.0}] -1.295 [expr {$pbottom + 1.0}]
+foreach sign {-1 1} {
+    via1 [expr {$sign * 1.41}] $yjoin
+    via1 [expr {$sign * 2.41}] $yjoin
+    track metal2 $yjoin [expr {$sign * 1.41}] [expr {$sign * 2.41}]
 }
 
-proc pfet {name l w left right gate x y} {
-    global terminals
-    set l [expr {double($l)}]
-    set w [expr {double($w)}]
-    generate sky130_fd_pr__pfet_01v8 $name $x [expr {$y + 0.18}] w $w l $l nf 1 guard 0 topc 1 botc 0
-    set offset [expr {$l / 2 + 0.145}]
-    lappend terminals p $left [expr {$x - $offset}] [expr {$y - $w / 2}]
-    lappend terminals p $right [expr {$x + $offset}] [expr {$y - $w / 2}]
-    lappend terminals h $gate $x [expr {$y + $w / 2 + 0.32}]
+# nand gates: MN2 and MP1 take setb through li to the stub at 3.29 um
+foreach x {-4.0 -5.6} {
+    both poly [expr {$x - 0.165}] [expr {$ntop + 0.11}] [expr {$x + 0.165}] [expr {$pbottom - 0.155}]
+    both locali [expr {$x - 0.165}] [expr {$yn - 0.085}] [expr {$x + 0.165}] [expr {$yp + 0.085}]
+}
+foreach x {-10.4 10.4} {
+    rect poly [expr {$x - 0.165}] [expr {$ntop + 0.11}] [expr {$x + 0.165}] [expr {$pbottom - 0.155}]
+    rect locali [expr {$x - 0.165}] [expr {$yn - 0.085}] [expr {$x + 0.165}] [expr {$yp + 0.085}]
+}
+both locali -4.165 [expr {$yn - 0.085}] -3.125 [expr {$yn + 0.085}]
+mcon -$xcolumn $yn
+mcon $xcolumn $yn
+
+# clock: precharge gates joined on li across the axis and to M7 and M8 on
+# metal2 in the gate row, one metal3 line on the axis down to the tail; the
+# clock track lies over the quad, away from the setb track
+rect locali -0.735 [expr {$yp - 0.085}] 0.735 [expr {$yp + 0.085}]
+mcon 0 $yp
+stack 0 $yp
+foreach x {-2.63 2.63} {
+    mcon $x $yp
+    via1 $x $yp
+}
+track metal2 $yp -2.63 2.63
+track metal2 $yclock -7.2 10.18
+via2 0 $yclock
+rect metal3 -0.17 [expr {$ytailgate - 0.17}] 0.17 [expr {$yp + 0.17}]
+
+# boost capacitors: bottom plates up to the clock track, top plates down to
+# the gate tracks on metal4
+foreach {sign y} [list -1 $ypgate 1 $yngate] {
+    set x [expr {$sign * $xmim}]
+    rect metal3 [expr {$x - 0.17}] [expr {$ymim + 0.6}] [expr {$x + 0.17}] [expr {$yclock + 0.17}]
+    via2 $x $yclock
+    set xplate [expr {$sign * ($xmim + 0.73)}]
+    rect metal4 [expr {$xplate - 0.3}] [expr {$y - 0.25}] [expr {$xplate + 0.3}] $ymim
+    via3 $xplate $y
+    via2 $xplate $y
 }
 
-foreach {kind row yrow} [list nfet $nrow $ynrow pfet $prow $yprow] {
-    foreach {name partner l w left right gate x} $row {
-        $kind $name $l $w $left $right $gate $x $yrow
-        $kind $partner $l $w [other $right] [other $left] [other $gate] [expr {-$x}] $yrow
-    }
+# isolation gates: pgate strips down to the gate track, inp joined across
+# the gate row
+foreach {sign y} [list -1 $ypgate 1 $yngate] {
+    set x [expr {$sign * $xisolation}]
+    wire metal1 $x [expr {$y - 0.16}] [expr {$pbottom + 0.42}]
+    via1 $x $y
 }
-foreach {kind row yrow} [list nfet $ncentre $ynrow pfet $pcentre $yprow] {
-    foreach {name l w left right gate x} $row {
-        $kind $name $l $w $left $right $gate $x $yrow
-    }
-}
+both metal1 -7.535 $ntop -7.305 $pbottom
 
-proc side {x} { return [expr {$x < 0 ? "L" : "R"}] }
+# nand stage: setstack joined below the row, dout joined across the gate
+# row and on top of the pfets
+set ynrow [expr {$ntop - 0.6}]
+both metal1 -5.935 [expr {$ynrow - 0.5}] -4.105 [expr {$ynrow - 0.27}]
+both metal1 -5.935 [expr {$ynrow - 0.5}] -5.705 $ynrow
+both metal1 -4.335 [expr {$ynrow - 0.5}] -4.105 $ynrow
+both metal1 -5.495 $ntop -5.215 $pbottom
+both metal1 -5.445 [expr {$pbottom + 0.2}] -4.155 [expr {$pbottom + 0.42}]
 
-proc trackof {channel name x} {
-    global track
-    if {[info exists track($channel,$name,F)]} { return F }
-    return [side $x]
+# dout and doutb cross above the pfet row: up on metal1 from MP1, down on
+# metal2 to the gate of the other side's MN1 and MP2; every stub runs on to
+# the upper track
+both locali -5.765 [expr {$yn - 0.085}] -4.635 [expr {$yn + 0.085}]
+foreach sign {-1 1} {
+    mcon [expr {$sign * 4.8}] $yn
+    via1 [expr {$sign * 4.8}] $yn
+    wire metal2 [expr {$sign * 4.8}] $yn [expr {$ydoutb + 0.17}]
+    wire metal1 [expr {$sign * 4.27}] [expr {$pbottom + 0.2}] [expr {$ydoutb + 0.16}]
 }
+via1 -4.27 $ydout
+via1 4.8 $ydout
+via1 4.27 $ydoutb
+via1 -4.8 $ydoutb
+track metal2 $ydout -4.27 4.8
+track metal2 $ydoutb -4.8 4.27
 
-# line x of every net on each side
-set line(clock,F) 0.0
-foreach {name x} $lines {
-    if {[other $name] eq $name} {
-        set line($name,L) $x
-        set line($name,R) [expr {-$x}]
-    } else {
-        set line($name,L) $x
-        set line([other $name],R) [expr {-$x}]
-    }
+# strobe and strobe_b: stubs on metal2 up to metal3 tracks above the vdd rail
+both locali -7.365 [expr {$yp - 0.085}] -6.235 [expr {$yp + 0.085}]
+set ysnpad [expr {$ntop - 0.42 - 0.275}]
+both locali -8.165 [expr {$ysnpad - 0.085}] -7.035 [expr {$ysnpad + 0.085}]
+foreach sign {-1 1} {
+    mcon [expr {$sign * 6.4}] $yp
+    via1 [expr {$sign * 6.4}] $yp
+    mcon [expr {$sign * 8.0}] $ysnpad
+    via1 [expr {$sign * 8.0}] $ysnpad
 }
+rect locali -11.365 [expr {$yn - 0.085}] -10.235 [expr {$yn + 0.085}]
+rect locali 10.235 [expr {$yn - 0.085}] 11.365 [expr {$yn + 0.085}]
+foreach x {-11.2 11.2} {
+    mcon $x $yn
+    via1 $x $yn
+}
+foreach {x y ytop} [list -6.4 $yp $ystrobe 6.4 $yp $ystrobe -11.2 $yn $ystrobe \
+        -8.0 $ysnpad $ystrobeb 8.0 $ysnpad $ystrobeb 11.2 $yn $ystrobeb] {
+    wire metal2 $x $y $ytop
+    via2 $x $ytop
+}
+track metal3 $ystrobe -11.2 6.4
+track metal3 $ystrobeb -10.18 11.2
 
-# the lower net of each whole-width pair reaches as far as its partner, on
-# its stubs and lines, so that both nets carry the same metal
-array set upper {setb resetb doutb dout}
-proc reach_of {channel name ytrack} {
-    global upper track
-    if {$channel eq "h" && [info exists upper($name)]} {
-        return [expr {max($ytrack, $track(h,$upper($name),F))}]
-    }
-    return $ytrack
-}
+# strobe inverter outputs: strobe_b straight up to its track, away from inp,
+# and clock down to its track
+rect metal1 -10.295 $ntop -10.065 $pbottom
+via1 -10.18 $yjoin
+wire metal2 -10.18 $yjoin $ystrobeb
+via2 -10.18 $ystrobeb
+rect metal1 10.065 $ntop 10.245 $pbottom
+wire metal1 10.18 [expr {$yclock - 0.16}] [expr {$ntop - 0.42}]
+via1 10.18 $yclock
 
-# metal1 from each terminal to a via on its net's track
-foreach {channel name x yend} $terminals {
-    set key $channel,$name,[trackof $channel $name $x]
-    set ytrack $track($key)
-    set yfar [reach_of $channel $name $ytrack]
-    rect metal1 [expr {$x - 0.115}] [expr {min($ytrack - 0.16, $yend)}] [expr {$x + 0.115}] [expr {max($yfar + 0.16, $yend)}]
-    set near {}
-    foreach other [expr {[info exists reach($key)] ? $reach($key) : {}}] {
-        if {abs($other - $x) < 0.45} { set near $other }
-    }
-    if {$near ne ""} {
-        rect metal1 [expr {min($near, $x) - 0.13}] [expr {$ytrack - 0.16}] [expr {max($near, $x) + 0.13}] [expr {$ytrack + 0.16}]
-    } else {
-        via1 $x $ytrack
-    }
-    lappend reach($key) $x
-}
-
-# via2 where a line meets a track of its net
-foreach key [array names track] {
-    lassign [split $key ,] channel name where
-    foreach candidate [list $name,F $name,L $name,R] {
-        if {![info exists line($candidate)]} continue
-        set x $line($candidate)
-        if {$where ne "F" && [side $x] ne $where} continue
-        via2 $x $track($key)
-        lappend reach($key) $x
-        lappend ends($candidate) [reach_of $channel $name $track($key)]
-    }
-}
-
-# tracks; a whole-width track spans the same distance either side
-foreach key [array names track] {
-    if {![info exists reach($key)]} continue
-    set y $track($key)
-    set points $reach($key)
-    if {[string match *,F $key]} {
-        set extent [tcl::mathfunc::max {*}[lmap x $points {expr {abs($x)}}]]
-        set points [list [expr {-$extent}] $extent]
-    }
-    rect metal2 [expr {[tcl::mathfunc::min {*}$points] - 0.2}] [expr {$y - $half}] [expr {[tcl::mathfunc::max {*}$points] + 0.2}] [expr {$y + $half}]
-}
-
-# vdd shields between the pairs of whole-width tracks, as wide as the widest
-set extent 0.0
-foreach key [array names track h,*,F] {
-    foreach x $reach($key) { set extent [expr {max($extent, abs($x))}] }
-}
-foreach y $shields(h) {
-    rect metal2 [expr {-$extent - 0.2}] [expr {$y - $half}] [expr {$extent + 0.2}] [expr {$y + $half}]
-    foreach where {L R} {
-        via2 $line(vdd,$where) $y
-        lappend ends(vdd,$where) $y
-    }
-}
-
-# rails with their substrate and well ties
-set xend 11.3
+# rails with their substrate and well ties, and the strips that reach them
 proc rail {y well} {
     global xend
     rect metal1 -$xend $y $xend [expr {$y + 0.6}]
@@ -269,157 +390,23 @@ proc rail {y well} {
         rect nsubstratencontact [expr {0.35 - $xend}] [expr {$y + 0.215}] [expr {$xend - 0.35}] [expr {$y + 0.385}]
     }
 }
-proc stack {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - $::half}] [expr {$x + 0.2}] [expr {$y + $::half}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    via2 $x $y
-}
 rail $yvss p
 rail $yvdd n
-rect nwell -$xend [expr {$yprow - 1.2}] $xend [expr {$yvdd + 0.8}]
-foreach where {L R} {
-    stack $line(vss,$where) [expr {$yvss + 0.3}]
-    lappend ends(vss,$where) [expr {$yvss + 0.3}]
-    stack $line(vdd,$where) [expr {$yvdd + 0.3}]
-    lappend ends(vdd,$where) [expr {$yvdd + 0.3}]
+rect nwell -$xend [expr {$pbottom - 0.5}] $xend [expr {$yvdd + 1.0}]
+foreach x {-3.78 3.78 -10.62 10.62} {
+    wire metal1 $x [expr {$yvss + 0.6}] [expr {$ntop - 0.42}]
 }
-
-# input pair, a cross quad: M1A and M2B on the left, M2A and M1B mirrored
-# on the right, with the gate contacts facing a gap that holds pgate and ngate
-set xpair 1.9
-set ytop -2.2
-set ybottom -6.475
-set ypgate -4.0
-set yngate -4.7
-set offset [expr {0.75 + 0.145}]
-generate sky130_fd_pr__nfet_01v8 M1A -$xpair [expr {$ytop - 0.155}] w 2 l 1.5 nf 1 guard 0 topc 0 botc 1
-generate sky130_fd_pr__nfet_01v8 M2A $xpair [expr {$ytop - 0.155}] w 2 l 1.5 nf 1 guard 0 topc 0 botc 1
-generate sky130_fd_pr__nfet_01v8 M2B -$xpair [expr {$ybottom + 0.155}] w 2 l 1.5 nf 1 guard 0 topc 1 botc 0
-generate sky130_fd_pr__nfet_01v8 M1B $xpair [expr {$ybottom + 0.155}] w 2 l 1.5 nf 1 guard 0 topc 1 botc 0
-
-# gates: the upper devices reach their tracks from the outer end of their
-# contacts and the lower ones from the inner end, and every stub runs on to
-# the farther track, so both nets carry the same metal and each crosses one
-# stub of the other
-set ypadtop [expr {$ytop - 1.275}]
-set ypadbottom [expr {$ybottom + 1.275}]
-set xouter [expr {$xpair + 0.3}]
-set xinner [expr {$xpair - 0.4}]
-pair metal1 [expr {-$xouter - 0.115}] $ypadtop [expr {-$xouter + 0.115}] [expr {$yngate - 0.115}]
-pair metal1 [expr {-$xinner - 0.115}] $ypadbottom [expr {-$xinner + 0.115}] [expr {$ypgate + 0.115}]
-via1 -$xouter $ypgate
-via1 $xouter $yngate
-via1 -$xinner $yngate
-via1 $xinner $ypgate
-rect metal2 [expr {-$xouter - 0.2}] [expr {$ypgate - $half}] [expr {$xinner + 0.2}] [expr {$ypgate + $half}]
-rect metal2 [expr {-$xinner - 0.2}] [expr {$yngate - $half}] [expr {$xouter + 0.2}] [expr {$yngate + $half}]
-
-# vss shield between the quad and the nfet gate tracks; without it the
-# upper gate track alone faced the strobe track on met2
-set yquadshield -1.6
-rect metal2 [expr {$line(vss,L) - 0.2}] [expr {$yquadshield - $half}] [expr {$line(vss,R) + 0.2}] [expr {$yquadshield + $half}]
-foreach where {L R} { via2 $line(vss,$where) $yquadshield }
-via2 $line(pgate,L) $ypgate
-via2 $line(ngate,R) $yngate
-lappend ends(pgate,L) $ypgate
-lappend ends(ngate,R) $yngate
-
-# drains: pdrain leaves M1A at the top and M1B at the bottom, each net has
-# one upper and one lower track, and the stubs run to the lower one on both
-set xdrain [expr {$xpair + $offset}]
-set yjog -0.7
-set yshield -8.0
-set ypdrain -8.7
-set yndrain -9.4
-pair metal1 [expr {-$xdrain - 0.115}] [expr {$ytop + 1.0}] [expr {-$xdrain + 0.115}] $yjog
-foreach x [list -$xdrain $xdrain] {
-    via1 $x $yjog
-    rect metal1 [expr {$x - 0.115}] [expr {$ybottom - 1.0}] [expr {$x + 0.115}] $yndrain
+foreach {x top} {-0.35 0.42 -1.85 1.0 -2.85 0.42 -3.73 0.42 -5.87 0.42 -10.62 0.42} {
+    both metal1 [expr {$x - 0.115}] [expr {$pbottom + $top}] [expr {$x + 0.115}] $yvdd
 }
-via1 $xdrain $ypdrain
-via1 -$xdrain $yndrain
-pair metal2 [expr {-$xdrain + 0.2}] [expr {$yjog - $half}] [expr {$line(pdrain,L) - 0.2}] [expr {$yjog + $half}]
-rect metal2 [expr {$xdrain + 0.2}] [expr {$ypdrain - $half}] [expr {$line(pdrain,L) - 0.2}] [expr {$ypdrain + $half}]
-rect metal2 [expr {-$xdrain - 0.2}] [expr {$yndrain - $half}] [expr {$line(ndrain,R) + 0.2}] [expr {$yndrain + $half}]
-foreach {name where ytrack} [list pdrain L $ypdrain ndrain R $yndrain] {
-    via2 $line($name,$where) $yjog
-    via2 $line($name,$where) $ytrack
-    lappend ends($name,$where) $yjog $yndrain
-}
+wire metal1 10.67 [expr {$pbottom + 0.84}] $yvdd
 
-# tail: inner diffusions joined above and below the quad and on the axis
-set xtail [expr {$xpair - $offset}]
-set ytailtop [expr {$ytop + 1.2}]
-set ytailbottom [expr {$ybottom - 1.25}]
-pair metal1 [expr {-$xtail - 0.115}] [expr {$ytop + 1.0}] [expr {-$xtail + 0.115}] [expr {$ytailtop + 0.115}]
-pair metal1 [expr {-$xtail - 0.115}] [expr {$ybottom - 1.0}] [expr {-$xtail + 0.115}] [expr {$ytailbottom - 0.115}]
-rect metal1 [expr {-$xtail - 0.115}] [expr {$ytailtop - 0.115}] [expr {$xtail + 0.115}] [expr {$ytailtop + 0.115}]
-rect metal1 [expr {-$xtail - 0.115}] [expr {$ytailbottom - 0.115}] [expr {$xtail + 0.115}] [expr {$ytailbottom + 0.115}]
-rect metal1 -0.115 $ytailbottom 0.115 $ytailtop
-
-# clocked tail in two halves, vss outside and tail inside
-set ymt -11.0
-set xmt 0.6
-set yquadvss -10.1
-set yclock -12.4
-generate sky130_fd_pr__nfet_01v8 MTA -$xmt [expr {$ymt - 0.155}] w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
-generate sky130_fd_pr__nfet_01v8 MTB $xmt [expr {$ymt - 0.155}] w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
-set xin [expr {$xmt - 0.22}]
-set xout [expr {$xmt + 0.22}]
-pair metal1 [expr {-$xin - 0.115}] [expr {$ymt + 0.5}] [expr {-$xin + 0.115}] $ytailbottom
-pair metal1 [expr {-$xout - 0.115}] [expr {$ymt + 0.5}] [expr {-$xout + 0.115}] $yquadvss
-via1 -$xout $yquadvss
-via1 $xout $yquadvss
-rect metal2 [expr {$line(vss,L) - 0.2}] [expr {$yquadvss - $half}] [expr {$line(vss,R) + 0.2}] [expr {$yquadvss + $half}]
-rect metal2 [expr {$line(vss,L) - 0.2}] [expr {$yshield - $half}] [expr {$line(vss,R) + 0.2}] [expr {$yshield + $half}]
-foreach where {L R} {
-    via2 $line(vss,$where) $yquadvss
-    via2 $line(vss,$where) $yshield
-    lappend ends(vss,$where) $yquadvss
-}
-pair metal1 [expr {-$xmt - 0.115}] [expr {$ymt - 0.775}] [expr {-$xmt + 0.115}] $yclock
-via1 -$xmt $yclock
-via1 $xmt $yclock
-rect metal2 [expr {-$xmt - 0.2}] [expr {$yclock - $half}] [expr {$xmt + 0.2}] [expr {$yclock + $half}]
-via2 0 $yclock
-lappend ends(clock,F) $yclock
-
-# boost capacitors, bottom plates on the clock line, top plates reached on
-# met4 above them
-set xmim 2.2
-set ymim -15.3
-set ylanding -13.0
-generate sky130_fd_pr__cap_mim_m3_1 CBP -$xmim $ymim w 1 l 1 wmin 1 lmin 1
-generate sky130_fd_pr__cap_mim_m3_1 CBN $xmim $ymim w 1 l 1 wmin 1 lmin 1
-sideways
-rect metal3 [expr {-$xmim + 1.2}] [expr {$ymim - 0.5}] [expr {$xmim - 1.2}] [expr {$ymim + 0.5}]
-lappend ends(clock,F) $ymim
-set xplate [expr {$xmim + 0.73}]
-foreach {name where sign} {pgate L -1 ngate R 1} {
-    set x $line($name,$where)
-    rect via3 [expr {$x - 0.16}] [expr {$ylanding - 0.16}] [expr {$x + 0.16}] [expr {$ylanding + 0.16}]
-    rect metal3 [expr {$x - 0.17}] [expr {$ylanding - 0.25}] [expr {$x + 0.17}] [expr {$ylanding + 0.25}]
-    rect metal4 [expr {$x - 0.3 * $sign}] [expr {$ylanding - 0.25}] [expr {$sign * ($xplate + 0.3)}] [expr {$ylanding + 0.25}]
-    rect metal4 [expr {$sign * ($xplate - 0.3)}] [expr {$ylanding + 0.25}] [expr {$sign * ($xplate + 0.3)}] $ymim
-    lappend ends($name,$where) $ylanding
-}
-
-# lines between their lowest and highest via
-foreach key [array names line] {
-    if {![info exists ends($key)]} continue
-    set x $line($key)
-    set low [expr {[tcl::mathfunc::min {*}$ends($key)] - 0.17}]
-    set high [expr {[tcl::mathfunc::max {*}$ends($key)] + 0.17}]
-    rect metal3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
-}
-
-# ports on tracks and rails
+# ports
 set index 0
-foreach {name channel where class} {inp n L input inn n R input strobe g F input dout h F output} {
-    set y $track($channel,$name,$where)
-    set x [lindex $reach($channel,$name,$where) 0]
+foreach {name layer x y class} [list inp metal1 -7.42 $yp input inn metal1 7.42 $yp input \
+        strobe metal3 -10.6 $ystrobe input dout metal2 0 $ydout output] {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c metal2
+    label $name c $layer
     port make $index
     port class $class
     incr index
