@@ -65,6 +65,6 @@ Built-in offset, ss_cold (mV)                                        0.02
 Built-in offset, ff_hot (mV)                                         0.22
 =======================================  =========  ===============  ================
 
-The slowest decision of each corner is taken over all three input levels, and every one lies at 0.55 V. The latch decide testbench makes no wrong decision at any corner.
+The slowest decision of each corner is taken over all three input levels. The latch decide testbench makes no wrong decision at any corner.
 
-The built-in offset is larger than in the earlier drawing. The remaining differences between the two sides are below 15 aF on every moving node of the core, except that ngate has 12 aF more clock and 62 aF more vss than pgate. The kickback is not symmetric either. At the strobe, inp steps about 2 mV further than inn at tt (2.5 mV at ff_hot), while the schematic keeps the two within 0.01 mV. The step has the same sign for both decisions and comes from the two strobe inverters at the ends, since the isolation gate on the left faces the strobe_b output and the one on the right faces the clock output (inp carries 36 aF more strobe_b, and inn 39 aF more clock). The step is taken after the isolation gates open, so it does not enter the decision it follows.
+The built-in offset is larger than in the earlier drawing. The remaining differences between the two sides are below 15 aF on every moving node of the core, except that ngate has 12 aF more clock and 62 aF more vss than pgate. The kickback is not symmetric either. At the strobe, inp steps about 2 mV further than inn at tt (2.5 mV at ff_hot), while the schematic keeps the two within 0.01 mV. The step has the same sign for both decisions and comes from the two strobe inverters at the ends, since the isolation gate on the left faces the strobe_b output and the one on the right faces the clock output (inp carries 36 aF more strobe_b, and inn 39 aF more clock). The part of it that reaches pgate and ngate before they are isolated is included in the offsets above.
