@@ -11,8 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlist rtl stimulus layout
 
 include rtl/rtl.mk
-include layout/cta.mk
-include layout/latch.mk
+include layout/layout.mk
 
 netlist: $(NETLISTS)
 

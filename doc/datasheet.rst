@@ -201,7 +201,7 @@ Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER --schemati
    * - Threshold difference between jots (project row)
      - 0.04 mV
      - 0.003 mV
-     - 0.074 mV
+     - 0.064 mV
      - 0.034 mV
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise and is printed beside the estimate.

@@ -41,7 +41,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - With MP at L = 0.25 um, A leaves no headroom for its reset source at ss_cold.
      - Risks decisions and threshold at ss_cold
      - MP and MN at L = 0.15 um and 20 to 40 um wide, MPD at L of 0.18 um at most, with a headroom budget at the reset current.
-     - cta headroom testbench at ss_cold: A is 37 mV below VDD and the sources keep 31 mV and 16 mV, so the budget is missed, and the column at ss_cold decides 81 % correctly. Open.
+     - First cut: A 37 mV below VDD at ss_cold and 81 % correct. Fixed by the split gate (G1): column at ss_cold prints a_source_headroom_v = 0.32 V and b_sink_headroom_v = 0.30 V, 100 % correct.
    * - R5
      - A bisection of the threshold costs a warm-up and a conversion per step, too slow for 63 runs in CI.
      - Costs margin
@@ -61,7 +61,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Scoring against the measured column step lets a dead sink pass with 100 %.
      - Risks decisions_typical and decisions
      - The expected bit is the intended one, and each measured column step must lie within 0.1 mV of it, with at least six steps of each size in both orders.
-     - pytest: all steps at 0 mV with dout at 0 fails. The planted fault that inverts the sink's power-down switch is not built yet.
+     - pytest: all steps at 0 mV with dout at 0 fails. A dead sink leaves the column testbench without a figure, so the planted circuit fault is the track gate's pfet on the wrong phase (tests/faults), which the column reads as 50 % at tt and decisions_typical catches.
    * - R9
      - The clamp injection is only half absorbed before out floats, and a replica without a clamp does not see it.
      - Costs margin
@@ -76,7 +76,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Each conversion selects another jot, whose follower threshold can differ by 30 mV. The benches stepped one follower, so a settling residual of up to 0.4 mV went unseen.
      - Risks threshold
      - The column, threshold and wakeup benches alternate two followers 30 mV apart with a further 10 mV row-to-row change. The bench follower runs in weak inversion with a gain near 0.98, and the idle jot changes level only while the track gate is open.
-     - column: steps within 0.05 mV of intended at tt. The project row jot_change holds the difference between the thresholds seen through the two jots to 0.04 mV. It reads 0.157 mV at tt and 0.301 mV at ff_hot, so it stays open on the pending list.
+     - column: the project row jot_change holds the difference between the thresholds seen through the two jots to 0.04 mV. It reads 0.003 mV at tt, 0.034 mV at ff_hot and 0.064 mV at ss_cold (see F7), so it stays open.
    * - S2
      - The power figure left out the sink current, which the jot follower's separate supply carries.
      - Risks power
@@ -85,13 +85,13 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
    * - S3
      - Figures printed as magnitudes hide a negative slack and fold negative thresholds, narrowing their spread.
      - Risks flow_slack and threshold_sigma
-     - threshold_mv is signed, and the search runs from a column rise of 0.78 mV to a fall of 1.77 mV. Only currents, power and errors are magnitudes. The flow must print worst_slack_ns with its sign.
+     - threshold_mv is signed, and the search runs from a column rise of 2.06 mV to a fall of 3.05 mV (F3). Only currents, power and errors are magnitudes. The flow must print worst_slack_ns with its sign.
      - pytest: a threshold at -0.2 mV reads -0.2 mV. The flow is not built yet.
    * - S4
      - Parking A at VDD and B at VSS in power-down turns MP and MN on from rail to rail.
      - Blocks powerdown_current
-     - A, B, in and out of both CTAs are parked at VPRE, and reset, clamp and precharge are held on through the 20 wake-up slots.
-     - powerdown at ff_hot: 4.9 nA. wakeup at tt: 1.50 us.
+     - A and B of both CTAs are parked at VOUT with the gates at their clamp levels and out at VOUT, and reset, clamp and precharge are held on through the 28 wake-up slots.
+     - powerdown at ff_hot: 4.3 nA. wakeup at ss_cold: 1.70 us.
    * - S5
      - wake_us could time a wrong decision that happened to be followed by eight correct ones.
      - Risks wakeup
@@ -131,7 +131,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The column had not settled a 30 mV change of jot: the jots' thresholds differed by 0.157 mV at tt and 0.301 mV at ff_hot.
      - Blocks wakeup, risks threshold
      - The slow pole is the follower's gm against 3.4 pF: the sink runs 6 uA. The track gate stays on and the clamps close again at slot 18, so CS never draws charge from the column at slot 0. The column pattern gives each jot the same history, so a memory of the last bit is not read as a jot difference.
-     - settling testbench: col within 0.015, 0.012 and 0.029 mV of its final level at slot 7. column: jot difference 0.003 mV at tt, 0.034 mV at ff_hot and 0.074 mV at ss_cold, memory 0.06, 0.03 and 0.09 mV. ss_cold stays open.
+     - settling testbench: col within 0.015, 0.012 and 0.029 mV of its final level at slot 7. column: jot difference 0.003 mV at tt, 0.034 mV at ff_hot and 0.064 mV at ss_cold, memory 0.06, 0.03 and 0.08 mV. ss_cold stays open.
    * - F8
      - Noise 0.143 mV at ff_hot, with the sink term 74 uV at tt against 50 uV budgeted.
      - Blocks noise

@@ -52,4 +52,4 @@ The column testbench then gives a threshold difference between the jots of 0.005
 Slot 0 kick after the split gate
 --------------------------------
 
-With the track gate off in slots 18 and 19, CS stayed at the old jot's level and took its change of charge from the column when the track gate closed at slot 0, which kicked the column by about 10 mV and restarted its settling. Holding the track gate on through slots 18 and 19 alone moved the kick to the clamp's closing at slot 0. The clamps now close again at slot 18 and the track gate stays on, so CS follows the next jot's selection with its far plates held. The column testbench then gives a jot difference of 0.003 mV at tt and 0.034 mV at ff_hot (schematic). At ss_cold it is 0.074 mV, because the falling column still carries about 0.05 mV at the clamp release at slot 6, and that row stays open.
+With the track gate off in slots 18 and 19, CS stayed at the old jot's level and took its change of charge from the column when the track gate closed at slot 0, which kicked the column by about 10 mV and restarted its settling. Holding the track gate on through slots 18 and 19 alone moved the kick to the clamp's closing at slot 0. The clamps now close again at slot 18 and the track gate stays on, so CS follows the next jot's selection with its far plates held. The column testbench then gives a jot difference of 0.003 mV at tt and 0.034 mV at ff_hot (schematic). At ss_cold it is 0.064 mV, because the falling column still carries about 0.05 mV at the clamp release at slot 6, and that row stays open.

@@ -1,10 +1,11 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/latch.gds
+LAYOUTS := build/layout/cta.gds build/layout/latch.gds
 
 .PHONY: layout
 
 layout: $(LAYOUTS)
 
+# a Tcl error can leave magic with exit 0, so the old GDS goes first and the new one must exist
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@

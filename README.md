@@ -30,7 +30,7 @@ The figures below were made on the schematic with `signoff sim signoff/hatchread
 | Active power per column, sink included | at most 20 uW | 18.03 uW | tt | met, schematic |
 | Power-down current per column | at most 50 nA | 4.3 nA | ff_hot | met, schematic |
 | Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, schematic |
-| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.074 mV | ss_cold | missed, schematic (0.003 mV at tt, 0.034 mV at ff_hot) |
+| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.064 mV | ss_cold | missed, schematic (0.003 mV at tt, 0.034 mV at ff_hot) |
 | Model, sequencer bench, sequencer flow | | no figure | | not built |
 
 The column testbench also prints the gain (20.2 at tt, 21.2 at ss_cold, 17.4 at ff_hot), the memory of the previous decision (0.06, 0.09 and 0.03 mV), and the headroom of the reset sources at the end of reset.
