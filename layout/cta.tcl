@@ -35,7 +35,10 @@ if {![file isdirectory $output]} {set output build/layout}
 file mkdir $output
 
 # main is drawn on the left and the replica as its mirror image on the right,
-# both from these lists in main's net names; the shared devices stand below
+# both from these lists in main's net names; the shared devices stand on the
+# axis between them
+# the bias gates come last in each row, so their buses run from there to the
+# axis and pass under no switching gate
 # pfets: name size d g s b
 set pfets {
     mp_1 mp/2 out in_p a a
@@ -43,12 +46,12 @@ set pfets {
     pre_p pre_p out precharge_b vout vdd
     mpd mpd level_p vpre_p a a
     switch_a switch_a a reset_b source_a vdd
+    level_switch_np level_switch_np level_n reset_b vpre_n vpre_n
+    clamp_np clamp_np in_n clamp_b vpre_n vpre_n
     source_a_1 source_a/4 source_a bias vdd vdd
     source_a_2 source_a/4 source_a bias vdd vdd
     source_a_3 source_a/4 source_a bias vdd vdd
     source_a_4 source_a/4 source_a bias vdd vdd
-    level_switch_np level_switch_np level_n reset_b vpre_n vpre_n
-    clamp_np clamp_np in_n clamp_b vpre_n vpre_n
 }
 set nfets {
     mn_1 mn/2 out in_n b vss
@@ -56,26 +59,30 @@ set nfets {
     pre_n pre_n out precharge vout vss
     mnd mnd level_n vpre_n b vss
     switch_b switch_b b reset sink_b vss
-    sink_b sink_b sink_b vbn_local vss vss
     park_a park a power_down vout vss
     park_b park b power_down vout vss
     level_switch_p level_switch level_p reset vpre_p vss
     level_switch_nn level_switch level_n reset vpre_n vss
     clamp_p clamp in_p clamp vpre_p vss
     clamp_nn clamp in_n clamp vpre_n vss
+    sink_b sink_b sink_b vbn_local vss vss
 }
-set shared_pfets {
+set bias_pfets {
     bias_diode bias_p bias bias vdd vdd
     bias_copy bias_p vbn_local bias vdd vdd
-    inv_reset_p inv_p reset_b reset vdd vdd
+}
+set bias_nfets {
+    bias_unit bias_unit vbn_local vbn_local vss vss
+}
+set inverter_pfets {
     inv_clamp_p inv_p clamp_b clamp vdd vdd
     inv_precharge_p inv_p precharge_b precharge vdd vdd
+    inv_reset_p inv_p reset_b reset vdd vdd
 }
-set shared_nfets {
-    bias_unit bias_unit vbn_local vbn_local vss vss
-    inv_reset_n inv_n reset_b reset vss vss
+set inverter_nfets {
     inv_clamp_n inv_n clamp_b clamp vss vss
     inv_precharge_n inv_n precharge_b precharge vss vss
+    inv_reset_n inv_n reset_b reset vss vss
 }
 
 # tail array of each half, bottom row first: whole rows of one tail, so the
@@ -93,10 +100,12 @@ array set unit_net {A a B b}
 # between a and b, and top and ref beside vss, where the replica ties them
 set ports {top ref out vpre_p vpre_n vout bias reset clamp precharge power_down vdd vss}
 set wide_nets {in_p top vss ref in_n a vdd b}
-set narrow_nets {vpre_p bias vpre_n vbn_local vout power_down reset clamp precharge
-    reset_b clamp_b precharge_b source_a sink_b level_p level_n}
-set shared_nets {vss vdd vpre_p vpre_n vout bias reset clamp precharge power_down
-    reset_b clamp_b precharge_b vbn_local}
+set narrow_nets {vpre_p vpre_n vout power_down reset clamp precharge
+    source_a sink_b level_p level_n}
+set shared_nets {vpre_p vpre_n vout power_down}
+
+# nets of the shared devices, with no trunk; their buses end on the axis
+set inner_nets {bias vbn_local reset_b clamp_b precharge_b}
 
 # out stays local to the drains, out switches and CO, on its own tracks
 set local_nets {out}
@@ -104,9 +113,11 @@ set channel_front {out vss vdd vout}
 # the gate nets go last, each with an empty track before it, because a long
 # neighbour such as clamp_b or level_n kicks one gate alone
 set channel_back {- in_p - in_n}
-# bias and vbn_local lie between quiet nets and empty tracks, because every
-# edge of the switch drivers would kick the reset currents
-set gate_front {bias vbn_local vpre_p vpre_n -}
+# bias and vbn_local lie next to the rows, with quiet nets and a supply
+# between them and any switching bus, because every edge of the switch
+# drivers would kick the reset currents
+set pfet_gate_front {bias vpre_p vdd vss}
+set nfet_gate_front {vbn_local vpre_n vss}
 
 proc u {x} {return [expr {round($x * 200)}]}
 proc um {x} {return [expr {$x / 200.0}]}
@@ -253,12 +264,12 @@ proc device_row {model devices x0 y0} {
 # horizontal buses, one for each net, joined to its trunk; local nets get a bus
 # alone, and their tracks are kept in local_tracks; the shared rows reach the
 # trunks of both halves
-proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {both 0}} {
-    global trunk trunk_ys local_nets local_tracks channel_tracks axis
+proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {reach {}}} {
+    global trunk trunk_ys local_nets local_tracks channel_tracks axis inner_nets
     array unset channel_tracks
     set present [lsort -unique [lmap t $taps {lindex $t 0}]]
     set nets {}
-    foreach net $front {if {$net in $present || $net eq "-"} {lappend nets $net}}
+    foreach net $front {if {$net in $present || $net eq "-" || $net in $reach} {lappend nets $net}}
     foreach net $present {if {$net ni $front && $net ni $back} {lappend nets $net}}
     set blank 0
     foreach net $back {
@@ -277,12 +288,11 @@ proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {both 0}} 
         set y [expr {$y0 + $direction * $track * $pitch}]
         set local [expr {$net in $local_nets}]
         set channel_tracks($net) $y
+        set inner [expr {$net in $inner_nets}]
         set ends {}
-        if {!$local} {
-            lappend ends $trunk($net)
-            if {$both} {lappend ends [expr {2 * $axis - $trunk($net)}]}
-        }
+        if {!$local && !$inner} {lappend ends $trunk($net)}
         set xs $ends
+        if {$inner || $net in $reach} {lappend xs $axis}
         foreach t $taps {
             lassign $t tnet tx ty
             if {$tnet ne $net} continue
@@ -298,6 +308,7 @@ proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {both 0}} 
             incr track
             continue
         }
+        if {$inner} {incr track; continue}
         foreach x $ends {
             if {$bus eq "metal2"} {via2 $x $y}
             via3 $x $y
@@ -354,15 +365,23 @@ foreach net $narrow_nets {
     set x [expr {$x - 1.0}]
 }
 
+# the axis lies 2 um beyond the tail array, whose right dummy column is the
+# widest part of a half; the inner buses need it before the halves are drawn
+set pitch [expr {$unit_size + 2.0}]
+set unit_cell [make_cap $unit_size]
+set last_x [expr {2.0 + $pitch / 2.0 + ([llength [lindex $rows 0]] + 1) * $pitch}]
+set axis [expr {$last_x - [dict get $unit_cell cx] + [dict get $unit_cell x2] + 2.0}]
+
 foreach flip {0 1} {
-    if {$flip} {set axis [expr {$xmax + 2.0}]}
     array unset local_tracks
 
     # transistor rows
     set taps_up {}
     set taps_down {}
     lassign [device_row nfet_01v8 $nfets 0 0] nfet_end nfet_top
-    set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1 $gate_front $channel_back]
+    set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1 $nfet_gate_front $channel_back \
+        {vss clamp precharge reset}]
+    array set nfet_gate_tracks [array get channel_tracks]
     set y [channel $taps_up [expr {$nfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back]
     set vss_track $channel_tracks(vss)
 
@@ -373,8 +392,10 @@ foreach flip {0 1} {
     set gate_nets [lsort -unique [lmap {inst key d g s b} $pfets {set g}]]
     set pfet_base [expr {$co_y + $co_size / 2.0 + 3.5 + 0.7 * ([llength $gate_nets] + 4)}]
     lassign [device_row pfet_01v8 $pfets 0 $pfet_base] pfet_end pfet_top
-    channel $taps_down [expr {$pfet_base - 1.5}] -1 metal1 metal2 via1 $gate_front $channel_back
-    set y [channel $taps_up [expr {$pfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back]
+    channel $taps_down [expr {$pfet_base - 1.5}] -1 metal1 metal2 via1 $pfet_gate_front $channel_back {vdd vss}
+    array set pfet_gate_tracks [array get channel_tracks]
+    set y [channel $taps_up [expr {$pfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back {vdd}]
+    array set pfet_sd_tracks [array get channel_tracks]
 
     # out: a metal3 strap from the nfet bus to the pfet bus at the outer end of
     # the out buses, CO beside it with its bottom plate dropped onto the vss bus
@@ -484,53 +505,160 @@ foreach flip {0 1} {
 }
 set flip 0
 
-# shared devices below the halves, centred on the axis, with buses that run
-# from the trunks of main to those of the replica
+proc rise {x y1 y2} {
+    set end [expr {$y2 > $y1 ? $y2 + 0.2 : $y2 - 0.2}]
+    paint_box metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $end
+    via1 $x $y2
+}
+proc column {x y1 y2} {
+    paint_box metal4 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+}
+proc stack {x y} {
+    via2 $x $y
+    via3 $x $y
+}
+
+# a metal4 crossing of the switching buses runs over a vss plate on metal3
+proc shield {x} {
+    global pfet_gate_tracks
+    set low [expr {$pfet_gate_tracks(reset_b) - 0.6}]
+    set high [expr {$pfet_gate_tracks(vdd) + 0.4}]
+    paint_box metal3 [expr {$x - 1.5}] $low [expr {$x + 1.5}] $high
+    via2 $x $pfet_gate_tracks(vss)
+}
+
+proc supply_taps {taps} {
+    global pfet_gate_tracks
+    foreach t $taps {
+        lassign $t net x y
+        rise $x $y $pfet_gate_tracks($net)
+    }
+}
+
+# shared devices on the axis; the halves' inner buses meet there
+set bias_y $pfet_gate_tracks(bias)
+set vbn_y $nfet_gate_tracks(vbn_local)
+set cap_y [expr {$pfet_gate_tracks(reset_b) - 4.0}]
+port_label bias metal2 [expr {$axis - 0.15}] [expr {$bias_y - 0.15}] \
+    [expr {$axis + 0.15}] [expr {$bias_y + 0.15}]
+
+# bias diode and copy beside the pfet rows, gates straight onto bias
 set taps_up {}
 set taps_down {}
-set shared_y [expr {$ybottom - 25.0}]
+device_row pfet_01v8 $bias_pfets [expr {$axis + 1.0}] $pfet_base
+foreach t $taps_down {
+    lassign $t net x y
+    rise $x $y $bias_y
+}
+foreach t $taps_up {
+    lassign $t net x y
+    switch $net {
+        vdd {rise $x $y $pfet_sd_tracks(vdd)}
+        bias {
+            via1 $x $y
+            paint_box metal2 [expr {$x - 0.15}] $bias_y [expr {$x + 0.15}] $y
+        }
+        vbn_local {
+            via1 $x $y
+            stack $x $y
+            set vbn_x $x
+            set vbn_top $y
+        }
+    }
+}
+
+# vbn_local diode under the copy's drain, beside the nfet rows
+set cell [make_device nfet_01v8 {*}[device_size bias_unit]]
+load cta
+set taps_up {}
+set taps_down {}
+device_row nfet_01v8 $bias_nfets [expr {$vbn_x - [dict get $cell right] + [dict get $cell x1]}] 0
+foreach t $taps_down {
+    lassign $t net x y
+    rise $x $y $vbn_y
+}
+lassign $taps_up source drain ring
+lassign $drain net x y
+via1 $x $y
+stack $x $y
+paint_box metal2 [expr {$x - 0.15}] $vbn_y [expr {$x + 0.15}] $y
+column $x $y $vbn_top
+
+# the source reaches the vss bus on metal3, over vbn_local
+lassign $source net x y
+via1 $x $y
+via2 $x $y
+paint_box metal3 [expr {$x - 0.25}] $nfet_gate_tracks(vss) [expr {$x + 0.25}] $y
+via2 $x $nfet_gate_tracks(vss)
+lassign $ring net x y
+rise $x $y $nfet_gate_tracks(vss)
+shield $vbn_x
+
+# vbn_local compensation capacitor, its reset_b plate led round to the bus
+lassign [place_cap $comp_size comp_vbn [expr {$vbn_x + 5.0}] $cap_y] bx by
+paint_box metal4 [expr {$vbn_x - 0.25}] [expr {$cap_y - 0.25}] [expr {$vbn_x + 5.0}] [expr {$cap_y + 0.25}]
+set turn_x [expr {$bx + 1.5}]
+set turn_y [expr {$by - 1.0}]
+column $bx $turn_y $by
+paint_box metal4 [expr {$bx - 0.25}] [expr {$turn_y - 0.25}] [expr {$turn_x + 0.25}] [expr {$turn_y + 0.25}]
+column $turn_x $turn_y $pfet_gate_tracks(reset_b)
+stack $turn_x $pfet_gate_tracks(reset_b)
+
+# inverters under the buses they drive, inputs tapped on local buses below
+set height 0
 set width 0
-foreach {inst key d g s b} $shared_pfets {
-    lassign [device_size $key] w l
-    set cell [make_device pfet_01v8 $w $l]
-    set width [expr {$width + [dict get $cell x2] - [dict get $cell x1] + 1.5}]
+foreach {model list} [list pfet_01v8 $inverter_pfets nfet_01v8 $inverter_nfets] {
+    foreach {inst key d g s b} $list {
+        set cell [make_device $model {*}[device_size $key]]
+        set height [expr {max($height, [dict get $cell y2] - [dict get $cell y1])}]
+        set width [expr {$width + [dict get $cell x2] - [dict get $cell x1] + 1.5}]
+    }
 }
 load cta
-lassign [device_row pfet_01v8 $shared_pfets [expr {$axis - $width / 2.0}] $shared_y] end top
-channel $taps_up [expr {$top + 1.5}] 1 metal1 metal2 via1 {bias vbn_local vdd - -} {} 1
-set y [channel $taps_down [expr {$shared_y - 1.5}] -1 metal1 metal2 via1 {bias - -} {} 1]
-
+set inverter_y [expr {$pfet_gate_tracks(reset_b) - 1.5 - $height}]
+set inverter_x [expr {$axis - 9.0 - $width}]
 set taps_up {}
 set taps_down {}
-set shared_y [expr {$y - 16.0}]
-set width 0
-foreach {inst key d g s b} $shared_nfets {
-    lassign [device_size $key] w l
-    set cell [make_device nfet_01v8 $w $l]
-    set width [expr {$width + [dict get $cell x2] - [dict get $cell x1] + 1.5}]
-}
-load cta
-lassign [device_row nfet_01v8 $shared_nfets [expr {$axis - $width / 2.0}] $shared_y] end top
-channel $taps_up [expr {$top + 1.5}] 1 metal1 metal2 via1 {vbn_local vss - -} {} 1
-set y [channel $taps_down [expr {$shared_y - 1.5}] -1 metal1 metal2 via1 {vbn_local - -} {} 1]
+lassign [device_row pfet_01v8 $inverter_pfets $inverter_x $inverter_y] x
+device_row nfet_01v8 $inverter_nfets $x $inverter_y
+supply_taps $taps_up
+set saved_local $local_nets
+set local_nets {reset clamp precharge}
+array unset local_tracks
+channel $taps_down [expr {$inverter_y - 1.5}] -1 metal1 metal2 via1
+set local_nets $saved_local
 
-# compensation capacitors
-set taps_up {}
-set taps_down {}
-set cap_y [expr {$y - 10.0}]
-set x [expr {$axis - $comp_size - 2.0}]
-foreach {inst topnet bottomnet} {comp_bias bias reset comp_vbn vbn_local reset_b} {
-    lassign [place_cap $comp_size $inst $x $cap_y] bx by
-    lappend taps_up [list $topnet $x $cap_y]
-    lappend taps_down [list $bottomnet $bx $by]
-    set x [expr {$x + $comp_size + 4.0}]
+# inputs down to the nfet gate buses on metal4, over a vss plate on vbn_local
+set count 0
+foreach net {clamp precharge reset} {
+    lassign [lindex $local_tracks($net) 0] y x1 x2
+    set x [expr {$inverter_x - 2.0 - 1.5 * $count}]
+    paint_box metal2 $x [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    stack $x $y
+    column $x $nfet_gate_tracks($net) $y
+    stack $x $nfet_gate_tracks($net)
+    set local_y($net) $y
+    set local_end($net) $x2
+    incr count
 }
-channel $taps_up [expr {$cap_y + $comp_size / 2.0 + 2.0}] 1 metal4 metal3 via3 {} {} 1
-set y [channel $taps_down [expr {$cap_y - $comp_size / 2.0 - 2.0}] -1 metal4 metal3 via3 {} {} 1]
+set plate_x1 [expr {$inverter_x - 7.5}]
+paint_box metal3 $plate_x1 [expr {$vbn_y - 0.6}] [expr {$inverter_x - 1.0}] [expr {$vbn_y + 0.6}]
+paint_box metal3 $plate_x1 [expr {$nfet_gate_tracks(vss) - 0.25}] [expr {$plate_x1 + 1.0}] $vbn_y
+via2 [expr {$plate_x1 + 0.5}] $nfet_gate_tracks(vss)
 
-# shared nets that no shared device touches, joined across on metal3
+# bias compensation capacitor between the inverters and the axis
+set comp_x [expr {$axis - 4.5}]
+lassign [place_cap $comp_size comp_bias $comp_x $cap_y] bx by
+column $comp_x $cap_y $bias_y
+stack $comp_x $bias_y
+shield $comp_x
+paint_box metal2 $local_end(reset) [expr {$local_y(reset) - 0.15}] $bx [expr {$local_y(reset) + 0.15}]
+column $bx $local_y(reset) $by
+stack $bx $local_y(reset)
+
+# port nets that no shared device needs, joined across on metal3
+set y [expr {$ybottom - 1.0}]
 foreach net $shared_nets {
-    if {[llength $trunk_ys($net)] > 0 && [tcl::mathfunc::min {*}$trunk_ys($net)] <= $y} continue
     set y [expr {$y - 1.0}]
     paint_box metal3 $trunk($net) [expr {$y - 0.25}] [expr {2 * $axis - $trunk($net)}] [expr {$y + 0.25}]
     via3 $trunk($net) $y
