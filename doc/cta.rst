@@ -105,30 +105,45 @@ Budgets
 Layout
 ------
 
-The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The only difference is the one that the schematic makes: the bottom plates of main's coupling and reference capacitors go to ``top`` and ``ref``, and the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate. The shared devices (the local bias, the three switch-signal inverters and the two compensation capacitors) stand below the two halves on the axis, and their buses run from the trunks of main to those of the replica.
+The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The only difference is the one that the schematic makes: the bottom plates of main's coupling and reference capacitors go to ``top`` and ``ref``, and the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate.
 
 Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the two pfets on vpre_n (the in_n clamp pfet and the level switch) each have their own n-well on vpre_n. In each half MP and MN are split into two halves placed side by side, with the out switches beside them. CO sits between the nfet and pfet rows next to the drains. ``out`` runs on its own metal2 tracks at the foot of the transistor buses, joined by one metal3 strap from the nfet to the pfet drains, where the port is labelled.
 
-CT_A and CT_B of each half form one array of 0.25 pF units with a common vss bottom plate and a ring of dummy units with both plates on vss. Every row holds units of one tail only, in the order CT_B, CT_A, CT_B, CT_A, CT_B from the bottom, and the fourth CT_B row and the second CT_A row leave their centre unit as a dummy. The metal5 track of a row therefore passes over its own units alone. A metal4 line on vss lies in the gap between every two rows and screens ``a`` from ``b``. The reference capacitors stand at the left end of the coupling row, followed by CS_P, CS_N, CS_N and CS_P. The nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the outer edge of each half. ``vdd`` lies between the trunks of ``a`` and ``b``, and ``bias`` and ``vbn_local`` lie between quiet nets on every trunk and bus.
+CT_A and CT_B of each half form one array of 0.25 pF units with a common vss bottom plate and a ring of dummy units with both plates on vss. Every row holds units of one tail only, in the order CT_B, CT_A, CT_B, CT_A, CT_B from the bottom, and the fourth CT_B row and the second CT_A row leave their centre unit as a dummy. The metal5 track of a row therefore passes over its own units alone. A metal4 line on vss lies in the gap between every two rows and screens ``a`` from ``b``. The reference capacitors stand at the left end of the coupling row, followed by CS_P, CS_N, CS_N and CS_P. The nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the outer edge of each half, where ``vdd`` lies between the trunks of ``a`` and ``b``.
+
+Shared devices
+~~~~~~~~~~~~~~
+
+The shared devices stand on the axis between the two halves, at the height of the transistor rows. The bias diode and its copy are placed beside the pfet rows, the vbn_local diode beside the nfet rows, and the three inverters with the compensation capacitors between them. The nets of the shared devices (``bias``, ``vbn_local``, ``reset_b``, ``clamp_b`` and ``precharge_b``) have no trunk. Their metal2 buses run from the gates of each half straight to the axis, where the buses of main and replica meet, and the ``bias`` port is labelled on the axis.
+
+The source devices on ``bias`` are the last pfets of each row and the sink on ``vbn_local`` is the last nfet, so the ``bias`` and ``vbn_local`` buses lie on the track next to the row and run from there to the axis, past no other gate. A vdd and a vss bus (pfet row) or a vss bus (nfet row) lie between them and the switching buses over the whole length. ``vbn_local`` reaches its diode on one metal4 line from the copy's drain, the top plate of xcomp_bias reaches ``bias`` on another, and the inputs of the inverters reach the ``reset``, ``clamp`` and ``precharge`` buses of the nfet rows on three more. Each of these crosses the switching buses (or, for the inputs, ``vbn_local``) once, over a vss plate on metal3.
+
+Figures
+~~~~~~~
 
 The twin capacitances are compared by layout/compare_twins.py on the extracted netlist (build/extracted/cta.spice, from ``signoff extract signoff/cta.toml cta``). It prints, for every main net and its replica, the total wiring capacitance and each coupling, with ``top`` and ``ref`` counted against vss.
 
-====================================  ======================
-Figure (extracted)                    Value
-====================================  ======================
-Width x height                        267.9 um x 275.8 um
-Area                                  73,900 um2
-Wiring on out, outr                   26.9 fF each
-Wiring on in_p, in_n                  53.4 fF, 67.6 fF (replica the same)
-Wiring on top                         66.2 fF
-Wiring on a, b                        203.7 fF, 272.4 fF (replica the same)
-Difference, main against replica      under 0.01 fF on every twin net
-Coupling out to outr                  none
-Coupling in_p to in_n                 3.7 fF
-Coupling out to a, b                  4.3 fF, 1.9 fF
-Coupling a to b                       6.0 fF (replica the same)
-Coupling of main to the replica       none on a, b, out, in_p, in_n
-Power-down current, ff_hot            0.16 nA
-====================================  ======================
+=======================================  ======================
+Figure (extracted)                       Value
+=======================================  ======================
+Width x height                           257.9 um x 201.6 um
+Area                                     52,000 um2
+Wiring on out, outr                      26.8 fF each
+Wiring on in_p, in_n                     52.7 fF, 65.9 fF (replica the same)
+Wiring on top                            66.2 fF
+Wiring on a, b                           202.5 fF, 271.3 fF (replica the same)
+Wiring on reset_b, clamp_b, precharge_b  27.1 fF, 26.5 fF, 30.0 fF
+Wiring on bias, vbn_local                32.9 fF, 24.7 fF
+Difference, main against replica         under 0.01 fF on every twin net
+Coupling out to outr                     none
+Coupling in_p to in_n                    3.6 fF
+Coupling out to a, b                     4.3 fF, 1.9 fF
+Coupling a to b                          6.0 fF (replica the same)
+Coupling of main to the replica          none on a, b, out, in_p, in_n
+Coupling bias to reset                   0.84 fF
+Coupling vbn_local to reset_b            0.87 fF
+Other switching nets to bias, vbn_local  at most 0.07 fF
+Power-down current, ff_hot               0.16 nA
+=======================================  ======================
 
-The wiring on ``out`` is within the 55 fF that CO was sized against. Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B.
+The wiring on ``out`` is within the 55 fF that CO was sized against. Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B. The couplings of ``bias`` to reset and of ``vbn_local`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 14 fF.

@@ -262,8 +262,9 @@ proc device_row {model devices x0 y0} {
 }
 
 # horizontal buses, one for each net, joined to its trunk; local nets get a bus
-# alone, and their tracks are kept in local_tracks; the shared rows reach the
-# trunks of both halves
+# alone, and their tracks are kept in local_tracks; inner nets end on the axis
+# instead of a trunk, and nets in reach run on to the axis as well, where the
+# replica's bus meets them
 proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {reach {}}} {
     global trunk trunk_ys local_nets local_tracks channel_tracks axis inner_nets
     array unset channel_tracks

@@ -49,4 +49,22 @@ With the gate nodes moved to the top plates in the schematic, the second layout 
 Reset currents kicked by the shared buses
 -----------------------------------------
 
-In the first mirrored drawing the shared buses ran the whole width of the cell beside each other, and ``vbn_local`` took 38 fF from reset_b and 36 fF from precharge_b, and ``bias`` 37 fF from reset. The column on the extracted cta then gave 50 % correct at tt with a gain of 1.3. B reset to 0.42 V, its tail moved only 23 mV during the transfer against 57 mV on A, and ``out`` and ``outr`` rose to 1.08 V by the strobe, where MP leaves saturation. With ``bias`` and ``vbn_local`` between quiet nets and empty tracks, B resets to 0.39 V and the column decides 100 % at tt with an offset of 0.76 mV, but the gain is still 10.6 against 20.2 on the schematic and ``out`` still rises to about 0.92 V by the strobe. The remaining couplings are ``bias`` to reset (24 fF) and ``vbn_local`` to precharge_b (20 fF), and the inverters now drive about 190 fF each, which adds about 2.8 uW on vdd. This stays open until the shared devices stand between the halves with short buses.
+In the first mirrored drawing the shared buses ran the whole width of the cell beside each other, and ``vbn_local`` took 38 fF from reset_b and 36 fF from precharge_b, and ``bias`` 37 fF from reset. The column on the extracted cta then gave 50 % correct at tt with a gain of 1.3. B reset to 0.42 V, its tail moved only 23 mV during the transfer against 57 mV on A, and ``out`` and ``outr`` rose to 1.08 V by the strobe, where MP leaves saturation. With ``bias`` and ``vbn_local`` between quiet nets and empty tracks, B resets to 0.39 V and the column decides 100 % at tt with an offset of 0.76 mV, but the gain is still 10.6 against 20.2 on the schematic and ``out`` still rises to about 0.92 V by the strobe. The remaining couplings are ``bias`` to reset (24 fF) and ``vbn_local`` to precharge_b (20 fF), and the inverters now drive about 190 fF each, which adds about 2.8 uW on vdd. The third layout places the shared devices between the halves.
+
+Third cta layout
+================
+
+Bias capacitor beside its reset tap
+-----------------------------------
+
+The first placement of xcomp_bias, 5 um under the reset_b bus, failed ``signoff run signoff/cta.toml`` with "capm.2b_a : min. spacing between met3_bot_plate and met3 : 1.2um", between its bottom plate and the metal3 landing of its own reset tap. Both compensation capacitors now stand 4 um under the reset_b bus.
+
+Column step at ff_hot
+---------------------
+
+With the shared devices on the axis, the reset levels of the extracted column match the schematic at tt (A 1.222 V, B 0.335 V), and ``bias`` and ``vbn_local`` take at most 0.07 fF from any switching net besides the fringe of their compensation capacitors. The column decides 100 % at tt and ss_cold. At ff_hot, ``signoff sim signoff/hatchreadout.toml column --corner ff_hot -j 1`` stops with "conversion 0: column step 0.1021 mV, intended 0.0 mV". Every step of that run is 0.10 mV above its intended size, against 0.07 mV on the schematic, and the tolerance is 0.1 mV. The same netlist run by hand gives the same steps with the schematic latch, without the ``ref`` to ``top`` coupling and without the ``bias`` to reset coupling. Without the couplings of ``a``, ``b`` and ``out`` to ``in_p`` and ``in_n`` (2.1 to 2.6 fF, 1.1 fF and 1.2 to 1.7 fF) the steps drop to 0.095 to 0.105 mV. The excess is therefore spread over the wiring of the halves, which this layout did not change, and it grows with the gain. This stays open.
+
+Gain and power against the schematic
+------------------------------------
+
+The extracted column at tt gives a gain of 13.9 and 19.5 uW, against 20.2 and 18.0 uW on the schematic. With the extracted cta and the schematic latch in the same deck, run by hand, the gain is 15.2 and the power 18.75 uW, so the drawn latch costs about 0.8 uW and a tenth of the gain. The rest of the gain is lost to the wiring of ``out`` (26.8 fF, CO is 43 fF) and of the gate nodes. The inverters now drive 27 to 30 fF each instead of about 190 fF. This stays open.
