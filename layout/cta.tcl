@@ -17,8 +17,8 @@ array set size {
     level_switch_np {1 0.15}
     clamp         {1 0.15}
     clamp_np      {6 0.15}
-    pre_n         {1 0.15}
-    pre_p         {2 0.15}
+    pre_n         {4 0.15}
+    pre_p         {4 0.15}
     source_a      {48 1}
     switch_a      {4 0.25}
     sink_b        {16 2}
