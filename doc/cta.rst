@@ -18,7 +18,7 @@ ss_cold     21.2               14.7               2.1 pC/V      97 fF
 ff_hot      17.4               13.4               2.5 pC/V      145 fF
 ==========  =================  =================  ============  ==========
 
-The gains come from the column testbench (``signoff sim --schematic``), and f·ΣCT and C_out from fitting 1/gain against CO. C_out holds the drain conductance and the Miller charge of MP and MN as an equivalent load.
+The gains come from the column testbench with the cta and latch from their schematics (``signoff sim --schematic``, out switches then 1 um and 2 um wide), and f·ΣCT and C_out from fitting 1/gain against CO. C_out holds the drain conductance and the Miller charge of MP and MN as an equivalent load.
 
 The replica is built and timed exactly as the main CTA, with its own clamps onto its own CS_P' and CS_N' (to vss) and CREF dummies to vss. It shares no node with the main CTA.
 
@@ -74,33 +74,50 @@ The three levels come from the bench through 100 ohm source impedances and are f
 Operating point
 ---------------
 
-Column testbench, schematic, ``signoff sim --schematic`` at each corner, from the last of 16 conversions:
+Column testbench (``signoff sim signoff/hatchreadout.toml column`` at each corner, the cta from its schematic, the latch drawn), with the highest A and the lowest B at the end of reset over its 16 conversions:
 
-==========  ==========  ==========  =============  ============  ======
-Corner      A, reset    B, reset    out at strobe  Gain          Power
-==========  ==========  ==========  =============  ============  ======
-tt          1.221 V     0.335 V     0.83 V         20.2          18.0 uW
-ss_cold     1.301 V     0.298 V     0.76 V         21.2          15.8 uW
-ff_hot      1.126 V     0.375 V     0.83 V         17.4          20.6 uW
-==========  ==========  ==========  =============  ============  ======
+==========  ==========  ==========  ============  ============  =======
+Corner      A, reset    B, reset    Gain          Threshold     Power
+==========  ==========  ==========  ============  ============  =======
+tt          1.221 V     0.335 V     18.6          0.598 mV      18.3 uW
+ss_cold     1.302 V     0.298 V     19.7          0.611 mV      16.0 uW
+ff_hot      1.126 V     0.375 V     16.4          0.540 mV      20.8 uW
+==========  ==========  ==========  ============  ============  =======
 
-At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
+The threshold here is the column fall where out - outr crosses zero over the 16 conversions. The threshold testbench's own search reads 0.605, 0.588 and 0.582 mV. At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
 
 Mismatch
 --------
 
-bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. It runs at tt and ss_cold on the schematic, with the kit's process corners and nominal passives.
+bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. It runs at tt and ss_cold on the schematic, with the kit's process corners and nominal passives. The shares treat the units of a capacitor as independent, as drawn, where the kit's Monte Carlo gives the copies of an instance with m one draw.
 
-SHARES_TABLE
+Share of each device in uV at the column, per kit sigma, for the main device (its replica twin reads the same within a few percent):
 
-The latch's own offset does not show in out - outr and is taken from bench/block/latch_offset.py (3.44 mV at tt on the schematic), which adds about 0.16 mV over the gain. The threshold testbench with 30 mismatch samples at tt gives 0.69 mV, against a quadrature sum near 0.37 mV. A run of the same deck as the shares with the kit's mismatch on, over 12 seeds, gives 0.47 mV for out - outr alone, so part of the spread is not captured by the shares. This is recorded with its attempts in the failure notes, and the threshold_sigma row stays open.
+=====================================  =======  =========
+Device                                 tt       ss_cold
+=====================================  =======  =========
+A-side reset source (xsource_a)        349      329
+B-side reset sink (xsink_b)            212      167
+Level shifter MPD                      31       31
+Level shifter MND                      13       6
+MP                                     11       12
+MN                                     5        4
+in_n clamp pfet                        17       10
+Out switch nfet                        1        8
+Latch input switch                     2        29
+CT_A, CT_B                             5, 4     4, 4
+CS_P                                   1        1
+Quadrature sum, all devices            582      528
+=====================================  =======  =========
+
+The reset sources dominate. The tail that out integrates after it floats still depends on the current at the end of reset, and the sources run in moderate inversion, where a kit sigma of threshold is about 1 % of their current. The latch's own offset does not show in out - outr and is taken from bench/block/latch_offset.py (3.44 mV at tt on the schematic), which adds about 0.18 mV over the gain. With that, the shares add to about 0.61 mV at tt, against 0.75 mV from the threshold testbench with 30 mismatch samples (0.99 mV at ss_cold). An earlier design without the kick compensation read 0.33 mV in the shares against 0.47 mV for out - outr over 12 seeds with the kit's mismatch on, so the shares do not close on the Monte Carlo spread and part of it is not explained yet. The attempts are recorded in the failure notes, and the threshold_sigma row stays open.
 
 Budgets
 -------
 
-**Power at tt** (column testbench, schematic): 18.03 uW, of which the sink carries 10.7 uW (6 uA from the jot supply), vdd 5.2 uW (reset sources, bias diodes, latch and local inverters), the bias input 1.8 uW and the level sources under 0.1 uW.
+**Power at tt** (column testbench, schematic cta, drawn latch): 18.25 uW, of which the sink carries 10.7 uW (6 uA from the jot supply), vdd 5.6 uW (reset sources, bias diodes, latch and local inverters), the bias input 1.8 uW and the level sources 0.1 uW.
 
-**Noise at ff_hot** (noise testbench, schematic): 0.123 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 68 uV and the output 14 uV, against 0.12 mV. The row stays open.
+**Noise at ff_hot** (noise testbench): 0.123 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 68 uV and the output 15 uV, against 0.12 mV. The row stays open.
 
 Layout
 ------

@@ -1,7 +1,7 @@
 hatchreadout datasheet
 ======================
 
-hatchreadout is one column of a photon-counting readout for a quanta image sensor on SKY130. It turns the difference between two interrogations of a jot, 0 mV or 1 mV on the column line, into a bit at 2 MS/s with an improved charge-transfer amplifier (CTA) with split gates, a replica CTA and a StrongARM latch with isolated inputs. The figures here are from the schematic with junction areas and estimated wire loads. The cta and the latch are drawn, and their areas are given below. The column is not yet simulated with the extracted cells.
+hatchreadout is one column of a photon-counting readout for a quanta image sensor on SKY130. It turns the difference between two interrogations of a jot, 0 mV or 1 mV on the column line, into a bit at 2 MS/s with an improved charge-transfer amplifier (CTA) with split gates, a replica CTA and a StrongARM latch with isolated inputs. The figures here are simulated with the cta from its schematic, with junction areas and estimated wire loads, and with the latch drawn and extracted. The cta is drawn too and signs off on its own, but the column is not yet simulated with it.
 
 Ports
 -----
@@ -146,14 +146,14 @@ Blocks
    * - Drawn cell
      - Area
    * - cta
-     - 73,900 um2
+     - 51,992 um2
    * - latch
-     - 1,019 um2
+     - 392 um2
 
 Results
 -------
 
-Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER --schematic``. The limits are the specification's. A figure at a corner that the specification does not name is printed for reference.
+Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER``, with the cta from its schematic and the latch drawn and extracted. The limits are the specification's. A figure at a corner that the specification does not name is printed for reference.
 
 .. list-table::
    :header-rows: 1
@@ -170,13 +170,13 @@ Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER --schemati
      - 100 %
    * - Decision threshold
      - 0.3 to 0.7 mV
-     - 0.544 mV
-     - 0.592 mV
-     - 0.592 mV
+     - 0.605 mV
+     - 0.588 mV
+     - 0.582 mV
    * - Threshold mismatch sigma, 30 samples
      - 0.3 mV
-     - 0.69 mV
-     - not run
+     - 0.75 mV
+     - 0.99 mV
      - specified at tt and ss_cold
    * - Input-referred noise (estimate)
      - 0.12 mV
@@ -185,9 +185,9 @@ Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER --schemati
      - 0.123 mV
    * - Active power
      - 20 uW
-     - 18.03 uW
-     - 15.78 uW (reference)
-     - 20.56 uW (reference)
+     - 18.25 uW
+     - 15.96 uW (reference)
+     - 20.80 uW (reference)
    * - Power-down current
      - 50 nA
      - specified at ff_hot
@@ -202,10 +202,10 @@ Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER --schemati
      - 0.04 mV
      - 0.003 mV
      - 0.064 mV
-     - 0.034 mV
+     - 0.035 mV
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise and is printed beside the estimate.
 
-At tt the 18.03 uW splits into 10.7 uW for the sink current through the jot follower, 5.2 uW from vdd, 1.8 uW for ibias and under 0.1 uW from the three level sources.
+At tt the 18.25 uW splits into 10.7 uW for the sink current through the jot follower, 5.6 uW from vdd, 1.8 uW for ibias and 0.1 uW from the three level sources.
 
-The column plot (column_tt.png beside this document) shows col, A and B, out - outr and dout over the 16 conversions of the column testbench at tt on the schematic. It is drawn by ``python3 -m hatchreadout.plot`` from that run's column.dat.
+The column plot (column_tt.png beside this document) shows col, A and B, out - outr and dout over the 16 conversions of the column testbench at tt. It is drawn by ``python3 -m hatchreadout.plot`` from that run's column.dat.

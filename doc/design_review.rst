@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The first cut was then reviewed from its netlists, waveforms and CI run (F1 to F9), its revision by one reviewer (G1 to G5), and the split-gate cta plan of the design document by one reviewer who had no part in it, before it was simulated (H1 to H7). The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown" and "wakeup" are the benches of signoff/hatchreadout.toml run with ``signoff sim --schematic`` at the corner named, and "shares" is bench/block/cta_shares.py at tt.
+The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The first cut was then reviewed from its netlists, waveforms and CI run (F1 to F9), its revision by one reviewer (G1 to G5), and the split-gate cta plan of the design document by one reviewer who had no part in it, before it was simulated (H1 to H7). L1 and L2 are faults of the drawn cells, found from their extractions. The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown" and "wakeup" are the benches of signoff/hatchreadout.toml run with ``signoff sim`` at the corner named, with the cta from its schematic and the latch drawn, unless marked "schematic" (every cell from its schematic). "shares" is bench/block/cta_shares.py.
 
 .. list-table::
    :header-rows: 1
@@ -101,12 +101,12 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The cta has no CO. Out is the midpoint of MP and MN in series and the gain is their drain-conductance limit, 13 at tt, 11.5 at ff_hot and 17.6 at ss_cold.
      - Blocks threshold_sigma, risks noise
      - An explicit CO of 43 fF (cap_mim_m3_1) in the common-centroid array, and MP and MN at L = 1 um, where gm/gds is over 100 at every corner. No cascodes, because four stacked devices do not fit between A and B at ff_hot.
-     - column: gain 20.2 at tt, 21.2 at ss_cold and 17.4 at ff_hot. With CO doubled the gain falls to 14.5, 14.7 and 13.4, so the gain follows the capacitance on out (f·ΣCT of 2.2, 2.1 and 2.5 pC/V over 110, 97 and 145 fF).
+     - column: gain 18.6 at tt, 19.7 at ss_cold and 16.4 at ff_hot. Column, schematic, with 1 um out switches: with CO doubled the gain falls from 20.2, 21.2 and 17.4 to 14.5, 14.7 and 13.4, so it follows the capacitance on out (f·ΣCT of 2.2, 2.1 and 2.5 pC/V over 110, 97 and 145 fF).
    * - F2
      - Threshold sigma about 0.74 mV at tt from 23 of 30 samples, with A and B moving a hundred times the signal in every conversion.
      - Blocks threshold_sigma
      - Shares of each device measured first (shares, plus and minus three kit sigmas, out - outr over the gain), then the largest fixed: switched level shifters, 6 uA A-side reset, stronger out switch.
-     - shares: 1.05 mV for the cta before, 0.33 mV after (A-side sources 0.21 mV each). threshold with 30 samples at tt: 0.69 mV, all samples inside the search. The sum does not close on the Monte Carlo run and the row stays open (see the mismatch section of the design document).
+     - shares: 1.05 mV for the cta before, 0.33 mV after (threshold with 30 samples at tt, schematic: 0.69 mV), 0.58 mV once the kick compensation cut the reset overshoot for power (threshold with 30 samples: 0.75 mV at tt, 0.99 mV at ss_cold, every sample inside the search). The sum does not close on the Monte Carlo run and the row stays open.
    * - F3
      - The threshold search spanned a column rise of 0.78 mV to a fall of 1.77 mV, and a third of the samples printed no value.
      - Blocks threshold_sigma
@@ -121,7 +121,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The nominal threshold ran from 0.319 mV at ss_cold to 0.566 mV at tt.
      - Risks threshold
      - The split gate, the gain from CO and the balanced clamp injection leave the circuit's own offset near zero (-0.09 mV at tt with no REF step), and the REF step of 25 mV on 10 fF against 0.5 pF sets 0.5 mV.
-     - threshold: 0.544 mV at tt, 0.592 mV at ss_cold, 0.592 mV at ff_hot.
+     - threshold: 0.605 mV at tt, 0.588 mV at ss_cold, 0.582 mV at ff_hot.
    * - F6
      - The latch kicked out and outr by about 120 mV at the strobe against a few mV of signal.
      - Risks threshold_sigma
@@ -141,7 +141,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Power 19.7 uW at tt with the A-side reset at 10 uA against 8 uA.
      - Costs margin
      - Reset sources always biased and switched at their drains, with overlap-kick compensation, so the reset current no longer overshoots.
-     - column at tt: 18.03 uW (sink 10.7 uW, vdd 5.2 uW, bias 1.8 uW).
+     - column at tt: 18.25 uW (sink 10.7 uW, vdd 5.6 uW, bias 1.8 uW).
    * - G1
      - With one gate node A - B at ss_cold is 1.55 V at 8 uA, against 1.32 V allowed.
      - Blocks decisions and threshold at ss_cold
@@ -166,12 +166,12 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Power had 0.3 uW of margin, and the reset pushed two to three times the drained charge.
      - Risks power
      - See F9.
-     - column at tt: 18.03 uW.
+     - column at tt: 18.25 uW.
    * - H1
      - MPD and MND stay connected through the transfer, and the 100 ns reset does not finish, so I_R and every device in the reset path enter the threshold.
      - Blocks threshold_sigma
      - MPD and MND switched out when reset falls, and the A-side reset at 6 uA.
-     - shares: MPD 26 uV and MND 10 uV per kit sigma, A-side source 213 uV. Open on threshold_sigma.
+     - shares at tt: MPD 31 uV and MND 13 uV per kit sigma, A-side source 350 uV, B-side sink 213 uV. Open on threshold_sigma.
    * - H2
      - Out drifts into MN's triode region at ff_hot, and the gain is drain-limited again.
      - Risks threshold and threshold_sigma
@@ -181,7 +181,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The gain claim used 50 nA where the tails carry 0.3 to 0.7 uA, so the gain was 15 with CO = 60 fF.
      - Costs margin
      - CO of 43 fF sized from the measured gain.
-     - column: gain 17.4 to 21.2 over the corners.
+     - column: gain 16.4 to 19.7 over the corners.
    * - H4
      - A switched reset reference cannot turn on within a reset or a wake-up.
      - Blocks decisions and wakeup
@@ -202,3 +202,13 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Risks noise
      - See F8.
      - noise at ff_hot: 0.123 mV. Open.
+   * - L1
+     - The first drawn cta put 108 fF on out, and main and replica carried unequal parasitics (a to b 63 fF against 69 fF), so the extracted column decided 50 % with out 70 to 90 mV under outr.
+     - Blocks decisions on the extracted core
+     - Main drawn once and mirrored into the replica, tails in rows of one tail with vss screens, shared devices on the axis with short shielded buses, gate nodes on top plates.
+     - layout/compare_twins.py: 0.00 fF difference on every twin net, a to b 6 fF, out 27 fF. signoff/cta.toml: PASS. Column on the drawn cta: 100 % at ss_cold, stops on its column step check at tt and ff_hot (0.1 mV dip after the precharge opens). Open.
+   * - L2
+     - The first drawn latch had a built-in offset of -1.27 mV from asymmetric wiring on its isolated gates, and its redraw decided too slowly at 0.55 V (3 wrong at ss_cold).
+     - Blocks latch_decisions
+     - Left half listed and mirrored, cross-quad pair, input quad, cross-coupled pair and precharge devices in one band, so setb, resetb, pdrain and ndrain carry 3 to 4 fF.
+     - signoff/latch.toml: PASS at every corner, built-in offset +0.17 mV at tt, slowest decision 28 ns at ss_cold, 0.52 uW. Column with the drawn latch: 100 % at every corner.

@@ -18,29 +18,29 @@ The cta is described in doc/cta.rst, with its ports, slot table, operating point
 
 ## Results
 
-The figures below were made on the schematic with `signoff sim signoff/hatchreadout.toml BENCH --corner CORNER --schematic`, one corner at a time, on the commit that carries this table. "Worst" is the worst corner of the row's corners. CI runs the same benches through `signoff run` on every configuration and prints its own table.
+The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --corner CORNER`, one corner at a time, on the commit that carries this table, with the cta simulated from its schematic and the latch drawn and extracted (the models configuration's layout keys). "Worst" is the worst corner of the row's corners. CI runs the same benches through `signoff run` on every configuration and prints its own table.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Correct decisions, typical | at least 100 % | 100 % | tt | met, schematic |
-| Correct decisions, every corner | at least 100 % | 100 % | all three | met on the schematic; the extracted core is not yet in the column (see below) |
-| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.592 mV | ss_cold, ff_hot | met, schematic (0.544 mV at tt) |
-| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.69 mV | tt | missed, schematic |
-| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.123 mV | ff_hot | missed, schematic (0.105 mV at tt, 0.090 mV at ss_cold) |
-| Active power per column, sink included | at most 20 uW | 18.03 uW | tt | met, schematic |
-| Power-down current per column | at most 50 nA | 4.3 nA | ff_hot | met, schematic |
-| Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, schematic |
-| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.064 mV | ss_cold | missed, schematic (0.003 mV at tt, 0.034 mV at ff_hot) |
+| Correct decisions, typical | at least 100 % | 100 % | tt | met, schematic cta, extracted latch |
+| Correct decisions, every corner | at least 100 % | 100 % | all three | met with the schematic cta; not met with the drawn cta (see below) |
+| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.605 mV | tt | met, schematic cta, extracted latch (0.588 mV at ss_cold, 0.582 mV at ff_hot) |
+| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.99 mV | ss_cold | missed, schematic cta, extracted latch (0.75 mV at tt) |
+| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.123 mV | ff_hot | missed, schematic cta (0.105 mV at tt, 0.090 mV at ss_cold) |
+| Active power per column, sink included | at most 20 uW | 18.25 uW | tt | met, schematic cta, extracted latch |
+| Power-down current per column | at most 50 nA | 4.3 nA | ff_hot | met, schematic cta, extracted latch |
+| Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, schematic cta, extracted latch |
+| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.064 mV | ss_cold | missed (0.003 mV at tt, 0.035 mV at ff_hot) |
 | Model, sequencer bench, sequencer flow | | no figure | | not built |
 
-The column testbench also prints the gain (20.2 at tt, 21.2 at ss_cold, 17.4 at ff_hot), the memory of the previous decision (0.06, 0.09 and 0.03 mV), and the headroom of the reset sources at the end of reset.
+The column testbench also prints the gain (18.6 at tt, 19.7 at ss_cold, 16.4 at ff_hot), the memory of the previous decision (0.06, 0.08 and 0.03 mV), and the headroom of the reset sources at the end of reset (0.32 V for the A source and 0.30 V for the B sink at ss_cold).
 
-The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-down row on the drawn cta. signoff/latch.toml passes DRC and LVS, and its decision row is open. The column is simulated with the schematics of both cells, because the extracted cta still costs gain and power against the schematic; signoff/pending gives the figures.
+The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-down row on the drawn cta, and signoff/latch.toml passes DRC, LVS and its decision row on the drawn latch at every corner. The column benches simulate the drawn latch. With the drawn cta as well, the column decides 100 % at ss_cold but stops on its column step check at tt and ff_hot, because the column dips by about 0.1 mV when precharge opens, and its gain falls to 14.7 at ss_cold (doc/failures/cta-layout.rst). Until that is mended the cta is simulated from its schematic, and the rows on the extracted core stay on the pending list.
 
 | Cell | Area |
 |---|---|
-| cta (main and replica, with the capacitor array) | 73,900 um2 (267.9 um x 275.8 um) |
-| latch | 1,019 um2 |
+| cta (main and replica, with the capacitor array) | 51,992 um2 (257.9 um x 201.6 um) |
+| latch | 392 um2 (23.2 um x 16.9 um) |
 
 Rows not yet met, and parts of the specification not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
