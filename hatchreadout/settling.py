@@ -12,7 +12,8 @@ SIGNALS = ("clamp", "transfer", "strobe", "valid", "power_down", "col", "top")
 
 
 def residuals(waves, vdd, node="col"):
-    """(strobe time, level at slot 7 minus slot 17, slot 11 minus slot 17) in mV, one per valid conversion."""
+    """(strobe time, level at the clamp opening and at the transfer less the level at the strobe) in mV,
+    one per valid conversion."""
     half = vdd / 2
     time = waves.time
     clamp_fall = crossings(time, waves["clamp"], half, rising=False)
@@ -24,7 +25,7 @@ def residuals(waves, vdd, node="col"):
         if not len(opening) or not len(transfer):
             continue
         opening, transfer = opening[-1], transfer[-1]
-        if not (strobe - transfer < 7 * SLOT and transfer - opening < 5 * SLOT):
+        if not (strobe - transfer < 9 * SLOT and transfer - opening < 5 * SLOT):
             raise MeasurementError(f"phases out of order near {strobe * 1e6:.3f} us")
         if waves.at("valid", strobe) < half:
             continue
@@ -54,16 +55,16 @@ def measure(path, vdd):
 
     lines = []
     for index, (_, at_opening, at_transfer) in enumerate(found, start=1):
-        lines += [(f"residual_7_{index:02d}_mv", at_opening), (f"residual_11_{index:02d}_mv", at_transfer)]
+        lines += [(f"residual_opening_{index:02d}_mv", at_opening), (f"residual_transfer_{index:02d}_mv", at_transfer)]
     opening = np.array([entry[1] for entry in found])
     transfer = np.array([entry[2] for entry in found])
     # the jots alternate, so the column rises into one parity and falls into the other
     lines += [
-        ("residual_7_worst_mv", float(np.max(np.abs(opening)))),
-        ("residual_11_worst_mv", float(np.max(np.abs(transfer)))),
-        ("residual_7_jot_difference_mv", float(abs(np.mean(opening[0::2]) - np.mean(opening[1::2])))),
-        ("residual_7_wake_mv", abs(after[0][1])),
-        ("top_residual_7_worst_mv", float(np.max(np.abs([entry[1] for entry in residuals(waves, vdd, "top")])))),
+        ("residual_opening_worst_mv", float(np.max(np.abs(opening)))),
+        ("residual_transfer_worst_mv", float(np.max(np.abs(transfer)))),
+        ("residual_opening_jot_difference_mv", float(abs(np.mean(opening[0::2]) - np.mean(opening[1::2])))),
+        ("residual_opening_wake_mv", abs(after[0][1])),
+        ("top_residual_opening_worst_mv", float(np.max(np.abs([entry[1] for entry in residuals(waves, vdd, "top")])))),
     ]
     return lines
 

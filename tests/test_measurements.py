@@ -193,7 +193,8 @@ def settling_file(path, amplitude_mv, tau=30e-9, conversions=14, sleep_after=5):
             wave[(grid >= start + first * slot) & (grid < start + last * slot)] = VDD
         return wave
 
-    clamp, transfer, strobe = phase(0, 7), phase(11, 18), phase(17, 20)
+    clamp = np.maximum(phase(0, 6), phase(18, 20))
+    transfer, strobe = phase(9, 18), phase(17, 20)
     valid = np.full_like(grid, VDD)
     power_down = np.where((grid > starts[sleep_after] - 2e-6) & (grid < release), VDD, 0.0)
     col = np.full_like(grid, 1.2)
@@ -207,26 +208,26 @@ def settling_file(path, amplitude_mv, tau=30e-9, conversions=14, sleep_after=5):
     for row in zip(grid, clamp, transfer, strobe, valid, power_down, col, col):
         lines.append(" ".join(f"{value:.12g}" for value in row))
     path.write_text("\n".join(lines) + "\n")
-    return amplitude_mv * np.exp(-(9 * slot - 2e-9) / tau), amplitude_mv * np.exp(-(13 * slot - 2e-9) / tau)
+    return amplitude_mv * np.exp(-(8 * slot - 2e-9) / tau), amplitude_mv * np.exp(-(11 * slot - 2e-9) / tau)
 
 
 def test_settling_known_residual(tmp_path):
     path = tmp_path / "settling.dat"
     at_opening, at_transfer = settling_file(path, 30.0)
     values = dict(settling.measure(path, VDD))
-    assert values["residual_7_worst_mv"] == pytest.approx(at_opening, rel=0.02)
-    assert values["residual_11_worst_mv"] == pytest.approx(at_transfer, rel=0.05)
-    assert values["residual_7_01_mv"] == pytest.approx(at_opening, rel=0.02)
-    assert values["residual_7_02_mv"] == pytest.approx(-at_opening, rel=0.02)
-    assert values["residual_7_jot_difference_mv"] == pytest.approx(2 * at_opening, rel=0.02)
+    assert values["residual_opening_worst_mv"] == pytest.approx(at_opening, rel=0.02)
+    assert values["residual_transfer_worst_mv"] == pytest.approx(at_transfer, rel=0.05)
+    assert values["residual_opening_01_mv"] == pytest.approx(at_opening, rel=0.02)
+    assert values["residual_opening_02_mv"] == pytest.approx(-at_opening, rel=0.02)
+    assert values["residual_opening_jot_difference_mv"] == pytest.approx(2 * at_opening, rel=0.02)
 
 
 def test_settling_slower_column_gives_larger_residual(tmp_path):
     fast, slow = tmp_path / "fast.dat", tmp_path / "slow.dat"
     settling_file(fast, 30.0, tau=25e-9)
     settling_file(slow, 30.0, tau=50e-9)
-    fast_value = dict(settling.measure(fast, VDD))["residual_7_worst_mv"]
-    slow_value = dict(settling.measure(slow, VDD))["residual_7_worst_mv"]
+    fast_value = dict(settling.measure(fast, VDD))["residual_opening_worst_mv"]
+    slow_value = dict(settling.measure(slow, VDD))["residual_opening_worst_mv"]
     assert slow_value > 20 * fast_value
 
 
