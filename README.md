@@ -14,7 +14,7 @@ hatchreadout is one column of a photon-counting readout for a quanta image senso
  clk, rst_n, pd --> sequencer --> power_down, reset, clamp, precharge, track, init, transfer, strobe, valid
 ```
 
-The cta is described in doc/cta.rst, with its ports, slot table, operating point and mismatch shares. The design review table is doc/design_review.rst, and the design failures met so far are in doc/failures.
+The cta is described in doc/cta.rst, with its ports, slot table, operating point and mismatch shares, and the crossings of the specification's ranges in doc/crossings.rst. The design review table is doc/design_review.rst, and the design failures met so far are in doc/failures.
 
 ## Results
 
