@@ -11,13 +11,13 @@ xcs_n in_n top sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=2 m=2
 xcref_p in_p ref sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xcref_n in_n ref sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 
-* L = 1 um for gm/gds over 100 on out; W = 20 um keeps A under vdd - 0.18 V at 4 uA, ss_cold
+* L = 1 um for gm/gds over 100 on out; W = 20 um keeps A 0.32 V under vdd at 6 uA, ss_cold
 xmp out in_p a a sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xmn out in_n b vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 * a fortieth of mp and mn, so their own mismatch moves little of the reset current
 xmpd level_p vpre_p a a sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xmnd level_n vpre_n b vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-* ct_a/ct_b near n_n/n_p balances the two tails on out, 2.24 pF and 3 pF
+* ct_a/ct_b near n_n/n_p balances the two tails on out, 2.24 pF and 3.49 pF
 * level shifters act in reset alone, so their own mismatch never reaches the transfer
 xlevel_switch_p level_p reset vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xlevel_switch_nn level_n reset vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
@@ -27,8 +27,8 @@ xct_b b vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=14 m=14
 * 43 fF with about 55 fF of drain, switch and latch gives a gain near 20
 xco out vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
 
-* clamps: an nfet alone passes 0.2 V. At 1 V the pfet carries the clamp, in its own well on vpre_n
-* because body effect leaves it too weak at ss_cold, and 6 um wide so its injection cancels the nfets' on top
+* clamps: an nfet alone passes 0.2 V; at 1 V the pfet carries the clamp, in its own well on
+* vpre_n against body effect at ss_cold, and 6 um wide so its charge cancels the nfets' on top
 xclamp_p in_p clamp vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xclamp_nn in_n clamp vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xclamp_np in_n clamp_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
