@@ -27,7 +27,7 @@ Reset
 
 During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node (6 uA) and out of each B node (4 uA), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A settles where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B near VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um and take about 2 % of the current, so their own mismatch moves little. At the end of reset MP carries about 90 % of the A-side current, and the first interrogation starts at a known current, whatever the thresholds.
 
-The sources are copies of a pfet diode fed by the sink's 0.5 uA bias copy (A side, twelve times) and of an nfet diode fed by a pfet copy (B side, eight times). They stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal cancels most of the kick that the jumping drains put on the gates (doc/failures, mirror drain kicks).
+The sources are copies of a pfet diode fed by the sink's 0.5 uA bias copy (A side, twelve times) and of an nfet diode fed by a pfet copy (B side, eight times). They stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal cancels most of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents").
 
 In power-down the clamps and out switches stay on and A and B are parked at VOUT, so MP and MN see no drain-source voltage. The bias diodes are left to float, because a gate parked at a rail takes about 1 us to return at 0.5 uA. After power-down the sequencer holds reset, clamp and precharge for 28 slots before the init conversion.
 

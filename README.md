@@ -14,7 +14,7 @@ hatchreadout is one column of a photon-counting readout for a quanta image senso
  clk, rst_n, pd --> sequencer --> power_down, reset, clamp, precharge, track, init, transfer, strobe, valid
 ```
 
-The cta is described in doc/cta.rst, with its ports, slot table, operating point and mismatch shares, and the crossings of the specification's ranges in doc/crossings.rst. The design review table is doc/design_review.rst, and the design failures met so far are in doc/failures.
+The cta is described in the design document "Charge-transfer amplifier" under doc/, with its ports, slot table, operating point and mismatch shares, and the crossings of the specification's ranges in "Crossings". The design review table is "Design review", and the design failures met so far are in doc/failures.
 
 ## Results
 
@@ -35,7 +35,7 @@ The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --
 
 The column testbench also prints the gain (18.6 at tt, 19.7 at ss_cold, 16.4 at ff_hot), the memory of the previous decision (0.06, 0.08 and 0.03 mV), and the headroom of the reset sources at the end of reset (0.32 V for the A source and 0.30 V for the B sink at ss_cold).
 
-The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-down row on the drawn cta, and signoff/latch.toml passes DRC, LVS and its decision row on the drawn latch at every corner. The column benches simulate the drawn latch. With the drawn cta as well, the column decides 100 % at ss_cold but stops on its column step check at tt and ff_hot, because the column dips by about 0.1 mV when precharge opens, and its gain falls to 14.7 at ss_cold (doc/failures/cta-layout.rst). Until that is mended the cta is simulated from its schematic, and the rows on the extracted core stay on the pending list.
+The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-down row on the drawn cta, and signoff/latch.toml passes DRC, LVS and its decision row on the drawn latch at every corner. The column benches simulate the drawn latch. With the drawn cta as well, the column decides 100 % at ss_cold but stops on its column step check at tt and ff_hot, because the column dips by about 0.1 mV when precharge opens, and its gain falls to 14.7 at ss_cold (design failure note "First cta layout"). Until that is mended the cta is simulated from its schematic, and the rows on the extracted core stay on the pending list.
 
 | Cell | Area |
 |---|---|
@@ -55,7 +55,7 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Net
 | `make crossings` | Runs the column and settling testbenches at the crossings of the supply, temperature and passive ranges (signoff/crossings, not part of CI) |
 | `make test` | Builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI: bench/block/cta_shares.py (threshold share of every device, `python3 bench/block/cta_shares.py tt`), the latch's offset script, and the latch decks, which run through `signoff sim signoff/latch.toml latch_decide --corner tt`. Decks that include spice/sequencer.spice name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first.
+`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI: bench/block/cta_shares.py (threshold share of every device, `python3 bench/block/cta_shares.py tt`), the latch's offset script, and the latch decks, which run through `signoff sim signoff/latch.toml latch_decide --corner tt`. Decks that include spice/sequencer.spice name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first. On this 8-core machine `.ci/run` on a fresh clone of the commit before the last documentation changes took 510 s of wall time, most of it in the 60 mismatch samples of the threshold testbench.
 
 ## Contents
 
