@@ -67,15 +67,13 @@ def measure(path, vdd, intended=COLUMN_BITS):
     after = [[index for index, bit in enumerate(earlier) if bit == value] for value in (0, 1)]
     previous = [conv.transfer_gain(differences[group], [found[index] for index in group])[1] for group in after]
     lines.append(("memory_mv", previous[1] - previous[0]))
-    for index, (conversion, difference) in enumerate(zip(found, differences), start=1):
-        lines += [
-            (f"a_reset_{index:02d}_v", waves.at("a", conversion.reset_end)),
-            (f"b_reset_{index:02d}_v", waves.at("b", conversion.reset_end)),
-            (f"out_difference_{index:02d}_mv", 1e3 * difference),
-        ]
+    a_reset = [waves.at("a", conversion.reset_end) for conversion in found]
+    b_reset = [waves.at("b", conversion.reset_end) for conversion in found]
+    for index, (a, b, difference) in enumerate(zip(a_reset, b_reset, differences), start=1):
+        lines += [(f"a_reset_{index:02d}_v", a), (f"b_reset_{index:02d}_v", b),
+                  (f"out_difference_{index:02d}_mv", 1e3 * difference)]
     # what the reset sources keep at the end of reset, switch included (design review G1)
-    lines += [("a_source_headroom_v", vdd - max(waves.at("a", c.reset_end) for c in found)),
-              ("b_sink_headroom_v", min(waves.at("b", c.reset_end) for c in found))]
+    lines += [("a_source_headroom_v", vdd - max(a_reset)), ("b_sink_headroom_v", min(b_reset))]
     spread = 0.0
     for index in (0, 1, len(found) - 1):
         same = [difference for difference, bit in zip(differences, intended) if bit == intended[index]]
