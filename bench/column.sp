@@ -27,6 +27,6 @@ let ar = v(xcolumn.xcta.a_replica)
 let br = v(xcolumn.xcta.b_replica)
 let out = v(xcolumn.out)
 let outr = v(xcolumn.outr)
-wrdata column.dat strobe transfer reset valid dout col i_vdd i_jot p_vdd p_vpre_p p_vpre_n p_vout p_ref p_vbias a b ar br out outr
+wrdata column.dat strobe transfer precharge reset valid dout col i_vdd i_jot p_vdd p_vpre_p p_vpre_n p_vout p_ref p_vbias a b ar br out outr
 .endc
 .end

@@ -19,6 +19,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 run
-wrdata threshold.dat strobe transfer reset valid dout col code done
+wrdata threshold.dat strobe transfer precharge reset valid dout col code done
 .endc
 .end

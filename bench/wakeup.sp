@@ -13,6 +13,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 run
-wrdata wakeup.dat strobe transfer reset valid dout col pd
+wrdata wakeup.dat strobe transfer precharge reset valid dout col pd
 .endc
 .end

@@ -8,7 +8,7 @@ Circuit
 
 Each CTA has a split gate. MP takes the sampled column from ``top`` through CS_P onto ``in_p``, and MN through CS_N onto ``in_n``. While the clamps are closed, ``in_p`` is held at VPRE_P and ``in_n`` at VPRE_N, so the two gates sit 0.77 V apart and A and B both reset inside the supply at ss_cold. MP's source is A (CT_A to vss), MN's source is B (CT_B to vss), and both drains meet at ``out``, which carries CO and is precharged to VOUT by a transmission gate. The REF step reaches ``in_p`` and ``in_n`` through CREF_P and CREF_N. Every gate node is on the top plate of its capacitors.
 
-The gain is f·(CT_A + CT_B)/C_out, where C_out is CO plus the drain, switch, wiring and latch capacitance on ``out``. MP and MN are drawn at L = 1 um, where the kit's devices show gm/gds of 300 to 400 (pfet) and 127 to 145 (nfet) at 50 nA over the three corners, so the drain conductance stays small against C_out over the transfer window and no cascode is needed. Doubling CO from 43 fF to 86 fF lowers the gain as the capacitance ratio predicts:
+The gain is f·(CT_A + CT_B)/C_out, where C_out is CO plus the drain, switch, wiring and latch capacitance on ``out``. MP and MN are drawn at L = 1 um, where the kit's devices show gm/gds of 300 to 400 (pfet) and 127 to 145 (nfet) at 50 nA over the three corners, so the drain conductance stays small against C_out over the transfer window and no cascode is needed. Doubling CO from 43 fF to 86 fF lowered the gain as the capacitance ratio predicts:
 
 ==========  =================  =================  ============  ==========
 Corner      Gain, CO = 43 fF   Gain, CO = 86 fF   f·ΣCT         C_out
@@ -18,7 +18,7 @@ ss_cold     21.2               14.7               2.1 pC/V      97 fF
 ff_hot      17.4               13.4               2.5 pC/V      145 fF
 ==========  =================  =================  ============  ==========
 
-The gains come from the column testbench with the cta and latch from their schematics (``signoff sim --schematic``, out switches then 1 um and 2 um wide), and f·ΣCT and C_out from fitting 1/gain against CO. C_out holds the drain conductance and the Miller charge of MP and MN as an equivalent load.
+The gains come from the column testbench with the cta and latch from their schematics (``signoff sim --schematic``, out switches then 1 um and 2 um wide), and f·ΣCT and C_out from fitting 1/gain against CO. C_out holds the drain conductance and the Miller charge of MP and MN as an equivalent load. The drawn cell adds about 28 fF of wiring on ``out`` and more drain area, so CO is now 3 um square (about 20 fF), which gives the drawn cell a gain of 14.1 to 17.5 (design failure note "First cta layout", section "Fourth cta layout").
 
 The replica is built and timed exactly as the main CTA, with its own clamps onto its own CS_P' and CS_N' (to vss) and CREF dummies to vss. It shares no node with the main CTA.
 
@@ -57,7 +57,7 @@ Ports
 Port           Direction  Level           Description
 =============  =========  ==============  ===========================================
 top            inout      0.8 to 1.5 V    Sampled column, from the track gate
-ref            input      step of 25 mV   Reference step at the transfer
+ref            input      step of 21 mV   Reference step at the transfer
 out, outr      output     0.7 to 0.9 V    Main and replica outputs, to the latch
 vpre_p         input      0.20 V          Clamp level of MP's gate, bench source
 vpre_n         input      0.97 V          Clamp level of MN's gate, bench source
@@ -74,17 +74,17 @@ The three levels come from the bench through 100 ohm source impedances and are f
 Operating point
 ---------------
 
-Column testbench (``signoff sim signoff/hatchreadout.toml column`` at each corner, the cta from its schematic, the latch drawn), with the highest A and the lowest B at the end of reset over its 16 conversions:
+Column testbench (``signoff sim signoff/hatchreadout.toml column`` at each corner, the cta and the latch drawn and extracted), with the highest A and the lowest B at the end of reset over its 16 conversions:
 
 ==========  ==========  ==========  ============  ============  =======
 Corner      A, reset    B, reset    Gain          Threshold     Power
 ==========  ==========  ==========  ============  ============  =======
-tt          1.221 V     0.335 V     18.6          0.598 mV      18.3 uW
-ss_cold     1.302 V     0.298 V     19.7          0.611 mV      16.0 uW
-ff_hot      1.126 V     0.375 V     16.4          0.540 mV      20.8 uW
+tt          1.222 V     0.335 V     16.5          0.562 mV      19.0 uW
+ss_cold     1.300 V     0.298 V     17.5          0.543 mV      16.5 uW
+ff_hot      1.128 V     0.376 V     14.1          0.542 mV      21.9 uW
 ==========  ==========  ==========  ============  ============  =======
 
-The threshold here is the column fall where out - outr crosses zero over the 16 conversions. The threshold testbench's own search reads 0.605, 0.588 and 0.582 mV. At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
+The threshold here is the column fall where out - outr crosses zero over the 16 conversions. The threshold testbench's own search reads 0.555, 0.566 and 0.594 mV. At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
 
 Mismatch
 --------
@@ -110,23 +110,23 @@ CS_P                                   1        1
 Quadrature sum, all devices            582      528
 =====================================  =======  =========
 
-The reset sources dominate. The tail that out integrates after it floats still depends on the current at the end of reset, and the sources run in moderate inversion, where a kit sigma of threshold is about 1 % of their current. The latch's own offset does not show in out - outr and is taken from bench/block/latch_offset.py (3.44 mV at tt on the schematic), which adds about 0.18 mV over the gain. With that, the shares add to about 0.61 mV at tt, against 0.75 mV from the threshold testbench with 30 mismatch samples (0.99 mV at ss_cold). An earlier design without the kick compensation read 0.33 mV in the shares against 0.47 mV for out - outr over 12 seeds with the kit's mismatch on, so the shares do not close on the Monte Carlo spread and part of it is not explained yet. The attempts are recorded in the failure notes, and the threshold_sigma row stays open.
+The reset sources dominate. The tail that out integrates after it floats still depends on the current at the end of reset, and the sources run in moderate inversion, where a kit sigma of threshold is about 1 % of their current. The latch's own offset does not show in out - outr and is taken from bench/block/latch_offset.py (3.44 mV at tt on the schematic), which adds about 0.18 mV over the gain. With that, the shares add to about 0.61 mV at tt, against 0.75 mV from the threshold testbench with 30 mismatch samples on the schematic cta (0.99 mV at ss_cold), and 0.59 mV (0.76 mV at ss_cold) with the cta and the latch drawn and extracted. An earlier design without the kick compensation read 0.33 mV in the shares against 0.47 mV for out - outr over 12 seeds with the kit's mismatch on, so the shares do not close on the Monte Carlo spread and part of it is not explained yet. The attempts are recorded in the failure notes, and the threshold_sigma row stays open.
 
 Budgets
 -------
 
-**Power at tt** (column testbench, schematic cta, drawn latch): 18.25 uW, of which the sink carries 10.7 uW (6 uA from the jot supply), vdd 5.6 uW (reset sources, bias diodes, latch and local inverters), the bias input 1.8 uW and the level sources 0.1 uW.
+**Power at tt** (column testbench, cta and latch drawn and extracted): 18.98 uW, of which the sink carries 10.7 uW (6 uA from the jot supply), vdd 6.3 uW (reset sources, bias diodes, latch and local inverters, with the drawn wiring of the switch nets), the bias input 1.8 uW and the level sources 0.1 uW.
 
-**Noise at ff_hot** (noise testbench): 0.123 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 68 uV and the output 15 uV, against 0.12 mV. The row stays open.
+**Noise at ff_hot** (noise testbench, cta and latch drawn and extracted): 0.126 mV, from the CTA nodes 78 uV, the clamps 69 uV, the sink 69 uV and the output 16 uV, against 0.12 mV (0.123 mV with the schematic cta). The row stays open.
 
 Layout
 ------
 
 The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The only difference is the one that the schematic makes: the bottom plates of main's coupling and reference capacitors go to ``top`` and ``ref``, and the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate.
 
-Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the two pfets on vpre_n (the in_n clamp pfet and the level switch) each have their own n-well on vpre_n. In each half MP and MN are split into two halves placed side by side, with the out switches beside them. CO sits between the nfet and pfet rows next to the drains. ``out`` runs on its own metal2 tracks at the foot of the transistor buses, joined by one metal3 strap from the nfet to the pfet drains, where the port is labelled.
+Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the two pfets on vpre_n (the in_n clamp pfet and the level switch) each have their own n-well on vpre_n. In each half MP and MN are split into two halves placed side by side, followed by the level shifters and then the out switches, so that no precharge gate strap stands beside a gate of MP or MN. CO sits between the nfet and pfet rows next to the drains. ``out`` runs on its own metal2 tracks at the foot of the transistor buses, joined by one metal3 strap from the nfet to the pfet drains, where the port is labelled.
 
-CT_A and CT_B of each half form one array of 0.25 pF units with a common vss bottom plate and a ring of dummy units with both plates on vss. Every row holds units of one tail only, in the order CT_B, CT_A, CT_B, CT_A, CT_B from the bottom, and the fourth CT_B row and the second CT_A row leave their centre unit as a dummy. The metal5 track of a row therefore passes over its own units alone. A metal4 line on vss lies in the gap between every two rows and screens ``a`` from ``b``. The reference capacitors stand at the left end of the coupling row, followed by CS_P, CS_N, CS_N and CS_P. The nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the outer edge of each half, where ``vdd`` lies between the trunks of ``a`` and ``b``.
+CT_A and CT_B of each half form one array of 0.25 pF units with a common vss bottom plate and a ring of dummy units with both plates on vss. Every row holds units of one tail only, in the order CT_B, CT_A, CT_B, CT_A, CT_B from the bottom, and the fourth CT_B row and the second CT_A row leave their centre unit as a dummy. The metal5 track of a row therefore passes over its own units alone. A metal4 line on vss lies in the gap between every two rows and screens ``a`` from ``b``. The reference capacitors stand at the left end of the coupling row, followed by CS_P, CS_N, CS_N and CS_P. The nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the outer edge of each half, where ``vdd`` lies between the trunks of ``a`` and ``b``. In every transistor channel the buses of ``in_p`` and ``in_n`` come last, each after a vss shield track, because a switching bus beside a gate of main kicks the column through CS.
 
 Shared devices
 ~~~~~~~~~~~~~~
@@ -143,24 +143,25 @@ The twin capacitances are compared by layout/compare_twins.py on the extracted n
 =======================================  ======================
 Figure (extracted)                       Value
 =======================================  ======================
-Width x height                           257.9 um x 201.6 um
-Area                                     52,000 um2
-Wiring on out, outr                      26.8 fF each
-Wiring on in_p, in_n                     52.7 fF, 65.9 fF (replica the same)
+Width x height                           257.9 um x 200.1 um
+Area                                     51,605 um2
+Wiring on out, outr                      27.8 fF each
+Wiring on in_p, in_n                     55.7 fF, 69.1 fF (replica the same)
 Wiring on top                            66.2 fF
 Wiring on a, b                           202.5 fF, 271.3 fF (replica the same)
-Wiring on reset_b, clamp_b, precharge_b  27.1 fF, 26.5 fF, 30.0 fF
-Wiring on bias, vbn_local                32.9 fF, 24.7 fF
+Wiring on reset_b, clamp_b, precharge_b  28.8 fF, 26.5 fF, 29.0 fF
+Wiring on bias, vbn_local                32.8 fF, 24.6 fF
 Difference, main against replica         under 0.01 fF on every twin net
 Coupling out to outr                     none
-Coupling in_p to in_n                    3.6 fF
-Coupling out to a, b                     4.3 fF, 1.9 fF
-Coupling a to b                          6.0 fF (replica the same)
+Coupling in_p to in_n                    2.2 fF
+Coupling out to a, b                     4.5 fF, 1.9 fF
+Coupling a to b                          5.9 fF (replica the same)
+Coupling in_n to reset, precharge        0.33 fF, 0.14 fF
 Coupling of main to the replica          none on a, b, out, in_p, in_n
 Coupling bias to reset                   0.84 fF
 Coupling vbn_local to reset_b            0.87 fF
 Other switching nets to bias, vbn_local  at most 0.07 fF
-Power-down current, ff_hot               0.16 nA
+Power-down current, ff_hot               0.17 nA
 =======================================  ======================
 
-The wiring on ``out`` is within the 55 fF that CO was sized against. Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B. The couplings of ``bias`` to reset and of ``vbn_local`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 14 fF.
+CO (about 20 fF) is sized against the drawn ``out``, whose wiring and drains add about 28 fF more than the schematic's. Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B. The couplings of ``bias`` to reset and of ``vbn_local`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 14 fF.

@@ -1,7 +1,7 @@
 hatchreadout datasheet
 ======================
 
-hatchreadout is one column of a photon-counting readout for a quanta image sensor on SKY130. It turns the difference between two interrogations of a jot, 0 mV or 1 mV on the column line, into a bit at 2 MS/s with an improved charge-transfer amplifier (CTA) with split gates, a replica CTA and a StrongARM latch with isolated inputs. The figures here are simulated with the cta from its schematic, with junction areas and estimated wire loads, and with the latch drawn and extracted. The cta is drawn too and signs off on its own, but the column is not yet simulated with it.
+hatchreadout is one column of a photon-counting readout for a quanta image sensor on SKY130. It turns the difference between two interrogations of a jot, 0 mV or 1 mV on the column line, into a bit at 2 MS/s with an improved charge-transfer amplifier (CTA) with split gates, a replica CTA and a StrongARM latch with isolated inputs. The figures here are simulated with the cta and the latch drawn and extracted, and with the sink and the track gate from their schematics.
 
 Ports
 -----
@@ -35,7 +35,7 @@ Ports
      - Precharge level of out and outr, fixed over corners
    * - ref
      - input
-     - 0.75 V, step of 25 mV
+     - 0.75 V, step of 21 mV
      - Reference step at the transfer, through CREF_P and CREF_N
    * - power_down
      - input
@@ -136,7 +136,7 @@ Blocks
    * - sampler
      - Transmission gate col to top (track), its pfet in a well on col, and its local inverter.
    * - cta
-     - Main and replica CTAs with split gates: CS_P and CS_N (0.5 pF each), CREF_P and CREF_N (10 fF), MP and MN (20/1 um), switched level shifters MPD and MND (1/2 um), CT_A (2.24 pF), CT_B (3.49 pF), CO (43 fF), clamps to vpre_p and vpre_n, out switch to vout, 6 uA and 4 uA switched reset currents from a local bias. Described in the cta design document.
+     - Main and replica CTAs with split gates: CS_P and CS_N (0.5 pF each), CREF_P and CREF_N (10 fF), MP and MN (20/1 um), switched level shifters MPD and MND (1/2 um), CT_A (2.24 pF), CT_B (3.49 pF), CO (20 fF), clamps to vpre_p and vpre_n, out switch to vout, 6 uA and 4 uA switched reset currents from a local bias. Described in the cta design document.
    * - latch
      - StrongARM with inputs isolated at the strobe edge and clock-boosted input gates, a cross-quad input pair of 2/1.5 um halves, and a NAND SR stage. Offset sigma 3.44 mV at tt (30 samples, schematic).
 
@@ -146,14 +146,14 @@ Blocks
    * - Drawn cell
      - Area
    * - cta
-     - 51,992 um2
+     - 51,605 um2
    * - latch
      - 392 um2
 
 Results
 -------
 
-Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER``, with the cta from its schematic and the latch drawn and extracted. The limits are the specification's. A figure at a corner that the specification does not name is printed for reference.
+Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER``, with the cta and the latch drawn and extracted. The limits are the specification's. A figure at a corner that the specification does not name is printed for reference.
 
 .. list-table::
    :header-rows: 1
@@ -170,29 +170,29 @@ Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER``, with th
      - 100 %
    * - Decision threshold
      - 0.3 to 0.7 mV
-     - 0.605 mV
-     - 0.588 mV
-     - 0.582 mV
+     - 0.555 mV
+     - 0.566 mV
+     - 0.594 mV
    * - Threshold mismatch sigma, 30 samples
      - 0.3 mV
-     - 0.75 mV
-     - 0.99 mV
+     - 0.59 mV
+     - 0.76 mV
      - specified at tt and ss_cold
    * - Input-referred noise (estimate)
      - 0.12 mV
-     - 0.105 mV
-     - 0.090 mV
-     - 0.123 mV
+     - 0.108 mV
+     - 0.094 mV
+     - 0.126 mV
    * - Active power
      - 20 uW
-     - 18.25 uW
-     - 15.96 uW (reference)
-     - 20.80 uW (reference)
+     - 18.98 uW
+     - 16.49 uW (reference)
+     - 21.86 uW (reference)
    * - Power-down current
      - 50 nA
      - specified at ff_hot
      - specified at ff_hot
-     - 4.3 nA
+     - 4.8 nA
    * - Wake-up to the first correct decision
      - 2 us
      - specified at ss_cold
@@ -201,11 +201,11 @@ Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER``, with th
    * - Threshold difference between jots (project row)
      - 0.04 mV
      - 0.003 mV
-     - 0.064 mV
-     - 0.035 mV
+     - 0.075 mV
+     - 0.039 mV
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise and is printed beside the estimate.
 
-At tt the 18.25 uW splits into 10.7 uW for the sink current through the jot follower, 5.6 uW from vdd, 1.8 uW for ibias and 0.1 uW from the three level sources.
+At tt the 18.98 uW splits into 10.7 uW for the sink current through the jot follower, 6.3 uW from vdd, 1.8 uW for ibias and 0.1 uW from the three level sources.
 
 The column plot (column_tt.png beside this document) shows col, A and B, out - outr and dout over the 16 conversions of the column testbench at tt. It is drawn by ``python3 -m hatchreadout.plot`` from that run's column.dat.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The first cut was then reviewed from its netlists, waveforms and CI run (F1 to F9), its revision by one reviewer (G1 to G5), and the split-gate cta plan of the design document by one reviewer who had no part in it, before it was simulated (H1 to H7). L1 and L2 are faults of the drawn cells, found from their extractions. The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown" and "wakeup" are the benches of signoff/hatchreadout.toml run with ``signoff sim`` at the corner named, with the cta from its schematic and the latch drawn, unless marked "schematic" (every cell from its schematic). "shares" is bench/block/cta_shares.py.
+The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The first cut was then reviewed from its netlists, waveforms and CI run (F1 to F9), its revision by one reviewer (G1 to G5), and the split-gate cta plan of the design document by one reviewer who had no part in it, before it was simulated (H1 to H7). L1 to L3 are faults of the drawn cells, found from their extractions. The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown" and "wakeup" are the benches of signoff/hatchreadout.toml run with ``signoff sim`` at the corner named, with the cta from its schematic and the latch drawn, unless marked "schematic" (every cell from its schematic) or "drawn" (the cta and the latch drawn and extracted, as the benches now run). "shares" is bench/block/cta_shares.py.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +206,14 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The first drawn cta put 108 fF on out, and main and replica carried unequal parasitics (a to b 63 fF against 69 fF), so the extracted column decided 50 % with out 70 to 90 mV under outr.
      - Blocks decisions on the extracted core
      - Main drawn once and mirrored into the replica, tails in rows of one tail with vss screens, shared devices on the axis with short shielded buses, gate nodes on top plates.
-     - layout/compare_twins.py: 0.00 fF difference on every twin net, a to b 6 fF, out 27 fF. signoff/cta.toml: PASS. Column on the drawn cta: 100 % at ss_cold, stops on its column step check at tt and ff_hot (0.1 mV dip after the precharge opens). Open.
+     - layout/compare_twins.py: 0.00 fF difference on every twin net, a to b 6 fF, out 27 fF. signoff/cta.toml: PASS. Column on the drawn cta: see L3.
    * - L2
      - The first drawn latch had a built-in offset of -1.27 mV from asymmetric wiring on its isolated gates, and its redraw decided too slowly at 0.55 V (3 wrong at ss_cold).
      - Blocks latch_decisions
      - Left half listed and mirrored, cross-quad pair, input quad, cross-coupled pair and precharge devices in one band, so setb, resetb, pdrain and ndrain carry 3 to 4 fF.
      - signoff/latch.toml: PASS at every corner, built-in offset +0.17 mV at tt, slowest decision 28 ns at ss_cold, 0.52 uW. Column with the drawn latch: 100 % at every corner.
+   * - L3
+     - With the drawn cta the precharge edge kicked the column by 0.18 mV against 0.07 mV on the schematic, the step read before the transfer fell inside its recovery, and the gain fell to 13.9 to 14.5 from the 28 fF of wiring on out.
+     - Blocks decisions on the extracted core
+     - Vss shield tracks before in_p and in_n in every transistor channel, out switches moved away from MP and MN, the column step read from the precharge edge, where out starts to integrate, CO reduced to 3 um square against the drawn out, and the REF step lowered to 21 mV against the reference wiring.
+     - column, drawn: 100 % at every corner, gain 16.5, 17.5 and 14.1. threshold, drawn: 0.555, 0.566 and 0.594 mV. powerdown at ff_hot, drawn: 4.8 nA. wakeup at ss_cold, drawn: 1.70 us.

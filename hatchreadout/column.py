@@ -7,7 +7,7 @@ from .benchio import run
 from .stimulus import COLUMN_BITS
 from .waveforms import MeasurementError, read
 
-PHASES = ("strobe", "transfer", "reset", "valid", "dout", "col")
+PHASES = ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col")
 SUPPLIES = ("vdd", "vpre_p", "vpre_n", "vout", "ref", "vbias")
 PROBES = ("a", "b", "ar", "br", "out", "outr")
 

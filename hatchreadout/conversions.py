@@ -12,6 +12,7 @@ EDGE_GUARD = 2e-9
 @dataclass
 class Conversion:
     transfer: float
+    release: float
     strobe: float
     end: float
     reset_end: float
@@ -27,27 +28,32 @@ def find(waves, vdd):
     strobe_rise = crossings(time, waves["strobe"], half, rising=True)
     strobe_fall = crossings(time, waves["strobe"], half, rising=False)
     transfer_rise = crossings(time, waves["transfer"], half, rising=True)
+    release_fall = crossings(time, waves["precharge"], half, rising=False)
     reset_fall = crossings(time, waves["reset"], half, rising=False)
     found = []
     for strobe in strobe_rise:
         transfer = transfer_rise[transfer_rise < strobe]
+        release = release_fall[release_fall < strobe]
         reset_end = reset_fall[reset_fall < strobe]
         end = strobe_fall[strobe_fall > strobe]
-        if not len(transfer) or not len(reset_end) or not len(end):
+        if not len(transfer) or not len(release) or not len(reset_end) or not len(end):
             continue
-        transfer, reset_end, end = transfer[-1], reset_end[-1], end[0]
-        if not (strobe - transfer < 9 * SLOT and end - strobe < 4 * SLOT and transfer - reset_end < 9 * SLOT):
+        transfer, release, reset_end, end = transfer[-1], release[-1], reset_end[-1], end[0]
+        if not (strobe - transfer < 9 * SLOT and end - strobe < 4 * SLOT and transfer - reset_end < 9 * SLOT
+                and 0 < transfer - release < 2 * SLOT):
             raise MeasurementError(f"phases out of order near {strobe * 1e6:.3f} us")
         read = end - 1e-9
         found.append(Conversion(
             transfer=transfer,
+            release=release,
             strobe=strobe,
             end=end,
             reset_end=reset_end,
             valid=waves.at("valid", read) > half,
             decision=int(waves.at("dout", read) > half),
-            # just before the transfer and strobe edges, which kick the column through CS
-            step_mv=1e3 * (waves.at("col", strobe - EDGE_GUARD) - waves.at("col", transfer - EDGE_GUARD)),
+            # out integrates from the precharge release, and the column has not settled the kick
+            # of that edge one slot later at the transfer; both reads stay clear of their edges
+            step_mv=1e3 * (waves.at("col", strobe - EDGE_GUARD) - waves.at("col", release - EDGE_GUARD)),
         ))
     return found
 

@@ -9,7 +9,7 @@ TRIALS = 9
 
 
 def measure(path, vdd):
-    waves = read(path, ("strobe", "transfer", "reset", "valid", "dout", "col"))
+    waves = read(path, ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col"))
     found = conv.valid(conv.find(waves, vdd))
     if len(found) < WARM_UP + TRIALS:
         raise MeasurementError(f"{len(found)} valid conversions, {WARM_UP + TRIALS} needed")

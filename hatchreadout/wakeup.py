@@ -22,7 +22,7 @@ def wake_time(conversions, intended, wake):
 
 
 def measure(path, vdd):
-    waves = read(path, ("strobe", "transfer", "reset", "valid", "dout", "col", "pd"))
+    waves = read(path, ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "pd"))
     sleeps = crossings(waves.time, waves["pd"], vdd / 2, rising=True)
     wakes = crossings(waves.time, waves["pd"], vdd / 2, rising=False)
     if len(sleeps) != 1 or len(wakes) != 1 or not sleeps[0] < wakes[0]:

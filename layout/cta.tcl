@@ -3,7 +3,7 @@
 # capacitor units
 set unit_size 11
 set cs_units 2
-set co_size 4.5
+set co_size 3
 set cref_size 2.1
 set comp_size 2.5
 
@@ -43,8 +43,8 @@ file mkdir $output
 set pfets {
     mp_1 mp/2 out in_p a a
     mp_2 mp/2 out in_p a a
-    pre_p pre_p out precharge_b vout vdd
     mpd mpd level_p vpre_p a a
+    pre_p pre_p out precharge_b vout vdd
     switch_a switch_a a reset_b source_a vdd
     level_switch_np level_switch_np level_n reset_b vpre_n vpre_n
     clamp_np clamp_np in_n clamp_b vpre_n vpre_n
@@ -56,8 +56,8 @@ set pfets {
 set nfets {
     mn_1 mn/2 out in_n b vss
     mn_2 mn/2 out in_n b vss
-    pre_n pre_n out precharge vout vss
     mnd mnd level_n vpre_n b vss
+    pre_n pre_n out precharge vout vss
     switch_b switch_b b reset sink_b vss
     park_a park a power_down vout vss
     park_b park b power_down vout vss
@@ -110,9 +110,9 @@ set inner_nets {bias vbn_local reset_b clamp_b precharge_b}
 # out stays local to the drains, out switches and CO, on its own tracks
 set local_nets {out}
 set channel_front {out vss vdd vout}
-# the gate nets go last, each with an empty track before it, because a long
-# neighbour such as clamp_b or level_n kicks one gate alone
-set channel_back {- in_p - in_n}
+# the gate nets go last, each after a vss shield (=vss), because a neighbour
+# such as reset, precharge or a kicks the gates of main through the column
+set channel_back {=vss in_p =vss in_n}
 # bias and vbn_local lie next to the rows, with quiet nets and a supply
 # between them and any switching bus, because every edge of the switch
 # drivers would kick the reset currents
@@ -273,13 +273,18 @@ proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {reach {}}
     foreach net $front {if {$net in $present || $net eq "-" || $net in $reach} {lappend nets $net}}
     foreach net $present {if {$net ni $front && $net ni $back} {lappend nets $net}}
     set blank 0
+    set shield {}
     foreach net $back {
         if {$net eq "-"} {set blank 1; continue}
+        if {[string index $net 0] eq "="} {set shield $net; continue}
         if {$net ni $present || $net in $front} continue
         if {$blank} {lappend nets -}
+        if {$shield ne ""} {lappend nets $shield}
         lappend nets $net
         set blank 0
+        set shield {}
     }
+    set tap_xs [lmap t $taps {lindex $t 1}]
     set pitch [expr {$bus eq "metal2" ? 0.7 : 1.0}]
     set width [expr {$bus eq "metal2" ? 0.3 : 0.5}]
     set stub_width [expr {$stub eq "metal1" ? 0.26 : 0.5}]
@@ -287,6 +292,16 @@ proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {reach {}}
     foreach net $nets {
         if {$net eq "-"} {incr track; continue}
         set y [expr {$y0 + $direction * $track * $pitch}]
+        if {[string index $net 0] eq "="} {
+            set net [string range $net 1 end]
+            paint_box $bus $trunk($net) [expr {$y - $width / 2}] \
+                [tcl::mathfunc::max {*}$tap_xs] [expr {$y + $width / 2}]
+            if {$bus eq "metal2"} {via2 $trunk($net) $y}
+            via3 $trunk($net) $y
+            lappend trunk_ys($net) $y
+            incr track
+            continue
+        }
         set local [expr {$net in $local_nets}]
         set channel_tracks($net) $y
         set inner [expr {$net in $inner_nets}]
@@ -417,10 +432,10 @@ foreach flip {0 1} {
 
     # capm keeps 1.34 um from any other metal3 (capm.11)
     set co_x [expr {$strap_x + 4.2}]
-    place_cap $co_size co $co_x $co_y
+    set co_bottom_x [lindex [place_cap $co_size co $co_x $co_y] 0]
     paint_box metal4 [expr {$strap_x - 0.25}] [expr {$co_y - 1.0}] $co_x [expr {$co_y + 1.0}]
     via3 $strap_x $co_y
-    set drop_x [expr {$co_x + 3.5}]
+    set drop_x $co_bottom_x
     paint_box metal3 [expr {$drop_x - 0.25}] $vss_track [expr {$drop_x + 0.25}] $co_y
     via2 $drop_x $vss_track
 

@@ -7,7 +7,7 @@
 * capacitors in units of 0.25 pF for the common-centroid array
 xcs_p in_p top sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=2 m=2
 xcs_n in_n top sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=2 m=2
-* reference, 10 fF on 0.5 pF: 25 mV on ref moves each gate as 0.5 mV on the column
+* reference, 10 fF on 0.5 pF: 21 mV on ref moves each gate as 0.45 mV on the column
 xcref_p in_p ref sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xcref_n in_n ref sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 
@@ -24,8 +24,9 @@ xlevel_switch_nn level_n reset vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=
 xlevel_switch_np level_n reset_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xct_a a vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=9 m=9
 xct_b b vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=14 m=14
-* 43 fF with about 55 fF of drain, switch and latch gives a gain near 20
-xco out vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
+* 20 fF, because the drawn out node adds about 28 fF of wiring to its drains, switches and latch;
+* the drawn cell gives a gain of 14 to 17.5
+xco out vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 
 * clamps: an nfet alone passes 0.2 V; at 1 V the pfet carries the clamp, in its own well on
 * vpre_n against body effect at ss_cold, and 6 um wide so its charge cancels the nfets' on top
@@ -63,7 +64,7 @@ xlevel_switch_nn_replica level_n_replica reset vpre_n vss sky130_fd_pr__nfet_01v
 xlevel_switch_np_replica level_n_replica reset_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xct_a_replica a_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=9 m=9
 xct_b_replica b_replica vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=14 m=14
-xco_replica outr vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
+xco_replica outr vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 xclamp_p_replica in_p_replica clamp vpre_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xclamp_nn_replica in_n_replica clamp vpre_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xclamp_np_replica in_n_replica clamp_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1

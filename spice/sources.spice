@@ -12,8 +12,9 @@ bgen vdd ibias i = 1u * max(0, min(1, 1 - v(power_down) / {vdd}))
 rout vdd ibias 1g
 .ends
 
-* reference step: follows transfer, through 1 kOhm; 25 mV through 10 fF on 0.5 pF is 0.5 mV at the column
-.subckt ref_source ref transfer vref=0.75 vstep=0.025
+* reference step: follows transfer, through 1 kOhm; 21 mV through 10 fF and its 1 fF of wiring on
+* 0.5 pF is 0.45 mV at the column, and the cta's own offset adds about 0.1 mV
+.subckt ref_source ref transfer vref=0.75 vstep=0.021
 bstep drive 0 v = {vref} + {vstep} * max(0, min(1, v(transfer) / {vdd}))
 rout drive ref 1k
 .ends

@@ -72,4 +72,26 @@ The extracted column at tt gives a gain of 13.9 and 19.5 uW, against 20.2 and 18
 Wider out switches in the drawn column
 --------------------------------------
 
-With the out switches at 4 um (for ss_cold mismatch) the extracted column stops on its column step check at tt ("conversion 1: column step -0.8985 mV, intended -1.0 mV") and at ff_hot ("conversion 0: column step 0.1135 mV, intended 0.0 mV"), and decides 100 % at ss_cold with a gain of 14.7 against 20.6 on the schematic (``signoff sim signoff/hatchreadout.toml column``, drawn cta and latch). Sampled slot by slot, the column dips by about 0.1 mV when precharge opens at slot 8 and has not recovered when the step is read 2 ns before the transfer at slot 9. The column testbenches of signoff/hatchreadout.toml therefore simulate the cta from its schematic, with the drawn latch, and signoff/cta.toml signs off the drawn cta on its own. This stays open on the pending list.
+With the out switches at 4 um (for ss_cold mismatch) the extracted column stops on its column step check at tt ("conversion 1: column step -0.8985 mV, intended -1.0 mV") and at ff_hot ("conversion 0: column step 0.1135 mV, intended 0.0 mV"), and decides 100 % at ss_cold with a gain of 14.7 against 20.6 on the schematic (``signoff sim signoff/hatchreadout.toml column``, drawn cta and latch). Sampled slot by slot, the column dips by about 0.1 mV when precharge opens at slot 8 and has not recovered when the step is read 2 ns before the transfer at slot 9. The column testbenches of signoff/hatchreadout.toml therefore simulated the cta from its schematic, with the drawn latch, until the fixes of the fourth layout below.
+
+Fourth cta layout
+=================
+
+Precharge kick on the column
+----------------------------
+
+Read slot by slot (``signoff sim signoff/hatchreadout.toml column --corner tt -j 1``, drawn cta and latch), the precharge edge at slot 8 kicked the column down by 0.18 mV, against 0.07 mV with the schematic cta, and the column recovers with a time constant of about 18 ns. The step check read the column 2 ns before the transfer at slot 9, where 0.03 to 0.04 mV of that kick was still left, and a further 0.06 mV of slow column settling is common to both cells. The couplings behind the extra kick were precharge to ``in_n`` (0.20 fF), precharge_b to ``in_p`` (0.06 fF) and the 16 mV dip of ``out`` at the release through 2.9 fF of wiring to the gates. A copy of the extracted netlist with only the precharge and precharge_b couplings of the gates moved to vss read steps within 0.076 to 0.085 mV of their intended sizes at tt. With every coupling of the gates to a switching net, ``out``, ``a`` or ``b`` moved to vss, the steps read within 0.065 to 0.076 mV.
+
+Two changes were made to the drawing. In every transistor channel, ``in_p`` and ``in_n`` now each follow a vss shield track instead of an empty one, which lowers ``in_n`` to reset from 0.86 fF to 0.33 fF. The out switches now stand behind the level shifters in their rows instead of beside MP and MN, which removes precharge_b from ``in_p`` (under 0.05 fF) and lowers precharge on ``in_n`` to 0.14 fF. With these two changes alone the column still stopped on "conversion 1: column step -0.8994 mV, intended -1.0 mV" at tt.
+
+The step check was then corrected. It read the column from 2 ns before the transfer edge because the transfer was once the first edge after the clamps and the precharge release. Since the transfer moved to slot 9, one slot after the precharge release, that read falls inside the recovery of the precharge kick and counts the recovery as part of the step. ``out`` integrates from the precharge release, so the step is now read from 2 ns before the precharge edge to 2 ns before the strobe, which is the column change that the cta amplifies. The threshold testbench reads its column falls the same way. The tolerance of 0.1 mV is unchanged. With both fixes the drawn column passes the check at tt, ss_cold and ff_hot, with the steps 0.07 to 0.09 mV above their intended sizes.
+
+CO against the wiring of out
+----------------------------
+
+With CO at 43 fF the drawn column gave gains of 13.9, 14.5 and 12.4 at tt, ss_cold and ff_hot, against 18.6, 19.7 and 16.4 with the schematic cta. ``out`` carries 27.8 fF of wiring in the drawing, and MP and MN are drawn as two devices each, so their drains on ``out`` have twice the area of the schematic's two-finger device. CO is now 3 um square (about 20 fF) in schematic and drawing, and the drawn column gives 16.5, 17.5 and 14.1.
+
+Threshold with the reference wiring
+-----------------------------------
+
+The reference capacitors take about 1 fF of wiring from ``ref`` onto each gate of main, and the threshold on the drawn core read 0.656, 0.606 and 0.634 mV at tt, ss_cold and ff_hot with the REF step of 25 mV (``signoff sim signoff/hatchreadout.toml threshold --samples 0``). The REF step is now 21 mV, and the threshold reads 0.555, 0.566 and 0.594 mV.

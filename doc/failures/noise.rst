@@ -23,4 +23,4 @@ The noise estimate (noise testbench) must stay at or under 0.12 mV at every corn
      - RC filter on the sink's mirror gate
      - Sink term 34 uV below 100 MHz, but the filtered gate broke the wake-up (see the note on the filtered sink mirror)
 
-The clamp term grew when the clamps opened two slots after reset instead of three, because the first interrogation then absorbs less of the clamp's kT/C. A lower noise needs more coupling capacitance with a faster column (more sink current, so more power) or a sink filter with a strong bypass during wake-up. The row stays open with its best figure, 0.123 mV.
+The clamp term grew when the clamps opened two slots after reset instead of three, because the first interrogation then absorbs less of the clamp's kT/C. A lower noise needs more coupling capacitance with a faster column (more sink current, so more power) or a sink filter with a strong bypass during wake-up. The row stays open with its best figure, 0.123 mV on the schematic cta. With the cta drawn and extracted the estimate is 0.126 mV at ff_hot (CTA nodes 78 uV, clamp 69 uV, sink 69 uV, output 16 uV).

@@ -10,20 +10,21 @@ VDD = 1.8
 EDGE = 0.5e-9
 HERE = Path(__file__).resolve().parent
 
-# slots at which each phase changes within a conversion: (slot, reset, transfer, strobe)
+# slots at which each phase changes within a conversion: (slot, reset, precharge, transfer, strobe)
 TRANSFER_SLOT = 9
-PHASE_SLOTS = ((0, 1, 0, 0), (4, 0, 0, 0), (TRANSFER_SLOT, 0, 1, 0), (17, 0, 1, 1), (18, 0, 0, 1))
+PHASE_SLOTS = ((0, 1, 1, 0, 0), (4, 0, 1, 0, 0), (8, 0, 0, 0, 0), (TRANSFER_SLOT, 0, 0, 1, 0), (17, 0, 0, 1, 1),
+               (18, 0, 0, 0, 1))
 
 
 def conversion_rows(start, step_mv, decision, previous, valid, col, strobe=True, threshold_mv=0.5):
     """Rows for one conversion starting at `start`; dout moves to `decision` when strobe rises."""
     rows = []
-    state = dict(reset=0, transfer=0, strobe=int(strobe and previous is not None), dout=previous or 0, col=col,
+    state = dict(reset=0, precharge=0, transfer=0, strobe=int(strobe and previous is not None), dout=previous or 0, col=col,
                  out=0.75)
-    for slot, reset, transfer, strobe in PHASE_SLOTS:
+    for slot, reset, precharge, transfer, strobe in PHASE_SLOTS:
         time = start + slot * SLOT
         rows.append((time - EDGE, dict(state)))
-        state.update(reset=reset, transfer=transfer, strobe=strobe)
+        state.update(reset=reset, precharge=precharge, transfer=transfer, strobe=strobe)
         if slot == TRANSFER_SLOT:
             rows.append((time, dict(state)))
             state["col"] = col - step_mv * 1e-3
@@ -80,7 +81,7 @@ def logic(value):
 
 
 def column_signal(name, time, state):
-    if name in ("strobe", "transfer", "reset", "valid", "dout"):
+    if name in ("strobe", "transfer", "precharge", "reset", "valid", "dout"):
         return logic(state[name])
     if name == "col":
         return state["col"]
@@ -101,7 +102,7 @@ def column_signal(name, time, state):
     return 0.0
 
 
-COLUMN = ("strobe", "transfer", "reset", "valid", "dout", "col", "a", "b", "ar", "br", "out", "outr",
+COLUMN = ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "a", "b", "ar", "br", "out", "outr",
           "i_vdd", "i_jot", "p_vdd", "p_vpre_p", "p_vpre_n", "p_vout", "p_ref", "p_vbias")
 COLUMN_BITS = (0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0)
 
@@ -131,7 +132,7 @@ def threshold_case(name, threshold_mv, trials_mv=None):
     steps = [0.0] * 4 + [step for step, _ in trials_mv]
     decisions = [0] * 4 + [int(decide) for _, decide in trials_mv]
     rows = build(steps, decisions, (0,) + (1,) * (len(steps) - 1))
-    write(name, rows, ("strobe", "transfer", "reset", "valid", "dout", "col"), column_signal)
+    write(name, rows, ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col"), column_signal)
 
 
 def wakeup_case(name, after_decisions):
@@ -151,7 +152,7 @@ def wakeup_case(name, after_decisions):
             return logic(1 if sleep_at <= time < wake_at else 0)
         return column_signal(column, time, state)
 
-    write(name, rows, ("strobe", "transfer", "reset", "valid", "dout", "col", "pd"), signal)
+    write(name, rows, ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "pd"), signal)
 
 
 def powerdown_case(name, currents_na):

@@ -18,28 +18,28 @@ The cta is described in the design document "Charge-transfer amplifier" under do
 
 ## Results
 
-The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --corner CORNER`, one corner at a time, on the commit that carries this table, with the cta simulated from its schematic and the latch drawn and extracted (the models configuration's layout keys). "Worst" is the worst corner of the row's corners. CI runs the same benches through `signoff run` on every configuration and prints its own table.
+The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --corner CORNER`, one corner at a time, on the commit that carries this table, with the cta and the latch drawn and extracted (the models configuration's layout keys). signoff's row lines still say "on the schematic" with a layout key; its last line names the cells that were simulated from their schematics (the sink and the sampler). "Worst" is the worst corner of the row's corners. CI runs the same benches through `signoff run` on every configuration and prints its own table.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Correct decisions, typical | at least 100 % | 100 % | tt | met, schematic cta, extracted latch |
-| Correct decisions, every corner | at least 100 % | 100 % | all three | met with the schematic cta; not met with the drawn cta (see below) |
-| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.605 mV | tt | met, schematic cta, extracted latch (0.588 mV at ss_cold, 0.582 mV at ff_hot) |
-| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.99 mV | ss_cold | missed, schematic cta, extracted latch (0.75 mV at tt) |
-| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.123 mV | ff_hot | missed, schematic cta (0.105 mV at tt, 0.090 mV at ss_cold) |
-| Active power per column, sink included | at most 20 uW | 18.25 uW | tt | met, schematic cta, extracted latch |
-| Power-down current per column | at most 50 nA | 4.3 nA | ff_hot | met, schematic cta, extracted latch |
-| Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, schematic cta, extracted latch |
-| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.064 mV | ss_cold | missed (0.003 mV at tt, 0.035 mV at ff_hot) |
+| Correct decisions, typical | at least 100 % | 100 % | tt | met, extracted cta and latch |
+| Correct decisions, every corner | at least 100 % | 100 % | all three | met, extracted cta and latch |
+| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.594 mV | ff_hot | met, extracted cta and latch (0.555 mV at tt, 0.566 mV at ss_cold) |
+| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.76 mV | ss_cold | missed, extracted cta and latch (0.59 mV at tt) |
+| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.126 mV | ff_hot | missed, extracted cta and latch (0.108 mV at tt, 0.094 mV at ss_cold) |
+| Active power per column, sink included | at most 20 uW | 18.98 uW | tt | met, extracted cta and latch |
+| Power-down current per column | at most 50 nA | 4.8 nA | ff_hot | met, extracted cta and latch |
+| Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, extracted cta and latch |
+| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.075 mV | ss_cold | missed, extracted cta and latch (0.002 mV at tt, 0.039 mV at ff_hot) |
 | Model, sequencer bench, sequencer flow | | no figure | | not built |
 
-The column testbench also prints the gain (18.6 at tt, 19.7 at ss_cold, 16.4 at ff_hot), the memory of the previous decision (0.06, 0.08 and 0.03 mV), and the headroom of the reset sources at the end of reset (0.32 V for the A source and 0.30 V for the B sink at ss_cold).
+The column testbench also prints the gain (16.5 at tt, 17.5 at ss_cold, 14.1 at ff_hot), the memory of the previous decision (0.06, 0.09 and 0.04 mV), and the headroom of the reset sources at the end of reset (0.32 V for the A source and 0.30 V for the B sink at ss_cold).
 
-The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-down row on the drawn cta, and signoff/latch.toml passes DRC, LVS and its decision row on the drawn latch at every corner. The column benches simulate the drawn latch. With the drawn cta as well, the column decides 100 % at ss_cold but stops on its column step check at tt and ff_hot, because the column dips by about 0.1 mV when precharge opens, and its gain falls to 14.7 at ss_cold (design failure note "First cta layout"). Until that is mended the cta is simulated from its schematic, and the rows on the extracted core stay on the pending list.
+The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-down row on the drawn cta, and signoff/latch.toml passes DRC, LVS and its decision row on the drawn latch at every corner. The column testbenches simulate both drawn cells from their extracted netlists.
 
 | Cell | Area |
 |---|---|
-| cta (main and replica, with the capacitor array) | 51,992 um2 (257.9 um x 201.6 um) |
+| cta (main and replica, with the capacitor array) | 51,605 um2 (257.9 um x 200.1 um) |
 | latch | 392 um2 (23.2 um x 16.9 um) |
 
 Rows not yet met, and parts of the specification not built yet, are listed with their reasons in signoff/pending, which CI prints.
@@ -52,6 +52,7 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Net
 |---|---|
 | `make` | Netlists the xschem cells, builds the sequencer for d_cosim, writes the stimulus and draws the cta and latch with Magic |
 | `make column` | Runs the column testbench at tt |
+| `make layout-plots` | Redraws doc/cta_layout.png and doc/latch_layout.png from the GDS with the klayout module of `$PYTHON_EXE` (not part of CI) |
 | `make crossings` | Runs the column and settling testbenches at the crossings of the supply, temperature and passive ranges (signoff/crossings, not part of CI) |
 | `make test` | Builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
@@ -64,7 +65,7 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Net
 | xschem/ | Leaf cells sink, sampler and latch (.sch, .sym) |
 | spice/ | cta.spice (the cta cell), column.spice over the cells, and testbench models: jot followers, column line, sources, sequencer and search wrappers |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
-| layout/ | Magic Tcl scripts of the cta and the latch, and the twin check of the extracted cta |
+| layout/ | Magic Tcl scripts of the cta and the latch, the twin check of the extracted cta, and the layout plotter |
 | bench/ | Testbench decks, the bench-only threshold search, and block testbenches under bench/block |
 | hatchreadout/ | Measurement scripts and stimulus generator (Python) |
 | signoff/ | hatchreadout.toml, the locked limits copy, cta.toml, latch.toml, the crossing configuration, pending |
