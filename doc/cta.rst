@@ -18,7 +18,7 @@ ss_cold     21.2               14.7               2.1 pC/V      97 fF
 ff_hot      17.4               13.4               2.5 pC/V      145 fF
 ==========  =================  =================  ============  ==========
 
-The gains come from the column testbench with the cta and latch from their schematics (``signoff sim --schematic``, out switches then 1 um and 2 um wide), and f·ΣCT and C_out from fitting 1/gain against CO. C_out holds the drain conductance and the Miller charge of MP and MN as an equivalent load. The drawn cell adds about 28 fF of wiring on ``out`` and more drain area, so CO is now 3 um square (about 20 fF), which gives the drawn cell a gain of 14.1 to 17.5 (design failure note "First cta layout", section "Fourth cta layout").
+The gains come from the column testbench with the cta and latch from their schematics (``signoff sim --schematic``, out switches then 1 um and 2 um wide), and f·ΣCT and C_out from fitting 1/gain against CO. C_out holds the drain conductance and the Miller charge of MP and MN as an equivalent load. The drawn cell adds about 28 fF of wiring on ``out`` and more drain area, so CO is now 3 um square (about 20 fF), which gives the drawn cell a gain of 14.1 to 17.6 (design failure note "First cta layout", section "Fourth cta layout").
 
 The replica is built and timed exactly as the main CTA, with its own clamps onto its own CS_P' and CS_N' (to vss) and CREF dummies to vss. It shares no node with the main CTA.
 
@@ -79,12 +79,12 @@ Column testbench (``signoff sim signoff/hatchreadout.toml column`` at each corne
 ==========  ==========  ==========  ============  ============  =======
 Corner      A, reset    B, reset    Gain          Threshold     Power
 ==========  ==========  ==========  ============  ============  =======
-tt          1.222 V     0.335 V     16.5          0.562 mV      19.0 uW
-ss_cold     1.300 V     0.298 V     17.5          0.543 mV      16.5 uW
-ff_hot      1.128 V     0.376 V     14.1          0.542 mV      21.9 uW
+tt          1.223 V     0.335 V     16.6          0.560 mV      19.1 uW
+ss_cold     1.301 V     0.297 V     17.6          0.515 mV      16.6 uW
+ff_hot      1.129 V     0.376 V     14.1          0.541 mV      21.9 uW
 ==========  ==========  ==========  ============  ============  =======
 
-The threshold here is the column fall where out - outr crosses zero over the 16 conversions. The threshold testbench's own search reads 0.555, 0.566 and 0.594 mV. At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
+The threshold here is the column fall where out - outr crosses zero over the 16 conversions. The threshold testbench's own search reads 0.565, 0.445 and 0.594 mV. At ss_cold the two jots' thresholds differ by 0.07 mV, so the search there lands by the jot that each trial falls on. At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
 
 Mismatch
 --------
@@ -110,14 +110,14 @@ CS_P                                   1        1
 Quadrature sum, all devices            582      528
 =====================================  =======  =========
 
-The reset sources dominate. The tail that out integrates after it floats still depends on the current at the end of reset, and the sources run in moderate inversion, where a kit sigma of threshold is about 1 % of their current. The latch's own offset does not show in out - outr and is taken from bench/block/latch_offset.py (3.44 mV at tt on the schematic), which adds about 0.18 mV over the gain. With that, the shares add to about 0.61 mV at tt, against 0.75 mV from the threshold testbench with 30 mismatch samples on the schematic cta (0.99 mV at ss_cold), and 0.59 mV (0.76 mV at ss_cold) with the cta and the latch drawn and extracted. An earlier design without the kick compensation read 0.33 mV in the shares against 0.47 mV for out - outr over 12 seeds with the kit's mismatch on, so the shares do not close on the Monte Carlo spread and part of it is not explained yet. The attempts are recorded in the failure notes, and the threshold_sigma row stays open.
+The reset sources dominate. The tail that out integrates after it floats still depends on the current at the end of reset, and the sources run in moderate inversion, where a kit sigma of threshold is about 1 % of their current. The latch's own offset does not show in out - outr and is taken from bench/block/latch_offset.py (3.44 mV at tt on the schematic), which adds about 0.18 mV over the gain. With that, the shares add to about 0.61 mV at tt, against 0.75 mV from the threshold testbench with 30 mismatch samples on the schematic cta (0.99 mV at ss_cold), and 0.59 mV (0.75 mV at ss_cold) with the cta and the latch drawn and extracted. An earlier design without the kick compensation read 0.33 mV in the shares against 0.47 mV for out - outr over 12 seeds with the kit's mismatch on, so the shares do not close on the Monte Carlo spread and part of it is not explained yet. The attempts are recorded in the failure notes, and the threshold_sigma row stays open.
 
 Budgets
 -------
 
-**Power at tt** (column testbench, cta and latch drawn and extracted): 18.98 uW, of which the sink carries 10.7 uW (6 uA from the jot supply), vdd 6.3 uW (reset sources, bias diodes, latch and local inverters, with the drawn wiring of the switch nets), the bias input 1.8 uW and the level sources 0.1 uW.
+**Power at tt** (column testbench, cta and latch drawn and extracted): 19.08 uW, of which the sink carries 10.7 uW (6 uA from the jot supply), vdd 6.4 uW (reset sources, bias diodes, latch and local inverters, with the drawn wiring of the switch nets), the bias input 1.8 uW and the level sources 0.1 uW.
 
-**Noise at ff_hot** (noise testbench, cta and latch drawn and extracted): 0.126 mV, from the CTA nodes 78 uV, the clamps 69 uV, the sink 69 uV and the output 16 uV, against 0.12 mV (0.123 mV with the schematic cta). The row stays open.
+**Noise at ff_hot** (noise testbench, cta and latch drawn and extracted): 0.117 mV, from the CTA nodes 78 uV, the clamps 69 uV, the sink 50 uV and the output 16 uV, against 0.12 mV.
 
 Layout
 ------

@@ -132,7 +132,7 @@ Blocks
    * - Cell
      - Contents
    * - sink
-     - Cascoded 1:6 NMOS mirror from ibias with 0.2 V of res_high_po degeneration, 6 uA into the column, and a cascoded 0.5 uA copy that biases the cta. In power-down the mirror gates and ibias are grounded.
+     - Cascoded 1:6 NMOS mirror from ibias with 0.4 V of res_high_po degeneration, 6 uA into the column, and a cascoded 0.5 uA copy that biases the cta. In power-down the mirror gates and ibias are grounded.
    * - sampler
      - Transmission gate col to top (track), its pfet in a well on col, and its local inverter.
    * - cta
@@ -170,24 +170,24 @@ Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER``, with th
      - 100 %
    * - Decision threshold
      - 0.3 to 0.7 mV
-     - 0.555 mV
-     - 0.566 mV
+     - 0.565 mV
+     - 0.445 mV
      - 0.594 mV
    * - Threshold mismatch sigma, 30 samples
      - 0.3 mV
      - 0.59 mV
-     - 0.76 mV
+     - 0.75 mV
      - specified at tt and ss_cold
    * - Input-referred noise (estimate)
      - 0.12 mV
-     - 0.108 mV
-     - 0.094 mV
-     - 0.126 mV
+     - 0.101 mV
+     - 0.088 mV
+     - 0.117 mV
    * - Active power
      - 20 uW
-     - 18.98 uW
-     - 16.49 uW (reference)
-     - 21.86 uW (reference)
+     - 19.08 uW
+     - 16.60 uW (reference)
+     - 21.92 uW (reference)
    * - Power-down current
      - 50 nA
      - specified at ff_hot
@@ -200,12 +200,12 @@ Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER``, with th
      - specified at ss_cold
    * - Threshold difference between jots (project row)
      - 0.04 mV
-     - 0.003 mV
-     - 0.075 mV
-     - 0.039 mV
+     - 0.0002 mV
+     - 0.069 mV
+     - 0.041 mV
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise and is printed beside the estimate.
 
-At tt the 18.98 uW splits into 10.7 uW for the sink current through the jot follower, 6.3 uW from vdd, 1.8 uW for ibias and 0.1 uW from the three level sources.
+At tt the 19.08 uW splits into 10.7 uW for the sink current through the jot follower, 6.4 uW from vdd, 1.8 uW for ibias and 0.1 uW from the three level sources.
 
 The column plot (column_tt.png beside this document) shows col, A and B, out - outr and dout over the 16 conversions of the column testbench at tt. It is drawn by ``python3 -m hatchreadout.plot`` from that run's column.dat.

@@ -121,7 +121,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The nominal threshold ran from 0.319 mV at ss_cold to 0.566 mV at tt.
      - Risks threshold
      - The split gate, the gain from CO and the balanced clamp injection leave the circuit's own offset near zero (-0.09 mV at tt with no REF step), and the REF step of 25 mV on 10 fF against 0.5 pF sets 0.5 mV.
-     - threshold: 0.605 mV at tt, 0.588 mV at ss_cold, 0.582 mV at ff_hot.
+     - threshold: 0.605 mV at tt, 0.588 mV at ss_cold, 0.582 mV at ff_hot. Drawn, with the REF step at 21 mV (L3): 0.565, 0.445 and 0.594 mV.
    * - F6
      - The latch kicked out and outr by about 120 mV at the strobe against a few mV of signal.
      - Risks threshold_sigma
@@ -135,8 +135,8 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
    * - F8
      - Noise 0.143 mV at ff_hot, with the sink term 74 uV at tt against 50 uV budgeted.
      - Blocks noise
-     - Sink degeneration at 0.2 V, f raised from 0.43 to 0.56 by moving the transfer two slots earlier, the sink term taken at top, the node CS samples.
-     - noise at ff_hot: 0.123 mV (CTA nodes 75 uV, clamp 68 uV, sink 68 uV, output 14 uV). Open.
+     - Sink degeneration at 0.2 V, f raised from 0.43 to 0.56 by moving the transfer two slots earlier, the sink term taken at top, the node CS samples. Later the sink degeneration at 0.4 V.
+     - noise at ff_hot: 0.123 mV (CTA nodes 75 uV, clamp 68 uV, sink 68 uV, output 14 uV), open. With 0.4 V of degeneration, drawn: 0.117 mV (sink 50 uV), met at every corner.
    * - F9
      - Power 19.7 uW at tt with the A-side reset at 10 uA against 8 uA.
      - Costs margin
@@ -156,7 +156,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - CTA-node, clamp and sink terms alone are 140 uV at ff_hot.
      - Blocks noise
      - See F8.
-     - noise at ff_hot: 0.123 mV. Open.
+     - noise at ff_hot, drawn: 0.117 mV, see F8.
    * - G4
      - A 1 mV shift per gate moves the threshold below the search step, so it cannot rank the sources.
      - Risks threshold_sigma
@@ -201,7 +201,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Noise margin thinner than budgeted once f and the gain are taken from a transient.
      - Risks noise
      - See F8.
-     - noise at ff_hot: 0.123 mV. Open.
+     - noise at ff_hot, drawn: 0.117 mV, see F8.
    * - L1
      - The first drawn cta put 108 fF on out, and main and replica carried unequal parasitics (a to b 63 fF against 69 fF), so the extracted column decided 50 % with out 70 to 90 mV under outr.
      - Blocks decisions on the extracted core
@@ -216,4 +216,4 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - With the drawn cta the precharge edge kicked the column by 0.18 mV against 0.07 mV on the schematic, the step read before the transfer fell inside its recovery, and the gain fell to 13.9 to 14.5 from the 28 fF of wiring on out.
      - Blocks decisions on the extracted core
      - Vss shield tracks before in_p and in_n in every transistor channel, out switches moved away from MP and MN, the column step read from the precharge edge, where out starts to integrate, CO reduced to 3 um square against the drawn out, and the REF step lowered to 21 mV against the reference wiring.
-     - column, drawn: 100 % at every corner, gain 16.5, 17.5 and 14.1. threshold, drawn: 0.555, 0.566 and 0.594 mV. powerdown at ff_hot, drawn: 4.8 nA. wakeup at ss_cold, drawn: 1.70 us.
+     - column, drawn: 100 % at every corner, gain 16.6, 17.6 and 14.1. threshold, drawn: 0.565, 0.445 and 0.594 mV. powerdown at ff_hot, drawn: 4.8 nA. wakeup at ss_cold, drawn: 1.70 us.

@@ -25,7 +25,7 @@ xlevel_switch_np level_n reset_b vpre_n vpre_n sky130_fd_pr__pfet_01v8 L=0.15 W=
 xct_a a vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=9 m=9
 xct_b b vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=14 m=14
 * 20 fF, because the drawn out node adds about 28 fF of wiring to its drains, switches and latch;
-* the drawn cell gives a gain of 14 to 17.5
+* the drawn cell gives a gain of 14 to 17.6
 xco out vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 
 * clamps: an nfet alone passes 0.2 V; at 1 V the pfet carries the clamp, in its own well on

@@ -50,14 +50,14 @@ C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 lab=vss}
 T {half a unit} 1090 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1060 110 0 0 {name=Rbias
 W=0.35
-L=368
+L=736
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1060 80 0 0 {name=l38 lab=sbias}
 C {devices/lab_pin.sym} 1060 140 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1040 110 0 0 {name=l40 lab=vss}
-T {400 k: 0.2 V at 0.5 uA, as in the mirror} 1080 100 0 0 0.2 0.2 {}
+T {800 k: 0.4 V at 0.5 uA, as in the mirror} 1080 100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=col}
 C {devices/ipin.sym} -200 -160 0 0 {name=p2 lab=ibias}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=power_down}
@@ -96,14 +96,14 @@ C {devices/lab_pin.sym} 100 0 0 1 {name=l7 lab=vss}
 T {long unit: mirror matching, 1 uA near weak inversion} 130 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 110 0 0 {name=Rref
 W=0.35
-L=184
+L=368
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 80 0 0 {name=l8 lab=sref}
 C {devices/lab_pin.sym} 100 140 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 80 110 0 0 {name=l10 lab=vss}
-T {200 k: 0.2 V degeneration at 1 uA halves the mirror noise current} 120 100 0 0 0.2 0.2 {}
+T {400 k: 0.4 V degeneration at 1 uA, so the sink's noise current is the resistor's, 4kT/R} 120 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=Mcas
 L=0.5
 W=12
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 420 -150 0 1 {name=l11 lab=col}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l12 lab=ibias}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l13 lab=mid}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l14 lab=vss}
-T {wide: low vgs keeps compliance near 0.5 V} 450 -140 0 0 0.2 0.2 {}
+T {wide: low vgs keeps compliance near 0.7 V} 450 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mout
 L=2
 W=2
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l18 lab=vss}
 T {six units: 6 uA sets the follower gm for the column settling} 450 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 110 0 0 {name=Rout
 W=0.35
-L=184
+L=368
 model=res_high_po
 spiceprefix=X
 mult=6}

@@ -28,4 +28,4 @@ The specification allows a threshold sigma of 0.3 mV at tt and ss_cold on the ex
 
 What remains: the two A-side reset sources carry 0.35 mV each and the B-side sinks 0.21 mV each at tt, because the tail that out integrates after it floats still depends on the current at the end of reset. The overshoot of the kicked mirror gates had helped the reset to finish, at 1.9 uW of active power that the 20 uW limit could not carry. A Monte Carlo run of out - outr alone over 12 seeds (the shares deck with the kit's mismatch switched on) gives 0.47 mV, so the shares, whose quadrature sum is 0.33 mV, miss part of the spread. Neither the sink, the sampler and the bench followers, which the shares leave out, nor the kit's shared draw for MIM copies made with m accounts for it in the measured shares, and the gap is not explained yet. The latch adds about 0.16 mV (3.4 mV over a gain near 21).
 
-With the cta and the latch drawn and extracted (design failure note "First cta layout", section "Fourth cta layout"), the threshold testbench reads 0.59 mV at tt and 0.76 mV at ss_cold with 30 samples, every sample inside the search. The row stays open with that best figure. The reset-source share falls with the square root of their area and with the charge per reset, but the area slows the bias mirrors after power-down (wake-up limit 2 us at ss_cold) and the charge costs active power (18.0 uW at tt against 20 uW).
+With the cta and the latch drawn and extracted (design failure note "First cta layout", section "Fourth cta layout"), the threshold testbench reads 0.59 mV at tt and 0.75 mV at ss_cold with 30 samples (``signoff sim signoff/hatchreadout.toml threshold --corner tt`` and ``--corner ss_cold``), every sample inside the search. The row stays open with that best figure. The reset-source share falls with the square root of their area and with the charge per reset, but the area slows the bias mirrors after power-down (wake-up limit 2 us at ss_cold) and the charge costs active power (18.0 uW at tt against 20 uW).

@@ -24,16 +24,16 @@ The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --
 |---|---|---|---|---|
 | Correct decisions, typical | at least 100 % | 100 % | tt | met, extracted cta and latch |
 | Correct decisions, every corner | at least 100 % | 100 % | all three | met, extracted cta and latch |
-| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.594 mV | ff_hot | met, extracted cta and latch (0.555 mV at tt, 0.566 mV at ss_cold) |
-| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.76 mV | ss_cold | missed, extracted cta and latch (0.59 mV at tt) |
-| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.126 mV | ff_hot | missed, extracted cta and latch (0.108 mV at tt, 0.094 mV at ss_cold) |
-| Active power per column, sink included | at most 20 uW | 18.98 uW | tt | met, extracted cta and latch |
+| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.594 mV | ff_hot | met, extracted cta and latch (0.565 mV at tt, 0.445 mV at ss_cold) |
+| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.75 mV | ss_cold | missed, extracted cta and latch (0.59 mV at tt) |
+| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.117 mV | ff_hot | met, extracted cta and latch (0.101 mV at tt, 0.088 mV at ss_cold) |
+| Active power per column, sink included | at most 20 uW | 19.08 uW | tt | met, extracted cta and latch |
 | Power-down current per column | at most 50 nA | 4.8 nA | ff_hot | met, extracted cta and latch |
 | Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, extracted cta and latch |
-| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.075 mV | ss_cold | missed, extracted cta and latch (0.002 mV at tt, 0.039 mV at ff_hot) |
+| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.069 mV | ss_cold | missed, extracted cta and latch (0.0002 mV at tt, 0.041 mV at ff_hot) |
 | Model, sequencer bench, sequencer flow | | no figure | | not built |
 
-The column testbench also prints the gain (16.5 at tt, 17.5 at ss_cold, 14.1 at ff_hot), the memory of the previous decision (0.06, 0.09 and 0.04 mV), and the headroom of the reset sources at the end of reset (0.32 V for the A source and 0.30 V for the B sink at ss_cold).
+The column testbench also prints the gain (16.6 at tt, 17.6 at ss_cold, 14.1 at ff_hot), the memory of the previous decision (0.06, 0.08 and 0.04 mV), and the headroom of the reset sources at the end of reset (0.32 V for the A source and 0.30 V for the B sink at ss_cold).
 
 The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-down row on the drawn cta, and signoff/latch.toml passes DRC, LVS and its decision row on the drawn latch at every corner. The column testbenches simulate both drawn cells from their extracted netlists.
 
