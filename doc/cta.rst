@@ -89,7 +89,7 @@ The threshold here is the column fall where out - outr crosses zero over the 16 
 Mismatch
 --------
 
-bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. It runs at tt and ss_cold on the schematic, with the kit's process corners and nominal passives. The shares treat the units of a capacitor as independent, as drawn, where the kit's Monte Carlo gives the copies of an instance with m one draw.
+bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. It runs at tt and ss_cold on the schematic, with the kit's process corners and nominal passives. The shares treat the units of a capacitor as independent, as drawn, where the kit's Monte Carlo gives the copies of an instance with m one draw. The table below was made with CO at 43 fF and the REF step at 25 mV, before the drawn cell was brought into the column, and has not been run again since.
 
 Share of each device in uV at the column, per kit sigma, for the main device (its replica twin reads the same within a few percent):
 
