@@ -84,7 +84,7 @@ Read slot by slot (``signoff sim signoff/hatchreadout.toml column --corner tt -j
 
 Two changes were made to the drawing. In every transistor channel, ``in_p`` and ``in_n`` now each follow a vss shield track instead of an empty one, which lowers ``in_n`` to reset from 0.86 fF to 0.33 fF. The out switches now stand behind the level shifters in their rows instead of beside MP and MN, which removes precharge_b from ``in_p`` (under 0.05 fF) and lowers precharge on ``in_n`` to 0.14 fF. With the shields alone the column still stopped on "conversion 1: column step -0.8994 mV, intended -1.0 mV" at tt. Moving the out switches leaves the net charge that the precharge edges put on the two gates about the same (0.14 fF on ``in_n`` from the falling edge, against 0.20 fF less 0.06 fF on ``in_p`` from the rising edge before), and the column was not run on that drawing with the old read.
 
-The step check was then corrected. It read the column from 2 ns before the transfer edge because the transfer was once the first edge after the clamps and the precharge release. Since the transfer moved to slot 9, one slot after the precharge release, that read falls inside the recovery of the precharge kick and counts the recovery as part of the step. ``out`` integrates from the precharge release, so the step is now read from 2 ns before the precharge edge to 2 ns before the strobe, which is the column change that the cta amplifies. The threshold testbench reads its column falls the same way. The tolerance of 0.1 mV is unchanged. With both fixes the drawn column passes the check at tt, ss_cold and ff_hot, with the steps 0.07 to 0.09 mV above their intended sizes.
+The step check was then corrected. It read the column from 2 ns before the transfer edge because the transfer was once the first edge after the clamps and the precharge release. Since the transfer moved to slot 9, one slot after the precharge release, that read falls inside the recovery of the precharge kick and counts the recovery as part of the step. ``out`` integrates from the precharge release, so the step is now read from 2 ns before the precharge edge to 2 ns before the strobe, which is the column change that the cta amplifies. The threshold testbench reads its column falls the same way. The tolerance of 0.1 mV is unchanged. With both fixes the drawn column passes the check at tt, ss_cold and ff_hot, with the steps 0.065 to 0.073 mV, 0.035 to 0.043 mV and 0.072 to 0.086 mV above their intended sizes (column testbench with the final sink).
 
 CO against the wiring of out
 ----------------------------
