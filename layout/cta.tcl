@@ -432,10 +432,9 @@ foreach flip {0 1} {
 
     # capm keeps 1.34 um from any other metal3 (capm.11)
     set co_x [expr {$strap_x + 4.2}]
-    set co_bottom_x [lindex [place_cap $co_size co $co_x $co_y] 0]
+    set drop_x [lindex [place_cap $co_size co $co_x $co_y] 0]
     paint_box metal4 [expr {$strap_x - 0.25}] [expr {$co_y - 1.0}] $co_x [expr {$co_y + 1.0}]
     via3 $strap_x $co_y
-    set drop_x $co_bottom_x
     paint_box metal3 [expr {$drop_x - 0.25}] $vss_track [expr {$drop_x + 0.25}] $co_y
     via2 $drop_x $vss_track
 

@@ -23,29 +23,34 @@ proc both {layer x1 y1 x2 y2} {
     rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
 }
 
+# a rectangle of half-width w and half-height h centred on x, y
+proc centred {layer x y w h} {
+    rect $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+}
+
 proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+    centred metal1 $x $y 0.13 0.16
+    centred via1 $x $y 0.13 0.13
+    centred metal2 $x $y 0.2 0.17
 }
 
 proc via2 {x y} {
-    rect metal2 [expr {$x - 0.225}] [expr {$y - 0.185}] [expr {$x + 0.225}] [expr {$y + 0.185}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    centred metal2 $x $y 0.225 0.185
+    centred via2 $x $y 0.14 0.14
+    centred metal3 $x $y 0.17 0.17
 }
 
 proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+    centred metal3 $x $y 0.25 0.25
+    centred via3 $x $y 0.16 0.16
+    centred metal4 $x $y 0.3 0.25
 }
 
 # li to metal1, the same contact as the generator's gate contacts
 proc mcon {x y} {
-    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    centred locali $x $y 0.165 0.085
+    centred viali $x $y 0.085 0.085
+    centred metal1 $x $y 0.145 0.115
 }
 
 # metal1 to metal3
