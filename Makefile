@@ -6,7 +6,7 @@ STIMULUS := $(foreach bench,column wakeup settling threshold powerdown noise,bui
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist stimulus column crossings test clean
+.PHONY: all netlist stimulus column crossings model-records test clean
 
 all: netlist rtl stimulus layout
 
@@ -33,6 +33,11 @@ column: all
 # the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI
 crossings: all
 	signoff sim signoff/crossings/crossings.toml column settling -j 4 --out build/signoff/crossings
+
+# bit error rate records from the model at every corner, outside CI
+model-records: all
+	signoff sim signoff/hatchreadout.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/model-records
+	python3 -m hatchreadout.records build/signoff/model-records doc/model_ber.png
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL
 test: all
