@@ -11,6 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlist rtl stimulus layout
 
 include rtl/rtl.mk
+include rtl/sequencer_bench.mk
 include layout/layout.mk
 
 netlist: $(NETLISTS)
