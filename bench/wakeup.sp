@@ -13,6 +13,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 run
-wrdata wakeup.dat strobe transfer precharge reset valid dout col pd
+let out = v(xcolumn.out)
+let outr = v(xcolumn.outr)
+let bias = v(xcolumn.bias)
+wrdata wakeup.dat strobe transfer precharge reset valid dout col pd out outr bias
 .endc
 .end

@@ -54,23 +54,31 @@ def corner_figures(folder):
     return runs
 
 
+def table(header, rows):
+    """An reStructuredText simple table."""
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
 def read_noise_table(runs):
-    lines = ["Read noise (mV rms) | " + " | ".join(runs), "---|" + "---|" * len(runs)]
+    rows = []
     for read_noise in READ_NOISE_MV:
         rates = [100 * model.bit_error_rate(figures["model_threshold_mv"], read_noise, figures["model_noise_mv"])
                  for figures in runs.values()]
-        lines.append(f"{read_noise:.2f} | " + " | ".join(f"{rate:.3g} %" for rate in rates))
-    return lines
+        rows.append([f"{read_noise:.2f}"] + [f"{rate:.3g} %" for rate in rates])
+    return table(["Read noise (mV)"] + list(runs), rows)
 
 
 def spread_table(figures):
-    lines = ["Threshold (mV) | " + " | ".join(f"spread {sigma:.1f} mV" for sigma in SPREADS_MV),
-             "---|" + "---|" * len(SPREADS_MV)]
+    rows = []
     for threshold in THRESHOLDS_MV:
         rates = [100 * model.population_bit_error_rate(threshold, sigma, model.READ_NOISE_MV,
                                                        figures["model_noise_mv"]) for sigma in SPREADS_MV]
-        lines.append(f"{threshold:.1f} | " + " | ".join(f"{rate:.3g} %" for rate in rates))
-    return lines
+        rows.append([f"{threshold:.1f}"] + [f"{rate:.3g} %" for rate in rates])
+    return table(["Median threshold (mV)"] + [f"Spread {sigma:.1f} mV" for sigma in SPREADS_MV], rows)
 
 
 def plot(runs, png):

@@ -241,3 +241,21 @@ def test_settling_needs_wake_up(tmp_path):
 def test_settling_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         settling.measure(tmp_path / "absent.dat", VDD)
+
+
+def test_transfer_known_gain_and_crossing():
+    from hatchreadout import transfer
+
+    lines = dict(transfer.measure(CASES / "transfer_known.dat", 1.8))
+    assert lines["gain"] == pytest.approx(40, rel=1e-3)
+    assert lines["crossing_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert lines["ones"] == 6
+
+
+def test_transfer_needs_the_whole_sweep():
+    from hatchreadout import transfer
+
+    with pytest.raises(MeasurementError):
+        transfer.measure(CASES / "column_correct.dat", 1.8)
+    with pytest.raises(MeasurementError):
+        transfer.measure(CASES / "garbled.dat", 1.8)

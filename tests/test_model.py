@@ -112,3 +112,22 @@ def test_coupling_from_netlist():
     assert coupling(NETLIST, "cta", "in_p", "ref", "typ") == pytest.approx(11.625e-15)
     assert coupling(NETLIST, "cta", "in_p", "top", "typ") == pytest.approx(2 * 11.15 ** 2 * 1e-15)
     assert node_load(NETLIST, "cta", "out", "typ") == pytest.approx((2 * 3.15 ** 2 + 2) * 1e-15)
+
+
+def test_records_read_a_model_run(tmp_path):
+    from hatchreadout.records import read_figures
+
+    log = tmp_path / "command.log"
+    lines = ["SIGNOFF_CORNER=tt", "threshold_error_mv = 0.05", "model_threshold_mv = 0.5", "model_noise_mv = 0.1"]
+    lines += [f"{name} = {value}" for name, value in BLOCKS.items()]
+    log.write_text("\n".join(lines) + "\n")
+    assert read_figures(log)["model_threshold_mv"] == 0.5
+
+    log.write_text("\n".join(lines + ["model bench failed: no latch offset"]) + "\n")
+    with pytest.raises(Exception, match="unreadable line"):
+        read_figures(log)
+    log.write_text("\n".join(line for line in lines if not line.startswith("gain")) + "\n")
+    with pytest.raises(model.ModelError):
+        read_figures(log)
+    with pytest.raises(Exception, match="missing"):
+        read_figures(tmp_path / "absent.log")

@@ -155,6 +155,12 @@ def wakeup_case(name, after_decisions):
     write(name, rows, ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "pd"), signal)
 
 
+def transfer_case(name, falls, threshold_mv=0.5):
+    """The transfer testbench's sweep of column falls, with the synthetic gain of 40."""
+    decisions = [int(fall > threshold_mv) for fall in falls]
+    column_case(name, falls, decisions, steps=falls)
+
+
 def powerdown_case(name, currents_na):
     columns = ("i_vdd", "i_vpre_p", "i_vpre_n", "i_vout", "i_ref", "i_vbias", "i_jot", "ibias")
     lines = [" ".join(("time",) + columns)]
@@ -187,6 +193,7 @@ def main():
     wakeup_case("wakeup_stuck_high.dat", (1,) * 12)
     wakeup_case("wakeup_third.dat", (0, 1, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0))
     wakeup_case("wakeup_second_wrong.dat", (0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0))
+    transfer_case("transfer_known.dat", (0, -2, -1.5, -1, -0.5, 0, 0.25, 0.5, 0.75, 1, 1.5, 2, 2.5, 3))
     powerdown_case("powerdown_known.dat", (20.0, 3.0, -1.0, 0.5, 0.5, 1.5))
     (HERE / "garbled.dat").write_text("time strobe\n0.0 0.0\n1e-9 zz\n2e-9 0.0\n")
 

@@ -1,0 +1,92 @@
+Error and noise model
+=====================
+
+The model (hatchreadout/model.py) predicts the decision threshold, the input-referred noise and the bit error rate of one column from figures of block runs. The ``model`` testbench (hatchreadout/model_bench.py) makes those runs at the corner it is given, with the cta and the latch extracted from their layouts, feeds the model, and holds its threshold against the threshold that the transistors find in the same corner.
+
+Threshold
+---------
+
+A column fall is positive, a photoelectron being a fall of 1 mV. At the strobe, out - outr rises with the column fall by the gain G, and the REF step cancels a fall of VSTEP·CREF/CS, so the latch decides 1 once
+
+.. math::
+
+   G\,(x - V_\mathrm{STEP}\,C_\mathrm{REF}/C_S) + V_\mathrm{out} > V_\mathrm{latch}
+
+and the threshold is
+
+.. math::
+
+   x_\mathrm{th} = V_\mathrm{STEP}\,\frac{C_\mathrm{REF}}{C_S} + \frac{V_\mathrm{latch} - V_\mathrm{out}}{G}
+
+where V_out is out - outr at zero column step without the REF step, and V_latch is the latch's input offset. CREF and CS are the capacitance between ``ref`` and the two gates and between ``top`` and the two gates, read from the cta netlist: the MIM capacitors at the corner's capacitance and any extracted wiring between the same nodes. The gate, drain and wiring capacitance of each gate node divides the REF step and the column step alike, so it drops out of the ratio.
+
+The spread of the threshold over mismatch is the quadrature sum of the shares of the devices at the column (``threshold_sigma_mv``), as measured by bench/block/cta_shares.py.
+
+Noise and error rate
+--------------------
+
+The circuit's input-referred noise is the quadrature sum of the noise testbench's terms (CTA nodes, clamp, sink and output). It adds to the jot's read noise to give the total noise σ. With a threshold x_th, a photoelectron is missed with probability Φ((x_th - 1 mV)/σ), and a jot with no photoelectron is counted with probability Q(x_th/σ). The bit error rate weighs the two by the share of jots that hold a photoelectron, a half unless stated. For a population of columns, the rate is averaged over a normal spread of thresholds about the median by Gauss-Hermite quadrature.
+
+Block runs
+----------
+
+The ``model`` testbench is a signoff command testbench that lists the four cells in ``cell``, so signoff hands it the corner's model header and the cells' netlists. It makes its own runs in its run folder and shares no results with the other testbenches.
+
+================  =====================================================  ===========================================
+Run               Deck                                                   Figures
+================  =====================================================  ===========================================
+noise             the noise testbench                                    noise terms
+idle              the noise testbench with the REF step set to 0         G and V_out, from 0 mV and 1 mV steps
+latch             the extracted latch, inputs at the out level, each on  V_latch, by bisection to 1 uV
+                  the cta's load on ``out`` behind 1 MOhm
+search            the threshold testbench                                the transistors' threshold
+================  =====================================================  ===========================================
+
+It prints threshold_error_mv, the magnitude of the difference between the model's threshold and the transistors', held to 0.1 mV at tt by the specification, and ber_percent, the error rate of a median-threshold column with 0.15 mV rms read noise, a stretch row. It also prints model_threshold_mv, held to the threshold row's window at tt, so that the planted fault with CREF drawn twice its size shows up in the model as well as in the transistors.
+
+Agreement
+---------
+
+``make model-records`` ran the ``model`` testbench at the three corners (``signoff sim signoff/hatchreadout.toml model --corner tt,ss_cold,ff_hot``) with the cta and the latch extracted:
+
+=========  ======  ======  ======  ========  ==========  ===========  ===========  =======
+Corner     G       V_out   V_lat   REF term  Model       Transistors  Difference   Noise
+=========  ======  ======  ======  ========  ==========  ===========  ===========  =======
+tt         16.95   -1.03   0.23    0.442     0.516       0.565        -0.049       0.101
+ss_cold    19.86   -0.51   -0.19   0.468     0.484       0.445        +0.039       0.088
+ff_hot     13.37   -0.56   0.57    0.417     0.501       0.594        -0.093       0.117
+=========  ======  ======  ======  ========  ==========  ===========  ===========  =======
+
+V_out and V_latch (V_lat) are in mV at out, and the thresholds, the REF term and the noise in mV at the column. The specification compares the model with the transistors at tt alone, where it is within 0.049 mV.
+
+The model leaves out one term that the transistors hold. The column step reaches ``top`` about 30 ns after the transfer edge at tt, through the jot follower and the 2 pF line, while the REF step arrives within a nanosecond, so a smaller share of the column step is transferred to CT by the strobe. G is measured from column steps and carries this, but the REF term does not, so the model reads the REF term low by about 9 % at tt (0.442 mV against 0.482 mV between the crossings of the noise and idle runs). At ss_cold the transistors' figure is itself about 0.07 mV low, because the two jots' thresholds differ there and the search lands on whichever jot each trial falls on (design failure note "Column settling after a change of jot").
+
+Records
+-------
+
+The records below are from the model alone, with the figures of the same ``make model-records`` run, and are printed by ``python3 -m hatchreadout.records``. At each corner the threshold is the model's and the circuit noise is that corner's.
+
+===============  =========  ==========  =========
+Read noise (mV)  tt         ss_cold     ff_hot
+===============  =========  ==========  =========
+0.05             0.00056 %  5.13e-05 %  0.00402 %
+0.10             0.0237 %   0.00963 %   0.0565 %
+0.15             0.295 %    0.209 %     0.424 %
+0.20             1.3 %      1.12 %      1.54 %
+0.25             3.21 %     2.98 %      3.49 %
+0.30             5.73 %     5.51 %      6.01 %
+===============  =========  ==========  =========
+
+The error rate of a population of columns, with 0.15 mV read noise and the circuit noise at tt, against the median threshold and the spread of thresholds over columns:
+
+=====================  =============  =============  =============  =============
+Median threshold (mV)  Spread 0.0 mV  Spread 0.2 mV  Spread 0.3 mV  Spread 0.6 mV
+=====================  =============  =============  =============  =============
+0.3                    2.43 %         6.88 %         10.9 %         22.4 %
+0.4                    0.697 %        4.1 %          8.51 %         21.5 %
+0.5                    0.285 %        3.18 %         7.67 %         21.2 %
+0.6                    0.697 %        4.1 %          8.51 %         21.5 %
+0.7                    2.43 %         6.88 %         10.9 %         22.4 %
+=====================  =============  =============  =============  =============
+
+A single column at its median threshold meets the stretch row's 1 %, but the spread of untrimmed thresholds dominates the error rate of an array: at the 0.3 mV limit of the specification a population of columns errs on 7.7 % of jots, and at the 0.59 mV measured at tt on the extracted core on about 21 %. The plot model_ber.png beside this document shows both records.
