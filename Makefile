@@ -6,7 +6,7 @@ STIMULUS := $(foreach bench,column wakeup settling threshold powerdown noise tra
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist stimulus column crossings model-records test clean
+.PHONY: all netlist stimulus column crossings model-records datasheet-plots test clean
 
 all: netlist rtl stimulus layout
 
@@ -39,6 +39,15 @@ crossings: all
 model-records: all
 	signoff sim signoff/hatchreadout.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/model-records
 	python3 -m hatchreadout.records build/signoff/model-records doc/model_ber.png
+
+# transfer curve, threshold histogram and wake-up for the datasheet, outside CI
+datasheet-plots: all
+	signoff sim signoff/plots/plots.toml transfer --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/plots-transfer
+	signoff sim signoff/hatchreadout.toml threshold --corner tt,ss_cold --samples 30 -j 4 --out build/signoff/plots-threshold
+	signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold --out build/signoff/plots-wakeup
+	python3 -m hatchreadout.plot transfer build/signoff/plots-transfer doc/transfer.png
+	python3 -m hatchreadout.plot threshold build/signoff/plots-threshold doc/threshold.png
+	python3 -m hatchreadout.plot wakeup build/signoff/plots-wakeup doc/wakeup.png
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL
 test: all

@@ -1,22 +1,35 @@
 hatchreadout datasheet
 ======================
 
-hatchreadout is one column of a photon-counting readout for a quanta image sensor on SKY130. It turns the difference between two interrogations of a jot, 0 mV or 1 mV on the column line, into a bit at 2 MS/s with an improved charge-transfer amplifier (CTA) with split gates, a replica CTA and a StrongARM latch with isolated inputs. The figures here are simulated with the cta and the latch drawn and extracted, and with the sink and the track gate from their schematics.
+hatchreadout is one column of a photon-counting readout for a quanta image sensor on SKY130. Each column turns the difference between two interrogations of a binary jot, 0 mV or 1 mV on the column line, into a bit at 2 MS/s. The amplifier is an improved charge-transfer amplifier (CTA) with split gates, whose gain comes from CT over an explicit CO, and a replica CTA gives the latch a reference that carries the same tails and injections. A REF step through a 10 fF MIM capacitor places the threshold near 0.5 mV at the column, untrimmed. A StrongARM latch with isolated inputs and an SR stage holds the bit. The column has a power-down input and wakes within 2 us. A SystemVerilog sequencer, shared by all columns, drives the phases and the wake-up.
 
-Ports
------
+.. code-block:: text
 
-.. list-table::
+    jot followers --+-- col ------------------------------------------+
+    (testbench)     |                                                  |
+                  sink <- ibias, power_down                  sampler (track gate)
+                    |                                                  | top
+                    +-- bias --> cta reset sources     +-- CS_P -- in_p -- MP --+           +--> latch --> dout
+                                                       +-- CS_N -- in_n -- MN --+-- out ----+    (isolated inputs,
+                                      REF -- CREF_P, CREF_N        A: CT_A  B: CT_B  CO     |     StrongARM + SR)
+                                      replica: own clamps, CS', MP', MN', CT', CO' -- outr --+
+    clk, rst_n, pd --> sequencer --> power_down, reset, clamp, precharge, track, init, transfer, strobe, valid
+
+Pins
+----
+
+.. list-table:: Column
    :header-rows: 1
+   :widths: 14 10 20 56
 
-   * - Port
+   * - Pin
      - Direction
      - Level
      - Description
    * - col
      - inout
      - 0.8 to 1.5 V
-     - Column line from the jot source followers, biased by the column sink
+     - Column line from the jot source followers, biased by the column sink (6 uA)
    * - ibias
      - input
      - 1 uA
@@ -39,27 +52,87 @@ Ports
      - Reference step at the transfer, through CREF_P and CREF_N
    * - power_down
      - input
-     - logic
+     - CMOS, vdd
      - High: sink and reset currents off, ibias shunted, A and B parked at vout
    * - reset, clamp, precharge, track, strobe
      - input
-     - logic
+     - CMOS, vdd
      - Phases from the sequencer
    * - dout
      - output
-     - logic
-     - Decision, high for a photoelectron (column step of -1 mV)
+     - CMOS, vdd
+     - Decision, high for a photoelectron (column fall of 1 mV), held by the SR stage until the next strobe
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
      - Shared by all columns
 
-The sequencer's outputs init and transfer do not enter the column. transfer drives the jot transfer gate and the REF step, and init marks the discarded conversion for the readout logic.
+.. list-table:: Sequencer
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 40 MHz, one slot of 25 ns a period
+   * - rst_n
+     - input
+     - Asynchronous reset, low active, released through two flip-flops
+   * - pd
+     - input
+     - Power-down request, through two flip-flops; the sequencer leaves reset powered down
+   * - power_down, reset, clamp, precharge, track, strobe
+     - output
+     - Phases of every column
+   * - transfer
+     - output
+     - Transfer gate of the selected jots and the REF step
+   * - init
+     - output
+     - High for the conversion after the settling slots, whose decision is discarded
+   * - valid
+     - output
+     - High for every conversion whose decision counts
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply vdd
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - Conversion rate
+     -
+     - 2 MS/s
+     -
+   * - Column fall of a photoelectron
+     -
+     - 1 mV
+     -
+   * - Column load (line and 1000 jots)
+     -
+     - 2 pF
+     -
+
+The sign-off corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The sequencer's outputs reach the columns through drivers of 1 kOhm with 1 ns edges in the testbenches.
 
 Conversion
 ----------
 
-A conversion is 20 slots of 25 ns (clk at 40 MHz).
+A conversion is 20 slots of 25 ns.
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +194,14 @@ A conversion is 20 slots of 25 ns (clk at 40 MHz).
      - 0
      - 1
 
-In power-down the sequencer holds power_down, clamp and precharge high and the other phases low. After pd falls it waits two clock edges in its synchroniser, holds reset, clamp, precharge and track high for 28 slots, runs one init conversion, and raises valid for the conversions that follow.
+In power-down the sequencer holds power_down, clamp and precharge high and the other phases low. Three clock edges after pd falls, power_down falls, and reset, clamp, precharge and track stay high for 28 slots. One init conversion follows, and valid rises for the conversions after it. The first valid decision lands 1.7 us after pd falls at ss_cold.
 
 Blocks
 ------
 
 .. list-table::
    :header-rows: 1
+   :widths: 12 88
 
    * - Cell
      - Contents
@@ -139,73 +213,205 @@ Blocks
      - Main and replica CTAs with split gates: CS_P and CS_N (0.5 pF each), CREF_P and CREF_N (10 fF), MP and MN (20/1 um), switched level shifters MPD and MND (1/2 um), CT_A (2.24 pF), CT_B (3.49 pF), CO (20 fF), clamps to vpre_p and vpre_n, out switch to vout, 6 uA and 4 uA switched reset currents from a local bias. Described in the cta design document.
    * - latch
      - StrongARM with inputs isolated at the strobe edge and clock-boosted input gates, a cross-quad input pair of 2/1.5 um halves, and a NAND SR stage. Offset sigma 3.44 mV at tt (30 samples, schematic).
+   * - sequencer
+     - Slot counter and mode register with reset and pd synchronisers, 40 MHz, shared by all columns (rtl/sequencer.sv).
+
+Characteristics
+---------------
+
+Every row of the specification and the project's own rows, with the worst figure over the row's corners. "Extracted core" means the cta and the latch drawn and extracted, with the sink and the track gate from their schematics. The column figures are from ``signoff sim signoff/hatchreadout.toml BENCH --corner tt,ss_cold,ff_hot`` on the commit that carries this table, and CI's ``signoff run`` of the same commit gives the same figures. The threshold spread is from 30 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
-
-   * - Drawn cell
-     - Area
-   * - cta
-     - 51,605 um2
-   * - latch
-     - 392 um2
-
-Results
--------
-
-Runs of ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER``, with the cta and the latch drawn and extracted. The limits are the specification's. A figure at a corner that the specification does not name is printed for reference.
-
-.. list-table::
-   :header-rows: 1
+   :widths: 30 12 12 10 14 22
 
    * - Row
      - Limit
+     - Worst
+     - Corner
+     - From
+     - Status
+   * - Correct decisions, 0 mV and 1 mV steps, 2 MS/s
+     - 100 %
+     - 100 %
+     - all
+     - extracted core
+     - met
+   * - Decision threshold at the column
+     - 0.3 to 0.7 mV
+     - 0.594 mV
+     - ff_hot
+     - extracted core
+     - met (0.565 mV at tt, 0.445 mV at ss_cold)
+   * - Threshold mismatch sigma
+     - 0.3 mV
+     - 0.75 mV
+     - ss_cold
+     - extracted core
+     - missed (0.59 mV at tt), pending
+   * - Input-referred noise (estimate)
+     - 0.12 mV
+     - 0.117 mV
+     - ff_hot
+     - extracted core
+     - met (0.101 mV at tt, 0.088 mV at ss_cold)
+   * - Active power per column, sink included
+     - 20 uW
+     - 19.08 uW
+     - tt
+     - extracted core
+     - met
+   * - Power-down current per column
+     - 50 nA
+     - 4.8 nA
+     - ff_hot
+     - extracted core
+     - met
+   * - Wake-up from pd release to the first correct decision
+     - 2 us
+     - 1.70 us
+     - ss_cold
+     - extracted core
+     - met
+   * - Model threshold against the transistors'
+     - 0.1 mV
+     - 0.049 mV
+     - tt
+     - model and extracted core
+     - met
+   * - Sequencer testbench and reset test, failures
+     - 0
+     - 0
+     - none
+     - RTL
+     - met
+   * - Sequencer worst slack, slow and fast, 5 % derate
+     - 0 ns or more
+     - FLOW_SLACK
+     - FLOW_SLACK_CORNER
+     - routed layout
+     - met
+   * - Sequencer routing, antenna and electrical violations
+     - 0
+     - FLOW_VIOLATIONS
+     - none
+     - routed layout
+     - met
+   * - Threshold mismatch sigma (stretch)
+     - 0.2 mV
+     - 0.75 mV
+     - ss_cold
+     - extracted core
+     - printed only
+   * - Model bit error rate, median column, 0.15 mV read noise (stretch)
+     - 1 %
+     - 0.295 %
+     - tt
+     - model
+     - printed only
+   * - Threshold difference between two jots (project row)
+     - 0.04 mV
+     - 0.069 mV
+     - ss_cold
+     - extracted core
+     - missed (0.0002 mV at tt, 0.041 mV at ff_hot), pending
+   * - Model threshold inside the threshold window (project row)
+     - 0.3 to 0.7 mV
+     - 0.516 mV
+     - tt
+     - model
+     - met
+
+The two missed rows have five and three recorded attempts in the design failure notes "Threshold mismatch above its limit" and "Column settling after a change of jot". The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise.
+
+Supply current
+--------------
+
+From the column testbench (16 conversions) with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Correct decisions
-     - 100 %
-     - 100 %
-     - 100 %
-     - 100 %
-   * - Decision threshold
-     - 0.3 to 0.7 mV
-     - 0.565 mV
-     - 0.445 mV
-     - 0.594 mV
-   * - Threshold mismatch sigma, 30 samples
-     - 0.3 mV
-     - 0.59 mV
-     - 0.75 mV
-     - specified at tt and ss_cold
-   * - Input-referred noise (estimate)
-     - 0.12 mV
-     - 0.101 mV
-     - 0.088 mV
-     - 0.117 mV
-   * - Active power
-     - 20 uW
+   * - Power per column
      - 19.08 uW
-     - 16.60 uW (reference)
-     - 21.92 uW (reference)
-   * - Power-down current
-     - 50 nA
-     - specified at ff_hot
-     - specified at ff_hot
-     - 4.8 nA
-   * - Wake-up to the first correct decision
-     - 2 us
-     - specified at ss_cold
-     - 1.70 us
-     - specified at ss_cold
-   * - Threshold difference between jots (project row)
-     - 0.04 mV
-     - 0.0002 mV
-     - 0.069 mV
-     - 0.041 mV
+     - 16.60 uW
+     - 21.92 uW
+   * - Peak precharge current from vdd
+     - 30.2 uA
+     - 32.8 uA
+     - 59.6 uA
+   * - Gain, out - outr per column fall
+     - 16.6
+     - 17.6
+     - 14.1
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise and is printed beside the estimate.
+The specification bounds power at tt only. At tt the 19.08 uW splits into 10.7 uW for the sink current through the jot follower, 6.4 uW from vdd, 1.8 uW for ibias and 0.1 uW from the three level sources. The peak precharge current is the vdd current averaged over 5 ns, its highest value in slots 0 to 9 of each conversion, when the reset sources switch on and the out switches close.
 
-At tt the 19.08 uW splits into 10.7 uW for the sink current through the jot follower, 6.4 uW from vdd, 1.8 uW for ibias and 0.1 uW from the three level sources.
+Area
+----
 
-The column plot (column_tt.png beside this document) shows col, A and B, out - outr and dout over the 16 conversions of the column testbench at tt. It is drawn by ``python3 -m hatchreadout.plot`` from that run's column.dat.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Size
+   * - cta (main and replica, with the capacitor array), drawn
+     - 51,605 um2
+     - 257.9 um x 200.1 um
+   * - latch, drawn
+     - 392 um2
+     - 23.2 um x 16.9 um
+   * - sink and sampler, not drawn
+     - about 3,000 um2, estimated
+     -
+   * - column
+     - about 55,000 um2
+     -
+   * - sequencer, routed, shared by all columns
+     - SEQ_AREA
+     - SEQ_SIZE
+
+The sink and the sampler are not drawn. Their estimate is 3,542 um of 0.35 um res_high_po at a 0.75 um pitch (2,660 um2) and the devices' diffusion, so the column's area is an estimate too.
+
+Plots
+-----
+
+Each plot is made by a committed script from the run that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Plot
+     - Run
+     - Script
+   * - transfer.png, out - outr at the strobe against the column fall at the three corners
+     - ``signoff sim signoff/plots/plots.toml transfer --corner tt,ss_cold,ff_hot``, extracted core
+     - ``python3 -m hatchreadout.plot transfer``
+   * - threshold.png, threshold over mismatch
+     - ``signoff sim signoff/hatchreadout.toml threshold --corner tt,ss_cold --samples 30``, extracted core
+     - ``python3 -m hatchreadout.plot threshold``
+   * - wakeup.png, wake-up from power-down at ss_cold
+     - ``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``, extracted core
+     - ``python3 -m hatchreadout.plot wakeup``
+   * - model_ber.png, bit error rate against read noise and threshold spread
+     - ``make model-records``, model fed by the extracted core
+     - ``python3 -m hatchreadout.records``
+   * - cta_layout.png, latch_layout.png
+     - ``make layout``
+     - ``make layout-plots`` (layout/plot.py)
+   * - column_tt.png, col, A and B, out - outr and dout over 16 conversions at tt
+     - ``signoff sim signoff/hatchreadout.toml column --corner tt``
+     - ``python3 -m hatchreadout.plot column``
+
+``make datasheet-plots`` runs the first three and redraws them. Between column falls of -0.5 and 1.5 mV, out - outr lies within 0.4 mV of its fitted line at tt and ff_hot and within 1.1 mV at ss_cold, and the circles mark the conversions that decided 1. The wake-up plot shows the sink's bias settling within 1 us of the release, the init conversion, and valid decisions from 1.7 us.
+
+Model
+-----
+
+The error and noise model (design document "Error and noise model") predicts the threshold from the REF step, CREF/CS and the out-referred offsets over the gain, and the bit error rate from the threshold and the noise. At tt it places the threshold at 0.516 mV against the transistors' 0.565 mV, and gives an error rate of 0.295 % for a column at its median threshold with 0.15 mV rms read noise. An array of untrimmed columns errs far more often, because of the spread of thresholds: 7.7 % at the specification's 0.3 mV sigma, and about 21 % at the 0.59 mV measured at tt.

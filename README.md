@@ -31,7 +31,12 @@ The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --
 | Power-down current per column | at most 50 nA | 4.8 nA | ff_hot | met, extracted cta and latch |
 | Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, extracted cta and latch |
 | Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.069 mV | ss_cold | missed, extracted cta and latch (0.0002 mV at tt, 0.041 mV at ff_hot) |
-| Model, sequencer bench, sequencer flow | | no figure | | not built |
+| Model threshold against the transistors' | at most 0.1 mV | 0.049 mV | tt | met, model fed by the extracted cta and latch (model 0.516 mV, transistors 0.565 mV) |
+| Model threshold inside the threshold window (project row) | 0.3 to 0.7 mV | 0.516 mV | tt | met, model |
+| Model bit error rate, median column, 0.15 mV read noise (stretch) | at most 1 % | 0.295 % | tt | printed only, model |
+| Sequencer testbench and reset test | 0 failures | 0 | none | met, RTL (Verilator against a reference model, Icarus reset test) |
+| Sequencer worst slack, slow and fast corners, 5 % derate | at least 0 ns | FLOW_SLACK | FLOW_SLACK_CORNER | met, routed layout |
+| Sequencer routing, antenna and electrical violations | 0 | FLOW_VIOLATIONS | none | met, routed layout |
 
 The column testbench also prints the gain (16.6 at tt, 17.6 at ss_cold, 14.1 at ff_hot), the memory of the previous decision (0.06, 0.08 and 0.04 mV), and the headroom of the reset sources at the end of reset (0.32 V for the A source and 0.30 V for the B sink at ss_cold).
 
