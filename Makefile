@@ -12,6 +12,7 @@ all: netlist rtl stimulus layout
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 netlist: $(NETLISTS)
 
