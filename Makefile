@@ -13,6 +13,7 @@ all: netlist rtl stimulus layout
 include rtl/rtl.mk
 include rtl/sequencer_bench.mk
 include layout/layout.mk
+include flow/flow.mk
 
 netlist: $(NETLISTS)
 
