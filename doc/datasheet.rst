@@ -287,13 +287,13 @@ Every row of the specification and the project's own rows, with the worst figure
      - met
    * - Sequencer worst slack, slow and fast, 5 % derate
      - 0 ns or more
-     - FLOW_SLACK
-     - FLOW_SLACK_CORNER
+     - 0.116 ns
+     - fast
      - routed layout
      - met
    * - Sequencer routing, antenna and electrical violations
      - 0
-     - FLOW_VIOLATIONS
+     - 0
      - none
      - routed layout
      - met
@@ -373,8 +373,8 @@ Area
      - about 55,000 um2
      -
    * - sequencer, routed, shared by all columns
-     - SEQ_AREA
-     - SEQ_SIZE
+     - 3,600 um2 (core 2,432 um2, 98 cells)
+     - 60 um x 60 um
 
 The sink and the sampler are not drawn. Their estimate is 3,542 um of 0.35 um res_high_po at a 0.75 um pitch (2,660 um2) and the devices' diffusion, so the column's area is an estimate too.
 

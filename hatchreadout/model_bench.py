@@ -123,45 +123,14 @@ def simulate(folder):
 
 def coupling(netlist, subcircuit, node, other, corner):
     """Capacitance between two nodes of a subcircuit: its MIM capacitors and any extracted wiring."""
-    area, growth = noise.MIM[corner]
-    total, inside = 0.0, False
-    pair = {node, other}
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == subcircuit
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and "sky130_fd_pr__cap_mim_m3_1" in words and set(words[1:3]) == pair:
-            values = {key.lower(): value for key, value in re.findall(r"(\w+)=([\d.eE+-]+)", line)}
-            width, length = float(values["w"]), float(values["l"])
-            total += area * (width + growth) * (length + growth) * float(values.get("m", 1))
-        elif inside and words[0][0].lower() == "c" and len(words) >= 4 and set(words[1:3]) == pair:
-            total += float(words[3])
-    return total
+    return sum(value for first, second, value, _ in noise.capacitors(netlist, subcircuit, corner)
+               if {first, second} == {node, other})
 
 
 def node_load(netlist, subcircuit, node, corner):
     """Every capacitance from one node of a subcircuit, MIM and extracted wiring."""
-    area, growth = noise.MIM[corner]
-    total, inside = 0.0, False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == subcircuit
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and "sky130_fd_pr__cap_mim_m3_1" in words and node in words[1:3]:
-            values = {key.lower(): value for key, value in re.findall(r"(\w+)=([\d.eE+-]+)", line)}
-            width, length = float(values["w"]), float(values["l"])
-            total += area * (width + growth) * (length + growth) * float(values.get("m", 1))
-        elif inside and words[0][0].lower() == "c" and len(words) >= 4 and node in words[1:3]:
-            total += float(words[3])
-    return total
+    return sum(value for first, second, value, _ in noise.capacitors(netlist, subcircuit, corner)
+               if node in (first, second))
 
 
 def output_transfer(folder, vdd):

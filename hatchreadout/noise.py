@@ -20,10 +20,10 @@ PARTS = re.compile(r"\.(id|1overf|ig[bds]|rb[a-z]{2}|r[dgs])$|_(1overf|thermal)$
 MIM = {"typ": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 
 
-def mim_capacitance(netlist, subcircuit, node, corner="typ"):
-    """Sum of the cap_mim_m3_1 capacitance on one node of one subcircuit."""
+def capacitors(netlist, subcircuit, corner="typ"):
+    """Each capacitor of one subcircuit as (node, node, farads, mim), MIM and extracted wiring."""
     area, growth = MIM[corner]
-    total, inside = 0.0, False
+    inside = False
     for line in netlist.splitlines():
         words = line.split()
         if not words:
@@ -32,10 +32,18 @@ def mim_capacitance(netlist, subcircuit, node, corner="typ"):
             inside = words[1].lower() == subcircuit
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and "sky130_fd_pr__cap_mim_m3_1" in words and node in words[1:3]:
+        elif inside and "sky130_fd_pr__cap_mim_m3_1" in words:
             values = {key.lower(): value for key, value in re.findall(r"(\w+)=([\d.eE+-]+)", line)}
             width, length = float(values["w"]), float(values["l"])
-            total += area * (width + growth) * (length + growth) * float(values.get("m", 1))
+            yield words[1], words[2], area * (width + growth) * (length + growth) * float(values.get("m", 1)), True
+        elif inside and words[0][0].lower() == "c" and len(words) >= 4:
+            yield words[1], words[2], float(words[3]), False
+
+
+def mim_capacitance(netlist, subcircuit, node, corner="typ"):
+    """Sum of the cap_mim_m3_1 capacitance on one node of one subcircuit."""
+    total = sum(value for first, second, value, mim in capacitors(netlist, subcircuit, corner)
+                if mim and node in (first, second))
     if not total:
         raise MeasurementError(f"no capacitor on {subcircuit}.{node}")
     return total

@@ -149,20 +149,21 @@ def threshold_bench():
     return lines + [f"bstep_{jot} step_{jot} 0 v = {GATE_STEP} * {step_mv}" for jot in "ab"]
 
 
-def noise_bench():
+def pattern_bench(steps):
+    """An init conversion, then one conversion for each step, with the column never powered down."""
     first = first_conversion(RESET_RELEASE)
-    bits = (0,) + NOISE_BITS
-    starts = [first + index * CONVERSION for index in range(len(bits))]
+    steps = (0,) + tuple(steps)
+    starts = [first + index * CONVERSION for index in range(len(steps))]
     stop = starts[-1] + CONVERSION + 2 * SLOT
-    return clock_lines(stop) + ["vpd pd 0 0"] + jot_lines(starts, bits)
+    return clock_lines(stop) + ["vpd pd 0 0"] + jot_lines(starts, steps)
+
+
+def noise_bench():
+    return pattern_bench(NOISE_BITS)
 
 
 def transfer_bench():
-    first = first_conversion(RESET_RELEASE)
-    falls = (0,) + TRANSFER_FALLS
-    starts = [first + index * CONVERSION for index in range(len(falls))]
-    stop = starts[-1] + CONVERSION + 2 * SLOT
-    return clock_lines(stop) + ["vpd pd 0 0"] + jot_lines(starts, falls)
+    return pattern_bench(TRANSFER_FALLS)
 
 
 def powerdown_bench():

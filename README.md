@@ -35,8 +35,8 @@ The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --
 | Model threshold inside the threshold window (project row) | 0.3 to 0.7 mV | 0.516 mV | tt | met, model |
 | Model bit error rate, median column, 0.15 mV read noise (stretch) | at most 1 % | 0.295 % | tt | printed only, model |
 | Sequencer testbench and reset test | 0 failures | 0 | none | met, RTL (Verilator against a reference model, Icarus reset test) |
-| Sequencer worst slack, slow and fast corners, 5 % derate | at least 0 ns | FLOW_SLACK | FLOW_SLACK_CORNER | met, routed layout |
-| Sequencer routing, antenna and electrical violations | 0 | FLOW_VIOLATIONS | none | met, routed layout |
+| Sequencer worst slack, slow and fast corners, 5 % derate | at least 0 ns | 0.116 ns | fast | met, routed layout |
+| Sequencer routing, antenna and electrical violations | 0 | 0 | none | met, routed layout |
 
 The column testbench also prints the gain (16.6 at tt, 17.6 at ss_cold, 14.1 at ff_hot), the memory of the previous decision (0.06, 0.08 and 0.04 mV), and the headroom of the reset sources at the end of reset (0.32 V for the A source and 0.30 V for the B sink at ss_cold).
 
@@ -46,12 +46,15 @@ The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-
 |---|---|
 | cta (main and replica, with the capacitor array) | 51,605 um2 (257.9 um x 200.1 um) |
 | latch | 392 um2 (23.2 um x 16.9 um) |
+| sequencer, routed on sky130hd, shared by all columns | 3,600 um2 (60 um x 60 um, 98 cells) |
 
-Rows not yet met, and parts of the specification not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The datasheet (doc/datasheet.rst) is the reference manual, with the pins, operating conditions, every row, the supply current, the peak precharge current, the areas and the plots. The error and noise model is described in the design document "Error and noise model".
+
+Every part of the specification is built. The two rows still missed, threshold_sigma and the project's jot_change, are listed with their best figures in signoff/pending, which CI prints, and their attempts are in the design failure notes "Threshold mismatch above its limit" and "Column settling after a change of jot".
 
 ## Set-up and tests
 
-The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -59,6 +62,10 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Net
 | `make column` | Runs the column testbench at tt |
 | `make layout-plots` | Redraws doc/cta_layout.png and doc/latch_layout.png from the GDS with the klayout module of `$PYTHON_EXE` (not part of CI) |
 | `make crossings` | Runs the column and settling testbenches at the crossings of the supply, temperature and passive ranges (signoff/crossings, not part of CI) |
+| `make sequencer-bench` | Runs the sequencer's Verilator testbench against its reference model and the Icarus reset test in build/sequencer_bench |
+| `make flow` | Takes the sequencer through the OpenROAD flow on sky130hd into build/flow and prints its slack and violations |
+| `make model-records` | Runs the model testbench at the three corners and prints the bit error rate against read noise and threshold spread, with doc/model_ber.png (not part of CI) |
+| `make datasheet-plots` | Runs the transfer curve (signoff/plots), 30 threshold samples at tt and ss_cold and the wake-up at ss_cold, and redraws doc/transfer.png, doc/threshold.png and doc/wakeup.png (not part of CI) |
 | `make test` | Builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI: bench/block/cta_shares.py (threshold share of every device, `python3 bench/block/cta_shares.py tt`), the latch's offset script, and the latch decks, which run through `signoff sim signoff/latch.toml latch_decide --corner tt`. Decks that include spice/sequencer.spice name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first. On this 8-core machine `.ci/run` on a fresh clone with an empty HOME took 11 minutes of wall time, 659 s of it in `make test` and most of that in the 60 mismatch samples of the threshold testbench, which now simulate the extracted cta and latch.
@@ -70,9 +77,10 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Net
 | xschem/ | Leaf cells sink, sampler and latch (.sch, .sym) |
 | spice/ | cta.spice (the cta cell), column.spice over the cells, and testbench models: jot followers, column line, sources, sequencer and search wrappers |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
+| flow/ | OpenROAD flow configuration, SDC, and the flow and timing scripts of the sequencer |
 | layout/ | Magic Tcl scripts of the cta and the latch, the twin check of the extracted cta, and the layout plotter |
-| bench/ | Testbench decks, the bench-only threshold search, and block testbenches under bench/block |
-| hatchreadout/ | Measurement scripts and stimulus generator (Python) |
-| signoff/ | hatchreadout.toml, the locked limits copy, cta.toml, latch.toml, the crossing configuration, pending |
+| bench/ | Testbench decks, the bench-only threshold search, the sequencer's testbench under bench/sequencer, and block testbenches under bench/block |
+| hatchreadout/ | Measurement scripts, stimulus generator, the error and noise model with its testbench, and the plot scripts (Python) |
+| signoff/ | hatchreadout.toml, the locked limits copy, cta.toml, latch.toml, the crossing and plot configurations, pending |
 | tests/ | pytest, with synthetic waveform cases in tests/cases and planted faults in tests/faults |
-| doc/ | Datasheet, cta design, design review, design failure notes and layout plots |
+| doc/ | Datasheet, cta design, model, design review, crossings, design failure notes and plots |
