@@ -37,7 +37,7 @@ Run               Deck                                                   Figures
 ================  =====================================================  ===========================================
 noise             the noise testbench                                    noise terms
 idle              the noise testbench with the REF step set to 0         G and V_out, from 0 mV and 1 mV steps
-latch             the extracted latch, inputs at the out level, each on  V_latch, by bisection to 1 uV
+latch             the extracted latch, inputs at the out level, each on  V_latch, by bisection to 1.2 uV
                   the cta's load on ``out`` behind 1 MOhm
 search            the threshold testbench                                the transistors' threshold
 ================  =====================================================  ===========================================

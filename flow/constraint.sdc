@@ -12,8 +12,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $control_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 
 # The phases reach the column's switch drivers through about 200 um of wire and a few gates
-# (50 fF). Their edges must land within the first 5 ns of a slot, and the column holds no phase
-# against the next edge.
+# (50 fF), which take up to 5 ns of the period. The column holds no phase against the next edge.
 set_output_delay -clock clk -max 5.0 $phases
 set_output_delay -clock clk -min 0.0 $phases
 set_load 0.05 $phases

@@ -135,8 +135,7 @@ def node_load(netlist, subcircuit, node, corner):
 
 def output_transfer(folder, vdd):
     """Gain and out - outr at zero column step, from a run with the REF step removed."""
-    waves = read(folder / "noise_transient.dat", ("strobe", "transfer", "precharge", "reset", "valid", "dout",
-                                                  "col", "out", "outr"))
+    waves = read(folder / "noise_transient.dat", TRANSIENT_SIGNALS)
     found = conv.valid(conv.find(waves, vdd))
     if len(found) < 4:
         raise MeasurementError(f"{len(found)} valid conversions in the idle run, 4 needed")
