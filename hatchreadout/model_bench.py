@@ -49,7 +49,6 @@ def compose(bench, folder, header, netlist, testbench=None):
 
     body = body.replace("$ROOT", str(ROOT))
     (folder / "run.sp").write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", body]) + "\n")
-    (folder / "cells.spice").write_text(Path(netlist).read_text())
     return folder
 
 
@@ -177,6 +176,8 @@ def measure(folder, header, netlist_path, vdd, corner):
     if not found:
         raise MeasurementError("the latch run printed no offset")
 
+    # the noise estimate reads the cta's capacitors from its own run folder, as under signoff
+    (runs["noise"] / "cells.spice").write_text(netlist)
     noise_figures = dict(noise.measure(runs["noise"], vdd))
     transistors = dict(threshold.measure(runs["search"] / "threshold.dat", vdd))["threshold_mv"]
 

@@ -15,7 +15,7 @@ import numpy as np
 
 from . import conversions as conv
 from .transfer import curve
-from .waveforms import MeasurementError, read
+from .waveforms import MeasurementError, crossings, read
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 THRESHOLD = re.compile(r"^threshold_mv = (\S+)$", re.M)
@@ -103,10 +103,10 @@ def wakeup(run, png, corner="ss_cold"):
     path = Path(run) / "spec/wakeup" / corner / "wakeup.dat"
     waves = read(path, ("pd", "valid", "dout", "col", "out", "outr", "bias", "strobe", "transfer", "precharge",
                         "reset"))
-    falling = np.flatnonzero((waves["pd"][:-1] > vdd / 2) & (waves["pd"][1:] <= vdd / 2))
+    falling = crossings(waves.time, waves["pd"], vdd / 2, rising=False)
     if not len(falling):
         raise MeasurementError("pd never falls")
-    release = waves.time[falling[-1]]
+    release = falling[-1]
     window = (waves.time > release - 0.3e-6) & (waves.time < release + 4.5e-6)
     time = (waves.time[window] - release) * 1e6
     figure, axes = plt.subplots(4, 1, figsize=(7, 5.5), sharex=True)
