@@ -86,7 +86,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Figures printed as magnitudes hide a negative slack and fold negative thresholds, narrowing their spread.
      - Risks flow_slack and threshold_sigma
      - threshold_mv is signed, and the search runs from a column rise of 2.06 mV to a fall of 3.05 mV (F3). Only currents, power and errors are magnitudes. The flow must print worst_slack_ns with its sign.
-     - pytest: a threshold at -0.2 mV reads -0.2 mV. The flow is not built yet.
+     - pytest: a threshold at -0.2 mV reads -0.2 mV, and a fast-corner hold slack of -0.0312 ns stays -0.0312 ns as the flow's worst slack (tests/test_flow.py). The flow testbench in CI prints worst_slack_ns = 0.1157 with its sign.
    * - S4
      - Parking A at VDD and B at VSS in power-down turns MP and MN on from rail to rail.
      - Blocks powerdown_current
