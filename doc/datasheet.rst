@@ -372,7 +372,7 @@ Area
    * - column
      - about 55,000 um2
      -
-   * - sequencer, routed, shared by all columns
+   * - sequencer, routed by the flow testbench (flow/run.py), shared by all columns
      - 3,600 um2 (core 2,432 um2, 98 cells)
      - 60 um x 60 um
 

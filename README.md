@@ -46,7 +46,7 @@ The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-
 |---|---|
 | cta (main and replica, with the capacitor array) | 51,605 um2 (257.9 um x 200.1 um) |
 | latch | 392 um2 (23.2 um x 16.9 um) |
-| sequencer, routed on sky130hd, shared by all columns | 3,600 um2 (60 um x 60 um, 98 cells) |
+| sequencer, routed on sky130hd by the flow testbench, shared by all columns | 3,600 um2 (60 um x 60 um, 98 cells) |
 
 The datasheet (doc/datasheet.rst) is the reference manual, with the pins, operating conditions, every row, the supply current, the peak precharge current, the areas and the plots. The error and noise model is described in the design document "Error and noise model".
 
