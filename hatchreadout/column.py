@@ -1,15 +1,23 @@
+import os
 import sys
 
 import numpy as np
 
 from . import conversions as conv
 from .benchio import run
+from .noise import MIM, node_load
 from .stimulus import COLUMN_BITS
 from .waveforms import MeasurementError, read
 
 PHASES = ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col")
 SUPPLIES = ("vdd", "vpre_p", "vpre_n", "vout", "ref", "vbias")
 PROBES = ("a", "b", "ar", "br", "out", "outr")
+METERS = ("i_vdd", "i_jot", "i_vss", "i_vpre_p", "i_vpre_n")
+# probe and cta net of each reset node, and the sign of its travel during reset
+RESET_NODES = {"a": ("a", 1), "ar": ("a_replica", 1), "b": ("b", -1), "br": ("b_replica", -1)}
+# the last 5 ns of reset, and slots 4 and 5, where every reset source is off and no phase moves
+RESET_WINDOW = (-7e-9, -2e-9)
+IDLE_WINDOW = (20e-9, 45e-9)
 
 
 def supply_power(waves, start, stop, vdd):
@@ -34,8 +42,58 @@ def peak_precharge(waves, conversions):
     return peak
 
 
-def measure(path, vdd, intended=COLUMN_BITS):
-    waves = read(path, PHASES + PROBES + ("i_vdd", "i_jot") + tuple(f"p_{name}" for name in SUPPLIES))
+def reset_end(waves, conversions, netlist, corner):
+    """Each reset source's current, the level shifters' shares of it, and the shortfall of the current
+    into each node against its source (CT dV/dt over the source current), at the end of reset.
+
+    The A sources of main and replica are read together from the step of the vdd current when reset
+    ends, and the B sinks from that of the vss current, so each is their mean. CT_A and CT_B have
+    their bottom plates on vss, so their displacement current is taken out of the vss step."""
+    def window(edges, conversion):
+        return [conversion.reset_end + edge for edge in edges]
+
+    def step(name, conversion):
+        return waves.mean(name, *window(RESET_WINDOW, conversion)) - waves.mean(name, *window(IDLE_WINDOW, conversion))
+
+    def slope(name, conversion, edges=RESET_WINDOW):
+        grid = np.linspace(*window(edges, conversion), 11)
+        return np.polyfit(grid, np.interp(grid, waves.time, waves[name]), 1)[0]
+
+    capacitance = {probe: node_load(netlist, "cta", net, corner) for probe, (net, _) in RESET_NODES.items()}
+    missing = [RESET_NODES[probe][0] for probe, value in capacitance.items() if not value]
+    if missing:
+        raise MeasurementError(f"no capacitance on cta.{', cta.'.join(missing)}")
+
+    def displacement(conversion):
+        return sum(capacitance[probe] * (slope(probe, conversion) - slope(probe, conversion, IDLE_WINDOW))
+                   for probe in RESET_NODES)
+
+    source = np.mean([abs(step("i_vdd", conversion)) / 2 for conversion in conversions])
+    sink = np.mean([abs(step("i_vss", conversion) - displacement(conversion)) / 2 for conversion in conversions])
+    if min(source, sink) < 1e-8:
+        raise MeasurementError(f"no reset current: {1e6 * source:.3f} uA into A, {1e6 * sink:.3f} uA out of B")
+
+    def level_shifter(meter, probes, conversion):
+        # the clamp level also carries the gate displacement of MP, MPD (or MN, MND) as A (or B) moves;
+        # slots 4 and 5 give its ratio to the node slope, with the level shifters switched out
+        moving = [np.mean([slope(probe, conversion, edges) for probe in probes]) for edges in (RESET_WINDOW, IDLE_WINDOW)]
+        reset, idle = (waves.mean(meter, *window(edges, conversion)) for edges in (RESET_WINDOW, IDLE_WINDOW))
+        return abs(reset - idle * moving[0] / moving[1])
+
+    lines = [("a_source_ua", 1e6 * source), ("b_sink_ua", 1e6 * sink),
+             ("mpd_share_pct", 100 * np.mean([level_shifter("i_vpre_p", ("a", "ar"), c) for c in conversions]) / (2 * source)),
+             ("mnd_share_pct", 100 * np.mean([level_shifter("i_vpre_n", ("b", "br"), c) for c in conversions]) / (2 * sink))]
+    shortfall = {}
+    for probe, (net, sign) in RESET_NODES.items():
+        current = source if net.startswith("a") else sink
+        shortfall[probe] = 100 * capacitance[probe] * sign * np.mean([slope(probe, c) for c in conversions]) / current
+        lines += [(f"ct_{probe}_pf", 1e12 * capacitance[probe]), (f"reset_end_{probe}_pct", shortfall[probe])]
+    lines.append(("reset_end_pct", max(abs(value) for value in shortfall.values())))
+    return lines
+
+
+def measure(path, vdd, intended=COLUMN_BITS, netlist=None):
+    waves = read(path, PHASES + PROBES + METERS + tuple(f"p_{name}" for name in SUPPLIES))
     found = conv.valid(conv.find(waves, vdd))
     if not conv.both_orders(intended):
         raise MeasurementError("the pattern lacks six steps of each size in both orders")
@@ -74,6 +132,15 @@ def measure(path, vdd, intended=COLUMN_BITS):
                   (f"out_difference_{index:02d}_mv", 1e3 * difference)]
     # what the reset sources keep at the end of reset, switch included (design review G1)
     lines += [("a_source_headroom_v", vdd - max(a_reset)), ("b_sink_headroom_v", min(b_reset))]
+
+    # signoff leaves the cells' netlist in the run folder; the reset reads CT_A and CT_B from it
+    netlist = netlist or path.parent / "cells.spice"
+    if not netlist.is_file():
+        raise MeasurementError(f"missing {netlist}")
+    corner = os.environ.get("SIGNOFF_CAP", "typ")
+    if corner not in MIM:
+        raise MeasurementError(f"unknown capacitor corner {corner}")
+    lines += reset_end(waves, found, netlist.read_text(), corner)
     spread = 0.0
     for index in (0, 1, len(found) - 1):
         same = [difference for difference, bit in zip(differences, intended) if bit == intended[index]]

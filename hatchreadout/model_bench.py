@@ -12,6 +12,7 @@ from pathlib import Path
 from . import conversions as conv
 from . import model
 from . import noise
+from .noise import node_load
 from . import threshold
 from .waveforms import MeasurementError, read
 
@@ -124,12 +125,6 @@ def coupling(netlist, subcircuit, node, other, corner):
     """Capacitance between two nodes of a subcircuit: its MIM capacitors and any extracted wiring."""
     return sum(value for first, second, value, _ in noise.capacitors(netlist, subcircuit, corner)
                if {first, second} == {node, other})
-
-
-def node_load(netlist, subcircuit, node, corner):
-    """Every capacitance from one node of a subcircuit, MIM and extracted wiring."""
-    return sum(value for first, second, value, _ in noise.capacitors(netlist, subcircuit, corner)
-               if node in (first, second))
 
 
 def output_transfer(folder, vdd):

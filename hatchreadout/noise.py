@@ -40,6 +40,12 @@ def capacitors(netlist, subcircuit, corner="typ"):
             yield words[1], words[2], float(words[3]), False
 
 
+def node_load(netlist, subcircuit, node, corner="typ"):
+    """Every capacitance from one node of a subcircuit, MIM and extracted wiring."""
+    return sum(value for first, second, value, _ in capacitors(netlist, subcircuit, corner)
+               if node in (first, second))
+
+
 def mim_capacitance(netlist, subcircuit, node, corner="typ"):
     """Sum of the cap_mim_m3_1 capacitance on one node of one subcircuit."""
     total = sum(value for first, second, value, mim in capacitors(netlist, subcircuit, corner)
@@ -110,6 +116,15 @@ def measure(folder, vdd):
     gain = abs(conv.transfer_gain(differences, found)[0])
     output_capacitance = (ct_a * f_p + ct_b * f_n) / gain
 
+    # charge that a column fall moves onto out through MP and MN, read from A and B between the transfer
+    # and the strobe; the gate nodes follow their sources through Cgs, so it falls short of f times CT
+    def moved(conversion):
+        start, stop = conversion.transfer - conv.EDGE_GUARD, conversion.strobe - conv.EDGE_GUARD
+        return (node_load(netlist, "cta", "a", corner) * (waves.at("a", start) - waves.at("a", stop))
+                - node_load(netlist, "cta", "b", corner) * (waves.at("b", stop) - waves.at("b", start)))
+
+    signal_charge = np.polyfit(-conv.as_array(found, "step_mv"), [moved(c) for c in found], 1)[0]
+
     terms = {}
     # CTA nodes of main and replica
     terms["cta_nodes"] = np.sqrt(2 * kt * (ct_a * n_ut_p / thermal * f_p + ct_b * n_ut_n / thermal * f_n)) / (
@@ -143,7 +158,8 @@ def measure(folder, vdd):
     lines += [("jot_follower_uv", 1e6 * sampled("xnoise_jot")),
               ("f_p", f_p), ("f_n", f_n), ("n_p", n_ut_p / thermal), ("n_n", n_ut_n / thermal),
               ("t0_p_ns", 1e9 * t0_p), ("t0_n_ns", 1e9 * t0_n), ("transfer_current_na", 1e9 * current_p),
-              ("gain", gain), ("output_capacitance_ff", 1e15 * output_capacitance)]
+              ("gain", gain), ("output_capacitance_ff", 1e15 * output_capacitance),
+              ("signal_charge_fc_per_mv", 1e15 * signal_charge)]
     return lines
 
 

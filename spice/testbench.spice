@@ -23,4 +23,5 @@ xline col far column_line
 xjot_a far gate_a select_b_a vjot 0 jot
 xjot_b far gate_b select_b_b vjot 0 jot
 
-xcolumn col ibias vpre_p vpre_n vout ref power_down reset clamp precharge track strobe dout vdd 0 column
+xcolumn col ibias vpre_p vpre_n vout ref power_down reset clamp precharge track strobe dout vdd vss column
+vmeter_vss vss 0 0

@@ -67,6 +67,27 @@ def test_column_power_adds_sink_current():
     assert values["power_uw"] == pytest.approx(16.2)
 
 
+@pytest.mark.parametrize("case, worst", [("column_correct.dat", "ar"), ("column_reset_main_slower.dat", "a")])
+def test_column_reset_end(case, worst):
+    values = figures(column, case)
+    assert values["a_source_ua"] == pytest.approx(5.0)
+    assert values["b_sink_ua"] == pytest.approx(4.0)
+    assert values["mpd_share_pct"] == pytest.approx(2.5)
+    assert values["mnd_share_pct"] == pytest.approx(2.5)
+    assert values["ct_a_pf"] == pytest.approx(2.1)
+    assert values["ct_b_pf"] == pytest.approx(3.0)
+    assert values[f"reset_end_{worst}_pct"] == pytest.approx(29.4)
+    assert values["reset_end_pct"] == pytest.approx(29.4)
+    slower_b = "br" if worst == "a" else "b"
+    assert values[f"reset_end_{slower_b}_pct"] == pytest.approx(22.5)
+
+
+def test_column_without_cells_netlist_fails(tmp_path):
+    (tmp_path / "column.dat").write_text((CASES / "column_correct.dat").read_text())
+    with pytest.raises(MeasurementError, match="cells.spice"):
+        column.measure(tmp_path / "column.dat", VDD)
+
+
 def test_column_missing_decision_counts_as_wrong():
     with pytest.raises(MeasurementError, match="valid conversions"):
         column.measure(CASES / "column_correct.dat", VDD, intended=column.COLUMN_BITS * 2)

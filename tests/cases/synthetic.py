@@ -20,7 +20,7 @@ def conversion_rows(start, step_mv, decision, previous, valid, col, strobe=True,
     """Rows for one conversion starting at `start`; dout moves to `decision` when strobe rises."""
     rows = []
     state = dict(reset=0, precharge=0, transfer=0, strobe=int(strobe and previous is not None), dout=previous or 0, col=col,
-                 out=0.75)
+                 out=0.75, reset_end=start + 4 * SLOT)
     for slot, reset, precharge, transfer, strobe in PHASE_SLOTS:
         time = start + slot * SLOT
         rows.append((time - EDGE, dict(state)))
@@ -80,21 +80,48 @@ def logic(value):
     return VDD * value
 
 
-def column_signal(name, time, state):
+# slopes of a, ar, b and br in V/s: in the last slots of reset, reaching their levels as reset ends,
+# and in slots 4 to 7, leaving them
+RESET_SLOPES = {"a": 0.5e6, "ar": 0.7e6, "b": -0.3e6, "br": -0.2e6}
+TAIL_SLOPES = {"a": -0.4e6, "ar": -0.4e6, "b": 0.2e6, "br": 0.2e6}
+RESET_LEVELS = {"a": 1.45, "ar": 1.45, "b": 0.25, "br": 0.25}
+# during reset: 5 uA into each A, 4 uA out of each B, 0.25 uA through both MPD and 0.2 uA through both MND
+RESET_CURRENTS = {"i_vdd": -10e-6, "i_vss": 8e-6, "i_vpre_p": -0.25e-6, "i_vpre_n": 0.2e-6}
+# CT_A and CT_B to vss, and the gate capacitance of each side's devices to its clamp level
+NODE_CAPACITANCE = {"a": 2.1e-12, "ar": 2.1e-12, "b": 3e-12, "br": 3e-12}
+GATE_CAPACITANCE = 50e-15
+
+
+def node_slope(name, time, state, slopes):
+    if state["reset"]:
+        return slopes[name]
+    if state["reset_end"] < time < state["reset_end"] + 4 * SLOT:
+        return TAIL_SLOPES[name]
+    return 0.0
+
+
+def column_signal(name, time, state, slopes=RESET_SLOPES):
     if name in ("strobe", "transfer", "precharge", "reset", "valid", "dout"):
         return logic(state[name])
     if name == "col":
         return state["col"]
-    if name in ("a", "ar"):
-        return 1.45
-    if name in ("b", "br"):
-        return 0.25
+    if name in RESET_LEVELS:
+        return RESET_LEVELS[name] + node_slope(name, time, state, slopes) * (time - state["reset_end"]
+                                                                              + EDGE * (1 if state["reset"] else -1))
     if name == "out":
         return state["out"]
     if name == "outr":
         return 0.75
-    if name == "i_vdd":
-        return -5e-6
+    if name in RESET_CURRENTS:
+        moving = {probe: node_slope(probe, time, state, slopes) for probe in RESET_LEVELS}
+        current = RESET_CURRENTS[name] * state["reset"] + (-5e-6 if name == "i_vdd" else 0.0)
+        if name == "i_vss":
+            current += sum(NODE_CAPACITANCE[probe] * moving[probe] for probe in moving)
+        elif name == "i_vpre_p":
+            current -= GATE_CAPACITANCE * (moving["a"] + moving["ar"])
+        elif name == "i_vpre_n":
+            current -= GATE_CAPACITANCE * (moving["b"] + moving["br"])
+        return current
     if name == "i_jot":
         return -4e-6
     if name == "p_vdd":
@@ -103,11 +130,11 @@ def column_signal(name, time, state):
 
 
 COLUMN = ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "a", "b", "ar", "br", "out", "outr",
-          "i_vdd", "i_jot", "p_vdd", "p_vpre_p", "p_vpre_n", "p_vout", "p_ref", "p_vbias")
+          "i_vdd", "i_jot", "i_vss", "i_vpre_p", "i_vpre_n", "p_vdd", "p_vpre_p", "p_vpre_n", "p_vout", "p_ref", "p_vbias")
 COLUMN_BITS = (0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0)
 
 
-def column_case(name, bits, decisions, steps=None, thresholds=(0.5, 0.5), memory=0.0):
+def column_case(name, bits, decisions, steps=None, thresholds=(0.5, 0.5), memory=0.0, slopes=RESET_SLOPES):
     """An init conversion, then the valid ones; steps default to the intended bits.
 
     thresholds are those of the jot of the init conversion and of the other jot.
@@ -115,7 +142,7 @@ def column_case(name, bits, decisions, steps=None, thresholds=(0.5, 0.5), memory
     steps = [1.0 * bit for bit in bits] if steps is None else steps
     rows = build((0,) + tuple(steps), (0,) + tuple(decisions), (0,) + (1,) * len(bits), thresholds=thresholds,
                  memory=memory)
-    write(name, rows, COLUMN, column_signal)
+    write(name, rows, COLUMN, lambda column, time, state: column_signal(column, time, state, slopes))
 
 
 def threshold_case(name, threshold_mv, trials_mv=None):
@@ -174,6 +201,8 @@ def powerdown_case(name, currents_na):
 
 def main():
     column_case("column_correct.dat", COLUMN_BITS, COLUMN_BITS)
+    column_case("column_reset_main_slower.dat", COLUMN_BITS, COLUMN_BITS,
+                slopes={"a": 0.7e6, "ar": 0.5e6, "b": -0.2e6, "br": -0.3e6})
     column_case("column_jots_apart.dat", COLUMN_BITS, COLUMN_BITS, thresholds=(0.4, 0.6))
     column_case("column_memory.dat", COLUMN_BITS, COLUMN_BITS, memory=0.2)
     column_case("column_jots_apart_swapped.dat", COLUMN_BITS, COLUMN_BITS, thresholds=(0.6, 0.4))
