@@ -32,6 +32,7 @@ let b = v(xcolumn.xcta.b)
 let out = v(xcolumn.out)
 let outr = v(xcolumn.outr)
 let clamp_phase = v(clamp)
-wrdata noise_transient.dat strobe transfer reset valid dout col clamp_phase precharge a b out outr
+let top = v(xcolumn.top)
+wrdata noise_transient.dat strobe transfer reset valid dout col top clamp_phase precharge a b out outr
 .endc
 .end

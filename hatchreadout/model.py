@@ -5,7 +5,10 @@ the strobe rises with the column fall by the gain, so the latch decides 1 once
 
     gain * (fall - reference) + output_offset > latch_offset
 
-where reference = vstep * cref / cs is the column fall that the REF step cancels.
+where reference = vstep * cref / cs * window / (window - arrival) is the column fall that the REF step
+cancels. The REF step reaches the gates as the transfer opens, while the column step arrives through the
+follower and the line a mean time `arrival` later, so less of it is transferred in the `window` from the
+transfer to the strobe, and the gain, measured from column steps, carries that loss.
 """
 import math
 
@@ -15,23 +18,27 @@ from scipy.stats import norm
 SIGNAL_MV = 1.0
 READ_NOISE_MV = 0.15
 
-BLOCK_FIGURES = ("reference_step_mv", "cref_ff", "cs_ff", "gain", "output_offset_mv", "latch_offset_mv",
-                 "noise_cta_nodes_uv", "noise_clamp_uv", "noise_sink_uv", "noise_output_uv")
+BLOCK_FIGURES = ("reference_step_mv", "cref_ff", "cs_ff", "column_arrival_ns", "transfer_window_ns", "gain",
+                 "output_offset_mv", "latch_offset_mv", "noise_cta_nodes_uv", "noise_clamp_uv", "noise_sink_uv",
+                 "noise_output_uv")
 
 
 class ModelError(Exception):
     pass
 
 
-def reference_threshold_mv(reference_step_mv, cref, cs):
-    return reference_step_mv * cref / cs
+def reference_threshold_mv(reference_step_mv, cref, cs, arrival_ns=0.0, window_ns=1.0):
+    if not arrival_ns < window_ns:
+        raise ModelError(f"the column step arrives {arrival_ns} ns after the transfer, past its {window_ns} ns window")
+    return reference_step_mv * cref / cs * window_ns / (window_ns - arrival_ns)
 
 
-def threshold_mv(reference_step_mv, cref, cs, gain, output_offset_mv, latch_offset_mv):
+def threshold_mv(reference_step_mv, cref, cs, gain, output_offset_mv, latch_offset_mv, arrival_ns=0.0, window_ns=1.0):
     """Column fall at which the latch turns."""
     if gain <= 0:
         raise ModelError(f"gain {gain} must be positive")
-    return reference_threshold_mv(reference_step_mv, cref, cs) + (latch_offset_mv - output_offset_mv) / gain
+    reference = reference_threshold_mv(reference_step_mv, cref, cs, arrival_ns, window_ns)
+    return reference + (latch_offset_mv - output_offset_mv) / gain
 
 
 def input_noise_mv(terms_uv):
@@ -88,7 +95,7 @@ def figures_from(values):
         if not math.isfinite(value):
             raise ModelError(f"block figure {name} is {value}")
         figures[name] = value
-    for name in ("cref_ff", "cs_ff", "gain"):
+    for name in ("cref_ff", "cs_ff", "gain", "transfer_window_ns"):
         if figures[name] <= 0:
             raise ModelError(f"block figure {name} must be positive, not {figures[name]}")
     return figures
@@ -97,14 +104,15 @@ def figures_from(values):
 def predict(values, read_noise=READ_NOISE_MV):
     """The model's figures from the block figures."""
     figures = figures_from(values)
+    arrival = (figures["column_arrival_ns"], figures["transfer_window_ns"])
     threshold = threshold_mv(figures["reference_step_mv"], figures["cref_ff"], figures["cs_ff"],
-                             figures["gain"], figures["output_offset_mv"], figures["latch_offset_mv"])
+                             figures["gain"], figures["output_offset_mv"], figures["latch_offset_mv"], *arrival)
     noise = input_noise_mv([figures[name] for name in BLOCK_FIGURES if name.startswith("noise_")])
     total = total_noise_mv(read_noise, noise)
     return {
         "model_threshold_mv": threshold,
         "model_reference_mv": reference_threshold_mv(figures["reference_step_mv"], figures["cref_ff"],
-                                                     figures["cs_ff"]),
+                                                     figures["cs_ff"], *arrival),
         "model_noise_mv": noise,
         "model_miss_percent": 100 * miss_probability(threshold, total),
         "model_false_percent": 100 * false_count_probability(threshold, total),

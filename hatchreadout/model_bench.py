@@ -9,6 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from . import conversions as conv
 from . import model
 from . import noise
@@ -19,7 +21,7 @@ from .waveforms import MeasurementError, read
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_SOURCE = re.compile(r"^(xref ref_drive transfer ref_source)\s*$", re.M)
 REFERENCE_STEP = re.compile(r"^\.subckt ref_source .*\bvstep=([\d.eE+-]+)", re.M)
-TRANSIENT_SIGNALS = ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "out", "outr")
+TRANSIENT_SIGNALS = ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "top", "out", "outr")
 LATCH_SPAN_MV = 10.0
 LATCH_STEPS = 14
 
@@ -127,6 +129,24 @@ def coupling(netlist, subcircuit, node, other, corner):
                if {first, second} == {node, other})
 
 
+def column_arrival(waves, conversions):
+    """Mean time after the transfer at which the column step reaches top, and the window from the transfer
+    to the strobe, in ns, over the conversions with a step."""
+    delays, windows = [], []
+    for conversion in conversions:
+        if abs(conversion.step_mv) < 0.5:
+            continue
+        start, stop = conversion.transfer - conv.EDGE_GUARD, conversion.strobe - conv.EDGE_GUARD
+        time = np.linspace(start, stop, 801)
+        level = np.interp(time, waves.time, waves["top"])
+        reached = (level - level[0]) / (level[-1] - level[0])
+        delays.append(np.trapezoid(1 - reached, time) - conv.EDGE_GUARD)
+        windows.append(stop - conversion.transfer)
+    if not delays:
+        raise MeasurementError("no conversion with a column step to time its arrival")
+    return 1e9 * float(np.mean(delays)), 1e9 * float(np.mean(windows))
+
+
 def output_transfer(folder, vdd):
     """Gain and out - outr at zero column step, from a run with the REF step removed."""
     waves = read(folder / "noise_transient.dat", TRANSIENT_SIGNALS)
@@ -140,7 +160,7 @@ def output_transfer(folder, vdd):
     gain, crossing = conv.transfer_gain(differences, found)
     common = sum(waves.at("out", c.strobe - conv.EDGE_GUARD) + waves.at("outr", c.strobe - conv.EDGE_GUARD)
                  for c in found) / (2 * len(found))
-    return gain, -gain * crossing, common
+    return gain, -gain * crossing, common, column_arrival(waves, found)
 
 
 def measure(folder, header, netlist_path, vdd, corner):
@@ -165,7 +185,7 @@ def measure(folder, header, netlist_path, vdd, corner):
     with ThreadPoolExecutor(2) as pool:
         list(pool.map(simulate, runs.values()))
 
-    gain, output_offset, common = output_transfer(runs["idle"], vdd)
+    gain, output_offset, common, (arrival, window) = output_transfer(runs["idle"], vdd)
     latch = latch_deck(folder / "latch", header, netlist_path, vdd, common, load)
     found = re.search(r"^latch_offset_mv = (\S+)$", simulate(latch), re.M)
     if not found:
@@ -180,6 +200,8 @@ def measure(folder, header, netlist_path, vdd, corner):
         "reference_step_mv": 1e3 * float(reference_step.group(1)),
         "cref_ff": 1e15 * cref,
         "cs_ff": 1e15 * cs,
+        "column_arrival_ns": arrival,
+        "transfer_window_ns": window,
         "gain": gain,
         "output_offset_mv": output_offset,
         "latch_offset_mv": found.group(1),

@@ -12,6 +12,8 @@ BLOCKS = {
     "reference_step_mv": 21.0,
     "cref_ff": 10.0,
     "cs_ff": 500.0,
+    "column_arrival_ns": 0.0,
+    "transfer_window_ns": 200.0,
     "gain": 16.0,
     "output_offset_mv": -1.0,
     "latch_offset_mv": 0.2,
@@ -41,6 +43,15 @@ def test_miss_and_false_count_not_swapped():
 def test_threshold_known_answer():
     # 21 mV * 10 / 500 = 0.42 mV, then (0.2 + 1.0) / 16 = 0.075 mV
     assert model.threshold_mv(21.0, 10.0, 500.0, 16.0, -1.0, 0.2) == pytest.approx(0.495, abs=1e-9)
+
+
+def test_later_column_step_raises_reference_term():
+    # 20 ns of a 200 ns window lost: 0.42 mV * 200 / 180 = 0.4667 mV, plus 0.075 mV
+    assert model.threshold_mv(21.0, 10.0, 500.0, 16.0, -1.0, 0.2, 20.0, 200.0) == pytest.approx(0.54167, abs=1e-5)
+    predicted = model.predict(dict(BLOCKS, column_arrival_ns=20.0))
+    assert predicted["model_reference_mv"] == pytest.approx(0.46667, abs=1e-5)
+    with pytest.raises(model.ModelError):
+        model.predict(dict(BLOCKS, column_arrival_ns=200.0))
 
 
 def test_gain_doubled_is_caught():
