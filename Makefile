@@ -1,5 +1,5 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := sink sampler latch
+CELLS := sink sampler latch cta
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 STIMULUS := $(foreach bench,column wakeup settling threshold powerdown noise transfer,build/bench/$(bench)_stimulus.spice)

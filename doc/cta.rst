@@ -1,7 +1,7 @@
 Charge-transfer amplifier
 =========================
 
-The cta cell holds the main CTA, the replica CTA, their coupling and reference capacitors, their clamps and out switches, the switched reset currents and their local bias. It is a hand-written SPICE subcircuit (spice/cta.spice) and is drawn by layout/cta.tcl.
+The cta cell holds the main CTA, the replica CTA, their coupling and reference capacitors, their clamps and out switches, the switched reset currents and their local bias. It is an xschem leaf cell (xschem/cta.sch and xschem/cta.sym), netlisted by ``make`` into build/xschem/cta.spice, and is drawn by layout/cta.tcl.
 
 Circuit
 -------

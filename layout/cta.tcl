@@ -7,7 +7,7 @@ set co_size 3
 set cref_size 2.1
 set comp_size 2.5
 
-# device sizes (w l), from spice/cta.spice
+# device sizes (w l), from xschem/cta.sch
 array set size {
     mp            {20 1}
     mn            {20 1}

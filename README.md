@@ -74,8 +74,8 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Net
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells sink, sampler and latch (.sch, .sym) |
-| spice/ | cta.spice (the cta cell), column.spice over the cells, and testbench models: jot followers, column line, sources, sequencer and search wrappers |
+| xschem/ | Leaf cells sink, sampler, cta and latch (.sch, .sym) |
+| spice/ | column.spice over the cells, and testbench models: jot followers, column line, sources, sequencer and search wrappers |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
 | flow/ | OpenROAD flow configuration, SDC, and the flow and timing scripts of the sequencer |
 | layout/ | Magic Tcl scripts of the cta and the latch, the twin check of the extracted cta, and the layout plotter |
