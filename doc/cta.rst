@@ -25,7 +25,54 @@ The replica is built and timed exactly as the main CTA, with its own clamps onto
 Reset
 -----
 
-During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node (6 uA) and out of each B node (4 uA), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A settles where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B near VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um and take about 2 % of the current, so their own mismatch moves little. At the end of reset MP carries about 90 % of the A-side current, and the first interrogation starts at a known current, whatever the thresholds.
+During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node (6 uA designed) and out of each B node (4 uA designed), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds.
+
+The reset does not finish. The column testbench reads, at the end of reset, each source's current from the step of the vdd current (A side) and of the vss current less the displacement current of CT_A and CT_B (B side) when reset ends, the level shifters' currents from the steps of the VPRE_P and VPRE_N sources less the gate displacement of MP and MN, and the shortfall of the current into each node against its source, CT·dV/dt over the source current (``reset_end_pct``, worst of main and replica). CT is read from the extracted cell, MIM and wiring. Column testbench, cta and latch drawn and extracted, ``signoff sim signoff/hatchreadout.toml column --corner CORNER``:
+
+==========  ==========  ==========  =========  =========  ===========  ===========
+Corner      A source    B sink      MPD share  MND share  A shortfall  B shortfall
+==========  ==========  ==========  =========  =========  ===========  ===========
+tt          4.33 uA     4.47 uA     3.7 %      2.3 %      36.7 %       32.7 %
+ss_cold     3.79 uA     4.20 uA     3.7 %      1.7 %      47.9 %       41.1 %
+ff_hot      4.84 uA     4.75 uA     3.8 %      3.0 %      25.1 %       25.1 %
+==========  ==========  ==========  =========  =========  ===========  ===========
+
+At tt MP therefore carries about 60 % of its source's current when reset ends, MPD 3.7 % and CT_A the rest. The A sources deliver 4.3 uA of their 6 uA, because the pfet copies of L = 1 um lose current at the 0.58 V that A leaves them.
+
+Hand model of the reset
+~~~~~~~~~~~~~~~~~~~~~~~
+
+MP runs in moderate inversion, so its current changes by one e-fold for every s of source voltage, and s is larger than n·UT. In reset the share u = I_MP/I_src of the source current that MP carries grows as du/dt = u(1 - u)/τ with τ = CT·s/I_src. After the reset MP's current decays as I_end·t0/(t + t0) with t0 = CT·s/I_end. Out integrates the tail from the float at slot 8 (t1 = 100 ns after the end of reset) to the strobe (t2 = 325 ns), and that charge moves with the current at the end of reset as
+
+δQ = CT·s·t0·(1/(t1 + t0) - 1/(t2 + t0))·δI_end/I_end.
+
+A reset that stops at a share x passes a change of its source current on to the end current with gain
+
+δI_end/I_end = (1 + (1 - x)·T/τ - (1 - x)/(1 - u0))·δI_src/I_src,
+
+where T = 100 ns is the reset and u0 the share at its start, the tail that the previous conversion left. A finished reset (x = 1) passes it on with gain 1. The source's own current spread is the kit's threshold sigma times its gm/I, which bench/block/reset_model.py reads from a DC sweep of the kit device at its drawn size, drain voltage and measured current. The threshold moves by δQ over the charge that 1 mV at the column moves onto out by the strobe, which the noise testbench reads from A and B between the transfer and the strobe (``signal_charge_fc_per_mv``). The same script takes s and t0 from the noise testbench's fit of the tails in slots 4 to 6 and the rest from the column testbench.
+
+On the schematic at tt (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic --out build/signoff/schematic-column`` and the same for ``noise``, then ``python3 bench/block/reset_model.py tt --schematic``) the model predicts the shares of the two reset sources within 24 % of bench/block/cta_shares.py on the same design:
+
+===================================  =============  =============
+Factor                               A source       B sink
+===================================  =============  =============
+source current                       4.29 uA        4.45 uA
+gm/I of the source, kit DC sweep     17.0 /V        19.8 /V
+current spread per kit sigma         1.44 %         1.18 %
+s (tail fit)                         56.6 mV        32.5 mV
+t0                                   47.4 ns        33.7 ns
+share reached at the end, x          0.628          0.697
+T/τ                                  3.38           3.93
+gain onto the end current            1.86           1.87
+threshold per unit of δI_end/I_end   15.9 mV        11.5 mV
+predicted share                      423 uV         254 uV
+shares script                        342 uV         208 uV
+===================================  =============  =============
+
+A copy of the schematic noise testbench run with 2.535 mV (three kit sigmas) in series with the gate of xsource_a, either sign, checks the two factors apart. The end current moves by 2.35 % per sigma (t0 from 44.4 ns to 50.7 ns) against 2.67 % from the model, and the threshold by 14.6 mV per unit of δI_end/I_end against 15.9 mV, which moves it by 2.05 mV over the six sigmas, the 342 uV of the shares script. On the drawn core the same model gives 473 uV and 304 uV (``python3 bench/block/reset_model.py tt`` after the default column and noise runs at tt), because the wiring on A and B slows the reset (x = 0.63 and 0.67).
+
+The charge that 1 mV at the column moves onto out is 1.55 fC at tt on the schematic and 1.58 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved). The noise testbench still refers the CTA-node noise through f·ΣCT, so that term may read low by up to the same factor of two (design review J1).
 
 The sources are copies of a pfet diode fed by the sink's 0.5 uA bias copy (A side, twelve times) and of an nfet diode fed by a pfet copy (B side, eight times). They stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal cancels most of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents").
 

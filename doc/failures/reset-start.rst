@@ -7,7 +7,7 @@ Cause: the reset did not finish. A was still rising at about 1 uA when reset fel
 
 Fixes, each measured with the same script:
 
-- MPD and MND act through a switch that closes with reset alone, and are W = 1 um, L = 2 um, so they take about 2 % of the reset current. Their shares fell from 105 uV and 28 uV to 26 uV and 10 uV.
+- MPD and MND act through a switch that closes with reset alone, and are W = 1 um, L = 2 um. At the end of reset they carry 3.7 % and 2.3 % of their source currents at tt (column testbench, drawn core), not the 2 % first estimated. Their shares fell from 105 uV and 28 uV to 26 uV and 10 uV.
 - The A-side source is 6 uA (W = 48 um, L = 1 um, twelve times the bias diode). MP ends the reset within about 10 % of it. The source's share fell to 213 uV per kit sigma, and rose again to 349 uV once the kick compensation of the mirror gates removed the overshoot that had helped the reset to finish (see the note on threshold mismatch).
 - The out switch is W = 1 um (nfet) and 2 um (pfet), because its resistance times the net tail current at release set out, and its share fell from 130 uV to under 3 uV.
 
