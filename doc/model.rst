@@ -6,19 +6,21 @@ The model (hatchreadout/model.py) predicts the decision threshold, the input-ref
 Threshold
 ---------
 
-A column fall is positive, a photoelectron being a fall of 1 mV. At the strobe, out - outr rises with the column fall by the gain G, and the REF step cancels a fall of VSTEP·CREF/CS, so the latch decides 1 once
+A column fall is positive, a photoelectron being a fall of 1 mV. At the strobe, out - outr rises with the column fall by the gain G, and the REF step cancels a fall x_REF, so the latch decides 1 once
 
 .. math::
 
-   G\,(x - V_\mathrm{STEP}\,C_\mathrm{REF}/C_S) + V_\mathrm{out} > V_\mathrm{latch}
+   G\,(x - x_\mathrm{REF}) + V_\mathrm{out} > V_\mathrm{latch}
 
 and the threshold is
 
 .. math::
 
-   x_\mathrm{th} = V_\mathrm{STEP}\,\frac{C_\mathrm{REF}}{C_S} + \frac{V_\mathrm{latch} - V_\mathrm{out}}{G}
+   x_\mathrm{th} = x_\mathrm{REF} + \frac{V_\mathrm{latch} - V_\mathrm{out}}{G},
+   \qquad
+   x_\mathrm{REF} = V_\mathrm{STEP}\,\frac{C_\mathrm{REF}}{C_S}\,\frac{T_w}{T_w - t_d}
 
-where V_out is out - outr at zero column step without the REF step, and V_latch is the latch's input offset. CREF and CS are the capacitance between ``ref`` and the two gates and between ``top`` and the two gates, read from the cta netlist: the MIM capacitors at the corner's capacitance and any extracted wiring between the same nodes. The gate, drain and wiring capacitance of each gate node divides the REF step and the column step alike, so it drops out of the ratio.
+where V_out is out - outr at zero column step without the REF step, and V_latch is the latch's input offset. The REF step reaches the gates within a nanosecond of the transfer edge, while the column step arrives through the jot follower, the 2 pF line and the track gate a mean time t_d later. The charge that a gate step moves onto out by the strobe falls linearly with its arrival time, so over the window T_w from the transfer to the strobe the column step is transferred by (T_w - t_d)/T_w of what the REF step is. G is measured from column steps and carries that loss, and the REF term is raised by T_w/(T_w - t_d) to match. t_d is read from ``top`` in the idle run as the integral of the unreached part of each 1 mV step from the transfer to the strobe. CREF and CS are the capacitance between ``ref`` and the two gates and between ``top`` and the two gates, read from the cta netlist: the MIM capacitors at the corner's capacitance and any extracted wiring between the same nodes. The gate, drain and wiring capacitance of each gate node divides the REF step and the column step alike, so it drops out of the ratio.
 
 The spread of the threshold over mismatch is the quadrature sum of the shares of the devices at the column (``threshold_sigma_mv``), as measured by bench/block/cta_shares.py.
 
@@ -47,19 +49,17 @@ It prints threshold_error_mv, the magnitude of the difference between the model'
 Agreement
 ---------
 
-``make model-records`` ran the ``model`` testbench at the three corners (``signoff sim signoff/hatchreadout.toml model --corner tt,ss_cold,ff_hot``) with the cta and the latch extracted:
+The ``model`` testbench was run at the three corners (``signoff sim signoff/hatchreadout.toml model --corner CORNER``) with the cta and the latch extracted:
 
-=========  ======  ======  ======  ========  ==========  ===========  ===========  =======
-Corner     G       V_out   V_lat   REF term  Model       Transistors  Difference   Noise
-=========  ======  ======  ======  ========  ==========  ===========  ===========  =======
-tt         16.95   -1.03   0.23    0.442     0.516       0.565        -0.049       0.101
-ss_cold    19.86   -0.51   -0.19   0.468     0.484       0.445        +0.039       0.088
-ff_hot     13.37   -0.56   0.57    0.417     0.501       0.594        -0.093       0.117
-=========  ======  ======  ======  ========  ==========  ===========  ===========  =======
+=========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
+Corner     G       V_out   V_lat   t_d     REF term  Model   Transistors  Difference  Noise
+=========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
+tt         16.95   -1.03   0.23    27.6    0.514     0.588   0.565        +0.023      0.101
+ss_cold    19.86   -0.51   -0.19   24.6    0.535     0.551   0.445        +0.105      0.088
+ff_hot     13.37   -0.56   0.57    30.2    0.492     0.577   0.594        -0.017      0.117
+=========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
 
-V_out and V_latch (V_lat) are in mV at out, and the thresholds, the REF term and the noise in mV at the column. The specification compares the model with the transistors at tt alone, where it is within 0.049 mV.
-
-The model leaves out one term that the transistors hold. The column step reaches ``top`` about 30 ns after the transfer edge at tt, through the jot follower and the 2 pF line, while the REF step arrives within a nanosecond, so a smaller share of the column step is transferred to CT by the strobe. G is measured from column steps and carries this, but the REF term does not, so the model reads the REF term low by about 9 % at tt (0.442 mV against 0.482 mV between the crossings of the noise and idle runs). At ss_cold the transistors' figure is itself about 0.07 mV low, because the two jots' thresholds differ there and the search lands on whichever jot each trial falls on (design failure note "Column settling after a change of jot").
+V_out and V_latch (V_lat) are in mV at out, t_d in ns of a 198 ns window, and the thresholds, the REF term and the noise in mV at the column. The specification compares the model with the transistors at tt alone, where it is within 0.023 mV. Without the arrival term the differences were -0.049, +0.039 and -0.093 mV. At ss_cold the transistors' figure is itself about 0.07 mV low, because the two jots' thresholds differ there and the search lands on whichever jot each trial falls on (design failure note "Column settling after a change of jot").
 
 Records
 -------
