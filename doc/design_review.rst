@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The first cut was then reviewed from its netlists, waveforms and CI run (F1 to F9), its revision by one reviewer (G1 to G5), and the split-gate cta plan of the design document by one reviewer who had no part in it, before it was simulated (H1 to H7). L1 to L3 are faults of the drawn cells, found from their extractions. The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown" and "wakeup" are the benches of signoff/hatchreadout.toml run with ``signoff sim`` at the corner named, with the cta from its schematic and the latch drawn, unless marked "schematic" (every cell from its schematic) or "drawn" (the cta and the latch drawn and extracted, as the benches now run). "shares" is bench/block/cta_shares.py.
+The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The first cut was then reviewed from its netlists, waveforms and CI run (F1 to F9), its revision by one reviewer (G1 to G5), and the split-gate cta plan of the design document by one reviewer who had no part in it, before it was simulated (H1 to H7). L1 to L3 are faults of the drawn cells, found from their extractions. The column with the drawn core was reviewed from its netlists, waveforms and CI run (D1 to D7), and the plan for its reset redesign by one reviewer who had no part in it (E1 to E5). J1 was found while the reset was modelled. The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown" and "wakeup" are the benches of signoff/hatchreadout.toml run with ``signoff sim`` at the corner named, with the cta from its schematic and the latch drawn, unless marked "schematic" (every cell from its schematic) or "drawn" (the cta and the latch drawn and extracted, as the benches now run). "shares" is bench/block/cta_shares.py.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,53 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Blocks decisions on the extracted core
      - Vss shield tracks before in_p and in_n in every transistor channel, out switches moved away from MP and MN, the column step read from the precharge edge, where out starts to integrate, CO reduced to 3 um square against the drawn out, and the REF step lowered to 21 mV against the reference wiring.
      - column, drawn: 100 % at every corner, gain 16.6, 17.6 and 14.1. threshold, drawn: 0.565, 0.445 and 0.594 mV. powerdown at ff_hot, drawn: 4.8 nA. wakeup at ss_cold, drawn: 1.70 us.
+   * - D1
+     - At tt A still rises by 0.67 mV/ns when reset ends, so each reset source's mismatch passes into the integrated tail with gain. The four sources carry 0.35, 0.35, 0.21 and 0.21 mV, and threshold_sigma is 0.59 mV at tt and 0.75 mV at ss_cold.
+     - Blocks threshold_sigma
+     - The reset redesign of the next revision matches the sources by area at the charge that the power row allows. Here the end of reset is measured and modelled.
+     - column, drawn: a shortfall of the current into A of 36.7 %, 47.9 % and 25.1 % at tt, ss_cold and ff_hot (``reset_end_pct``), each source's current printed. Hand model of the reset shares in the design document "Charge-transfer amplifier", section "Reset": 423 uV and 254 uV against 342 uV and 208 uV from shares at tt, schematic.
+   * - D2
+     - The drawn gain is 16.6 at tt against 24.8 on the schematic, so the latch's 3.44 mV is 0.21 mV at the column.
+     - Blocks threshold_sigma
+     - More gain on the drawn out node or less latch offset, in the reset redesign.
+     - column, drawn: gain 16.6, 17.6 and 14.1. column at tt, schematic: 24.8. Not yet fixed.
+   * - D3
+     - The cta was a hand-written SPICE cell, where the specification asks for xschem leaf cells under the hand-written column.
+     - Departs from the specification
+     - xschem/cta.sch and cta.sym, netlisted by make into build/xschem/cta.spice, with the reason for each size beside its device.
+     - The netlist matches the former SPICE cell device for device. signoff/cta.toml: PASS, LVS 61 devices and 14 ports. column at tt, schematic: gain 24.848, threshold 0.51624 mV and power 18.152 uW before and after.
+   * - D6
+     - Each A source gives about 5 uA of its 6 uA in reset, and static bias takes 3.6 of the 19.08 uW.
+     - Costs margin, blocks the fix of D1
+     - The power budget of the reset redesign, with static bias cut where the wake-up allows.
+     - column, drawn: each supply printed, the A sources 4.33 uA, 3.79 uA and 4.84 uA and the B sinks 4.47 uA, 4.20 uA and 4.75 uA at tt, ss_cold and ff_hot.
+   * - D7
+     - The model left out the later arrival of the column step against REF and was off by -0.093 mV at ff_hot and +0.039 mV at ss_cold.
+     - Costs margin
+     - The REF term is raised by the transfer window over the window less the mean arrival of the column step, read from ``top`` in the idle run.
+     - model, drawn: threshold_error_mv 0.023, 0.105 and 0.017 mV at tt, ss_cold and ff_hot, with arrivals of 27.6, 24.6 and 30.2 ns. The ss_cold figure carries the jot difference of D5.
+   * - E1
+     - MP runs in moderate inversion with 66 mV per e-fold of current at tt, not n·UT, so a reset settled to 2 % in 100 ns needs 13.3 uA and 23.4 uW in all.
+     - Blocks power
+     - The reset redesign budgets from the kit's slope and matches the sources by area at about 0.94 pC a node.
+     - noise, drawn: 61.5 mV per e-fold at tt from the tail fit (56.6 mV on the schematic), used by the hand model of D1. The redesign is not built yet.
+   * - E2
+     - A shorter, stronger reset needs more charge, because the slope grows with current, and a 50 ns reset cuts the gain by 11 %.
+     - Risks power and threshold
+     - The reset stays at 100 ns or longer.
+     - Slot table unchanged (reset in slots 0 to 3). The redesign is not built yet.
+   * - E4
+     - With the static bias cut and sources of 2 x 96 um, the sources reach 90 % of their current 2.12 us after the bias is released at ss_cold.
+     - Risks wakeup
+     - Full bias current through the settling slots, cut only between resets in operation.
+     - To be shown by the wake-up at ss_cold with one mismatch sample in the reset redesign. Not run yet.
+   * - E5
+     - In reset MPD carries 4 to 5 % of the A current and MND 2 to 4 % of the B current, so MP and MN never end within 2 % of their sources, and the design document gave about 2 %.
+     - Costs margin
+     - The end of reset is judged by CT·dV/dt against the source current, and the design document is corrected.
+     - column, drawn: MPD 3.7 %, 3.7 % and 3.8 % and MND 2.3 %, 1.7 % and 3.0 % of their sources at the end of reset at tt, ss_cold and ff_hot.
+   * - J1
+     - The noise estimate refers the CTA-node noise through f·ΣCT (3.1 fC per mV at tt), while a 1 mV column fall moves only 1.55 fC onto out, because the floating gates follow their sources through Cgs. Seeded shot noise across MP and MN in transient gives a CTA-node term 14 to 22 % above the estimate's, which would put the drawn core near 0.127 mV at ff_hot.
+     - Risks, may block, noise
+     - Not fixed. The CTA-node term should be referred through the measured transfer, or taken from the transient run, once the reset redesign has set the tails.
+     - bench/block/cta_node_noise.py, schematic, 54 conversions: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV. noise, drawn, at ff_hot: 0.117 mV, the row's figure.
