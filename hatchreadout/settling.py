@@ -36,6 +36,35 @@ def residuals(waves, vdd, node="col"):
     return found
 
 
+def time_constants(waves, vdd, start=50e-9, stop=150e-9):
+    """Time constants in s of col after each clamp closing at slot 18, where the next jot is selected,
+    fitted to the log of its distance from the level at the next strobe over start to stop after the
+    closing; (falling, rising) lists, where falling means col above its final level."""
+    half = vdd / 2
+    time = waves.time
+    closings = crossings(time, waves["clamp"], half, rising=True)
+    strobes = crossings(time, waves["strobe"], half, rising=True)
+    falling, rising = [], []
+    for closing in closings:
+        later = strobes[strobes > closing + 2 * SLOT]
+        if not len(later) or later[0] - closing > 20 * SLOT or waves.at("valid", later[0]) < half:
+            continue
+        final = waves.at("col", later[0] - EDGE_GUARD)
+        inside = (time >= closing + start) & (time <= closing + stop)
+        distance = waves["col"][inside] - final
+        # a change smaller than a microvolt, or one that crosses its final level, has no time constant
+        if inside.sum() < 5 or not (np.all(distance > 1e-6) or np.all(distance < -1e-6)):
+            continue
+        slope = np.polyfit(time[inside], np.log(np.abs(distance)), 1)[0]
+        if slope >= 0:
+            raise MeasurementError(f"col moves away from its final level after {closing * 1e6:.3f} us")
+        (falling if distance[0] > 0 else rising).append(-1 / slope)
+    if not falling or not rising:
+        raise MeasurementError(f"{len(falling)} falling and {len(rising)} rising column changes to fit, "
+                               "one of each needed")
+    return falling, rising
+
+
 def wake_release(waves, vdd):
     falls = crossings(waves.time, waves["power_down"], vdd / 2, rising=False)
     if not len(falls):
@@ -66,6 +95,9 @@ def measure(path, vdd):
         ("residual_opening_wake_mv", abs(after[0][1])),
         ("top_residual_opening_worst_mv", float(np.max(np.abs([entry[1] for entry in residuals(waves, vdd, "top")])))),
     ]
+    falling, rising = time_constants(waves, vdd)
+    lines += [("column_tau_falling_ns", 1e9 * float(np.median(falling))),
+              ("column_tau_rising_ns", 1e9 * float(np.median(rising)))]
     return lines
 
 

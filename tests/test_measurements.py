@@ -173,7 +173,7 @@ def test_window_mean_of_ramp():
 
 # column settling
 
-def settling_file(path, amplitude_mv, tau=30e-9, conversions=14, sleep_after=5):
+def settling_file(path, amplitude_mv, tau=30e-9, conversions=14, sleep_after=5, rising_tau=None):
     """Phases as the sequencer places them, with col falling into even conversions and rising
     into odd ones as amplitude * exp(-t / tau) from slot 18 of the conversion before."""
     slot = 25e-9
@@ -202,7 +202,8 @@ def settling_file(path, amplitude_mv, tau=30e-9, conversions=14, sleep_after=5):
         sign = 1 if index % 2 == 0 else -1
         since = grid - (start - 2 * slot)
         inside = (since >= 0) & (grid < start + 18 * slot)
-        col[inside] += sign * amplitude_mv * 1e-3 * np.exp(-since[inside] / tau)
+        settle = tau if sign > 0 or rising_tau is None else rising_tau
+        col[inside] += sign * amplitude_mv * 1e-3 * np.exp(-since[inside] / settle)
     names = ("clamp", "transfer", "strobe", "valid", "power_down", "col", "top")
     lines = ["time " + " ".join(names)]
     for row in zip(grid, clamp, transfer, strobe, valid, power_down, col, col):
@@ -229,6 +230,30 @@ def test_settling_slower_column_gives_larger_residual(tmp_path):
     fast_value = dict(settling.measure(fast, VDD))["residual_opening_worst_mv"]
     slow_value = dict(settling.measure(slow, VDD))["residual_opening_worst_mv"]
     assert slow_value > 20 * fast_value
+
+
+def test_settling_time_constant(tmp_path):
+    for tau in (25e-9, 50e-9):
+        path = tmp_path / f"settling_{tau * 1e9:.0f}.dat"
+        settling_file(path, 30.0, tau=tau)
+        values = dict(settling.measure(path, VDD))
+        assert values["column_tau_falling_ns"] == pytest.approx(tau * 1e9, rel=0.01)
+        assert values["column_tau_rising_ns"] == pytest.approx(tau * 1e9, rel=0.01)
+
+
+def test_settling_time_constant_by_direction(tmp_path):
+    path = tmp_path / "settling.dat"
+    settling_file(path, 30.0, tau=25e-9, rising_tau=40e-9)
+    values = dict(settling.measure(path, VDD))
+    assert values["column_tau_falling_ns"] == pytest.approx(25.0, rel=0.01)
+    assert values["column_tau_rising_ns"] == pytest.approx(40.0, rel=0.01)
+
+
+def test_settling_time_constant_needs_a_change(tmp_path):
+    path = tmp_path / "settling.dat"
+    settling_file(path, 0.0)
+    with pytest.raises(MeasurementError, match="0 falling and 0 rising"):
+        settling.measure(path, VDD)
 
 
 def test_settling_needs_wake_up(tmp_path):

@@ -106,15 +106,15 @@ C {devices/lab_pin.sym} 80 110 0 0 {name=l10 lab=vss}
 T {400 k: 0.4 V degeneration at 1 uA, so the sink's noise current is the resistor's, 4kT/R} 120 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=Mcas
 L=0.5
-W=12
+W=4
 nf=1
 mult=1
-ad=3.48
-pd=24.58
-as=3.48
-ps=24.58
-nrd=0.024
-nrs=0.024
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 420 -150 0 1 {name=l11 lab=col}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l12 lab=ibias}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l13 lab=mid}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l14 lab=vss}
-T {wide: low vgs keeps compliance near 0.7 V} 450 -140 0 0 0.2 0.2 {}
+T {4 um keeps the kick of the column on the cascode gate, and so on the mirror, small. Full current down to 0.5 V at ss_cold} 450 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mout
 L=2
 W=2
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l15 lab=mid}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l16 lab=vbn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l17 lab=sout}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l18 lab=vss}
-T {six units: 6 uA sets the follower gm for the column settling} 450 -20 0 0 0.2 0.2 {}
+T {six units, because the follower gm at 6 uA sets the column time constant of 25 ns, and five units miss the jot change at ff_hot} 450 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 110 0 0 {name=Rout
 W=0.35
 L=368
