@@ -53,3 +53,110 @@ Slot 0 kick after the split gate
 --------------------------------
 
 With the track gate off in slots 18 and 19, CS stayed at the old jot's level and took its change of charge from the column when the track gate closed at slot 0, which kicked the column by about 10 mV and restarted its settling. Holding the track gate on through slots 18 and 19 alone moved the kick to the clamp's closing at slot 0. The clamps now close again at slot 18 and the track gate stays on, so CS follows the next jot's selection with its far plates held. The column testbench then gives a jot difference of 0.003 mV at tt and 0.034 mV at ff_hot (schematic). At ss_cold it is 0.064 mV, because the falling column still carries about 0.05 mV at the clamp release at slot 6, and that row stays open.
+
+Column time constant and the sink's mirror
+------------------------------------------
+
+The column settles with a time constant near 25 ns at tt, which had been read against about 11 ns for 2 pF over the follower's gm at 6 uA. That estimate leaves out CS, which the follower charges through the track gate from slot 18 to the clamp opening, and it assumes a gm per current near 30 per volt, where the follower shows 23 per volt at tt. The follower's body sits on its source, so the column sees gm alone, not gm plus gmb, and its slope factor is 1.68. The AC admittance of col, with the selected follower, the idle one, the sink, the track gate and 1 pF of CS held on vpre, is a capacitance of 3.07 pF from 100 kHz to 10 MHz at tt.
+
+.. list-table:: Column pole, hand calculation against the fits (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Follower gm
+     - Column capacitance
+     - 1/gm and 1 kOhm of line
+     - Calculated tau
+     - AC pole of col
+     - Fitted tau, falling and rising col, W = 12 um
+     - Same, W = 4 um
+   * - tt
+     - 137 uS at 5.96 uA
+     - 3.07 pF
+     - 8.3 kOhm
+     - 25.4 ns
+     - 26.0 ns
+     - 25.2 and 25.7 ns
+     - 24.7 and 23.6 ns
+   * - ss_cold
+     - 156 uS at 5.95 uA
+     - 3.17 pF
+     - 7.4 kOhm
+     - 23.5 ns
+     - 25.1 ns
+     - 24.6 and 25.7 ns
+     - 24.1 and 22.8 ns
+   * - ff_hot
+     - 117 uS at 5.94 uA
+     - 2.99 pF
+     - 9.5 kOhm
+     - 28.4 ns
+     - 28.8 ns
+     - 28.2 and 28.4 ns
+     - 27.8 and 26.9 ns
+
+The capacitance is the 2 pF line, 0.99 pF of CS (a 22.2 um square MIM), and about 0.1 pF from the idle follower's gate, the sink's drain and wiring. The gm, the capacitance and the AC pole come from an operating point and an AC run of the settling testbench's cells by hand, with the selected follower's gate 50 mV below the idle one's, as after a falling change. The fits are the column_tau_falling_ns and column_tau_rising_ns figures of ``signoff sim signoff/hatchreadout.toml settling --corner CORNER``, which fit the log of col's distance from its level at the next strobe from 50 ns to 150 ns after the clamp closes at slot 18. W is the width of the sink's cascode, below.
+
+A second, slower pole belongs to the sink. A change of col reaches the cascode gate (ibias) through the cascode's gate capacitance, about 3.4 fF with W = 12 um (from the AC transfer of col to ibias), and the reference current carries that charge through Rcas into the mirror's gate node vbn. There it decays with
+
+tau = (1/gm_ref + Rref)·(C_vbn + C_ibias) + Rcas·C_ibias = 425 kOhm × (58 fF + 31 fF) + 250 kOhm × 31 fF = 46 ns,
+
+where 1/gm_ref is 58 kOhm, Rref 367 kOhm, C_vbn the gates of Mout, Mref and Mbias (155 fF, of which the degeneration bootstraps all but 58 fF) and C_ibias the two cascode gates (tt, operating point of the sink alone, schematic). In the settling testbench at tt, run by hand with a 0 V meter in series with the sink, the sink current moved by up to 51 nA within 1 ns of a rising change and by -8.6 nA some 20 ns after a falling one, decayed with about 42 ns and still differed by up to 0.5 nA at the clamp opening. Through the follower this error outlasts the column's own pole: the fitted tail of a rising col grew from 22 ns to 42 ns between 50 ns and 200 ns after the change. With an ideal 6 uA source in place of the sink's output, col fitted 23.3 ns in both directions, and its worst residual at the clamp opening fell from 0.027 mV to 0.018 mV (tt). A single exponential over the whole tail mixes the two poles and reads about 30 ns.
+
+Fix: the cascode is 4 um wide instead of 12 um, which cuts the transfer of col into vbn by about three (0.96 % against 0.35 % at 1 MHz, AC run of the sink alone, schematic, tt). The sink keeps 99 % of its current down to 0.5 V on col at ss_cold, as with the wide cascode (DC sweep of the sink alone, schematic). A capacitor on the cascode gate removes more of the kick but holds the gate back after power-down is released. With an RC filter of 1 MOhm and 0.5 pF between ibias and the cascode gates, the column testbench refused its first conversion at ff_hot (column step 0.74 mV off its intended size), so no filter is used.
+
+.. list-table:: Before and after the narrow cascode (signoff sim, cta and latch drawn and extracted, sink and sampler from their schematics)
+   :header-rows: 1
+
+   * - Figure and testbench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Jot difference, column, W = 12 um
+     - 0.0002 mV
+     - 0.069 mV
+     - 0.041 mV
+   * - Jot difference, column, W = 4 um
+     - 0.005 mV
+     - 0.075 mV
+     - 0.035 mV
+   * - Worst residual at the clamp opening, settling, W = 12 um
+     - 0.027 mV
+     - 0.023 mV
+     - 0.053 mV
+   * - Worst residual at the clamp opening, settling, W = 4 um
+     - 0.022 mV
+     - 0.018 mV
+     - 0.047 mV
+
+The jot difference at ff_hot is set by the column's settling at the clamp opening, and it falls by about four for every microampere of column current, as exp(-t·gm/C) near 200 ns predicts. It was 0.122, 0.028 and 0.0007 mV with an ideal 5, 6 and 7 uA source in place of the sink's output (the run deck of ``signoff sim signoff/hatchreadout.toml column --corner ff_hot`` rerun with ngspice after that one change), and 0.134 mV with the sink cut to five units (``signoff sim``, five units). The column current therefore stays at 6 uA, although noise would have allowed five units (0.116 mV at ff_hot, sink term 48.8 uV against 51.5 uV with six).
+
+Jot difference at ss_cold
+-------------------------
+
+At ss_cold the jot difference does not come from the column's settling. With an ideal 6 or 12 uA source, with the line capacitors also cut to a tenth, with a 100 Ohm track gate or with the selection delayed by a 3 ns RC it stayed between 0.067 and 0.079 mV, while with both jots at the same level it fell to 0.002 mV. An ideal gate drive gave 0.052 mV. Each of these is the run deck of ``signoff sim signoff/hatchreadout.toml column --corner ss_cold`` rerun with ngspice after that one change, with the cta and latch extracted.
+
+The difference follows the resistance of the clamp on the CTA's in_n. At ss_cold that clamp is the 6 um pfet alone, 7.9 kOhm with in_n at 0.97 V (the nfet is 54 MOhm), against 2.5 kOhm at tt and 1.0 kOhm at ff_hot (operating points of the drawn sizes). An ideal switch in parallel with the in_n clamps of main and replica, closed with the clamp, gave the following.
+
+.. list-table:: Extra in_n clamp switch, column testbench run deck at ss_cold by hand, cta and latch extracted
+   :header-rows: 1
+
+   * - Switch
+     - In_n clamp resistance
+     - Jot difference
+   * - none
+     - 7.9 kOhm
+     - 0.067 mV
+   * - 30 kOhm
+     - 6.3 kOhm
+     - 0.049 mV
+   * - 8 kOhm
+     - 4.0 kOhm
+     - 0.025 mV
+   * - 2 kOhm
+     - 1.6 kOhm
+     - 0.002 mV
+
+The same switch on in_p changed nothing (0.064 mV), and at ff_hot the switch on in_n changed nothing either (0.043 mV). The 30 mV change of col between the jots passes CS_N and the in_n clamp, and in_n stays displaced by R·CS_N times that change in volt-seconds, whatever the column's speed. B at the end of reset then differs by 0.24 mV between the jots, against 0.04 mV with both jots at the same level and 0.05 mV with the 2 kOhm switch, because the reset does not finish and keeps part of what MN carried while in_n was displaced. The jot difference rises by about 0.0105 mV per kOhm of in_n clamp resistance above 1.5 kOhm, so 0.02 mV needs about 3.4 kOhm at ss_cold. That clamp belongs to the CTA and is not changed here. Four times the width of the pfet clamps of main and replica gave 0.005 mV at ss_cold, but the column testbench then refused its first conversion at ff_hot (column step 0.22 mV off), so the clamp's charge has to be balanced again with any such change.
+
+The two mechanisms have opposite signs: the first jot's threshold is the higher one at ss_cold and the lower one at ff_hot. The wide cascode's kick had added to the difference at ff_hot and taken part of it away at ss_cold, so the narrow cascode moves the ss_cold figure from 0.069 mV to 0.075 mV, and the row stays open at ss_cold.
