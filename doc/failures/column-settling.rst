@@ -95,7 +95,7 @@ The column settles with a time constant near 25 ns at tt, which had been read ag
      - 28.2 and 28.4 ns
      - 27.8 and 26.9 ns
 
-The capacitance is the 2 pF line, 0.99 pF of CS (a 22.2 um square MIM), and about 0.1 pF from the idle follower's gate, the sink's drain and wiring. The gm, the capacitance and the AC pole come from an operating point and an AC run of the settling testbench's cells by hand, with the selected follower's gate 50 mV below the idle one's, as after a falling change. The fits are the column_tau_falling_ns and column_tau_rising_ns figures of ``signoff sim signoff/hatchreadout.toml settling --corner CORNER``, which fit the log of col's distance from its level at the next strobe from 50 ns to 150 ns after the clamp closes at slot 18. W is the width of the sink's cascode, below.
+The capacitance is the 2 pF line, about 1 pF of CS (a 22.2 um square MIM) and under 0.1 pF from the idle follower's gate, the sink's drain and wiring. The gm, the capacitance and the AC pole come from an operating point and an AC run of the settling testbench's cells by hand, with the selected follower's gate 50 mV below the idle one's, as after a falling change. The fits are the column_tau_falling_ns and column_tau_rising_ns figures of ``signoff sim signoff/hatchreadout.toml settling --corner CORNER``, which fit the log of col's distance from its level at the next strobe from 50 ns to 150 ns after the clamp closes at slot 18. W is the width of the sink's cascode, below.
 
 A second, slower pole belongs to the sink. A change of col reaches the cascode gate (ibias) through the cascode's gate capacitance, about 3.4 fF with W = 12 um (from the AC transfer of col to ibias), and the reference current carries that charge through Rcas into the mirror's gate node vbn. There it decays with
 
