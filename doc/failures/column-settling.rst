@@ -159,4 +159,4 @@ The difference follows the resistance of the clamp on the CTA's in_n. At ss_cold
 
 The same switch on in_p changed nothing (0.064 mV), and at ff_hot the switch on in_n changed nothing either (0.043 mV). The 30 mV change of col between the jots passes CS_N and the in_n clamp, and in_n stays displaced by R·CS_N times that change in volt-seconds, whatever the column's speed. B at the end of reset then differs by 0.24 mV between the jots, against 0.04 mV with both jots at the same level and 0.05 mV with the 2 kOhm switch, because the reset does not finish and keeps part of what MN carried while in_n was displaced. The jot difference rises by about 0.0105 mV per kOhm of in_n clamp resistance above 1.5 kOhm, so 0.02 mV needs about 3.4 kOhm at ss_cold. That clamp belongs to the CTA and is not changed here. Four times the width of the pfet clamps of main and replica gave 0.005 mV at ss_cold, but the column testbench then refused its first conversion at ff_hot (column step 0.22 mV off), so the clamp's charge has to be balanced again with any such change.
 
-The two mechanisms have opposite signs: the first jot's threshold is the higher one at ss_cold and the lower one at ff_hot. The wide cascode's kick had added to the difference at ff_hot and taken part of it away at ss_cold, so the narrow cascode moves the ss_cold figure from 0.069 mV to 0.075 mV, and the row stays open at ss_cold.
+The two mechanisms have opposite signs. The first jot's threshold is the higher one at ss_cold and the lower one at ff_hot. The wide cascode's kick had added to the difference at ff_hot and taken part of it away at ss_cold, so the narrow cascode moves the ss_cold figure from 0.069 mV to 0.075 mV, and the row stays open at ss_cold.
