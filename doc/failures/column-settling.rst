@@ -101,7 +101,7 @@ A second, slower pole belongs to the sink. A change of col reaches the cascode g
 
 tau = (1/gm_ref + Rref)·(C_vbn + C_ibias) + Rcas·C_ibias = 425 kOhm × (62 fF + 35 fF) + 250 kOhm × 35 fF = 50 ns,
 
-where 1/gm_ref is 58 kOhm and Rref 367 kOhm (tt, operating point of the sink alone, schematic). C_vbn is the gates of Mout, Mref and Mbias (155 fF, of which the degeneration bootstraps all but 58 fF) and half of Rcas's 9 fF of poly, and C_ibias is the two cascode gates (31 fF) and the other half. The AC transfer of col to vbn has its pole near 3.1 MHz (51 ns). The kit's model puts half of each resistor's poly capacitance at each end, so the degeneration adds 41 fF on sout, which follows vbn within 2.4 ns and sets no slow pole. In the settling testbench at tt, run by hand with a 0 V meter in series with the sink, the sink current moved by up to 51 nA within 1 ns of a rising change and by -8.6 nA some 20 ns after a falling one, decayed with about 42 ns and still differed by up to 0.5 nA at the clamp opening. Through the follower this error outlasts the column's own pole: the fitted tail of a rising col grew from 22 ns to 42 ns between 50 ns and 200 ns after the change. With an ideal 6 uA source in place of the sink's output, col fitted 23.3 ns in both directions, and its worst residual at the clamp opening fell from 0.027 mV to 0.018 mV (tt). A single exponential over the whole tail mixes the two poles and reads about 30 ns.
+where 1/gm_ref is 58 kOhm and Rref 367 kOhm (tt, operating point of the sink alone, schematic). C_vbn is the gates of Mout, Mref and Mbias (155 fF, of which the degeneration bootstraps all but 58 fF) and half of Rcas's 9 fF of poly, and C_ibias is the two cascode gates (31 fF) and the other half. The AC transfer of col to vbn has its pole near 3.1 MHz (51 ns). The kit's model puts half of each resistor's poly capacitance at each end, so the degeneration adds 41 fF on sout, which follows vbn within 2.4 ns and sets no slow pole. In the settling testbench at tt, run by hand with a 0 V meter in series with the sink, the sink current moved by up to 51 nA within 1 ns of a rising change and by -8.6 nA some 20 ns after a falling one, decayed with about 42 ns and still differed by up to 0.5 nA at the clamp opening. Through the follower this error outlasts the column's own pole, and the fitted tail of a rising col grew from 22 ns to 42 ns between 50 ns and 200 ns after the change. With an ideal 6 uA source in place of the sink's output, col fitted 24.1 ns falling and 21.7 ns rising, and its worst residual at the clamp opening fell from 0.027 mV to 0.019 mV (settling testbench run deck at tt by hand). A single exponential over the whole tail mixes the two poles and reads about 30 ns.
 
 Fix: the cascode is 4 um wide instead of 12 um, which cuts the transfer of col into vbn by about three (0.96 % against 0.35 % at 1 MHz, AC run of the sink alone, schematic, tt). The sink keeps 99 % of its current down to 0.5 V on col at ss_cold, as with the wide cascode (DC sweep of the sink alone, schematic). A capacitor on the cascode gate removes more of the kick but holds the gate back after power-down is released. With an RC filter of 1 MOhm and 0.5 pF between ibias and the cascode gates, the column testbench refused its first conversion at ff_hot (column step 0.74 mV off its intended size), so no filter is used.
 
