@@ -16,7 +16,8 @@ array set size {
     level_switch  {1 0.15}
     level_switch_np {1 0.15}
     clamp         {1 0.15}
-    clamp_np      {6 0.15}
+    clamp_np      {10 0.15}
+    reset_clamp   {8 0.15}
     pre_n         {4 0.15}
     pre_p         {4 0.15}
     source_a      {48 1}
@@ -48,6 +49,7 @@ set pfets {
     switch_a switch_a a reset_b source_a vdd
     level_switch_np level_switch_np level_n reset_b vpre_n vpre_n
     clamp_np clamp_np in_n clamp_b vpre_n vpre_n
+    reset_clamp reset_clamp in_n reset_b vpre_n vpre_n
     source_a_1 source_a/4 source_a bias vdd vdd
     source_a_2 source_a/4 source_a bias vdd vdd
     source_a_3 source_a/4 source_a bias vdd vdd

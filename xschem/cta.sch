@@ -120,11 +120,11 @@ C {devices/lab_pin.sym} 580 -100 0 0 {name=l47 lab=clamp}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l48 lab=in_n}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l49 lab=vpre_n}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=clamp_np L=0.15 W=6 nf=1 mult=1
-ad=1.74 as=1.74 pd=12.58 ps=12.58
-nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=clamp_np L=0.15 W=10 nf=1 mult=1
+ad=2.9 as=2.9 pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {carries the clamp at 1 V, own well on vpre_n against body effect at ss_cold,
-6 um wide so its charge cancels the nfets' on top} 1140 -55 0 0 0.2 0.2 {}
+10 um: 4.7 kOhm at ss_cold, while its charge at release still balances the nfets' on top} 1140 -55 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l51 lab=clamp_b}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l52 lab=vpre_n}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l53 lab=in_n}
@@ -296,9 +296,9 @@ C {devices/lab_pin.sym} 580 1200 0 0 {name=l133 lab=clamp}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l134 lab=in_n_replica}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l135 lab=vpre_n}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l136 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=clamp_np_replica L=0.15 W=6 nf=1 mult=1
-ad=1.74 as=1.74 pd=12.58 ps=12.58
-nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=clamp_np_replica L=0.15 W=10 nf=1 mult=1
+ad=2.9 as=2.9 pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as clamp_np} 1140 1245 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l137 lab=clamp_b}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l138 lab=vpre_n}
@@ -452,3 +452,20 @@ C {devices/lab_pin.sym} 2980 2300 0 0 {name=l209 lab=precharge}
 C {devices/lab_pin.sym} 3020 2270 0 1 {name=l210 lab=precharge_b}
 C {devices/lab_pin.sym} 3020 2330 0 1 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 3020 2300 0 1 {name=l212 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=reset_clamp L=0.15 W=8 nf=1 mult=1
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holds in_n harder through reset, where the unfinished reset stores what a change of jot
+leaves on in_n; opens two slots before the clamp, which takes up its charge} 2340 245 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l213 lab=reset_b}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=l214 lab=vpre_n}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l215 lab=in_n}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=l216 lab=vpre_n}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1500 0 0 {name=reset_clamp_replica L=0.15 W=8 nf=1 mult=1
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as reset_clamp} 2340 1545 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l217 lab=reset_b}
+C {devices/lab_pin.sym} 2420 1470 0 1 {name=l218 lab=vpre_n}
+C {devices/lab_pin.sym} 2420 1530 0 1 {name=l219 lab=in_n_replica}
+C {devices/lab_pin.sym} 2420 1500 0 1 {name=l220 lab=vpre_n}
