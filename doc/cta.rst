@@ -25,7 +25,7 @@ The replica is built and timed exactly as the main CTA, with its own clamps onto
 Reset
 -----
 
-During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node (6 uA designed) and out of each B node (4 uA designed), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds.
+During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node (6 uA designed) and out of each B node (4 uA designed), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds. An 8 um pfet on ``reset_b`` holds ``in_n`` to VPRE_N beside its clamp through the reset, because a change of jot moves ``in_n`` through CS_N and the clamp's resistance (4.7 kOhm at ss_cold), and the unfinished reset would keep that displacement in B. It opens two slots before the clamp, which takes up its charge (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
 
 The reset does not finish. The column testbench reads, at the end of reset, each source's current from the step of the vdd current (A side) and of the vss current less the displacement current of CT_A and CT_B (B side) when reset ends, the level shifters' currents from the steps of the VPRE_P and VPRE_N sources less the gate displacement of MP and MN, and the shortfall of the current into each node against its source, CT·dV/dt over the source current (``reset_end_pct``, worst of main and replica). CT is read from the extracted cell, MIM and wiring. Column testbench, cta and latch drawn and extracted, ``signoff sim signoff/hatchreadout.toml column --corner CORNER``:
 
@@ -126,12 +126,12 @@ Column testbench (``signoff sim signoff/hatchreadout.toml column`` at each corne
 ==========  ==========  ==========  ============  ============  =======
 Corner      A, reset    B, reset    Gain          Threshold     Power
 ==========  ==========  ==========  ============  ============  =======
-tt          1.223 V     0.335 V     16.6          0.560 mV      19.1 uW
-ss_cold     1.301 V     0.297 V     17.6          0.515 mV      16.6 uW
-ff_hot      1.129 V     0.376 V     14.1          0.541 mV      21.9 uW
+tt          1.223 V     0.335 V     16.5          0.549 mV      19.2 uW
+ss_cold     1.301 V     0.298 V     17.6          0.523 mV      16.7 uW
+ff_hot      1.129 V     0.376 V     14.5          0.466 mV      22.1 uW
 ==========  ==========  ==========  ============  ============  =======
 
-The threshold here is the column fall where out - outr crosses zero over the 16 conversions. The threshold testbench's own search reads 0.565, 0.445 and 0.594 mV. At ss_cold the two jots' thresholds differ by 0.07 mV, so the search there lands by the jot that each trial falls on. At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
+The threshold here is the column fall where out - outr crosses zero over the 16 conversions. The threshold testbench's own search reads 0.551, 0.502 and 0.503 mV. The two jots' thresholds differ by 0.002, 0.032 and 0.038 mV. At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
 
 Mismatch
 --------
@@ -162,16 +162,16 @@ The reset sources dominate. The tail that out integrates after it floats still d
 Budgets
 -------
 
-**Power at tt** (column testbench, cta and latch drawn and extracted): 19.08 uW, of which the sink carries 10.7 uW (6 uA from the jot supply), vdd 6.4 uW (reset sources, bias diodes, latch and local inverters, with the drawn wiring of the switch nets), the bias input 1.8 uW and the level sources 0.1 uW.
+**Power at tt** (column testbench, cta and latch drawn and extracted): 19.20 uW, of which the sink carries 10.73 uW (6 uA from the jot supply), vdd 6.54 uW (reset sources, bias diodes, latch and local inverters, with the drawn wiring of the switch nets), the bias input 1.80 uW and the level sources 0.13 uW.
 
-**Noise at ff_hot** (noise testbench, cta and latch drawn and extracted): 0.117 mV, from the CTA nodes 78 uV, the clamps 69 uV, the sink 50 uV and the output 16 uV, against 0.12 mV.
+**Noise at ff_hot** (noise testbench, cta and latch drawn and extracted): 0.117 mV, from the CTA nodes 78 uV, the clamps 69 uV, the sink 51 uV and the output 16 uV, against 0.12 mV. The CTA-node term may read 14 to 22 % low (section "Reset").
 
 Layout
 ------
 
 The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The only difference is the one that the schematic makes: the bottom plates of main's coupling and reference capacitors go to ``top`` and ``ref``, and the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate.
 
-Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the two pfets on vpre_n (the in_n clamp pfet and the level switch) each have their own n-well on vpre_n. In each half MP and MN are split into two halves placed side by side, followed by the level shifters and then the out switches, so that no precharge gate strap stands beside a gate of MP or MN. CO sits between the nfet and pfet rows next to the drains. ``out`` runs on its own metal2 tracks at the foot of the transistor buses, joined by one metal3 strap from the nfet to the pfet drains, where the port is labelled.
+Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the three pfets on vpre_n (the in_n clamp pfet, the reset clamp of in_n and the level switch) each have their own n-well on vpre_n. In each half MP and MN are split into two halves placed side by side, followed by the level shifters and then the out switches, so that no precharge gate strap stands beside a gate of MP or MN. CO sits between the nfet and pfet rows next to the drains. ``out`` runs on its own metal2 tracks at the foot of the transistor buses, joined by one metal3 strap from the nfet to the pfet drains, where the port is labelled.
 
 CT_A and CT_B of each half form one array of 0.25 pF units with a common vss bottom plate and a ring of dummy units with both plates on vss. Every row holds units of one tail only, in the order CT_B, CT_A, CT_B, CT_A, CT_B from the bottom, and the fourth CT_B row and the second CT_A row leave their centre unit as a dummy. The metal5 track of a row therefore passes over its own units alone. A metal4 line on vss lies in the gap between every two rows and screens ``a`` from ``b``. The reference capacitors stand at the left end of the coupling row, followed by CS_P, CS_N, CS_N and CS_P. The nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the outer edge of each half, where ``vdd`` lies between the trunks of ``a`` and ``b``. In every transistor channel the buses of ``in_p`` and ``in_n`` come last, each after a vss shield track, because a switching bus beside a gate of main kicks the column through CS.
 

@@ -232,6 +232,11 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Departs from the specification
      - xschem/cta.sch and cta.sym, netlisted by make into build/xschem/cta.spice, with the reason for each size beside its device.
      - The netlist matches the former SPICE cell device for device. signoff/cta.toml: PASS, LVS 61 devices and 14 ports. column at tt, schematic: gain 24.848, threshold 0.51624 mV and power 18.152 uW before and after.
+   * - D5
+     - jot_change is 0.069 mV at ss_cold against 0.04 mV, and col settles with a time constant near 30 ns at tt against about 11 ns expected for 2 pF over the follower's gm.
+     - Blocks jot_change
+     - The column pole is the follower's 1/gm (7.3 kOhm at 6 uA, slope factor 1.68 with its body on its source) against 3.07 pF, CS included: 25 ns by hand, in AC and in the fit. A second pole, the sink's mirror kicked by col through its cascode (about 46 ns), is cut by a 4 um cascode. At ss_cold the figure follows the resistance of the in_n clamp while the unfinished reset stores its displacement, so in_n is also held by an 8 um pfet on reset_b and its clamp pfet is 10 um. The column current stays at 6 uA, because 5 uA gives 0.134 mV at ff_hot.
+     - settling, schematic: column time constant 25.2 and 25.7 ns at tt. column, drawn: jot difference 0.0024, 0.032 and 0.0375 mV at tt, ss_cold and ff_hot. Crossings: met at three of four, 0.070 mV at ff, 1.98 V, 85 C with high passives, listed in signoff/pending.
    * - D6
      - Each A source gives about 5 uA of its 6 uA in reset, and static bias takes 3.6 of the 19.08 uW.
      - Costs margin, blocks the fix of D1

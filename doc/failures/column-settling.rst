@@ -160,3 +160,60 @@ The difference follows the resistance of the clamp on the CTA's in_n. At ss_cold
 The same switch on in_p changed nothing (0.064 mV), and at ff_hot the switch on in_n changed nothing either (0.043 mV). The 30 mV change of col between the jots passes CS_N and the in_n clamp, and in_n stays displaced by R·CS_N times that change in volt-seconds, whatever the column's speed. B at the end of reset then differs by 0.24 mV between the jots, against 0.04 mV with both jots at the same level and 0.05 mV with the 2 kOhm switch, because the reset does not finish and keeps part of what MN carried while in_n was displaced. The jot difference rises by about 0.0105 mV per kOhm of in_n clamp resistance above 1.5 kOhm, so 0.02 mV needs about 3.4 kOhm at ss_cold. That clamp belongs to the CTA and is not changed here. Four times the width of the pfet clamps of main and replica gave 0.005 mV at ss_cold, but the column testbench then refused its first conversion at ff_hot (column step 0.22 mV off), so the clamp's charge has to be balanced again with any such change.
 
 The two mechanisms have opposite signs. The first jot's threshold is the higher one at ss_cold and the lower one at ff_hot. The wide cascode's kick had added to the difference at ff_hot and taken part of it away at ss_cold, so the narrow cascode moves the ss_cold figure from 0.069 mV to 0.075 mV, and the row stays open at ss_cold.
+
+In_n clamp through the reset
+----------------------------
+
+The displacement of in_n matters only while the reset stores it, so in_n is now held harder through the reset alone. A pfet of 8 um on ``reset_b`` lies across each in_n clamp, main and replica, and opens at slot 4, two slots before the clamp, which takes up its charge before in_n floats. The clamp pfet itself is 10 um instead of 6 um (4.7 kOhm at ss_cold), which holds in_n in slots 18 and 19, when the change of jot starts. Each variant below is the run deck of ``signoff sim signoff/hatchreadout.toml column`` at its corner rerun with ngspice with the clamp devices of the extracted cta resized or added, main and replica alike.
+
+.. list-table:: In_n clamp variants, column testbench run decks, cta and latch extracted
+   :header-rows: 1
+
+   * - Variant
+     - Jot difference, ss_cold
+     - Jot difference, ff_hot
+     - Threshold, ff_hot
+   * - 6 um clamp pfet (before)
+     - 0.075 mV
+     - 0.035 mV
+     - 0.541 mV
+   * - 14 um clamp pfet
+     - 0.025 mV
+     - 0.039 mV
+     - 0.338 mV
+   * - 14 um clamp pfet, in_p nfet 3 um
+     - 0.029 mV
+     - 0.036 mV
+     - 0.850 mV (0.878 mV at ss_cold)
+   * - 14 um clamp pfet, in_n nfet 8 um
+     - 87.5 % correct
+     - 50 % correct
+     -
+   * - 8 um pfet on reset_b
+     - 0.055 mV
+     - 0.036 mV
+     - 0.545 mV
+   * - 24 um and 48 um pfet on reset_b
+     - 0.049 mV
+     -
+     -
+   * - 16 um pfets on clamp_b and precharge in series, with 8 um on reset_b
+     - 0.012 mV
+     - column step 0.30 mV off
+     -
+   * - 14 um pfet on NOT(clamp·precharge_b + reset), an AOI gate
+     - 0.017 mV
+     - 0.038 mV
+     - 0.552 mV
+   * - 10 um clamp pfet, 8 um on reset_b (chosen)
+     - 0.032 mV
+     - 0.0375 mV
+     - 0.469 mV
+   * - 12 um clamp pfet, 8 um on reset_b
+     - 0.025 mV
+     - 0.038 mV
+     - 0.409 mV
+
+A pfet on ``reset_b`` alone leaves the part of the displacement that slots 18 and 19 put in, and it saturates near 0.049 mV. A wider clamp pfet removes that part as well, but its own charge at the clamp release reaches the column through CS_N, which moves the threshold at ff_hot. The series pair, whose gates also move at slots 6 and 8, kicks in_n while it floats, and the column step check fails. The AOI gate moves only inside the clamp window and keeps every threshold in place, but it needs a logic gate on the axis with two new nets, while the row is bound by ff_hot, where the column's own settling sets the figure for every variant. The chosen variant adds one pfet to each half and widens another.
+
+With the new clamps drawn (``signoff run signoff/cta.toml``: PASS, LVS 63 devices), ``signoff sim signoff/hatchreadout.toml column`` gives a jot difference of 0.0024 mV at tt, 0.032 mV at ss_cold and 0.0375 mV at ff_hot, every decision correct, and the threshold testbench 0.551, 0.502 and 0.503 mV. The 8 um gates on ``reset_b`` add 0.14 uW at tt (19.20 uW). A paired mismatch run on the schematic at tt, 30 samples with the same draws (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic``, once as built and once with the reset pfets held off and the clamp pfet at 6 um in a copy), gave 0.614 mV against 0.630 mV with a correlation of 0.987 between the samples, so the new clamps add no spread. The ±3 sigma shares of the extracted devices are 0.3 uV for the reset pfet and 22 uV for the 10 um clamp pfet at tt.
