@@ -246,7 +246,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The model left out the later arrival of the column step against REF and was off by -0.093 mV at ff_hot and +0.039 mV at ss_cold.
      - Costs margin
      - The REF term is raised by the transfer window over the window less the mean arrival of the column step, read from ``top`` in the idle run.
-     - model, drawn: threshold_error_mv 0.023, 0.105 and 0.017 mV at tt, ss_cold and ff_hot, with arrivals of 27.6, 24.6 and 30.2 ns. The ss_cold figure carries the jot difference of D5.
+     - model, drawn: threshold_error_mv 0.023, 0.040 and 0.011 mV at tt, ss_cold and ff_hot, with arrivals of 27.1, 24.3 and 29.4 ns.
    * - E1
      - MP runs in moderate inversion with 66 mV per e-fold of current at tt, not n·UT, so a reset settled to 2 % in 100 ns needs 13.3 uA and 23.4 uW in all.
      - Blocks power

@@ -34,15 +34,15 @@ Block runs
 
 The ``model`` testbench is a signoff command testbench that lists the four cells in ``cell``, so signoff hands it the corner's model header and the cells' netlists. It makes its own runs in its run folder and shares no results with the other testbenches.
 
-================  =====================================================  ===========================================
-Run               Deck                                                   Figures
-================  =====================================================  ===========================================
-noise             the noise testbench                                    noise terms
-idle              the noise testbench with the REF step set to 0         G and V_out, from 0 mV and 1 mV steps
-latch             the extracted latch, inputs at the out level, each on  V_latch, by bisection to 1.2 uV
-                  the cta's load on ``out`` behind 1 MOhm
-search            the threshold testbench                                the transistors' threshold
-================  =====================================================  ===========================================
+================  =====================================================  =============  =============  =============  =============
+Median threshold (mV)  Spread 0.0 mV  Spread 0.2 mV  Spread 0.3 mV  Spread 0.6 mV
+=====================  =============  =============  =============  =============
+0.3                    2.44 %         6.89 %         10.9 %         22.4 %
+0.4                    0.702 %        4.11 %         8.51 %         21.5 %
+0.5                    0.288 %        3.19 %         7.68 %         21.3 %
+0.6                    0.702 %        4.11 %         8.51 %         21.5 %
+0.7                    2.44 %         6.89 %         10.9 %         22.4 %
+=====================  =============  =============  =============  =============
 
 It prints threshold_error_mv, the magnitude of the difference between the model's threshold and the transistors', held to 0.1 mV at tt by the specification, and ber_percent, the error rate of a median-threshold column with 0.15 mV rms read noise, a stretch row. It also prints model_threshold_mv, held to the threshold row's window at tt, so that the planted fault with CREF drawn twice its size shows up in the model as well as in the transistors.
 
@@ -54,27 +54,27 @@ The ``model`` testbench was run at the three corners (``signoff sim signoff/hatc
 =========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
 Corner     G       V_out   V_lat   t_d     REF term  Model   Transistors  Difference  Noise
 =========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
-tt         16.95   -1.03   0.23    27.6    0.514     0.588   0.565        +0.023      0.101
-ss_cold    19.86   -0.51   -0.19   24.6    0.535     0.551   0.445        +0.105      0.088
-ff_hot     13.37   -0.56   0.57    30.2    0.492     0.577   0.594        -0.017      0.117
+tt         16.83   -0.83   0.22    27.1    0.512     0.574   0.551        +0.023      0.101
+ss_cold    18.95   -0.35   -0.19   24.3    0.534     0.542   0.502        +0.040      0.088
+ff_hot     13.86   0.51    0.55    29.4    0.490     0.492   0.503        -0.011      0.117
 =========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
 
-V_out and V_latch (V_lat) are in mV at out, t_d in ns of a 198 ns window, and the thresholds, the REF term and the noise in mV at the column. The specification compares the model with the transistors at tt alone, where it is within 0.023 mV. Without the arrival term the differences were -0.049, +0.039 and -0.093 mV. At ss_cold the transistors' figure is itself about 0.07 mV low, because the two jots' thresholds differ there and the search lands on whichever jot each trial falls on (design failure note "Column settling after a change of jot").
+V_out and V_latch (V_lat) are in mV at out, t_d in ns of a 198 ns window, and the thresholds, the REF term and the noise in mV at the column. The specification compares the model with the transistors at tt alone, where it is within 0.023 mV. Without the arrival term the differences were -0.049, +0.039 and -0.093 mV on the core before the reset clamp of in_n.
 
 Records
 -------
 
-The records below are from the model alone, with the figures of the same ``make model-records`` run, and are printed by ``python3 -m hatchreadout.records``. At each corner the threshold is the model's and the circuit noise is that corner's.
+The records below are from the model alone, with the figures of ``make model-records`` (the three corners of the agreement table above), and are printed by ``python3 -m hatchreadout.records``. At each corner the threshold is the model's and the circuit noise is that corner's.
 
 ===============  =========  ==========  =========
 Read noise (mV)  tt         ss_cold     ff_hot
 ===============  =========  ==========  =========
-0.05             0.00056 %  5.13e-05 %  0.00402 %
-0.10             0.0237 %   0.00963 %   0.0565 %
-0.15             0.295 %    0.209 %     0.424 %
-0.20             1.3 %      1.12 %      1.54 %
-0.25             3.21 %     2.98 %      3.49 %
-0.30             5.73 %     5.51 %      6.01 %
+0.05             0.00416 %  0.000151 %  0.00455 %
+0.10             0.0712 %   0.0157 %    0.0599 %
+0.15             0.505 %    0.257 %     0.435 %
+0.20             1.7 %      1.23 %      1.56 %
+0.25             3.7 %      3.12 %      3.52 %
+0.30             6.21 %     5.65 %      6.04 %
 ===============  =========  ==========  =========
 
 The error rate of a population of columns, with 0.15 mV read noise and the circuit noise at tt, against the median threshold and the spread of thresholds over columns:
@@ -89,4 +89,4 @@ Median threshold (mV)  Spread 0.0 mV  Spread 0.2 mV  Spread 0.3 mV  Spread 0.6 m
 0.7                    2.43 %         6.88 %         10.9 %         22.4 %
 =====================  =============  =============  =============  =============
 
-A single column at its median threshold meets the stretch row's 1 %, but the spread of untrimmed thresholds dominates the error rate of an array: at the 0.3 mV limit of the specification a population of columns errs on 7.7 % of jots, and at the 0.59 mV measured at tt on the extracted core on about 21 %. The plot model_ber.png beside this document shows both records.
+A single column at its median threshold meets the stretch row's 1 %, but the spread of untrimmed thresholds dominates the error rate of an array: at the 0.3 mV limit of the specification a population of columns errs on 7.7 % of jots, and at the spread measured on the extracted core (0.59 to 0.87 mV at tt over two sets of 30 samples, design document "Charge-transfer amplifier", section "Mismatch") on more than 21 %. The plot model_ber.png beside this document shows both records.
