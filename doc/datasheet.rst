@@ -210,7 +210,7 @@ Blocks
    * - sampler
      - Transmission gate col to top (track), its pfet in a well on col, and its local inverter.
    * - cta
-     - Main and replica CTAs with split gates: CS_P and CS_N (0.5 pF each), CREF_P and CREF_N (10 fF), MP and MN (20/1 um), switched level shifters MPD and MND (1/2 um), CT_A (2.24 pF), CT_B (3.49 pF), CO (20 fF), clamps to vpre_p and vpre_n, out switch to vout, 6 uA and 4 uA switched reset currents from a local bias. Described in the cta design document.
+     - Main and replica CTAs with split gates: CS_P and CS_N (0.5 pF each), CREF_P and CREF_N (10 fF), MP and MN (20/1 um), switched level shifters MPD and MND (1/2 um), CT_A (2.24 pF), CT_B (3.49 pF), CO (20 fF), clamps to vpre_p and vpre_n, out switch to vout, 6 uA and 4 uA switched reset currents from a local bias, and a pfet that holds in_n through the reset. Described in the cta design document.
    * - latch
      - StrongARM with inputs isolated at the strobe edge and clock-boosted input gates, a cross-quad input pair of 2/1.5 um halves, and a NAND SR stage. Offset sigma 3.44 mV at tt (30 samples, schematic).
    * - sequencer
@@ -239,16 +239,16 @@ Every row of the specification and the project's own rows, with the worst figure
      - met
    * - Decision threshold at the column
      - 0.3 to 0.7 mV
-     - 0.594 mV
-     - ff_hot
+     - 0.551 mV
+     - tt
      - extracted core
-     - met (0.565 mV at tt, 0.445 mV at ss_cold)
+     - met (0.502 mV at ss_cold, 0.503 mV at ff_hot)
    * - Threshold mismatch sigma
      - 0.3 mV
-     - 0.75 mV
+     - 1.15 mV
      - ss_cold
      - extracted core
-     - missed (0.59 mV at tt), pending
+     - missed (0.87 mV at tt), pending
    * - Input-referred noise (estimate)
      - 0.12 mV
      - 0.117 mV
@@ -257,13 +257,13 @@ Every row of the specification and the project's own rows, with the worst figure
      - met (0.101 mV at tt, 0.088 mV at ss_cold)
    * - Active power per column, sink included
      - 20 uW
-     - 19.08 uW
+     - 19.20 uW
      - tt
      - extracted core
      - met
    * - Power-down current per column
      - 50 nA
-     - 4.8 nA
+     - 4.9 nA
      - ff_hot
      - extracted core
      - met
@@ -275,7 +275,7 @@ Every row of the specification and the project's own rows, with the worst figure
      - met
    * - Model threshold against the transistors'
      - 0.1 mV
-     - 0.049 mV
+     - 0.023 mV
      - tt
      - model and extracted core
      - met
@@ -299,30 +299,30 @@ Every row of the specification and the project's own rows, with the worst figure
      - met
    * - Threshold mismatch sigma (stretch)
      - 0.2 mV
-     - 0.75 mV
+     - 1.15 mV
      - ss_cold
      - extracted core
      - printed only
    * - Model bit error rate, median column, 0.15 mV read noise (stretch)
      - 1 %
-     - 0.295 %
+     - 0.505 %
      - tt
      - model
      - printed only
    * - Threshold difference between two jots (project row)
      - 0.04 mV
-     - 0.069 mV
-     - ss_cold
+     - 0.0375 mV
+     - ff_hot
      - extracted core
-     - missed (0.0002 mV at tt, 0.041 mV at ff_hot), pending
+     - met (0.0024 mV at tt, 0.032 mV at ss_cold)
    * - Model threshold inside the threshold window (project row)
      - 0.3 to 0.7 mV
-     - 0.516 mV
+     - 0.574 mV
      - tt
      - model
      - met
 
-The two missed rows have five and three recorded attempts in the design failure notes "Threshold mismatch above its limit" and "Column settling after a change of jot". The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise.
+The missed row has its recorded attempts in the design failure note "Threshold mismatch above its limit". Its two figures come from a different set of kit draws than the earlier 0.59 mV at tt and 0.75 mV at ss_cold, because the reset clamp of in_n added two devices and so reordered the draws. A paired run with the same draws on the schematic shows the clamps add no spread (design failure note "Column settling after a change of jot"). The jot difference is also met at three of the four crossings of the ranges and missed at ff, 1.98 V, 85 C with high passives (0.070 mV, design document "Crossings"), which signoff/pending lists. The noise estimate's CTA-node term may read 14 to 22 % low (design review J1). The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise.
 
 Supply current
 --------------
@@ -337,19 +337,19 @@ From the column testbench (16 conversions) with the extracted core.
      - ss_cold
      - ff_hot
    * - Power per column
-     - 19.08 uW
-     - 16.60 uW
-     - 21.92 uW
+     - 19.20 uW
+     - 16.70 uW
+     - 22.07 uW
    * - Peak precharge current from vdd
-     - 30.2 uA
-     - 32.8 uA
-     - 59.6 uA
+     - 35.4 uA
+     - 31.6 uA
+     - 56.0 uA
    * - Gain, out - outr per column fall
-     - 16.6
+     - 16.5
      - 17.6
-     - 14.1
+     - 14.5
 
-The specification bounds power at tt only. At tt the 19.08 uW splits into 10.7 uW for the sink current through the jot follower, 6.4 uW from vdd, 1.8 uW for ibias and 0.1 uW from the three level sources. The peak precharge current is the vdd current averaged over 5 ns, its highest value in slots 0 to 9 of each conversion, when the reset sources switch on and the out switches close.
+The specification bounds power at tt only. At tt the 19.20 uW splits into 10.73 uW for the sink current through the jot follower, 6.54 uW from vdd, 1.80 uW for ibias and 0.13 uW from the three level sources. The peak precharge current is the vdd current averaged over 5 ns, its highest value in slots 0 to 9 of each conversion, when the reset sources switch on and the out switches close.
 
 Area
 ----
