@@ -44,7 +44,9 @@ model-records: all
 # transfer curve, threshold histogram and wake-up for the datasheet, outside CI
 datasheet-plots: all
 	signoff sim signoff/plots/plots.toml transfer --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/plots-transfer
-	signoff sim signoff/hatchreadout.toml threshold --corner tt,ss_cold --samples 30 -j 4 --out build/signoff/plots-threshold
+	# signoff sim exits 1 while threshold_sigma is missed, which signoff/pending lists; the histogram
+	# is drawn from the samples either way, and the plot fails on any sample that did not run
+	-signoff sim signoff/hatchreadout.toml threshold --corner tt,ss_cold --samples 30 -j 4 --out build/signoff/plots-threshold
 	signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold --out build/signoff/plots-wakeup
 	python3 -m hatchreadout.plot transfer build/signoff/plots-transfer doc/transfer.png
 	python3 -m hatchreadout.plot threshold build/signoff/plots-threshold doc/threshold.png
