@@ -135,3 +135,12 @@ def test_probe_log_read_and_missing_draw_fails():
     assert cta_shares.read_probe(log, shifts) == {"shift_cta_x16": pytest.approx(-0.01307322063)}
     with pytest.raises(MeasurementError):
         cta_shares.read_probe("", shifts)
+
+
+def test_quieted_switches_off_one_cell():
+    cells = ".subckt cta a b\nX1 a b a a sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends cta\n.subckt latch a b\n.ends latch\n"
+    quiet = cta_shares.quieted(cells, ["latch"])
+    assert ".subckt latch a b\n.param MC_MM_SWITCH=0\n" in quiet
+    assert ".subckt cta a b\nX1" in quiet
+    with pytest.raises(MeasurementError):
+        cta_shares.quieted(cells, ["sink"])

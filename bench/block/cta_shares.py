@@ -287,13 +287,14 @@ def draws(arguments, base, corner, passives, netlists, shifts):
           f"mean {values.mean():.4f} mV, sigma {values.std(ddof=1):.4f} mV")
 
 
-def replay_deck(text):
+def replay_deck(text, extra=()):
     """A signoff threshold deck that also writes out and outr; the netlist and its draws are unchanged."""
     pattern = r"^wrdata threshold\.dat (.*)$"
     if not re.search(pattern, text, re.M):
         raise MeasurementError("no wrdata threshold.dat line in the deck")
-    return re.sub(pattern, r"let out = v(xcolumn.out)\nlet outr = v(xcolumn.outr)\nwrdata threshold.dat \1 out outr",
-                  text, count=1, flags=re.M)
+    saved = " ".join(f"v({node})" for node in extra)
+    return re.sub(pattern, lambda found: "let out = v(xcolumn.out)\nlet outr = v(xcolumn.outr)\n"
+                  f"wrdata threshold.dat {found.group(1)} out outr {saved}".rstrip(), text, count=1, flags=re.M)
 
 
 def quieted(cells, quiet):
@@ -326,7 +327,7 @@ def replay(arguments):
         (folder / "cells.spice").write_text(quieted((deck.parent / "cells.spice").read_text(), quiet))
         if init.is_file():
             shutil.copy(init, folder / ".spiceinit")
-        (folder / "deck.sp").write_text(replay_deck(deck.read_text()))
+        (folder / "deck.sp").write_text(replay_deck(deck.read_text(), [node for node in arguments.save.split(",") if node]))
         folders.append(folder)
     if not arguments.no_run:
         simulate(folders, arguments.jobs)
@@ -336,9 +337,9 @@ def replay(arguments):
         found = search.measure(folder / "threshold.dat", vdd)
         gain, zero = threshold(folder / "threshold.dat", vdd)
         rows.append((folder.name, dict(found)["threshold_mv"], zero, gain))
-    print(f"{'run':24s} {'search mV':>10s} {'out-outr mV':>12s} {'gain':>7s} {'latch mV':>9s}")
+    print(f"{'run':24s} {'search mV':>10s} {'out-outr mV':>12s} {'gain':>7s} {'difference':>10s}")
     for name, found, zero, gain in rows:
-        print(f"{name:24s} {found:10.4f} {zero:12.4f} {gain:7.2f} {found - zero:9.4f}")
+        print(f"{name:24s} {found:10.4f} {zero:12.4f} {gain:7.2f} {found - zero:10.4f}")
     sampled = np.array([row[1:] for row in rows if "_sample_" in row[0]])
     if len(sampled) > 1:
         for column, title in ((0, "search"), (1, "out - outr"), (2, "gain")):
@@ -449,6 +450,7 @@ def main():
     parser.add_argument("--quiet", default="", help="with --replay, cells whose mismatch is switched off, as cta,latch")
     parser.add_argument("--project", help="signoff sim folder of the threshold testbench, whose draws are probed")
     parser.add_argument("--replay-table", help="with --project, the printed table of the replay of the same folder")
+    parser.add_argument("--save", default="", help="with --replay, more nodes to write, as xcolumn.xcta.level_p")
     parser.add_argument("--no-run", action="store_true", help="read the runs of the last call with the same options")
     arguments = parser.parse_args()
     if arguments.replay:
