@@ -89,28 +89,75 @@ The threshold here is the column fall where out - outr crosses zero over the 16 
 Mismatch
 --------
 
-bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. It runs at tt and ss_cold on the schematic, with the kit's process corners and nominal passives. The shares treat the units of a capacitor as independent, as drawn, where the kit's Monte Carlo gives the copies of an instance with m one draw. The table below was made with CO at 43 fF and the REF step at 25 mV, before the drawn cell was brought into the column, and has not been run again since.
+bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. The script loads the kit's models with the corner's resistor and capacitor corner, as signoff does, and its ``--drawn`` option simulates the cta and the latch from their extractions (``signoff extract signoff/cta.toml cta`` and ``signoff extract signoff/latch.toml latch``). There every finger and every capacitor unit is its own instance with its own kit sigma, as in the kit's Monte Carlo of the drawn cells. The script labels each one by its nets and the schematic device that it belongs to, and sums the fingers and units of each schematic device in quadrature. The latch's own offset does not show in out - outr, so it is taken from bench/block/latch_offset.py on the extracted latch (``--netlist build/extracted/latch.spice``, 30 samples) and divided by the mean gain of the threshold testbench's samples.
 
-Share of each device in uV at the column, per kit sigma, for the main device (its replica twin reads the same within a few percent):
+Share of each device in uV at the column per kit sigma, with the cta and the latch extracted and the corner's passives (``python3 bench/block/cta_shares.py tt --drawn`` and ``python3 bench/block/cta_shares.py ss_cold --drawn``). For the devices listed, main and replica read the same within 1.1 %, and each row gives the main one.
 
-=====================================  =======  =========
-Device                                 tt       ss_cold
-=====================================  =======  =========
-A-side reset source (xsource_a)        349      329
-B-side reset sink (xsink_b)            212      167
-Level shifter MPD                      31       31
-Level shifter MND                      13       6
-MP                                     11       12
-MN                                     5        4
-in_n clamp pfet                        17       10
-Out switch nfet                        1        8
-Latch input switch                     2        29
-CT_A, CT_B                             5, 4     4, 4
-CS_P                                   1        1
-Quadrature sum, all devices            582      528
-=====================================  =======  =========
+===========================================  ===========  ===========
+Device                                       tt           ss_cold
+===========================================  ===========  ===========
+A-side reset source (xsource_a)              352          383
+B-side reset sink (xsink_b)                  228          247
+Level shifter MPD                            225          230
+Level shifter MND                            110          88
+MP                                           73           76
+MN                                           31           26
+Every other device of the cta and the latch  29           23
+Quadrature sum, cta and latch                699          741
+Latch offset over the gain                   177          162
+Total                                        721          759
+Threshold testbench, 30 samples              586          755
+===========================================  ===========  ===========
 
-The reset sources dominate. The tail that out integrates after it floats still depends on the current at the end of reset, and the sources run in moderate inversion, where a kit sigma of threshold is about 1 % of their current. The latch's own offset does not show in out - outr and is taken from bench/block/latch_offset.py (3.44 mV at tt on the schematic), which adds about 0.18 mV over the gain. With that, the shares add to about 0.61 mV at tt, against 0.75 mV from the threshold testbench with 30 mismatch samples on the schematic cta (0.99 mV at ss_cold), and 0.59 mV (0.75 mV at ss_cold) with the cta and the latch drawn and extracted. An earlier design without the kick compensation read 0.33 mV in the shares against 0.47 mV for out - outr over 12 seeds with the kit's mismatch on, so the shares do not close on the Monte Carlo spread and part of it is not explained yet. The attempts are recorded in the failure notes, and the threshold_sigma row stays open.
+The latch offset is 2.90 mV at tt and 2.85 mV at ss_cold, over gains of 16.3 and 17.6. The threshold testbench's figures come from ``signoff sim signoff/hatchreadout.toml threshold --corner tt --samples 30 -j 3`` and the same at ss_cold, on the extracted cta and latch. The shares close within 25 % on the samples at both corners, 23 % above them at tt and 0.5 % above them at ss_cold.
+
+Level shifters in the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic MPD, MND and MP carry 33, 8 and 13 uV at ss_cold (``python3 bench/block/cta_shares.py ss_cold --only 'xmpd|xmnd|cta.xmp$|cta.xmn$'``), against 230, 88 and 76 uV on the extracted core. In the drawn cell ``level_p`` carries 28 fF of wiring and ``level_n`` 32 fF, where the schematic has only the junctions of MPD and the level switch. When the level switch opens at the end of reset, MPD keeps its full gate drive from A to VPRE_P and goes on charging ``level_p`` towards A through the whole interrogation. In the nominal run of the threshold testbench at ss_cold, ``level_p`` rises from 0.20 V at the end of reset to 0.47 V at the precharge release and 0.52 V at the transfer. At the precharge release it still climbs by 1.9 mV/ns, about 55 nA on 28 fF, drawn from A while out integrates (``python3 bench/block/cta_shares.py --replay build/signoff/threshold-ss_cold --only '^ss_cold$' --save xcolumn.xcta.level_p,xcolumn.xcta.a``). That current follows MPD's threshold and the level at which A ends the reset. A is set in reset by MP, with the same gate level as MPD, so a threshold shift of MP moves MPD's current as much as the same shift of MPD itself. MP's share should then be MPD's times the ratio of their kit sigmas, sqrt(2 um2 / 20 um2) = 0.32, which gives 73 uV against 76 uV measured. Together MPD, MND, MP and MN of main and replica add 0.37 mV in quadrature at both corners.
+
+Passives at ss_cold
+~~~~~~~~~~~~~~~~~~~
+
+At ss_cold the kit's MIM capacitance is 11.5 % above nominal. CT_A and CT_B grow with it while the reset currents stay, so the time constant of the reset, CT·s/I, grows as much, and A and B end the reset further from settled. On the schematic the quadrature sum of the four reset sources rises from 504 uV at nominal passives to 617 uV with the capacitors high and the resistors nominal, and stays at 503 uV with the resistors high and the capacitors nominal (``python3 bench/block/cta_shares.py ss_cold --only 'xsource_a|xsink_b' --passives nom,high`` and ``--passives high,nom``). The B side, whose reset is the less settled because it has more CT per unit of current, gains the more: 228 uV against 159 uV for each sink, and 374 uV against 320 uV for each A-side source.
+
+Samples against the shares
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The threshold testbench's own samples were run again with out and outr saved (``python3 bench/block/cta_shares.py --replay build/signoff/threshold-ss_cold``, on the folder that ``signoff sim`` wrote with ``--out build/signoff/threshold-ss_cold``), and the kit's draw of every device in each sample was read back and projected through the slopes of the shares run (``python3 bench/block/cta_shares.py ss_cold --drawn --project build/signoff/threshold-ss_cold --replay-table`` with the replay's printed table). The same was done at tt.
+
+=================================================  ==========  ==========
+Figure, 30 samples, extracted cta and latch        tt          ss_cold
+=================================================  ==========  ==========
+Projected threshold change, sigma                  0.515 mV    0.565 mV
+Crossing of out - outr, sigma                      0.547 mV    0.693 mV
+Correlation, projection and crossing               0.996       0.985
+Crossing over projection, fitted slope             1.06        1.21
+Projected threshold change, mean                   +0.130 mV   +0.145 mV
+Crossing of out - outr, mean change                +0.123 mV   +0.185 mV
+Search threshold, mean change                      +0.122 mV   +0.225 mV
+Search threshold less crossing, sigma              0.274 mV    0.346 mV
+=================================================  ==========  ==========
+
+The crossing follows the draws, so the cta's response is linear. Both corners use the same seeds, and so the same normalized draws. These draws give 0.74 (tt) and 0.76 (ss_cold) of the spread that the shares give for the population, and a mean 0.13 to 0.15 mV above the nominal threshold. The mean of the 30 samples above the nominal threshold is therefore the draw of these seeds and not a non-linear response. Most of the slope of 1.21 at ss_cold comes from the gain. The shares testbench reads its crossing from a line through column falls of 0 and 1 mV, with a gain of 19.9 at ss_cold and 17.0 at tt, while the search closes in on a part of the transfer where the gain is 17.6 (16.3 at tt). A given change of out - outr therefore moves the search's threshold 1.13 times as far at ss_cold and 1.04 times at tt.
+
+Latch in the column
+~~~~~~~~~~~~~~~~~~~
+
+The threshold testbench's samples were also run with the kit's mismatch switched off inside one cell (``python3 bench/block/cta_shares.py --replay build/signoff/threshold-ss_cold --quiet latch``, and ``--quiet cta``). The kit still makes every draw, so the other cells keep theirs, which was checked on one sample by printing the delvto of devices in the cta, the sink and a jot follower with and without the latch quiet.
+
+======================================================  ==========  ==========
+Figure, 30 samples, extracted cta and latch             tt          ss_cold
+======================================================  ==========  ==========
+Search threshold, latch mismatch off, sigma             0.548 mV    0.711 mV
+Search threshold, cta mismatch off, sigma               0.287 mV    0.342 mV
+Crossing of out - outr, cta mismatch off, sigma         0.012 mV    0.089 mV
+Latch offset script over the gain                       0.177 mV    0.162 mV
+======================================================  ==========  ==========
+
+With the cta quiet, out - outr's crossing spreads by only 0.089 mV at ss_cold and 0.012 mV at tt (sink, track gate and jot followers), so nearly all of the search's spread is the latch's decision in the column, about 1.6 times (tt) and twice (ss_cold) what the latch offset script gives. With the cta quiet, sample 26 at ss_cold decides only where out - outr reaches -23 mV, against 5.9 mV for the largest of the offset script's 30 samples. The latch's decision also depends on the cta's state. Sample 6 at ss_cold decides at about +14 mV of out - outr with both cells' mismatch on, where out and outr sit near 0.81 V at the strobe, and at -2 mV with the cta quiet, where they sit at 0.755 V. The offset script, though, reads 2.80, 2.85 and 2.88 mV at common levels of 0.80, 0.75 and 0.70 V at ss_cold (``--common``), so the common level of a latch that decides from rest does not explain it. The script bisects a latch that starts from rest for every decision with its inputs on fixed levels, where in the column the latch decides every 500 ns behind the cta, and which of these differences widens the spread has not been found.
+
+The shares above use the offset script's figure. At ss_cold they close on the samples because three effects cancel: the seeds' draws give 0.76 of the population's spread, the search moves 1.21 times as far as the shares, and the latch decides with about twice the script's spread. Over many seeds, the shares times the fitted slope with the latch's part in the column give about 0.79 mV at tt and 0.95 mV at ss_cold, where the 30 fixed samples read 0.586 and 0.755 mV.
 
 Budgets
 -------

@@ -29,3 +29,21 @@ The specification allows a threshold sigma of 0.3 mV at tt and ss_cold on the ex
 What remains: the two A-side reset sources carry 0.35 mV each and the B-side sinks 0.21 mV each at tt, because the tail that out integrates after it floats still depends on the current at the end of reset. The overshoot of the kicked mirror gates had helped the reset to finish, at 1.9 uW of active power that the 20 uW limit could not carry. A Monte Carlo run of out - outr alone over 12 seeds (the shares deck with the kit's mismatch switched on) gives 0.47 mV, so the shares, whose quadrature sum is 0.33 mV, miss part of the spread. Neither the sink, the sampler and the bench followers, which the shares leave out, nor the kit's shared draw for MIM copies made with m accounts for it in the measured shares, and the gap is not explained yet. The latch adds about 0.16 mV (3.4 mV over a gain near 21).
 
 With the cta and the latch drawn and extracted (design failure note "First cta layout", section "Fourth cta layout"), the threshold testbench reads 0.59 mV at tt and 0.75 mV at ss_cold with 30 samples (``signoff sim signoff/hatchreadout.toml threshold --corner tt`` and ``--corner ss_cold``), every sample inside the search. The row stays open with that best figure. The reset-source share falls with the square root of their area and with the charge per reset, but the area slows the bias mirrors after power-down (wake-up limit 2 us at ss_cold) and the charge costs active power (18.0 uW at tt against 20 uW).
+
+Shares script stopped on an unsaved signal
+------------------------------------------
+
+Once the column step was read from the precharge edge (design failure note "Column step read across an edge", section "Column step read inside the precharge kick"), bench/block/cta_shares.py stopped with "no signal precharge". It kept its own list of the signals to write, and the measurement that it shares with the column testbench had started to read one more.
+
+Fix: the script writes precharge with the others, and a pytest case runs its measurement on a synthetic column waveform that notes every signal asked for and fails when one is missing from the script's list.
+
+Spread at ss_cold that belonged to no device
+--------------------------------------------
+
+The shares had been taken on the schematic at nominal passives. At ss_cold their sum with the latch came to about 0.54 mV against 0.755 mV from the threshold testbench on the extracted core, and the 30 samples' mean lay above the nominal threshold at both corners.
+
+Cause: two effects that the shares did not see. At ss_cold the kit's MIM capacitance is 11.5 % high, so CT_A and CT_B grow while the reset currents stay, and the reset passes more of each source's mismatch on. In the drawn cell level_p and level_n carry about 30 fF of wiring each, and MPD goes on charging level_p from A after the level switch opens, through the whole interrogation. That current follows the thresholds of MPD and MP, and MND does the same on B, so at ss_cold the shares of MPD, MND and MP grow from 33, 8 and 13 uV on the schematic to 230, 88 and 76 uV on the extracted core. The samples' mean above the nominal threshold is the mean of these seeds' own draws, as the kit's draws read back from each sample and projected through the shares show.
+
+Fix: the script loads the corner's passives as signoff does and simulates the extracted cta and latch with ``--drawn``. Its sum then lies within 25 % of the threshold testbench at both corners (0.721 against 0.586 mV at tt, 0.759 against 0.755 mV at ss_cold). The level shifters' share belongs to the drawn cell and stays in the budget until the cell changes.
+
+What remains: sample by sample the closure at ss_cold is a cancellation. The seeds' draws give 0.76 of the population's spread, the search moves about 1.2 times as far as the shares because it works where the transfer's gain is lower, and the latch decides in the column with about twice the spread that the latch offset script finds. The cause of the latch's larger spread in the column is not found. The figures and runs are in the design document "Charge-transfer amplifier", section "Mismatch".
