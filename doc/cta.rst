@@ -124,7 +124,7 @@ At ss_cold the kit's MIM capacitance is 11.5 % above nominal. CT_A and CT_B grow
 Samples against the shares
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The threshold testbench's own samples were run again with out and outr saved (``python3 bench/block/cta_shares.py --replay build/signoff/threshold-ss_cold``, on the folder that ``signoff sim`` wrote with ``--out build/signoff/threshold-ss_cold``), and the kit's draw of every device in each sample was read back and projected through the slopes of the shares run (``python3 bench/block/cta_shares.py ss_cold --drawn --project build/signoff/threshold-ss_cold --replay-table`` with the replay's printed table). The same was done at tt.
+The threshold testbench's own samples were run again with out and outr saved, and the kit's draw of every device in each sample was read back and projected through the slopes of the shares run. At ss_cold the commands are ``signoff sim signoff/hatchreadout.toml threshold --corner ss_cold --samples 30 -j 3 --out build/signoff/threshold-ss_cold``, then ``python3 bench/block/cta_shares.py --replay build/signoff/threshold-ss_cold > build/replay-ss_cold.txt`` and ``python3 bench/block/cta_shares.py ss_cold --drawn --project build/signoff/threshold-ss_cold --replay-table build/replay-ss_cold.txt``, and the same at tt. The replay reproduces every sample's threshold from the signoff run within 0.0001 mV.
 
 =================================================  ==========  ==========
 Figure, 30 samples, extracted cta and latch        tt          ss_cold
@@ -139,7 +139,7 @@ Search threshold, mean change                      +0.122 mV   +0.225 mV
 Search threshold less crossing, sigma              0.274 mV    0.346 mV
 =================================================  ==========  ==========
 
-The crossing follows the draws, so the cta's response is linear. Both corners use the same seeds, and so the same normalized draws. These draws give 0.74 (tt) and 0.76 (ss_cold) of the spread that the shares give for the population, and a mean 0.13 to 0.15 mV above the nominal threshold. The mean of the 30 samples above the nominal threshold is therefore the draw of these seeds and not a non-linear response. Most of the slope of 1.21 at ss_cold comes from the gain. The shares testbench reads its crossing from a line through column falls of 0 and 1 mV, with a gain of 19.9 at ss_cold and 17.0 at tt, while the search closes in on a part of the transfer where the gain is 17.6 (16.3 at tt). A given change of out - outr therefore moves the search's threshold 1.13 times as far at ss_cold and 1.04 times at tt.
+No sample's search ends at a bound (-1.04 to 2.09 mV at ss_cold and -0.49 to 1.91 mV at tt, inside -2.06 to 3.05 mV). The two jots' thresholds lie 0.07 mV apart at ss_cold, which can move a sample by about half of that, small against the spread. The crossing follows the draws, so the cta's response is linear. Both corners use the same seeds, and so the same draws (the first finger of xsource_a moves by -0.159 mV in sample 7 at both). These draws give 0.74 (tt) and 0.76 (ss_cold) of the spread that the shares give for the population, and a mean 0.13 to 0.15 mV above the nominal threshold. The mean of the 30 samples above the nominal threshold is therefore the draw of these seeds and not a non-linear response. Most of the slope of 1.21 at ss_cold comes from the gain. The shares testbench reads its crossing from a line through column falls of 0 and 1 mV, with a gain of 19.9 at ss_cold and 17.0 at tt, while the search closes in on a part of the transfer where the gain is 17.6 (16.3 at tt). A given change of out - outr therefore moves the search's threshold 1.13 times as far at ss_cold and 1.04 times at tt.
 
 Latch in the column
 ~~~~~~~~~~~~~~~~~~~
