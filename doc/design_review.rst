@@ -106,7 +106,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Threshold sigma about 0.74 mV at tt from 23 of 30 samples, with A and B moving a hundred times the signal in every conversion.
      - Blocks threshold_sigma
      - Shares of each device measured first (shares, plus and minus three kit sigmas, out - outr over the gain), then the largest fixed: switched level shifters, 6 uA A-side reset, stronger out switch.
-     - shares: 1.05 mV for the cta before, 0.33 mV after (threshold with 30 samples at tt, schematic: 0.69 mV), 0.58 mV once the kick compensation cut the reset overshoot for power (threshold with 30 samples: 0.75 mV at tt, 0.99 mV at ss_cold, every sample inside the search). The sum does not close on the Monte Carlo run and the row stays open.
+     - shares: 1.05 mV for the cta before, 0.33 mV after (threshold with 30 samples at tt, schematic: 0.69 mV), 0.58 mV once the kick compensation cut the reset overshoot for power (threshold with 30 samples: 0.75 mV at tt, 0.99 mV at ss_cold, every sample inside the search). The sum did not close on the Monte Carlo run then; it closes on the extracted core with the drawn level shifters and the corner's passives (E3). The row stays open.
    * - F3
      - The threshold search spanned a column rise of 0.78 mV to a fall of 1.77 mV, and a third of the samples printed no value.
      - Blocks threshold_sigma
@@ -232,6 +232,11 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Departs from the specification
      - xschem/cta.sch and cta.sym, netlisted by make into build/xschem/cta.spice, with the reason for each size beside its device.
      - The netlist matches the former SPICE cell device for device. signoff/cta.toml: PASS, LVS 61 devices and 14 ports. column at tt, schematic: gain 24.848, threshold 0.51624 mV and power 18.152 uW before and after.
+   * - D4
+     - bench/block/cta_shares.py stopped with "no signal precharge": the measurement read a signal that the script did not save.
+     - Blocks the shares
+     - The script saves every signal that the measurement reads, runs with the corner's passives, and runs on the extracted cta and latch with ``--drawn``, summing the fingers and units of each schematic device.
+     - pytest: tests/test_cta_shares.py fails when the script's list misses a signal that the measurement reads. shares, drawn, at tt and ss_cold: see E3.
    * - D5
      - jot_change is 0.069 mV at ss_cold against 0.04 mV, and col settles with a time constant near 30 ns at tt against about 11 ns expected for 2 pF over the follower's gm.
      - Blocks jot_change
@@ -257,6 +262,11 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Risks power and threshold
      - The reset stays at 100 ns or longer.
      - Slot table unchanged (reset in slots 0 to 3). The redesign is not built yet.
+   * - E3
+     - At ss_cold the shares summed to about 0.54 mV against 0.75 mV measured, so about 0.5 mV in quadrature belonged to no device, and the 30 samples' mean sat 0.13 mV (tt) and 0.22 mV (ss_cold) above the nominal threshold.
+     - Risks, may block, threshold_sigma at ss_cold
+     - Found, not yet fixed: on the drawn cell ``level_p`` and ``level_n`` carry 28 fF and 32 fF of wiring, which MPD and MND go on charging after their switches open, so MPD, MND and MP carry 230, 88 and 76 uV at ss_cold against 33, 8 and 13 uV on the schematic. At ss_cold the MIM capacitance is 11.5 % high, which slows the reset and raises the four sources from 504 to 617 uV. The mean is the seeds' own draw, which the projection of each sample's draws through the shares reproduces. The latch decides in the column with about 1.6 to 2 times the spread of its offset script, which is not explained yet.
+     - shares, drawn: 721 uV at tt and 759 uV at ss_cold with the latch, against 586 and 755 uV from threshold with 30 samples on the core before the reset clamp of in_n (design document "Charge-transfer amplifier", section "Mismatch").
    * - E4
      - With the static bias cut and sources of 2 x 96 um, the sources reach 90 % of their current 2.12 us after the bias is released at ss_cold.
      - Risks wakeup
