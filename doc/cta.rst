@@ -138,25 +138,30 @@ Mismatch
 
 bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. The script loads the kit's models with the corner's resistor and capacitor corner, as signoff does, and its ``--drawn`` option simulates the cta and the latch from their extractions (``signoff extract signoff/cta.toml cta`` and ``signoff extract signoff/latch.toml latch``). There every finger and every capacitor unit is its own instance with its own kit sigma, as in the kit's Monte Carlo of the drawn cells. The script labels each one by its nets and the schematic device that it belongs to, and sums the fingers and units of each schematic device in quadrature. The latch's own offset does not show in out - outr, so it is taken from bench/block/latch_offset.py on the extracted latch (``--netlist build/extracted/latch.spice``, 30 samples) and divided by the mean gain of the threshold testbench's samples.
 
-Share of each device in uV at the column per kit sigma, with the cta and the latch extracted and the corner's passives (``python3 bench/block/cta_shares.py tt --drawn`` and ``python3 bench/block/cta_shares.py ss_cold --drawn``). For the devices listed, main and replica read the same within 1.1 %, and each row gives the main one.
+Share of each device in uV at the column per kit sigma, with the cta and the latch extracted and the corner's passives (``python3 bench/block/cta_shares.py tt --drawn`` and ``python3 bench/block/cta_shares.py ss_cold --drawn``). For the devices listed, main and replica read the same within 1.2 %, and each row gives the main one.
 
 ===========================================  ===========  ===========
 Device                                       tt           ss_cold
 ===========================================  ===========  ===========
-A-side reset source (xsource_a)              352          383
-B-side reset sink (xsink_b)                  228          247
-Level shifter MPD                            225          230
-Level shifter MND                            110          88
-MP                                           73           76
+A-side reset source (xsource_a)              355          402
+B-side reset sink (xsink_b)                  231          258
+Level shifter MPD                            227          240
+Level shifter MND                            110          90
+MP                                           74           79
 MN                                           31           26
-Every other device of the cta and the latch  29           23
-Quadrature sum, cta and latch                699          741
-Latch offset over the gain                   177          162
-Total                                        721          759
-Threshold testbench, 30 samples              586          755
+In_n clamp pfet (xclamp_np)                  22           19
+Every other device of the cta and the latch  16           30
+Quadrature sum, cta and latch                706          776
+Latch offset over the gain                   180          167
+Total                                        729          794
+Threshold testbench, 30 samples              867          1151
 ===========================================  ===========  ===========
 
-The latch offset is 2.90 mV at tt and 2.85 mV at ss_cold, over gains of 16.3 and 17.6. The threshold testbench's figures come from ``signoff sim signoff/hatchreadout.toml threshold --corner tt --samples 30 -j 3`` and the same at ss_cold, on the extracted cta and latch. The shares close within 25 % on the samples at both corners, 23 % above them at tt and 0.5 % above them at ss_cold.
+The latch offset is 2.90 mV at tt and 2.85 mV at ss_cold (30 samples of the extracted latch), over the samples' mean gains of 16.1 and 17.1. The threshold testbench's figures come from ``signoff sim signoff/hatchreadout.toml threshold --corner tt --out build/signoff/threshold-tt`` and the same at ss_cold, which run the row's 30 samples on the extracted cta and latch. The reset pfet of in_n carries 0.3 uV at tt and 1.2 uV at ss_cold.
+
+The sum of the shares describes the population of columns, and 30 samples estimate its sigma only within about 13 %. Projected through the shares, the kit's own draws in these 30 samples give 0.778 mV at tt and 0.871 mV at ss_cold (section "Samples against the shares"), so the shares close within 25 % on the samples at both corners, 10 % below them at tt and 24 % below at ss_cold. These draws lie 1.10 and 1.12 times above the population's spread from the cta's shares. The rest at ss_cold is the search, which moves further than the shares and carries the latch's larger spread in the column (section "Latch in the column").
+
+The core before the reset clamp of in_n, with its own draws (two devices fewer, so the kit's draws fell on other devices), read 699 and 741 uV for the cta and latch and 721 and 759 uV in all, against 586 and 755 uV from its 30 samples. Those draws lay 0.74 and 0.76 times below the population. A paired run with the same draws on the schematic shows that the clamps add no spread (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
 
 Level shifters in the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -176,22 +181,23 @@ The threshold testbench's own samples were run again with out and outr saved, an
 =================================================  ==========  ==========
 Figure, 30 samples, extracted cta and latch        tt          ss_cold
 =================================================  ==========  ==========
-Projected threshold change, sigma                  0.515 mV    0.565 mV
-Crossing of out - outr, sigma                      0.547 mV    0.693 mV
-Correlation, projection and crossing               0.996       0.985
-Crossing over projection, fitted slope             1.06        1.21
-Projected threshold change, mean                   +0.130 mV   +0.145 mV
-Crossing of out - outr, mean change                +0.123 mV   +0.185 mV
-Search threshold, mean change                      +0.122 mV   +0.225 mV
-Search threshold less crossing, sigma              0.274 mV    0.346 mV
+Projected threshold change, sigma                  0.778 mV    0.871 mV
+Crossing of out - outr, sigma                      0.827 mV    0.991 mV
+Correlation, projection and crossing               0.996       0.993
+Search threshold, sigma                            0.867 mV    1.151 mV
+Correlation, projection and search                 0.980       0.978
+Search threshold less crossing, sigma              0.185 mV    0.320 mV
+Gain, samples' mean                                16.1        17.1
 =================================================  ==========  ==========
 
-No sample's search ends at a bound (-1.04 to 2.09 mV at ss_cold and -0.49 to 1.91 mV at tt, inside -2.06 to 3.05 mV). The two jots' thresholds lie 0.07 mV apart at ss_cold, which can move a sample by about half of that, small against the spread. The crossing follows the draws, so the cta's response is linear. Both corners use the same seeds, and so the same draws (the first finger of xsource_a moves by -0.159 mV in sample 7 at both). These draws give 0.74 (tt) and 0.76 (ss_cold) of the spread that the shares give for the population, and a mean 0.13 to 0.15 mV above the nominal threshold. The mean of the 30 samples above the nominal threshold is therefore the draw of these seeds and not a non-linear response. Most of the slope of 1.21 at ss_cold comes from the gain. The shares testbench reads its crossing from a line through column falls of 0 and 1 mV, with a gain of 19.9 at ss_cold and 17.0 at tt, while the search closes in on a part of the transfer where the gain is 17.6 (16.3 at tt). A given change of out - outr therefore moves the search's threshold 1.13 times as far at ss_cold and 1.04 times at tt.
+The table is from the current core (``--replay build/signoff/threshold-CORNER`` and ``--project`` as above). On the core before the reset clamp of in_n, whose draws lay below the population, the same runs gave a projected sigma of 0.515 and 0.565 mV, a crossing of 0.547 and 0.693 mV, a search less crossing of 0.274 and 0.346 mV, and means of the projection, the crossing and the search 0.130, 0.123 and 0.122 mV above the nominal threshold at tt (0.145, 0.185 and 0.225 mV at ss_cold). The current draws' projected mean is 0.02 to 0.03 mV.
+
+No sample's search ends at a bound (-1.26 to 2.97 mV at ss_cold and -0.92 to 2.46 mV at tt on the current core, inside -2.06 to 3.05 mV). The crossing follows the draws, so the cta's response is linear. Both corners use the same seeds, and so the same draws, which is why both corners lay below the population before the reset clamp and both lie above it now. The mean of the 30 samples above the nominal threshold on the earlier core was therefore the draw of those seeds and not a non-linear response. On the earlier core the search moved 1.21 times as far as the projection at ss_cold (1.06 at tt), and most of that comes from the gain. The shares testbench reads its crossing from a line through column falls of 0 and 1 mV, with a gain of 19.9 at ss_cold and 17.0 at tt, while the search closes in on a part of the transfer where the gain is 17.6 (16.3 at tt). A given change of out - outr therefore moves the search's threshold 1.13 times as far at ss_cold and 1.04 times at tt.
 
 Latch in the column
 ~~~~~~~~~~~~~~~~~~~
 
-The threshold testbench's samples were also run with the kit's mismatch switched off inside one cell (``python3 bench/block/cta_shares.py --replay build/signoff/threshold-ss_cold --quiet latch``, and ``--quiet cta``). The kit still makes every draw, so the other cells keep theirs, which was checked on one sample by printing the delvto of devices in the cta, the sink and a jot follower with and without the latch quiet.
+On the core before the reset clamp of in_n, the threshold testbench's samples were also run with the kit's mismatch switched off inside one cell (``python3 bench/block/cta_shares.py --replay build/signoff/threshold-ss_cold --quiet latch``, and ``--quiet cta``). The kit still makes every draw, so the other cells keep theirs, which was checked on one sample by printing the delvto of devices in the cta, the sink and a jot follower with and without the latch quiet.
 
 ======================================================  ==========  ==========
 Figure, 30 samples, extracted cta and latch             tt          ss_cold
@@ -204,7 +210,7 @@ Latch offset script over the gain                       0.177 mV    0.162 mV
 
 With the cta quiet, out - outr's crossing spreads by only 0.089 mV at ss_cold and 0.012 mV at tt (sink, track gate and jot followers), so nearly all of the search's spread is the latch's decision in the column, about 1.6 times (tt) and twice (ss_cold) what the latch offset script gives. With the cta quiet, sample 26 at ss_cold decides only where out - outr reaches -23 mV, against 5.9 mV for the largest of the offset script's 30 samples. The latch's decision also depends on the cta's state. Sample 6 at ss_cold decides at about +14 mV of out - outr with both cells' mismatch on, where out and outr sit near 0.81 V at the strobe, and at -2 mV with the cta quiet, where they sit at 0.755 V. The offset script, though, reads 2.80, 2.85 and 2.88 mV at common levels of 0.80, 0.75 and 0.70 V at ss_cold (``--common``), so the common level of a latch that decides from rest does not explain it. The script bisects a latch that starts from rest for every decision with its inputs on fixed levels, where in the column the latch decides every 500 ns behind the cta, and which of these differences widens the spread has not been found.
 
-The shares above use the offset script's figure. At ss_cold they close on the samples because three effects cancel: the seeds' draws give 0.76 of the population's spread, the search moves 1.21 times as far as the shares, and the latch decides with about twice the script's spread. Over many seeds, the shares times the fitted slope with the latch's part in the column give about 0.79 mV at tt and 0.95 mV at ss_cold, where the 30 fixed samples read 0.586 and 0.755 mV.
+The shares above use the offset script's figure. On the earlier core they closed on the samples at ss_cold because three effects cancelled: the seeds' draws gave 0.76 of the population's spread, the search moved 1.21 times as far as the shares, and the latch decided with about twice the script's spread. Over many seeds, the shares times the fitted slope with the latch's part in the column give about 0.79 mV at tt and 0.95 mV at ss_cold for that core, between its 30 samples (0.586 and 0.755 mV) and the current core's (0.867 and 1.151 mV), which use other draws of the same population.
 
 Budgets
 -------
