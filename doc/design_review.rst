@@ -266,7 +266,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - At ss_cold the shares summed to about 0.54 mV against 0.75 mV measured, so about 0.5 mV in quadrature belonged to no device, and the 30 samples' mean sat 0.13 mV (tt) and 0.22 mV (ss_cold) above the nominal threshold.
      - Risks, may block, threshold_sigma at ss_cold
      - Found, not yet fixed: on the drawn cell ``level_p`` and ``level_n`` carry 28 fF and 32 fF of wiring, which MPD and MND go on charging after their switches open, so MPD, MND and MP carry 230, 88 and 76 uV at ss_cold against 33, 8 and 13 uV on the schematic. At ss_cold the MIM capacitance is 11.5 % high, which slows the reset and raises the four sources from 504 to 617 uV. The mean is the seeds' own draw, which the projection of each sample's draws through the shares reproduces. The latch decides in the column with about 1.6 to 2 times the spread of its offset script, which is not explained yet.
-     - shares, drawn: 721 uV at tt and 759 uV at ss_cold with the latch, against 586 and 755 uV from threshold with 30 samples on the core before the reset clamp of in_n (design document "Charge-transfer amplifier", section "Mismatch").
+     - shares, drawn, on the current core: 729 uV at tt and 794 uV at ss_cold with the latch, and 778 and 871 uV when each of the 30 samples' own draws is projected through them, against 867 and 1151 uV from threshold with those 30 samples (10 % and 24 % below). On the core before the reset clamp of in_n: 721 and 759 uV against 586 and 755 uV (design document "Charge-transfer amplifier", section "Mismatch").
    * - E4
      - With the static bias cut and sources of 2 x 96 um, the sources reach 90 % of their current 2.12 us after the bias is released at ss_cold.
      - Risks wakeup

@@ -44,6 +44,6 @@ The shares had been taken on the schematic at nominal passives. At ss_cold their
 
 Cause: two effects that the shares did not see. At ss_cold the kit's MIM capacitance is 11.5 % high, so CT_A and CT_B grow while the reset currents stay, and the reset passes more of each source's mismatch on. In the drawn cell level_p and level_n carry about 30 fF of wiring each, and MPD goes on charging level_p from A after the level switch opens, through the whole interrogation. That current follows the thresholds of MPD and MP, and MND does the same on B, so at ss_cold the shares of MPD, MND and MP grow from 33, 8 and 13 uV on the schematic to 230, 88 and 76 uV on the extracted core. The samples' mean above the nominal threshold is the mean of these seeds' own draws, as the kit's draws read back from each sample and projected through the shares show.
 
-Fix: the script loads the corner's passives as signoff does and simulates the extracted cta and latch with ``--drawn``. Its sum then lies within 25 % of the threshold testbench at both corners (0.721 against 0.586 mV at tt, 0.759 against 0.755 mV at ss_cold). The level shifters' share belongs to the drawn cell and stays in the budget until the cell changes.
+Fix: the script loads the corner's passives as signoff does and simulates the extracted cta and latch with ``--drawn``. Its sum then lay within 25 % of the threshold testbench at both corners (0.721 against 0.586 mV at tt, 0.759 against 0.755 mV at ss_cold). With the reset clamp of in_n the kit's draws fall on other devices, and the 30 samples read 0.867 and 1.151 mV against a sum of 0.729 and 0.794 mV. Projected through the shares, these samples' own draws give 0.778 and 0.871 mV, within 25 % of the samples at both corners. The level shifters' share belongs to the drawn cell and stays in the budget until the cell changes.
 
 What remains: sample by sample the closure at ss_cold is a cancellation. The seeds' draws give 0.76 of the population's spread, the search moves about 1.2 times as far as the shares because it works where the transfer's gain is lower, and the latch decides in the column with about twice the spread that the latch offset script finds. The cause of the latch's larger spread in the column is not found. The figures and runs are in the design document "Charge-transfer amplifier", section "Mismatch".
