@@ -77,6 +77,8 @@ def reset_end(waves, conversions, netlist, corner):
         # the clamp level also carries the gate displacement of MP, MPD (or MN, MND) as A (or B) moves;
         # slots 4 and 5 give its ratio to the node slope, with the level shifters switched out
         moving = [np.mean([slope(probe, conversion, edges) for probe in probes]) for edges in (RESET_WINDOW, IDLE_WINDOW)]
+        if not moving[1]:
+            raise MeasurementError(f"{' and '.join(probes)} do not move in slots 4 and 5")
         reset, idle = (waves.mean(meter, *window(edges, conversion)) for edges in (RESET_WINDOW, IDLE_WINDOW))
         return abs(reset - idle * moving[0] / moving[1])
 

@@ -118,10 +118,11 @@ def measure(folder, vdd):
 
     # charge that a column fall moves onto out through MP and MN, read from A and B between the transfer
     # and the strobe; the gate nodes follow their sources through Cgs, so it falls short of f times CT
+    load_a, load_b = (node_load(netlist, "cta", node, corner) for node in ("a", "b"))
+
     def moved(conversion):
         start, stop = conversion.transfer - conv.EDGE_GUARD, conversion.strobe - conv.EDGE_GUARD
-        return (node_load(netlist, "cta", "a", corner) * (waves.at("a", start) - waves.at("a", stop))
-                - node_load(netlist, "cta", "b", corner) * (waves.at("b", stop) - waves.at("b", start)))
+        return load_a * (waves.at("a", start) - waves.at("a", stop)) - load_b * (waves.at("b", stop) - waves.at("b", start))
 
     signal_charge = np.polyfit(-conv.as_array(found, "step_mv"), [moved(c) for c in found], 1)[0]
 
