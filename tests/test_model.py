@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from hatchreadout import model
@@ -142,3 +143,39 @@ def test_records_read_a_model_run(tmp_path):
         read_figures(log)
     with pytest.raises(Exception, match="missing"):
         read_figures(tmp_path / "absent.log")
+
+
+def _arrival_waves(tau):
+    from hatchreadout.conversions import Conversion
+    from hatchreadout.waveforms import Waveforms
+
+    time = np.linspace(0, 1e-6, 100001)
+    transfer, strobe = 300e-9, 500e-9
+    rise = np.where(time < transfer, 0.0, 1.0 if tau == 0 else 1 - np.exp(-(time - transfer) / max(tau, 1e-12)))
+    waves = Waveforms(time, {"top": 1.0 - 1e-3 * rise})
+    step = Conversion(transfer=transfer, release=275e-9, strobe=strobe, end=540e-9, reset_end=200e-9,
+                      valid=True, decision=1, step_mv=-1.0)
+    return waves, step
+
+
+def test_column_arrival_known_answer():
+    from hatchreadout.model_bench import column_arrival
+
+    waves, step = _arrival_waves(20e-9)
+    arrival, window = column_arrival(waves, [step])
+    assert arrival == pytest.approx(20.0, rel=0.01)
+    assert window == pytest.approx(198.0, rel=1e-6)
+    waves, step = _arrival_waves(0)
+    # within half of the 0.25 ns integration grid
+    assert column_arrival(waves, [step])[0] == pytest.approx(0.0, abs=0.13)
+
+
+def test_column_arrival_needs_a_step():
+    from dataclasses import replace
+
+    from hatchreadout.model_bench import column_arrival
+    from hatchreadout.waveforms import MeasurementError
+
+    waves, step = _arrival_waves(20e-9)
+    with pytest.raises(MeasurementError, match="no conversion with a column step"):
+        column_arrival(waves, [replace(step, step_mv=0.05)])
