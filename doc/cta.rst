@@ -52,7 +52,7 @@ A reset that stops at a share x passes a change of its source current on to the 
 
 where T = 100 ns is the reset and u0 the share at its start, the tail that the previous conversion left. A finished reset (x = 1) passes it on with gain 1. The source's own current spread is the kit's threshold sigma times its gm/I, which bench/block/reset_model.py reads from a DC sweep of the kit device at its drawn size, drain voltage and measured current. The threshold moves by δQ over the charge that 1 mV at the column moves onto out by the strobe, which the noise testbench reads from A and B between the transfer and the strobe (``signal_charge_fc_per_mv``). The same script takes s and t0 from the noise testbench's fit of the tails in slots 4 to 6 and the rest from the column testbench.
 
-On the schematic at tt (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic --out build/signoff/schematic-column`` and the same for ``noise``, then ``python3 bench/block/reset_model.py tt --schematic``) the model predicts the shares of the two reset sources within 24 % of bench/block/cta_shares.py on the same design:
+On the schematic at tt (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic --out build/signoff/schematic-column`` and the same for ``noise``, then ``python3 bench/block/reset_model.py tt --schematic``) the model predicts the shares of the two reset sources within 26 % of bench/block/cta_shares.py on the schematic of the landed design, before the reset clamp of in_n, which moves neither:
 
 ===================================  =============  =============
 Factor                               A source       B sink
@@ -60,19 +60,19 @@ Factor                               A source       B sink
 source current                       4.29 uA        4.45 uA
 gm/I of the source, kit DC sweep     17.0 /V        19.8 /V
 current spread per kit sigma         1.44 %         1.18 %
-s (tail fit)                         56.6 mV        32.5 mV
-t0                                   47.4 ns        33.7 ns
-share reached at the end, x          0.628          0.697
-T/τ                                  3.38           3.93
-gain onto the end current            1.86           1.87
-threshold per unit of δI_end/I_end   15.9 mV        11.5 mV
-predicted share                      423 uV         254 uV
+s (tail fit)                         56.5 mV        32.7 mV
+t0                                   47.2 ns        34.4 ns
+share reached at the end, x          0.627          0.691
+T/τ                                  3.39           3.92
+gain onto the end current            1.87           1.88
+threshold per unit of δI_end/I_end   15.9 mV        11.8 mV
+predicted share                      425 uV         262 uV
 shares script                        342 uV         208 uV
 ===================================  =============  =============
 
-A copy of the schematic noise testbench run with 2.535 mV (three kit sigmas) in series with the gate of xsource_a, either sign, checks the two factors apart. The end current moves by 2.35 % per sigma (t0 from 44.4 ns to 50.7 ns) against 2.67 % from the model, and the threshold by 14.6 mV per unit of δI_end/I_end against 15.9 mV, which moves it by 2.05 mV over the six sigmas, the 342 uV of the shares script. On the drawn core the same model gives 473 uV and 304 uV (``python3 bench/block/reset_model.py tt`` after the default column and noise runs at tt), because the wiring on A and B slows the reset (x = 0.63 and 0.67).
+A copy of the schematic noise testbench run with 2.535 mV (three kit sigmas) in series with the gate of xsource_a, either sign, on the same landed design, checks the two factors apart. The end current moves by 2.35 % per sigma (t0 from 44.4 ns to 50.7 ns) against 2.67 % from the model, and the threshold by 14.6 mV per unit of δI_end/I_end against 15.9 mV, which moves it by 2.05 mV over the six sigmas, the 342 uV of the shares script. On the drawn core the same model gives 477 uV and 313 uV (``python3 bench/block/reset_model.py tt`` after the default column and noise runs at tt), against 355 uV and 231 uV from the shares on the extracted core (section "Mismatch"), 34 % and 36 % high. There the level shifters keep drawing current from A and B after the reset (section "Mismatch"), which the model leaves out.
 
-The charge that 1 mV at the column moves onto out is 1.55 fC at tt on the schematic and 1.58 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic it gives 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic``. The estimate's CTA-node term therefore reads about 14 to 22 % low. Scaled by that ratio, the drawn core's noise at ff_hot would be near 0.127 mV against the 0.12 mV limit. The noise row is still judged on the estimate, and this is recorded as design review J1.
+The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. It was not rerun on the current core, whose schematic estimate at tt moved from 65.2 uV to 65.3 uV (ff_hot not rerun). The estimate's CTA-node term therefore reads about 14 to 22 % low. Scaled by that ratio, the drawn core's noise at ff_hot would be near 0.127 mV against the 0.12 mV limit. The noise row is still judged on the estimate, and this is recorded as design review J1.
 
 The sources are copies of a pfet diode fed by the sink's 0.5 uA bias copy (A side, twelve times) and of an nfet diode fed by a pfet copy (B side, eight times). They stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal cancels most of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents").
 

@@ -221,7 +221,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - At tt A still rises by 0.67 mV/ns when reset ends, so each reset source's mismatch passes into the integrated tail with gain. The four sources carry 0.35, 0.35, 0.21 and 0.21 mV, and threshold_sigma is 0.59 mV at tt and 0.75 mV at ss_cold.
      - Blocks threshold_sigma
      - The reset redesign of the next revision matches the sources by area at the charge that the power row allows. Here the end of reset is measured and modelled.
-     - column, drawn: a shortfall of the current into A of 36.7 %, 47.9 % and 25.1 % at tt, ss_cold and ff_hot (``reset_end_pct``), each source's current printed. Hand model of the reset shares in the design document "Charge-transfer amplifier", section "Reset": 423 uV and 254 uV against 342 uV and 208 uV from shares at tt, schematic.
+     - column, drawn: a shortfall of the current into A of 36.7 %, 47.9 % and 25.1 % at tt, ss_cold and ff_hot (``reset_end_pct``), each source's current printed. Hand model of the reset shares in the design document "Charge-transfer amplifier", section "Reset": 425 uV and 262 uV against 342 uV and 208 uV from shares at tt, schematic; 477 and 313 uV against 355 and 231 uV on the extracted core.
    * - D2
      - The drawn gain is 16.6 at tt against 24.8 on the schematic, so the latch's 3.44 mV is 0.21 mV at the column.
      - Blocks threshold_sigma
@@ -278,7 +278,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The end of reset is judged by CT·dV/dt against the source current, and the design document is corrected.
      - column, drawn: MPD 3.7 %, 3.7 % and 3.8 % and MND 2.3 %, 1.7 % and 3.0 % of their sources at the end of reset at tt, ss_cold and ff_hot.
    * - J1
-     - The noise estimate refers the CTA-node noise through f·ΣCT (3.1 fC per mV at tt), while a 1 mV column fall moves only 1.55 fC onto out, because the floating gates follow their sources through Cgs. Seeded shot noise across MP and MN in transient gives a CTA-node term 14 to 22 % above the estimate's, which would put the drawn core near 0.127 mV at ff_hot.
+     - The noise estimate refers the CTA-node noise through f·ΣCT (3.1 fC per mV at tt), while a 1 mV column fall moves only 1.54 fC onto out, because the floating gates follow their sources through Cgs. Seeded shot noise across MP and MN in transient gives a CTA-node term 14 to 22 % above the estimate's, which would put the drawn core near 0.127 mV at ff_hot.
      - Risks, may block, noise
      - Not fixed. The CTA-node term should be referred through the measured transfer, or taken from the transient run, once the reset redesign has set the tails.
-     - bench/block/cta_node_noise.py, schematic, 54 conversions: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV. noise, drawn, at ff_hot: 0.117 mV, the row's figure.
+     - bench/block/cta_node_noise.py, schematic, 54 conversions, on the core before the reset clamp of in_n: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV. noise, drawn, at ff_hot: 0.117 mV, the row's figure.
