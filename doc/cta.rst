@@ -72,7 +72,7 @@ shares script                        342 uV         208 uV
 
 A copy of the schematic noise testbench run with 2.535 mV (three kit sigmas) in series with the gate of xsource_a, either sign, on the same landed design, checks the two factors apart. The end current moves by 2.35 % per sigma (t0 from 44.4 ns to 50.7 ns) against 2.67 % from the model, and the threshold by 14.6 mV per unit of δI_end/I_end against 15.9 mV, which moves it by 2.05 mV over the six sigmas, the 342 uV of the shares script. On the drawn core the same model gives 477 uV and 313 uV (``python3 bench/block/reset_model.py tt`` after the default column and noise runs at tt), against 355 uV and 231 uV from the shares on the extracted core (section "Mismatch"), 34 % and 36 % high. There the level shifters keep drawing current from A and B after the reset (section "Mismatch"), which the model leaves out.
 
-The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. It was not rerun on the current core, whose schematic estimate at tt moved from 65.2 uV to 65.3 uV (ff_hot not rerun). The estimate's CTA-node term therefore reads about 14 to 22 % low. Scaled by that ratio, the drawn core's noise at ff_hot would be near 0.127 mV against the 0.12 mV limit. The noise row is still judged on the estimate, and this is recorded as design review J1.
+The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. It was not rerun on the current core, whose schematic estimate at tt moved from 65.2 uV to 65.3 uV (ff_hot not rerun). The script loads the corner's transistor models with nominal passives, so its ff_hot figure is at nominal MIM and resistor values, where the estimate it is set against used the corner's low ones. The estimate's CTA-node term therefore reads about 14 to 22 % low. Scaled by that ratio, the drawn core's noise at ff_hot would be near 0.127 mV against the 0.12 mV limit. The noise row is still judged on the estimate, and this is recorded as design review J1.
 
 The sources are copies of a pfet diode fed by the sink's 0.5 uA bias copy (A side, twelve times) and of an nfet diode fed by a pfet copy (B side, eight times). They stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal cancels most of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents").
 

@@ -27,7 +27,6 @@ from hatchreadout.waveforms import read  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, -20), "ff_hot": ("ff", 1.98, 85)}
 CELLS = ("sink", "sampler", "cta", "latch")
-# a 1 pA floor under each current keeps the source differentiable where a channel is off
 # the four channels whose noise the estimate's CTA-node term stands for: (instance, drain, source)
 CHANNELS = (("xmp", "out", "a"), ("xmn", "out", "b"),
             ("xmp_replica", "outr", "a_replica"), ("xmn_replica", "outr", "b_replica"))
@@ -50,6 +49,7 @@ def noisy_cta(text):
                 line = " ".join(words)
                 lines += [f"vmeter_{name} {drain}_{name} {drain} 0",
                           f"vunit_{name} unit_{name} 0 dc 0 trrandom(2 {HOLD:g} {HOLD_DELAY:g} 1 0)",
+                          # a 1 pA floor under the current keeps the source differentiable where a channel is off
                           f"bnoise_{name} {source} {drain} i = {{noise_scale}} * "
                           f"sqrt({ELECTRON:g} * (abs(i(vmeter_{name})) + 1e-12) / {HOLD:g}) * v(unit_{name})"]
         lines.append(line)
@@ -86,7 +86,7 @@ def main():
 
     deck = [f"cta node noise at {arguments.corner}", f".lib {KIT} {process}", f".temp {temp}", f".param vdd={vdd}",
             ".param noise_scale=0", f".option seed={arguments.seed} num_threads=1"]
-    deck += [f".include {folder / name}" for name in ("cells.spice",)]
+    deck.append(f".include {folder / 'cells.spice'}")
     deck += [f".include {ROOT / 'spice' / name}" for name in ("column.spice", "jot.spice", "sources.spice")]
     deck += [f".include {folder / 'sequencer.spice'}", f".include {ROOT / 'spice/testbench.spice'}",
              f".include {folder / 'stimulus.spice'}", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -114,6 +114,7 @@ def main():
     low, high = (spread / gain * math.sqrt((count - 1) / chi2.ppf(level, count - 1)) for level in (0.95, 0.05))
     print(f"out - outr spread {1e3 * spread:.4f} mV, at the column {1e6 * spread / gain:.1f} uV "
           f"(90 % interval {1e6 * low:.1f} to {1e6 * high:.1f} uV)")
+
 
 if __name__ == "__main__":
     main()
