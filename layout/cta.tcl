@@ -7,10 +7,10 @@ set co_size 3
 set cref_size 2.1
 set comp_size 2.5
 
-# device sizes (w l), from xschem/cta.sch
+# device sizes (w l nf), from xschem/cta.sch; w is the whole device's
 array set size {
-    mp            {20 1}
-    mn            {20 1}
+    mp            {20 1 2}
+    mn            {20 1 2}
     mpd           {1 2}
     mnd           {1 2}
     level_switch  {1 0.15}
@@ -20,9 +20,9 @@ array set size {
     reset_clamp   {8 0.15}
     pre_n         {4 0.15}
     pre_p         {4 0.15}
-    source_a      {48 1}
+    source_a      {48 1 4}
     switch_a      {4 0.25}
-    sink_b        {16 2}
+    sink_b        {16 2 1}
     switch_b      {2 0.15}
     park          {1 0.15}
     bias_p        {4 1}
@@ -41,13 +41,17 @@ file mkdir $output
 # the bias gates come last in each row, so their buses run from there to the
 # axis and pass under no switching gate
 # pfets: name size d g s b
+# MP and MN stand first, their drains in line, with the out switches beside
+# them; each level shifter stands beside its level switches in the pfet row
 set pfets {
-    mp_1 mp/2 out in_p a a
-    mp_2 mp/2 out in_p a a
+    mp mp out in_p a a
+    pre_p pre_p vout precharge_b out vdd
     mpd mpd level_p vpre_p a a
-    pre_p pre_p out precharge_b vout vdd
-    switch_a switch_a a reset_b source_a vdd
+    level_switch_p level_switch vpre_p reset level_p vss
     level_switch_np level_switch_np level_n reset_b vpre_n vpre_n
+    mnd mnd b vpre_n level_n vss
+    level_switch_nn level_switch vpre_n reset level_n vss
+    switch_a switch_a a reset_b source_a vdd
     clamp_np clamp_np in_n clamp_b vpre_n vpre_n
     reset_clamp reset_clamp in_n reset_b vpre_n vpre_n
     source_a_1 source_a/4 source_a bias vdd vdd
@@ -56,18 +60,19 @@ set pfets {
     source_a_4 source_a/4 source_a bias vdd vdd
 }
 set nfets {
-    mn_1 mn/2 out in_n b vss
-    mn_2 mn/2 out in_n b vss
-    mnd mnd level_n vpre_n b vss
-    pre_n pre_n out precharge vout vss
+    mn mn out in_n b vss
+    pre_n pre_n vout precharge out vss
     switch_b switch_b b reset sink_b vss
     park_a park a power_down vout vss
     park_b park b power_down vout vss
-    level_switch_p level_switch level_p reset vpre_p vss
-    level_switch_nn level_switch level_n reset vpre_n vss
     clamp_p clamp in_p clamp vpre_p vss
     clamp_nn clamp in_n clamp vpre_n vss
     sink_b sink_b sink_b vbn_local vss vss
+}
+array set model_of {
+    level_switch_p nfet_01v8
+    mnd nfet_01v8
+    level_switch_nn nfet_01v8
 }
 set bias_pfets {
     bias_diode bias_p bias bias vdd vdd
@@ -103,15 +108,16 @@ array set unit_net {A a B b}
 set ports {top ref out vpre_p vpre_n vout bias reset clamp precharge power_down vdd vss}
 set wide_nets {in_p top vss ref in_n a vdd b}
 set narrow_nets {vpre_p vpre_n vout power_down reset clamp precharge
-    source_a sink_b level_p level_n}
+    source_a sink_b}
 set shared_nets {vpre_p vpre_n vout power_down}
 
 # nets of the shared devices, with no trunk; their buses end on the axis
 set inner_nets {bias vbn_local reset_b clamp_b precharge_b}
 
-# out stays local to the drains, out switches and CO, on its own tracks
-set local_nets {out}
-set channel_front {out vss vdd vout}
+# out and the levels join their drains directly over the devices
+set direct_nets {out level_p level_n}
+set local_nets {}
+set channel_front {vss vdd vout}
 # the gate nets go last, each after a vss shield (=vss), because a neighbour
 # such as reset, precharge or a kicks the gates of main through the column
 set channel_back {=vss in_p =vss in_n}
@@ -209,12 +215,12 @@ proc bbox_of {layer} {
 }
 
 # a kit device in its own cell, with the places of its terminals
-proc make_device {model w l} {
+proc make_device {model w l {nf 1}} {
     global cells
-    set key $model/$w/$l
+    set key $model/$w/$l/$nf
     if {[info exists cells($key)]} {return $cells($key)}
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-        w $w l $l nf 1 topc 0 botc 1 guard 1 viagl 100 full_metal 1]
+        w $w l $l nf $nf topc 0 botc 1 guard 1 viagl 100 full_metal 1]
     load $name
     set diff [expr {[string match nfet* $model] ? "ndiffc" : "pdiffc"}]
     set tap [expr {[string match nfet* $model] ? "psubdiffcont" : "nsubdiffcont"}]
@@ -223,44 +229,90 @@ proc make_device {model w l} {
     lassign [bbox_of $tap] tx1 ty1 tx2 ty2
     select top cell
     lassign [lmap v [box values] {um $v}] bx1 by1 bx2 by2
-    set cells($key) [dict create name $name \
-        left [expr {$dx1 + 0.085}] right [expr {$dx2 - 0.085}] sd_y $dy2 \
+    set left [expr {$dx1 + 0.085}]
+    set step [expr {($dx2 - $dx1 - 0.17) / $nf}]
+    set contacts {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend contacts [expr {$left + $i * $step}]}
+    set cells($key) [dict create name $name contacts $contacts \
+        sd_y $dy2 sd_bottom $dy1 gate_x [expr {$left + $step / 2}] \
         gate_y [expr {($gy1 + $gy2) / 2}] ring [expr {$tx1 + 0.085}] \
         x1 $bx1 y1 $by1 x2 $bx2 y2 $by2]
     return $cells($key)
 }
 
+# w per finger, l and fingers; key/parts draws a part of the device in its own cell
 proc device_size {key} {
     global size
     if {[regexp {^(.*)/([0-9]+)$} $key -> base parts]} {
         lassign $size($base) w l
-        return [list [expr {$w / double($parts)}] $l]
+        return [list [expr {$w / double($parts)}] $l 1]
     }
-    return $size($key)
+    lassign $size($key) w l nf
+    if {$nf eq ""} {set nf 1}
+    return [list [expr {$w / double($nf)}] $l $nf]
 }
 
-# one row of devices, gates tapped below and the rest above
+# one row of devices, gates tapped below and the rest above; the source and
+# drain contacts alternate from the left, and a device of the other kind
+# (model_of) may stand in the row in its own guard ring
+# terminals on direct nets are joined over the devices instead of in a channel
 proc device_row {model devices x0 y0} {
-    global taps_up taps_down
+    global taps_up taps_down model_of direct_nets direct_taps
     set x $x0
     set top $y0
     foreach {inst key d g s b} $devices {
-        lassign [device_size $key] w l
-        set cell [make_device $model $w $l]
+        lassign [device_size $key] w l nf
+        set kind [expr {[info exists model_of($inst)] ? $model_of($inst) : $model}]
+        set cell [make_device $kind $w $l $nf]
         load cta
         dict with cell {
             set cx [expr {$x - $x1}]
             set cy [expr {$y0 - $y1}]
             place_cell $name $inst[suffix] $cx $cy $x1 $x2
-            lappend taps_up [list $s [expr {$cx + $left}] [expr {$cy + $sd_y - 0.2}]]
-            lappend taps_up [list $d [expr {$cx + $right}] [expr {$cy + $sd_y - 0.2}]]
+            set i 0
+            foreach contact $contacts {
+                set net [expr {$i % 2 ? $d : $s}]
+                set tx [expr {$cx + $contact}]
+                if {$net in $direct_nets} {
+                    lappend direct_taps($net) [list $tx [expr {$cy + $sd_bottom}] [expr {$cy + $sd_y}]]
+                } else {
+                    lappend taps_up [list $net $tx [expr {$cy + $sd_y - 0.2}]]
+                }
+                incr i
+            }
             lappend taps_up [list $b [expr {$cx + $ring}] $cy]
-            lappend taps_down [list $g $cx [expr {$cy + $gate_y}]]
+            lappend taps_down [list $g [expr {$cx + $gate_x}] [expr {$cy + $gate_y}]]
+
+            # the generator contacts each finger's gate apart
+            if {$nf > 1} {
+                paint_box metal1 [expr {$cx + $gate_x}] [expr {$cy + $gate_y - 0.115}] \
+                    [expr {$cx + [lindex $contacts end-1] + ([lindex $contacts 1] - [lindex $contacts 0]) / 2}] \
+                    [expr {$cy + $gate_y + 0.115}]
+            }
             set x [expr {$cx + $x2 + 1.5}]
             set top [expr {max($top, $cy + $y2)}]
         }
     }
     return [list $x $top]
+}
+
+# a direct net's taps in one row joined by a metal2 bar at the row's bottom
+# (edge -1) or top (edge 1) inside every contact strip; returns the bar's y
+proc direct_bar {net edge} {
+    global direct_taps
+    set bottoms [lmap t $direct_taps($net) {lindex $t 1}]
+    set tops [lmap t $direct_taps($net) {lindex $t 2}]
+    if {$edge < 0} {
+        set y [expr {[tcl::mathfunc::max {*}$bottoms] + 0.35}]
+    } else {
+        set y [expr {[tcl::mathfunc::min {*}$tops] - 0.35}]
+    }
+    set xs [lmap t $direct_taps($net) {lindex $t 0}]
+    foreach x $xs {via1 $x $y}
+    paint_box metal2 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.15}] \
+        [tcl::mathfunc::max {*}$xs] [expr {$y + 0.15}]
+    unset direct_taps($net)
+    return $y
 }
 
 # horizontal buses, one for each net, joined to its trunk; local nets get a bus
@@ -397,6 +449,8 @@ foreach flip {0 1} {
     set taps_up {}
     set taps_down {}
     lassign [device_row nfet_01v8 $nfets 0 0] nfet_end nfet_top
+    set nfet_drain [lindex $direct_taps(out) 0]
+    set nfet_out_y [direct_bar out 1]
     set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1 $nfet_gate_front $channel_back \
         {vss clamp precharge reset}]
     array set nfet_gate_tracks [array get channel_tracks]
@@ -410,25 +464,21 @@ foreach flip {0 1} {
     set gate_nets [lsort -unique [lmap {inst key d g s b} $pfets {set g}]]
     set pfet_base [expr {$co_y + $co_size / 2.0 + 3.5 + 0.7 * ([llength $gate_nets] + 4)}]
     lassign [device_row pfet_01v8 $pfets 0 $pfet_base] pfet_end pfet_top
+    set pfet_drain [lindex $direct_taps(out) 0]
+    set pfet_out_y [direct_bar out -1]
+    direct_bar level_p -1
+    direct_bar level_n -1
     channel $taps_down [expr {$pfet_base - 1.5}] -1 metal1 metal2 via1 $pfet_gate_front $channel_back {vdd vss}
     array set pfet_gate_tracks [array get channel_tracks]
     set y [channel $taps_up [expr {$pfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back {vdd}]
     array set pfet_sd_tracks [array get channel_tracks]
 
-    # out: a metal3 strap from the nfet bus to the pfet bus at the outer end of
-    # the out buses, CO beside it with its bottom plate dropped onto the vss bus
-    set tracks $local_tracks(out)
-    set xs [concat {*}[lmap t $tracks {lrange $t 1 2}]]
-    set strap_x [tcl::mathfunc::min {*}$xs]
-    set ys [lmap t $tracks {lindex $t 0}]
-    foreach t $tracks {
-        lassign $t ty tx1 tx2
-        paint_box metal2 [expr {min($tx1, $strap_x)}] [expr {$ty - 0.15}] \
-            [expr {max($tx2, $strap_x)}] [expr {$ty + 0.15}]
-        via2 $strap_x $ty
-    }
-    paint_box metal3 [expr {$strap_x - 0.2}] [tcl::mathfunc::min {*}$ys] \
-        [expr {$strap_x + 0.2}] [tcl::mathfunc::max {*}$ys]
+    # out: a metal3 strap from MN's drain straight up to MP's, CO beside it
+    # with its bottom plate dropped onto the vss bus
+    set strap_x [lindex $nfet_drain 0]
+    if {abs($strap_x - [lindex $pfet_drain 0]) > 0.005} {error "drains of MP and MN out of line"}
+    foreach end [list $nfet_out_y $pfet_out_y] {via2 $strap_x $end}
+    paint_box metal3 [expr {$strap_x - 0.2}] $nfet_out_y [expr {$strap_x + 0.2}] $pfet_out_y
     port_label [expr {$flip ? "outr" : "out"}] metal3 [expr {$strap_x - 0.2}] [expr {$co_y - 0.2}] \
         [expr {$strap_x + 0.2}] [expr {$co_y + 0.2}]
 
@@ -589,7 +639,7 @@ set cell [make_device nfet_01v8 {*}[device_size bias_unit]]
 load cta
 set taps_up {}
 set taps_down {}
-device_row nfet_01v8 $bias_nfets [expr {$vbn_x - [dict get $cell right] + [dict get $cell x1]}] 0
+device_row nfet_01v8 $bias_nfets [expr {$vbn_x - [lindex [dict get $cell contacts] end] + [dict get $cell x1]}] 0
 foreach t $taps_down {
     lassign $t net x y
     rise $x $y $vbn_y
