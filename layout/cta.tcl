@@ -42,7 +42,8 @@ file mkdir $output
 # axis and pass under no switching gate
 # pfets: name size d g s b
 # MP and MN stand first, their drains in line, with the out switches beside
-# them; each level shifter stands beside its level switches in the pfet row
+# them; each level shifter stands beside its level switches in the pfet row,
+# and the reset switches stand last, nearest their sources on the axis
 set pfets {
     mp mp out in_p a a
     pre_p pre_p vout precharge_b out vdd
@@ -51,35 +52,30 @@ set pfets {
     level_switch_np level_switch_np level_n reset_b vpre_n vpre_n
     mnd mnd b vpre_n level_n vss
     level_switch_nn level_switch vpre_n reset level_n vss
-    switch_a switch_a a reset_b source_a vdd
     clamp_np clamp_np in_n clamp_b vpre_n vpre_n
     reset_clamp reset_clamp in_n reset_b vpre_n vpre_n
-    source_a_1 source_a/4 source_a bias vdd vdd
-    source_a_2 source_a/4 source_a bias vdd vdd
-    source_a_3 source_a/4 source_a bias vdd vdd
-    source_a_4 source_a/4 source_a bias vdd vdd
+    switch_a switch_a source_a reset_b a vdd
 }
 set nfets {
     mn mn out in_n b vss
     pre_n pre_n vout precharge out vss
-    switch_b switch_b b reset sink_b vss
     park_a park a power_down vout vss
     park_b park b power_down vout vss
     clamp_p clamp in_p clamp vpre_p vss
     clamp_nn clamp in_n clamp vpre_n vss
-    sink_b sink_b sink_b vbn_local vss vss
+    switch_b switch_b sink_b reset b vss
 }
 array set model_of {
     level_switch_p nfet_01v8
     mnd nfet_01v8
     level_switch_nn nfet_01v8
 }
-set bias_pfets {
-    bias_diode bias_p bias bias vdd vdd
-    bias_copy bias_p vbn_local bias vdd vdd
-}
-set bias_nfets {
-    bias_unit bias_unit vbn_local vbn_local vss vss
+
+# reset sources of main and replica, one row of each kind on the axis:
+# size key, model, supply, gate and main's drain
+set blocks {
+    source_a pfet_01v8 vdd bias source_a
+    sink_b nfet_01v8 vss vbn_local sink_b
 }
 set inverter_pfets {
     inv_clamp_p inv_p clamp_b clamp vdd vdd
@@ -107,15 +103,14 @@ array set unit_net {A a B b}
 # between a and b, and top and ref beside vss, where the replica ties them
 set ports {top ref out vpre_p vpre_n vout bias reset clamp precharge power_down vdd vss}
 set wide_nets {in_p top vss ref in_n a vdd b}
-set narrow_nets {vpre_p vpre_n vout power_down reset clamp precharge
-    source_a sink_b}
-set shared_nets {vpre_p vpre_n vout power_down}
+set narrow_nets {vpre_p vpre_n vout power_down reset clamp precharge}
+set shared_nets {vpre_p vpre_n vout power_down clamp precharge reset}
 
 # nets of the shared devices, with no trunk; their buses end on the axis
-set inner_nets {bias vbn_local reset_b clamp_b precharge_b}
+set inner_nets {reset_b clamp_b precharge_b}
 
 # out and the levels join their drains directly over the devices
-set direct_nets {out level_p level_n}
+set direct_nets {out level_p level_n source_a sink_b}
 set local_nets {}
 set channel_front {vss vdd vout}
 # the gate nets go last, each after a vss shield (=vss), because a neighbour
@@ -124,8 +119,8 @@ set channel_back {=vss in_p =vss in_n}
 # bias and vbn_local lie next to the rows, with quiet nets and a supply
 # between them and any switching bus, because every edge of the switch
 # drivers would kick the reset currents
-set pfet_gate_front {bias vpre_p vdd vss}
-set nfet_gate_front {vbn_local vpre_n vss}
+set pfet_gate_front {vpre_p vdd vss}
+set nfet_gate_front {vpre_n vss}
 
 proc u {x} {return [expr {round($x * 200)}]}
 proc um {x} {return [expr {$x / 200.0}]}
@@ -315,14 +310,19 @@ proc direct_bar {net edge} {
     return $y
 }
 
-# horizontal buses, one for each net, joined to its trunk; local nets get a bus
-# alone, and their tracks are kept in local_tracks; inner nets end on the axis
-# instead of a trunk, and nets in reach run on to the axis as well, where the
-# replica's bus meets them
-proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {reach {}}} {
-    global trunk trunk_ys local_nets local_tracks channel_tracks axis inner_nets
-    array unset channel_tracks
-    set present [lsort -unique [lmap t $taps {lindex $t 0}]]
+# a reset switch's source tap led on metal2 to its block's link on the axis
+proc link {net} {
+    global direct_taps block_link
+    lassign [lindex $direct_taps($net) 0] x bottom top
+    set y [expr {$bottom + 0.5}]
+    via1 $x $y
+    paint_box metal2 $x [expr {$y - 0.15}] $block_link($net) [expr {$y + 0.15}]
+    via2 $block_link($net) $y
+    unset direct_taps($net)
+}
+
+# the order of a channel's tracks, - for an empty one and =net for a shield
+proc track_order {present front back reach} {
     set nets {}
     foreach net $front {if {$net in $present || $net eq "-" || $net in $reach} {lappend nets $net}}
     foreach net $present {if {$net ni $front && $net ni $back} {lappend nets $net}}
@@ -338,6 +338,18 @@ proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {reach {}}
         set blank 0
         set shield {}
     }
+    return $nets
+}
+
+# horizontal buses, one for each net, joined to its trunk; local nets get a bus
+# alone, and their tracks are kept in local_tracks; inner nets end on the axis
+# instead of a trunk, and nets in reach run on to the axis as well, where the
+# replica's bus meets them, or to their reach_end
+proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {reach {}}} {
+    global trunk trunk_ys local_nets local_tracks channel_tracks axis inner_nets reach_end
+    array unset channel_tracks
+    set present [lsort -unique [lmap t $taps {lindex $t 0}]]
+    set nets [track_order $present $front $back $reach]
     set tap_xs [lmap t $taps {lindex $t 1}]
     set pitch [expr {$bus eq "metal2" ? 0.7 : 1.0}]
     set width [expr {$bus eq "metal2" ? 0.3 : 0.5}]
@@ -362,7 +374,8 @@ proc channel {taps y0 direction stub bus tap_via {front {}} {back {}} {reach {}}
         set ends {}
         if {!$local && !$inner} {lappend ends $trunk($net)}
         set xs $ends
-        if {$inner || $net in $reach} {lappend xs $axis}
+        if {$inner} {lappend xs $axis}
+        if {$net in $reach} {lappend xs [expr {[info exists reach_end($net)] ? $reach_end($net) : $axis}]}
         foreach t $taps {
             lassign $t tnet tx ty
             if {$tnet ne $net} continue
@@ -442,6 +455,39 @@ set unit_cell [make_cap $unit_size]
 set last_x [expr {2.0 + $pitch / 2.0 + ([llength [lindex $rows 0]] + 1) * $pitch}]
 set axis [expr {$last_x - [dict get $unit_cell cx] + [dict get $unit_cell x2] + 2.0}]
 
+# each source row is centred on the axis, its unit cells 1.5 um apart; a
+# twin's link is a metal3 line 2 um beyond the row's end
+foreach {key model supply gate net} $blocks {
+    lassign [device_size $key] w l nf
+    set cell [make_device $model $w $l]
+    set width [expr {[dict get $cell x2] - [dict get $cell x1]}]
+    set count [expr {2 * $nf + 2}]
+    set block_x($key) [expr {$axis - ($count * $width + ($count - 1) * 1.5) / 2.0}]
+    set block_link($net) [expr {$block_x($key) - 2.0}]
+}
+load cta
+
+# the inverters' inputs come down beside the sink row to the nfet gate buses,
+# which end there; the replica's join main's across the foot of the cell
+set inverter_height 0
+set inverter_width 0
+foreach {model list} [list pfet_01v8 $inverter_pfets nfet_01v8 $inverter_nfets] {
+    foreach {inst key d g s b} $list {
+        set cell [make_device $model {*}[device_size $key]]
+        set inverter_height [expr {max($inverter_height, [dict get $cell y2] - [dict get $cell y1])}]
+        set inverter_width [expr {$inverter_width + [dict get $cell x2] - [dict get $cell x1] + 1.5}]
+    }
+}
+load cta
+set inverter_x [expr {$axis - 9.0 - $inverter_width}]
+set input_x [expr {min($inverter_x, $block_link(sink_b)) - 2.0}]
+foreach net {clamp precharge reset} offset {0 1.5 3.0} {
+    set reach_end($net) [expr {$input_x - $offset}]
+}
+set cell [make_device nfet_01v8 {*}[device_size sink_b]]
+set sink_height [expr {[dict get $cell y2] - [dict get $cell y1]}]
+load cta
+
 foreach flip {0 1} {
     array unset local_tracks
 
@@ -451,6 +497,7 @@ foreach flip {0 1} {
     lassign [device_row nfet_01v8 $nfets 0 0] nfet_end nfet_top
     set nfet_drain [lindex $direct_taps(out) 0]
     set nfet_out_y [direct_bar out 1]
+    link sink_b
     set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1 $nfet_gate_front $channel_back \
         {vss clamp precharge reset}]
     array set nfet_gate_tracks [array get channel_tracks]
@@ -463,14 +510,20 @@ foreach flip {0 1} {
     set taps_down {}
     set gate_nets [lsort -unique [lmap {inst key d g s b} $pfets {set g}]]
     set pfet_base [expr {$co_y + $co_size / 2.0 + 3.5 + 0.7 * ([llength $gate_nets] + 4)}]
+
+    # the inverters' local buses under reset_b must clear the sink row's top bus
+    set order [track_order $gate_nets $pfet_gate_front $channel_back {vdd vss}]
+    set sink_top [expr {$nfet_gate_tracks(vss) + 0.7 + $sink_height + 6.5}]
+    set pfet_base [expr {max($pfet_base, $sink_top + 11.0 + 0.7 * [lsearch $order reset_b])}]
     lassign [device_row pfet_01v8 $pfets 0 $pfet_base] pfet_end pfet_top
     set pfet_drain [lindex $direct_taps(out) 0]
     set pfet_out_y [direct_bar out -1]
     direct_bar level_p -1
     direct_bar level_n -1
+    link source_a
     channel $taps_down [expr {$pfet_base - 1.5}] -1 metal1 metal2 via1 $pfet_gate_front $channel_back {vdd vss}
     array set pfet_gate_tracks [array get channel_tracks]
-    set y [channel $taps_up [expr {$pfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back {vdd}]
+    set y [channel $taps_up [expr {$pfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back]
     array set pfet_sd_tracks [array get channel_tracks]
 
     # out: a metal3 strap from MN's drain straight up to MP's, CO beside it
@@ -589,7 +642,7 @@ proc stack {x y} {
 proc shield {x} {
     global pfet_gate_tracks
     set low [expr {$pfet_gate_tracks(reset_b) - 0.6}]
-    set high [expr {$pfet_gate_tracks(vdd) + 0.4}]
+    set high [expr {$pfet_gate_tracks(vss) + 0.4}]
     paint_box metal3 [expr {$x - 1.5}] $low [expr {$x + 1.5}] $high
     via2 $x $pfet_gate_tracks(vss)
 }
@@ -602,64 +655,196 @@ proc supply_taps {taps} {
     }
 }
 
-# shared devices on the axis; the halves' inner buses meet there
-set bias_y $pfet_gate_tracks(bias)
-set vbn_y $nfet_gate_tracks(vbn_local)
-set cap_y [expr {$pfet_gate_tracks(reset_b) - 4.0}]
-port_label bias metal2 [expr {$axis - 0.15}] [expr {$bias_y - 0.15}] \
-    [expr {$axis + 0.15}] [expr {$bias_y + 0.15}]
-
-# bias diode and copy beside the pfet rows, gates straight onto bias
-set taps_up {}
-set taps_down {}
-device_row pfet_01v8 $bias_pfets [expr {$axis + 1.0}] $pfet_base
-foreach t $taps_down {
-    lassign $t net x y
-    rise $x $y $bias_y
-}
-foreach t $taps_up {
-    lassign $t net x y
-    switch $net {
-        vdd {rise $x $y $pfet_sd_tracks(vdd)}
-        bias {
-            via1 $x $y
-            paint_box metal2 [expr {$x - 0.15}] $bias_y [expr {$x + 0.15}] $y
+# a device with its bounding box from (x, y), turned about its centre when
+# rotated; returns its taps as {net x y direction}, direction 1 for a tap
+# led upwards
+proc place_device {model size inst x y rotated d g s b} {
+    lassign $size w l nf
+    set cell [make_device $model $w $l $nf]
+    load cta
+    dict with cell {
+        set ox [expr {$x - $x1}]
+        set oy [expr {$y - $y1}]
+        box values [u $ox] [u $oy] [u $ox] [u $oy]
+        getcell $name child 0 0
+        if {$rotated} {
+            upsidedown
+            sideways
         }
-        vbn_local {
-            via1 $x $y
-            stack $x $y
-            set vbn_x $x
-            set vbn_top $y
+        identify $inst
+        set taps {}
+        set i 0
+        foreach contact $contacts {
+            lappend taps [list [expr {$i % 2 ? $d : $s}] [expr {$ox + $contact}] [expr {$oy + $sd_y - 0.2}] 1]
+            incr i
         }
+        lappend taps [list $g [expr {$ox + $gate_x}] [expr {$oy + $gate_y}] -1]
+        lappend taps [list $b [expr {$ox + $ring}] $oy 1]
+        if {!$rotated} {return $taps}
+        set cx [expr {$x + ($x2 - $x1) / 2.0}]
+        set cy [expr {$y + ($y2 - $y1) / 2.0}]
+        return [lmap t $taps {
+            lassign $t net tx ty direction
+            list $net [expr {2 * $cx - $tx}] [expr {2 * $cy - $ty}] [expr {-$direction}]
+        }]
     }
 }
 
-# vbn_local diode under the copy's drain, beside the nfet rows
+proc bus {x1 x2 y} {
+    paint_box metal2 [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]
+}
+
+# one source row: a dummy at each end and main's units (M) alternating with
+# the replica's (R), which are main's turned about the row's centre, so the
+# twins' drains, buses and links match by that turn; main's drain bus lies
+# above the row and the replica's below, each between the row and a supply
+# bus, then the gate buses, joined on the axis; a supply bus over the top
+# answers the channel's supply bus at y_supply under the bottom, and the
+# ends tie them all
+proc source_row {key model supply gate net y0 y_supply} {
+    global axis block_x block_link
+    lassign [device_size $key] w l nf
+    set cell [make_device $model $w $l]
+    set width [expr {[dict get $cell x2] - [dict get $cell x1]}]
+    set height [expr {[dict get $cell y2] - [dict get $cell y1]}]
+    set replica ${net}_replica
+    set track(b3) $y0
+    set track(b2) [expr {$y0 + 0.7}]
+    set track(b1) [expr {$y0 + 1.4}]
+    set bottom [expr {$y0 + 2.9}]
+    set track(t1) [expr {$bottom + $height + 1.5}]
+    set track(t2) [expr {$track(t1) + 0.7}]
+    set track(t3) [expr {$track(t1) + 1.4}]
+    set track(t4) [expr {$track(t1) + 2.1}]
+    set units D
+    for {set i 0} {$i < $nf} {incr i} {lappend units M R}
+    lappend units D
+    set taps {}
+    set x $block_x($key)
+    set count 0
+    foreach unit $units {
+        set rotated [expr {$unit eq "R" || ($unit eq "D" && $count > 0)}]
+        switch $unit {
+            D {set nets [list $supply $supply $supply $supply]}
+            M {set nets [list $net $gate $supply $supply]}
+            R {set nets [list $replica $gate $supply $supply]}
+        }
+        lappend taps {*}[place_device $model [list $w $l 1] ${key}_[incr count] $x $bottom $rotated {*}$nets]
+        set x [expr {$x + $width + 1.5}]
+    }
+
+    # dummy gates sit on the supply bus of their side
+    array set row {t1 {} t2 {} t3 {} b1 {} b2 {} b3 {}}
+    foreach t $taps {
+        lassign $t tnet tx ty direction
+        set side [expr {$direction > 0 ? "t" : "b"}]
+        set level [expr {$tnet eq $supply ? 2 : $tnet eq $gate ? 3 : 1}]
+        rise $tx $ty $track($side$level)
+        lappend row($side$level) $tx
+    }
+
+    set left $block_link($net)
+    set right [expr {2 * $axis - $left}]
+    set tie [expr {$left + 1.0}]
+    bus $left [tcl::mathfunc::max {*}$row(t1)] $track(t1)
+    bus [tcl::mathfunc::min {*}$row(b1)] $right $track(b1)
+    foreach level {t2 b2 t4} {bus $tie [expr {2 * $axis - $tie}] $track($level)}
+    foreach level {t3 b3} {
+        bus [tcl::mathfunc::min $axis {*}$row($level)] [tcl::mathfunc::max $axis {*}$row($level)] $track($level)
+    }
+
+    # links of the twins, supply ties at both ends, gate buses joined on the axis
+    set low [expr {$track(b3) - 0.3}]
+    set high [expr {$track(t3) + 0.3}]
+    foreach {x y} [list $left $track(t1) $right $track(b1)] {
+        paint_box metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        via2 $x $y
+    }
+    foreach x [list $tie [expr {2 * $axis - $tie}]] {
+        paint_box metal3 [expr {$x - 0.2}] $y_supply [expr {$x + 0.2}] $track(t4)
+        foreach y [list $y_supply $track(b2) $track(t2) $track(t4)] {via2 $x $y}
+    }
+    paint_box metal3 [expr {$axis - 0.2}] $track(b3) [expr {$axis + 0.2}] $track(t3)
+    foreach level {b3 t3} {via2 $axis $track($level)}
+    return [array get track]
+}
+
+# a pair of devices turned over above a source row, beside the axis; their
+# sources and rings drop to the supply bus and the first one's drain to the
+# gate bus, their gates meet on a metal2 bar over the axis; returns the bar's
+# y and the second drain's tap
+proc bias_pair {model key first second supply gate drain y track_supply track_gate} {
+    global axis
+    lassign [device_size $key] w l nf
+    set cell [make_device $model $w $l $nf]
+    set width [expr {[dict get $cell x2] - [dict get $cell x1]}]
+    set size [device_size $key]
+    set taps [place_device $model $size $first [expr {$axis - 0.75 - $width}] $y 1 $gate $gate $supply $supply]
+    lappend taps {*}[place_device $model $size $second [expr {$axis + 0.75}] $y 1 $drain $gate $supply $supply]
+    set gates {}
+    foreach t $taps {
+        lassign $t net x ty direction
+        if {$direction > 0} {
+            via1 $x $ty
+            lappend gates $x
+            set bar_y $ty
+        } elseif {$net eq $supply} {
+            rise $x $ty $track_supply
+        } elseif {$net eq $gate} {
+            rise $x $ty $track_gate
+        } else {
+            set drain_tap [list $x [expr {$ty + 0.3}]]
+        }
+    }
+    bus [lindex $gates 0] [lindex $gates 1] $bar_y
+    return [list $bar_y $drain_tap]
+}
+
+# reset sources and their local bias on the axis; vbn_local runs from the
+# copy's drain down the axis on metal4, over the bias line on metal3
+array set row_a [source_row source_a pfet_01v8 vdd bias source_a \
+    [expr {$pfet_base - 1.5}] $pfet_gate_tracks(vdd)]
+array set row_b [source_row sink_b nfet_01v8 vss vbn_local sink_b \
+    [expr {$nfet_gate_tracks(vss) + 0.7}] $nfet_gate_tracks(vss)]
+set bias_y $row_a(b3)
+set vbn_x $axis
+set cap_y [expr {$pfet_gate_tracks(reset_b) - 4.0}]
+
+lassign [bias_pair pfet_01v8 bias_p bias_diode bias_copy vdd bias vbn_local \
+    [expr {$row_a(t4) + 1.5}] $row_a(t2) $row_a(t3)] bar_y drain_tap
+paint_box metal3 [expr {$axis - 0.2}] $row_a(t3) [expr {$axis + 0.2}] $bar_y
+stack $axis $bar_y
+port_label bias metal3 [expr {$axis - 0.2}] [expr {$row_a(t1) - 0.2}] \
+    [expr {$axis + 0.2}] [expr {$row_a(t1) + 0.2}]
+lassign $drain_tap x vbn_top
+via1 $x $vbn_top
+stack $x $vbn_top
+paint_box metal4 $axis [expr {$vbn_top - 0.25}] $x [expr {$vbn_top + 0.25}]
+column $axis $row_b(t3) $vbn_top
+via3 $axis $row_b(t3)
+shield $axis
+
+# vbn_local diode under the sink row, beside the axis, its gate onto the axis
 set cell [make_device nfet_01v8 {*}[device_size bias_unit]]
 load cta
-set taps_up {}
-set taps_down {}
-device_row nfet_01v8 $bias_nfets [expr {$vbn_x - [lindex [dict get $cell contacts] end] + [dict get $cell x1]}] 0
-foreach t $taps_down {
-    lassign $t net x y
-    rise $x $y $vbn_y
+set diode_y [expr {$nfet_gate_tracks(vss) - 0.5 - [dict get $cell y2] + [dict get $cell y1]}]
+set diode_x [expr {$axis - 0.75 - [dict get $cell x2] + [dict get $cell x1]}]
+set taps [place_device nfet_01v8 [device_size bias_unit] bias_unit $diode_x $diode_y 0 \
+    vbn_local vbn_local vss vss]
+foreach t $taps {
+    lassign $t net x y direction
+    if {$direction < 0} {
+        via1 $x $y
+        bus $x $axis $y
+        stack $axis $y
+        set vbn_bottom $y
+    } elseif {$net eq "vss"} {
+        rise $x $y $row_b(b2)
+    } else {
+        rise $x $y $row_b(b3)
+    }
 }
-lassign $taps_up source drain ring
-lassign $drain net x y
-via1 $x $y
-stack $x $y
-paint_box metal2 [expr {$x - 0.15}] $vbn_y [expr {$x + 0.15}] $y
-column $x $y $vbn_top
-
-# the source reaches the vss bus on metal3, over vbn_local
-lassign $source net x y
-via1 $x $y
-via2 $x $y
-paint_box metal3 [expr {$x - 0.25}] $nfet_gate_tracks(vss) [expr {$x + 0.25}] $y
-via2 $x $nfet_gate_tracks(vss)
-lassign $ring net x y
-rise $x $y $nfet_gate_tracks(vss)
-shield $vbn_x
+column $axis $vbn_bottom $row_b(t3)
 
 # vbn_local compensation capacitor, its reset_b plate led round to the bus
 lassign [place_cap $comp_size comp_vbn [expr {$vbn_x + 5.0}] $cap_y] bx by
@@ -672,18 +857,7 @@ column $turn_x $turn_y $pfet_gate_tracks(reset_b)
 stack $turn_x $pfet_gate_tracks(reset_b)
 
 # inverters under the buses they drive, inputs tapped on local buses below
-set height 0
-set width 0
-foreach {model list} [list pfet_01v8 $inverter_pfets nfet_01v8 $inverter_nfets] {
-    foreach {inst key d g s b} $list {
-        set cell [make_device $model {*}[device_size $key]]
-        set height [expr {max($height, [dict get $cell y2] - [dict get $cell y1])}]
-        set width [expr {$width + [dict get $cell x2] - [dict get $cell x1] + 1.5}]
-    }
-}
-load cta
-set inverter_y [expr {$pfet_gate_tracks(reset_b) - 1.5 - $height}]
-set inverter_x [expr {$axis - 9.0 - $width}]
+set inverter_y [expr {$pfet_gate_tracks(reset_b) - 1.5 - $inverter_height}]
 set taps_up {}
 set taps_down {}
 lassign [device_row pfet_01v8 $inverter_pfets $inverter_x $inverter_y] x
@@ -695,23 +869,21 @@ array unset local_tracks
 channel $taps_down [expr {$inverter_y - 1.5}] -1 metal1 metal2 via1
 set local_nets $saved_local
 
-# inputs down to the nfet gate buses on metal4, over a vss plate on vbn_local
-set count 0
+# inputs down to the nfet gate buses on metal4; the replica's buses carry the
+# same columns, cut short, so the sink links on both sides cross alike
 foreach net {clamp precharge reset} {
     lassign [lindex $local_tracks($net) 0] y x1 x2
-    set x [expr {$inverter_x - 2.0 - 1.5 * $count}]
+    set x $reach_end($net)
     paint_box metal2 $x [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
     stack $x $y
-    column $x $nfet_gate_tracks($net) $y
-    stack $x $nfet_gate_tracks($net)
+    foreach flip {0 1} {
+        column $x $nfet_gate_tracks($net) $y
+        stack $x $nfet_gate_tracks($net)
+    }
+    set flip 0
     set local_y($net) $y
     set local_end($net) $x2
-    incr count
 }
-set plate_x1 [expr {$inverter_x - 7.5}]
-paint_box metal3 $plate_x1 [expr {$vbn_y - 0.6}] [expr {$inverter_x - 1.0}] [expr {$vbn_y + 0.6}]
-paint_box metal3 $plate_x1 [expr {$nfet_gate_tracks(vss) - 0.25}] [expr {$plate_x1 + 1.0}] $vbn_y
-via2 [expr {$plate_x1 + 0.5}] $nfet_gate_tracks(vss)
 
 # bias compensation capacitor between the inverters and the axis
 set comp_x [expr {$axis - 4.5}]
