@@ -496,7 +496,8 @@ foreach flip {0 1} {
     set taps_down {}
     lassign [device_row nfet_01v8 $nfets 0 0] nfet_end nfet_top
     set nfet_drain [lindex $direct_taps(out) 0]
-    set nfet_out_y [direct_bar out 1]
+    direct_bar out 1
+    set nfet_out_y [expr {[lindex $nfet_drain 2] - 0.35}]
     link sink_b
     set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1 $nfet_gate_front $channel_back \
         {vss clamp precharge reset}]
@@ -514,7 +515,7 @@ foreach flip {0 1} {
     # the inverters' local buses under reset_b must clear the sink row's top bus
     set order [track_order $gate_nets $pfet_gate_front $channel_back {vdd vss}]
     set sink_top [expr {$nfet_gate_tracks(vss) + 0.7 + $sink_height + 6.5}]
-    set pfet_base [expr {max($pfet_base, $sink_top + 11.0 + 0.7 * [lsearch $order reset_b])}]
+    set pfet_base [expr {max($pfet_base, $sink_top + 6.5 + $inverter_height + 0.7 * [lsearch $order reset_b])}]
     lassign [device_row pfet_01v8 $pfets 0 $pfet_base] pfet_end pfet_top
     set pfet_drain [lindex $direct_taps(out) 0]
     set pfet_out_y [direct_bar out -1]
@@ -526,20 +527,23 @@ foreach flip {0 1} {
     set y [channel $taps_up [expr {$pfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back]
     array set pfet_sd_tracks [array get channel_tracks]
 
-    # out: a metal3 strap from MN's drain straight up to MP's, CO beside it
-    # with its bottom plate dropped onto the vss bus
+    # out: a metal4 strap from the top of MN's drain straight up to MP's, CO
+    # beside it with its bottom plate dropped onto the vss bus
     set strap_x [lindex $nfet_drain 0]
     if {abs($strap_x - [lindex $pfet_drain 0]) > 0.005} {error "drains of MP and MN out of line"}
-    foreach end [list $nfet_out_y $pfet_out_y] {via2 $strap_x $end}
-    paint_box metal3 [expr {$strap_x - 0.2}] $nfet_out_y [expr {$strap_x + 0.2}] $pfet_out_y
-    port_label [expr {$flip ? "outr" : "out"}] metal3 [expr {$strap_x - 0.2}] [expr {$co_y - 0.2}] \
-        [expr {$strap_x + 0.2}] [expr {$co_y + 0.2}]
+    via1 $strap_x $nfet_out_y
+    foreach end [list $nfet_out_y $pfet_out_y] {
+        via2 $strap_x $end
+        via3 $strap_x $end
+    }
+    paint_box metal4 [expr {$strap_x - 0.15}] $nfet_out_y [expr {$strap_x + 0.15}] $pfet_out_y
+    port_label [expr {$flip ? "outr" : "out"}] metal4 [expr {$strap_x - 0.15}] [expr {$co_y - 0.15}] \
+        [expr {$strap_x + 0.15}] [expr {$co_y + 0.15}]
 
     # capm keeps 1.34 um from any other metal3 (capm.11)
     set co_x [expr {$strap_x + 4.2}]
     set drop_x [lindex [place_cap $co_size co $co_x $co_y] 0]
-    paint_box metal4 [expr {$strap_x - 0.25}] [expr {$co_y - 1.0}] $co_x [expr {$co_y + 1.0}]
-    via3 $strap_x $co_y
+    paint_box metal4 $strap_x [expr {$co_y - 0.3}] $co_x [expr {$co_y + 0.3}]
     paint_box metal3 [expr {$drop_x - 0.25}] $vss_track [expr {$drop_x + 0.25}] $co_y
     via2 $drop_x $vss_track
 
