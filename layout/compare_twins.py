@@ -104,15 +104,48 @@ def report(pairs, nets, limit):
     return "\n".join(out)
 
 
+def changes(old_pairs, new_pairs, net):
+    """Rows of partner, old fF, new fF for one net of two extractions, largest first."""
+    old = {other: c for (name, other), c in old_pairs.items() if name == net}
+    new = {other: c for (name, other), c in new_pairs.items() if name == net}
+    if not old and not new:
+        raise ValueError(f"net {net} has no capacitance in either netlist")
+    partners = sorted(set(old) | set(new), key=lambda other: -max(old.get(other, 0.0), new.get(other, 0.0)))
+    return [(other, old.get(other, 0.0), new.get(other, 0.0)) for other in partners]
+
+
+def change_report(old_pairs, new_pairs, nets, limit):
+    out = []
+    for net in nets:
+        rows = changes(old_pairs, new_pairs, net)
+        total_old = sum(row[1] for row in rows)
+        total_new = sum(row[2] for row in rows)
+        out.append(f"{net:<10} {total_old:9.2f} fF -> {total_new:9.2f} fF   change {total_new - total_old:+7.2f} fF")
+        for other, c_old, c_new in rows:
+            if max(c_old, c_new) < limit:
+                continue
+            out.append(f"  {other:<16} {c_old:8.2f} {c_new:8.2f}   {c_new - c_old:+7.2f}")
+    return "\n".join(out)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist", nargs="?", default="build/extracted/cta.spice")
     parser.add_argument("--nets", default=",".join(TWINS), help="main nets, comma separated")
     parser.add_argument("--limit", type=float, default=0.5, help="least coupling listed, fF")
+    parser.add_argument("--against", help="an earlier extraction; prints each net's couplings then and now")
     args = parser.parse_args()
     with open(args.netlist) as netlist:
         pairs = couplings(netlist)
     nets = [net for net in args.nets.split(",") if net]
+    if args.against:
+        with open(args.against) as netlist:
+            old_pairs = couplings(netlist)
+        try:
+            print(change_report(old_pairs, pairs, nets, args.limit))
+        except ValueError as error:
+            sys.exit(str(error))
+        return
     unknown = [net for net in nets if net not in TWINS]
     if unknown:
         sys.exit(f"no twin known for {', '.join(unknown)}")

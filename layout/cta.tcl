@@ -235,13 +235,9 @@ proc make_device {model w l {nf 1}} {
     return $cells($key)
 }
 
-# w per finger, l and fingers; key/parts draws a part of the device in its own cell
+# w per finger, l and fingers
 proc device_size {key} {
     global size
-    if {[regexp {^(.*)/([0-9]+)$} $key -> base parts]} {
-        lassign $size($base) w l
-        return [list [expr {$w / double($parts)}] $l 1]
-    }
     lassign $size($key) w l nf
     if {$nf eq ""} {set nf 1}
     return [list [expr {$w / double($nf)}] $l $nf]
@@ -514,7 +510,7 @@ foreach flip {0 1} {
 
     # the inverters' local buses under reset_b must clear the sink row's top bus
     set order [track_order $gate_nets $pfet_gate_front $channel_back {vdd vss}]
-    set sink_top [expr {$nfet_gate_tracks(vss) + 0.7 + $sink_height + 6.5}]
+    set sink_top [expr {$nfet_gate_tracks(vss) + 0.7 + $sink_height + 5.5}]
     set pfet_base [expr {max($pfet_base, $sink_top + 6.5 + $inverter_height + 0.7 * [lsearch $order reset_b])}]
     lassign [device_row pfet_01v8 $pfets 0 $pfet_base] pfet_end pfet_top
     set pfet_drain [lindex $direct_taps(out) 0]
@@ -540,8 +536,7 @@ foreach flip {0 1} {
     port_label [expr {$flip ? "outr" : "out"}] metal4 [expr {$strap_x - 0.15}] [expr {$co_y - 0.15}] \
         [expr {$strap_x + 0.15}] [expr {$co_y + 0.15}]
 
-    # capm keeps 1.34 um from any other metal3 (capm.11)
-    set co_x [expr {$strap_x + 4.2}]
+    set co_x [expr {$strap_x + 2.6}]
     set drop_x [lindex [place_cap $co_size co $co_x $co_y] 0]
     paint_box metal4 $strap_x [expr {$co_y - 0.3}] $co_x [expr {$co_y + 0.3}]
     paint_box metal3 [expr {$drop_x - 0.25}] $vss_track [expr {$drop_x + 0.25}] $co_y
@@ -715,8 +710,8 @@ proc source_row {key model supply gate net y0 y_supply} {
     set track(b3) $y0
     set track(b2) [expr {$y0 + 0.7}]
     set track(b1) [expr {$y0 + 1.4}]
-    set bottom [expr {$y0 + 2.9}]
-    set track(t1) [expr {$bottom + $height + 1.5}]
+    set bottom [expr {$y0 + 2.4}]
+    set track(t1) [expr {$bottom + $height + 1.0}]
     set track(t2) [expr {$track(t1) + 0.7}]
     set track(t3) [expr {$track(t1) + 1.4}]
     set track(t4) [expr {$track(t1) + 2.1}]

@@ -57,3 +57,40 @@ def test_report_totals():
     assert "107.50 fF" in lines[0] and "105.50 fF" in lines[0]
     assert "+1.9 %" in lines[0]
     assert any(line.startswith("out") and "0.50 fF" in line for line in lines)
+
+
+EARLIER = """* cta, extracted by Magic
+.subckt cta out vss
+C0 out vss 12f
+C1 out a 4.0e-15
+.ends cta
+"""
+
+LATER = """* cta, extracted by Magic
+.subckt cta out vss
+C0 out vss 4f
+C1 in_p out 1.5e-15
+.ends cta
+"""
+
+
+def test_changes_against_an_earlier_extraction():
+    old = compare_twins.couplings(EARLIER.splitlines())
+    new = compare_twins.couplings(LATER.splitlines())
+    rows = {row[0]: row[1:] for row in compare_twins.changes(old, new, "out")}
+    assert rows["vss"] == (pytest.approx(12.0), pytest.approx(4.0))
+    assert rows["a"] == (pytest.approx(4.0), 0.0)
+    assert rows["in_p"] == (0.0, pytest.approx(1.5))
+    first = compare_twins.change_report(old, new, ["out"], 0.0).splitlines()[0]
+    assert "16.00 fF" in first and "5.50 fF" in first and "-10.50 fF" in first
+
+
+def test_changes_of_an_unknown_net_fail():
+    old = compare_twins.couplings(EARLIER.splitlines())
+    with pytest.raises(ValueError):
+        compare_twins.changes(old, old, "outr")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        compare_twins.couplings(["C0 out vss twelve"])
