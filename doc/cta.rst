@@ -222,46 +222,101 @@ Budgets
 Layout
 ------
 
-The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The only difference is the one that the schematic makes: the bottom plates of main's coupling and reference capacitors go to ``top`` and ``ref``, and the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate.
+The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The reset sources of both and their local bias stand on the axis between the halves. The only difference that the schematic makes is in the bottom plates of main's coupling and reference capacitors, which go to ``top`` and ``ref``, while the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate.
 
-Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the three pfets on vpre_n (the in_n clamp pfet, the reset clamp of in_n and the level switch) each have their own n-well on vpre_n. In each half MP and MN are split into two halves placed side by side, followed by the level shifters and then the out switches, so that no precharge gate strap stands beside a gate of MP or MN. CO sits between the nfet and pfet rows next to the drains. ``out`` runs on its own metal2 tracks at the foot of the transistor buses, joined by one metal3 strap from the nfet to the pfet drains, where the port is labelled.
+Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the three pfets on vpre_n (the in_n clamp pfet, the reset clamp of in_n and the level switch) each have their own n-well on vpre_n. The script takes every size from its size table (W, L and fingers of the whole device, as in the schematic), so a change there redraws the device and what is placed after it.
 
 CT_A and CT_B of each half form one array of 0.25 pF units with a common vss bottom plate and a ring of dummy units with both plates on vss. Every row holds units of one tail only, in the order CT_B, CT_A, CT_B, CT_A, CT_B from the bottom, and the fourth CT_B row and the second CT_A row leave their centre unit as a dummy. The metal5 track of a row therefore passes over its own units alone. A metal4 line on vss lies in the gap between every two rows and screens ``a`` from ``b``. The reference capacitors stand at the left end of the coupling row, followed by CS_P, CS_N, CS_N and CS_P. The nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the outer edge of each half, where ``vdd`` lies between the trunks of ``a`` and ``b``. In every transistor channel the buses of ``in_p`` and ``in_n`` come last, each after a vss shield track, because a switching bus beside a gate of main kicks the column through CS.
+
+Out and the levels
+~~~~~~~~~~~~~~~~~~
+
+MP and MN are each drawn as one device of two fingers that share the drain, as in the schematic, and they stand first in their rows with their drains in line. The out switches stand next to them. In the nfet row a metal2 bar over the contacts joins MN's drain to pre_n's, and in the pfet row another joins MP's drain to pre_p's near the foot of the row. A metal4 strap 0.3 um wide runs straight up from the top of MN's drain to the foot of MP's, and CO stands beside it between the rows on a short metal4 bridge. The out port is labelled on the strap. ``out`` has no bus in any channel.
+
+Each level shifter stands in the pfet row beside its level switches, the nfets among them in their own guard rings: MPD next to level_switch_p, and MND between level_switch_np and level_switch_nn. A metal2 bar over the contacts joins the drains, so ``level_p`` and ``level_n`` carry no bus either. When a level switch opens at the end of reset, MPD and MND then charge only their own junctions and about 1 to 2 fF of wiring.
+
+Reset sources
+~~~~~~~~~~~~~
+
+The A-side sources of main and replica form one row of pfet units on the axis, at the height of the pfet rows, and the B-side sinks one row of nfet units at the height of the nfet rows. A twin of nf fingers is drawn as nf units of W/nf, and each row holds a dummy, the units of main (M) and of the replica (R) alternating, and another dummy, so the A row is D M R M R M R M R D for the present four fingers and the B row D M R D. The replica's units are main's turned by 180 degrees about the centre of the row, so the row maps onto itself with main and replica exchanged. The dummies have every terminal on the row's supply.
+
+Main's drains meet on a metal2 bus above the row and the replica's on one below. Next come a supply bus and a gate bus on each side, and one more supply bus over the top answers the channel's supply bus that runs under the bottom. Both gate buses meet on a metal3 line on the axis, and the supply buses are tied at both ends of the row down to the channel's supply bus. Main's drain bus is led out on a metal3 line 2 um beyond the left end of the row, which spans the row's whole height, and the replica's on the same line turned to the right end. There the reset switch, the last device of its half's row, arrives on a metal2 link from its source contact.
+
+The bias diode and its copy stand turned over above the A row beside the axis, their gates on a metal2 bar over the axis, where the row's gate line ends and the ``bias`` port is labelled. The vbn_local diode stands under the B row beside the axis. ``vbn_local`` runs from the copy's drain down the axis on metal4, over the bias line, to both gate buses of the B row and the gate of its diode. It crosses the switching buses of the pfet gate channel over a vss plate on metal3. The rows on the pfet side stand as high as the B row needs for the inverters' buses to clear it.
 
 Shared devices
 ~~~~~~~~~~~~~~
 
-The shared devices stand on the axis between the two halves, at the height of the transistor rows. The bias diode and its copy are placed beside the pfet rows, the vbn_local diode beside the nfet rows, and the three inverters with the compensation capacitors between them. The nets of the shared devices (``bias``, ``vbn_local``, ``reset_b``, ``clamp_b`` and ``precharge_b``) have no trunk. Their metal2 buses run from the gates of each half straight to the axis, where the buses of main and replica meet, and the ``bias`` port is labelled on the axis.
-
-The source devices on ``bias`` are the last pfets of each row and the sink on ``vbn_local`` is the last nfet, so the ``bias`` and ``vbn_local`` buses lie on the track next to the row and run from there to the axis, past no other gate. A vdd and a vss bus (pfet row) or a vss bus (nfet row) lie between them and the switching buses over the whole length. ``vbn_local`` reaches its diode on one metal4 line from the copy's drain, the top plate of xcomp_bias reaches ``bias`` on another, and the inputs of the inverters reach the ``reset``, ``clamp`` and ``precharge`` buses of the nfet rows on three more. Each of these crosses the switching buses (or, for the inputs, ``vbn_local``) once, over a vss plate on metal3.
+The three inverters and the two compensation capacitors stand between the halves under the pfet gate channel, left of the axis for the inverters. The nets that they drive (``reset_b``, ``clamp_b`` and ``precharge_b``) have no trunk. Their metal2 buses run from the gates of each half straight to the axis, where the buses of main and replica meet. The inputs of the inverters come down on metal4 beside the B row to the ``reset``, ``clamp`` and ``precharge`` buses of main's nfet gate channel, which end there. The replica's buses carry the same columns, cut short, so that the links of the two B-side sinks cross alike, and the trunks of main and replica are joined across the foot of the cell on metal3 with the other port nets. The top plate of xcomp_bias reaches the A row's gate bus on a metal4 line, and that of xcomp_vbn the ``vbn_local`` line on the axis, each crossing the switching buses over a vss plate on metal3.
 
 Figures
 ~~~~~~~
 
-The twin capacitances are compared by layout/compare_twins.py on the extracted netlist (build/extracted/cta.spice, from ``signoff extract signoff/cta.toml cta``). It prints, for every main net and its replica, the total wiring capacitance and each coupling, with ``top`` and ``ref`` counted against vss.
+The twin capacitances are compared by layout/compare_twins.py on the extracted netlist (build/extracted/cta.spice, from ``signoff extract signoff/cta.toml cta``). It prints, for every main net and its replica, the total wiring capacitance and each coupling, with ``top`` and ``ref`` counted against vss. With ``--against`` and an earlier extraction it prints, for each net, every coupling then and now.
 
 =======================================  ======================
 Figure (extracted)                       Value
 =======================================  ======================
-Width x height                           257.9 um x 200.1 um
-Area                                     51,605 um2
-Wiring on out, outr                      27.8 fF each
-Wiring on in_p, in_n                     55.7 fF, 69.1 fF (replica the same)
+Width x height                           249.9 um x 191.6 um
+Area                                     47,890 um2
+Wiring on out, outr                      12.2 fF each
+Wiring on level_p, level_n               1.0 fF, 2.0 fF (replica the same)
+Wiring on in_p, in_n                     49.8 fF, 68.1 fF (replica the same)
 Wiring on top                            66.2 fF
-Wiring on a, b                           202.5 fF, 271.3 fF (replica the same)
-Wiring on reset_b, clamp_b, precharge_b  28.8 fF, 26.5 fF, 29.0 fF
-Wiring on bias, vbn_local                32.8 fF, 24.6 fF
-Difference, main against replica         under 0.01 fF on every twin net
+Wiring on a, b                           195.4 fF, 271.7 fF (replica the same)
+Wiring on source_a, sink_b               22.9 fF, 13.5 fF
+Wiring on reset_b, clamp_b, precharge_b  26.4 fF, 25.2 fF, 27.8 fF
+Wiring on bias, vbn_local                36.1 fF, 20.9 fF
+Difference, main against replica         under 0.01 fF on every twin net but source_a (0.05 fF) and sink_b (0.05 fF)
 Coupling out to outr                     none
-Coupling in_p to in_n                    2.2 fF
-Coupling out to a, b                     4.5 fF, 1.9 fF
-Coupling a to b                          5.9 fF (replica the same)
-Coupling in_n to reset, precharge        0.33 fF, 0.14 fF
-Coupling of main to the replica          none on a, b, out, in_p, in_n
+Coupling in_p to in_n                    2.1 fF
+Coupling out to a, b                     1.6 fF, 1.3 fF
+Coupling a to b                          8.0 fF (replica the same)
+Coupling in_n to reset, precharge        0.30 fF, 0.12 fF
+Coupling of main to the replica          none on a, b, out, in_p, in_n; 0.67 fF on source_a, 0.22 fF on sink_b
 Coupling bias to reset                   0.84 fF
-Coupling vbn_local to reset_b            0.87 fF
-Other switching nets to bias, vbn_local  at most 0.07 fF
-Power-down current, ff_hot               0.17 nA
+Coupling vbn_local to reset_b, reset     0.87 fF, 0.27 fF
+Other switching nets to bias, vbn_local  at most 0.02 fF
+Power-down current, ff_hot               0.15 nA
 =======================================  ======================
 
-CO (about 20 fF) is sized against the drawn ``out``, whose wiring and drains add about 28 fF more than the schematic's. Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B. The couplings of ``bias`` to reset and of ``vbn_local`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 14 fF.
+Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B. The couplings of ``bias`` to reset and of ``vbn_local`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 14 fF. The drains of main and replica face each other across each source row, which gives the 0.67 fF and 0.22 fF between the twins' source nets. The twins' source nets differ by 0.05 fF, mostly to vss and vdd, probably because the rows' surroundings are not turned with them: the bias devices stand above the A row and the channel buses under it, and the compensation capacitors above the B row (design failure note "First cta layout", section "Twin difference on the source nets").
+
+Gain and level shifters
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The column testbench on this drawing (``signoff sim signoff/hatchreadout.toml column --corner CORNER``, cta and latch drawn and extracted) and the shares script (``python3 bench/block/cta_shares.py CORNER --drawn --only 'xmpd|xmnd| xmp$| xmn$'``, main's devices) give:
+
+===============================  ===========  ===========  ===========
+Figure                           tt           ss_cold      ff_hot
+===============================  ===========  ===========  ===========
+Gain, this drawing               20.0         22.0         16.6
+Gain, drawing before             16.5         17.6         14.5
+Gain, schematic                  24.8
+Share of MPD                     32 uV        35 uV
+Share of MND                     7.9 uV       0.8 uV
+Share of MP                      12 uV        15 uV
+Share of MN                      4.9 uV       3.4 uV
+===============================  ===========  ===========  ===========
+
+The schematic's gain is from the same testbench with ``--schematic``. The same shares run on the drawing before gave MPD, MND, MP and MN 227, 110, 74 and 31 uV at tt and 240, 90, 79 and 26 uV at ss_cold. The column decides 100 % at all three corners on this drawing, and the two jots' thresholds differ by 0.002, 0.035 and 0.035 mV at tt, ss_cold and ff_hot.
+
+Out before and after
+~~~~~~~~~~~~~~~~~~~~
+
+The drawing before this one carried 27.8 fF of wiring on ``out``. ``python3 layout/compare_twins.py --against OLD --nets out,level_p,level_n`` with OLD that drawing's extraction gives where the wiring went:
+
+===========================  ========  ========  ==========================================================
+Coupling of out, extracted   Before    Now       Cause of the change
+===========================  ========  ========  ==========================================================
+vss                          12.10 fF  3.94 fF   no out bus in either channel, and a metal4 strap of 27 um from MN's drain to MP's in place of a metal3 strap of 39 um between the buses
+a                            4.45 fF   1.63 fF   one drain strip between MP's sources instead of two drains beside them, no out bus beside a
+vout                         4.04 fF   1.37 fF   the out switches' drains joined by bars over the contacts, no bus beside vout
+vdd                          1.75 fF   0.72 fF   no out bus in the pfet channel
+b                            1.91 fF   1.26 fF   one drain strip in MN
+in_p                         1.66 fF   1.67 fF   the strap crosses the gate buses on metal4
+in_n                         1.19 fF   1.29 fF   as in_p
+Total                        27.77 fF  12.25 fF
+===========================  ========  ========  ==========================================================
+
+MP and MN were drawn as two one-finger devices each, so each had twice the drain area of the schematic's two-finger device. Drawn with a shared drain, each now has the schematic's 2.9 um2 of drain diffusion, half of what it had. ``level_p`` went from 28.1 fF to 1.0 fF and ``level_n`` from 32.4 fF to 2.0 fF, of which 11.2 fF was their coupling to each other along their trunks and the rest their buses across the halves to the level switches in the other row.

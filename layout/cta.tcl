@@ -38,8 +38,6 @@ file mkdir $output
 # main is drawn on the left and the replica as its mirror image on the right,
 # both from these lists in main's net names; the shared devices stand on the
 # axis between them
-# the bias gates come last in each row, so their buses run from there to the
-# axis and pass under no switching gate
 # pfets: name size d g s b
 # MP and MN stand first, their drains in line, with the out switches beside
 # them; each level shifter stands beside its level switches in the pfet row,
@@ -109,16 +107,14 @@ set shared_nets {vpre_p vpre_n vout power_down clamp precharge reset}
 # nets of the shared devices, with no trunk; their buses end on the axis
 set inner_nets {reset_b clamp_b precharge_b}
 
-# out and the levels join their drains directly over the devices
+# out, the levels and the reset switches' sources are joined outside the channels
 set direct_nets {out level_p level_n source_a sink_b}
 set local_nets {}
 set channel_front {vss vdd vout}
 # the gate nets go last, each after a vss shield (=vss), because a neighbour
 # such as reset, precharge or a kicks the gates of main through the column
 set channel_back {=vss in_p =vss in_n}
-# bias and vbn_local lie next to the rows, with quiet nets and a supply
-# between them and any switching bus, because every edge of the switch
-# drivers would kick the reset currents
+# quiet nets first, next to the rows
 set pfet_gate_front {vpre_p vdd vss}
 set nfet_gate_front {vpre_n vss}
 

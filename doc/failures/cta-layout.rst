@@ -95,3 +95,36 @@ Threshold with the reference wiring
 -----------------------------------
 
 The reference capacitors take about 1 fF of wiring from ``ref`` onto each gate of main, and the threshold on the drawn core read 0.656, 0.606 and 0.634 mV at tt, ss_cold and ff_hot with the REF step of 25 mV (``signoff sim signoff/hatchreadout.toml threshold --samples 0``). The REF step is now 21 mV, and the threshold reads 0.555, 0.566 and 0.594 mV.
+
+Fifth cta layout
+================
+
+Capacitor row over the pfet row
+-------------------------------
+
+The first build with the out strap from MN's drain to MP's placed the coupling and reference capacitors over the pfet row, because the loop over the strap's two ends reused the variable that held the top of the pfet channel, from which the capacitor row is placed. ``signoff run signoff/cta.toml`` passed DRC and LVS on that drawing, and the extraction gave ``source_a`` 33.8 fF with 9.6 fF to ``top``, ``ref`` and vss. The loop now has its own variable, and the capacitor row is back above the pfet channel (``source_a`` 28.8 fF on that drawing).
+
+Two-finger MP and MN
+--------------------
+
+Drawn as one device of two fingers, MP and MN failed LVS with "nfet_01v8: 28 in the layout, 26 in the schematic (parallel ones as one)", because the generator contacts each finger's gate apart and only the first finger's gate was tapped. A metal1 bar now joins the gate contacts of every device of more than one finger.
+
+Source units of four fingers
+----------------------------
+
+The first source row passed the size table's finger count on to the generator, so every unit was itself a device of four fingers, and the units overlapped. ``signoff run signoff/cta.toml`` failed DRC with 630 items of "licon.1 : licon should be rectangle" and more. Every unit is now one finger of W/nf.
+
+Inverter buses on the sink row
+------------------------------
+
+With the sinks out of the nfet row, the nfet row lost 6 um of height and the pfet side moved down with it, so the inverters' local buses under the pfet gate channel ran across the top buses of the B row. LVS reported "the ports reset and vss are shorted". The pfet side now stands as high as the B row needs, computed from the sink unit's height and the place of ``reset_b`` in the pfet gate channel. A reset switch that was left twice in the pfet list gave "pfet_01v8: 23 in the layout, 21 in the schematic" on the next run.
+
+Out bar at the top of MN
+------------------------
+
+pre_n is 4 um wide and MN's fingers 10 um, so the bar that joins their drains lies near the top of pre_n's contact. Raising the bar to the top of MN's drain with a metal1 stub over pre_n added a line beside pre_n's source and took ``out`` from 14.37 fF to 14.79 fF, with its coupling to ``vout`` from 1.42 fF to 2.00 fF. The bar stays low, and the strap now starts from its own contact at the top of MN's drain, which gave 13.66 fF. The strap on metal4, 0.3 um wide, instead of metal3 then gave 12.56 fF.
+
+Twin difference on the source nets
+----------------------------------
+
+The source rows are turned onto themselves, but their surroundings are not. On the first drawing with the rows, the inverters' input columns crossed main's sink link and not the replica's, and ``sink_b`` carried 0.14 fF more than ``sink_b_replica`` (0.05 fF of it to reset, 0.03 fF each to clamp and precharge). The replica's buses now carry the same columns, cut short, and the difference is 0.05 fF on ``sink_b`` and 0.05 fF on ``source_a`` (``python3 layout/compare_twins.py``), mostly to vss and vdd. The likely cause is what surrounds the rows and is not turned with them: the bias devices above the A row and the channel buses under it, and the compensation capacitors above the B row. The parts were not measured apart. Every other twin net differs by under 0.01 fF. This stays open.
