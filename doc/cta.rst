@@ -277,7 +277,7 @@ Coupling of main to the replica          none on a, b, out, in_p, in_n; 0.67 fF 
 Coupling bias to reset                   0.84 fF
 Coupling vbn_local to reset_b, reset     0.87 fF, 0.27 fF
 Other switching nets to bias, vbn_local  at most 0.02 fF
-Power-down current, ff_hot               0.15 nA
+Power-down current, ff_hot               0.15 nA (``signoff run signoff/cta.toml``)
 =======================================  ======================
 
 Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B. The couplings of ``bias`` to reset and of ``vbn_local`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 14 fF. The drains of main and replica face each other across each source row, which gives the 0.67 fF and 0.22 fF between the twins' source nets. The twins' source nets differ by 0.05 fF, mostly to vss and vdd, probably because the rows' surroundings are not turned with them: the bias devices stand above the A row and the channel buses under it, and the compensation capacitors above the B row (design failure note "First cta layout", section "Twin difference on the source nets").
@@ -287,19 +287,19 @@ Gain and level shifters
 
 The column testbench on this drawing (``signoff sim signoff/hatchreadout.toml column --corner CORNER``, cta and latch drawn and extracted) and the shares script (``python3 bench/block/cta_shares.py CORNER --drawn --only 'xmpd|xmnd| xmp$| xmn$'``, main's devices) give:
 
-===============================  ===========  ===========  ===========
-Figure                           tt           ss_cold      ff_hot
-===============================  ===========  ===========  ===========
-Gain, this drawing               20.0         22.0         16.6
-Gain, drawing before             16.5         17.6         14.5
-Gain, schematic                  24.8
-Share of MPD                     32 uV        35 uV
-Share of MND                     7.9 uV       0.8 uV
-Share of MP                      12 uV        15 uV
-Share of MN                      4.9 uV       3.4 uV
-===============================  ===========  ===========  ===========
+===============================  ============  ============  ===========
+Figure                           tt            ss_cold       ff_hot
+===============================  ============  ============  ===========
+Gain, this drawing               20.0          22.0          16.6
+Gain, drawing before             16.5          17.6          14.5
+Gain, schematic                  24.8          26.8
+MPD share, drawn / schematic     32 / 31 uV    35 / 34 uV
+MND share, drawn / schematic     7.9 / 12 uV   0.8 / 8.1 uV
+MP share, drawn / schematic      12 / 10 uV    15 / 13 uV
+MN share, drawn / schematic      4.9 / 5.1 uV  3.4 / 4.6 uV
+===============================  ============  ============  ===========
 
-The schematic's gain is from the same testbench with ``--schematic``. The same shares run on the drawing before gave MPD, MND, MP and MN 227, 110, 74 and 31 uV at tt and 240, 90, 79 and 26 uV at ss_cold. The column decides 100 % at all three corners on this drawing, and the two jots' thresholds differ by 0.002, 0.035 and 0.035 mV at tt, ss_cold and ff_hot.
+The schematic's gain is from the same testbench with ``--schematic``, and its shares from the same script without ``--drawn`` (``--only 'xmpd|xmnd|cta.xmp$|cta.xmn$'``). The gains of the drawing before come from the same testbench on that drawing, and the shares script with ``--drawn`` gave it MPD, MND, MP and MN shares of 227, 110, 74 and 31 uV at tt and 240, 90, 79 and 26 uV at ss_cold. The column decides 100 % at all three corners on this drawing, and the two jots' thresholds differ by 0.002, 0.035 and 0.035 mV at tt, ss_cold and ff_hot. The noise testbench at ff_hot (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot``) reads 0.114 mV on this drawing, against 0.117 mV on the drawing before, and the wake-up testbench at ss_cold (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``) 1.70 us, as before.
 
 Out before and after
 ~~~~~~~~~~~~~~~~~~~~
