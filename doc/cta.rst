@@ -244,6 +244,8 @@ Main's drains meet on a metal2 bus above the row and the replica's on one below.
 
 The bias diode and its copy stand turned over above the A row beside the axis, their gates on a metal2 bar over the axis, where the row's gate line ends and the ``bias`` port is labelled. The vbn_local diode stands under the B row beside the axis. ``vbn_local`` runs from the copy's drain down the axis on metal4, over the bias line, to both gate buses of the B row and the gate of its diode. It crosses the switching buses of the pfet gate channel over a vss plate on metal3. The rows on the pfet side stand as high as the B row needs for the inverters' buses to clear it.
 
+With the A sources at W = 96 um, L = 2 um and nf = 8 and the B sinks at W = 32 um, L = 4 um and nf = 4, entered in the size table and in a copy of the schematic, the script drew rows of 18 and 10 units that passed DRC and LVS against that copy (``signoff run signoff/cta.toml --only drc,lvs``) in 47,705 um2, with the twins' source nets 0.03 fF apart. The A row then fills the space between the halves' pfet rows, so a larger source needs the halves further apart.
+
 Shared devices
 ~~~~~~~~~~~~~~
 
@@ -299,7 +301,7 @@ MP share, drawn / schematic      12 / 10 uV    15 / 13 uV
 MN share, drawn / schematic      4.9 / 5.1 uV  3.4 / 4.6 uV
 ===============================  ============  ============  ===========
 
-The schematic's gain is from the same testbench with ``--schematic``, and its shares from the same script without ``--drawn`` (``--only 'xmpd|xmnd|cta.xmp$|cta.xmn$'``). The gains of the drawing before come from the same testbench on that drawing, and the shares script with ``--drawn`` gave it MPD, MND, MP and MN shares of 227, 110, 74 and 31 uV at tt and 240, 90, 79 and 26 uV at ss_cold. The column decides 100 % at all three corners on this drawing, and the two jots' thresholds differ by 0.002, 0.035 and 0.035 mV at tt, ss_cold and ff_hot. The noise testbench at ff_hot (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot``) reads 0.114 mV on this drawing, against 0.117 mV on the drawing before, and the wake-up testbench at ss_cold (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``) 1.70 us, as before.
+The schematic's gain is from the same testbench with ``--schematic``, and its shares from the same script without ``--drawn`` (``--only 'xmpd|xmnd|cta.xmp$|cta.xmn$'``). The gains of the drawing before come from the same testbench on that drawing, and the shares script with ``--drawn`` gave it MPD, MND, MP and MN shares of 227, 110, 74 and 31 uV at tt and 240, 90, 79 and 26 uV at ss_cold. The column decides 100 % at all three corners on this drawing, and the two jots' thresholds differ by 0.002, 0.035 and 0.035 mV at tt, ss_cold and ff_hot. The noise testbench at ff_hot (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot``) reads 0.114 mV on this drawing, against 0.117 mV on the drawing before, and the wake-up testbench at ss_cold (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``) 1.70 us, as before. The threshold testbench's own search without mismatch (``signoff sim signoff/hatchreadout.toml threshold --corner CORNER --samples 0``) reads 0.516 mV at tt and at ss_cold, against 0.551 and 0.502 mV on the drawing before.
 
 Out before and after
 ~~~~~~~~~~~~~~~~~~~~
