@@ -282,7 +282,7 @@ Other switching nets to bias, vbn_local  at most 0.02 fF
 Power-down current, ff_hot               0.15 nA (``signoff run signoff/cta.toml``)
 =======================================  ======================
 
-Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B. The couplings of ``bias`` to reset and of ``vbn_local`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 14 fF. The drains of main and replica face each other across each source row, which gives the 0.67 fF and 0.22 fF between the twins' source nets. The twins' source nets differ by 0.05 fF, mostly to vss and vdd, probably because the rows' surroundings are not turned with them: the bias devices stand above the A row and the channel buses under it, and the compensation capacitors above the B row (design failure note "First cta layout", section "Twin difference on the source nets").
+Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B. The couplings of ``bias`` to reset and of ``vbn_local`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 14 fF. In each source row every drain contact of main faces one of the replica across a gap, which gives the 0.67 fF and 0.22 fF between the twins' source nets. MND's source brings a ``b`` bus into the pfet channel, on the track next to ``a``, and ``a`` to ``b`` went from 5.9 fF to 8.0 fF with it. The 0.27 fF from reset to ``vbn_local`` is new in this drawing and was not traced to its shapes. The twins' source nets differ by 0.05 fF, mostly to vss and vdd, probably because the rows' surroundings are not turned with them: the bias devices stand above the A row and the channel buses under it, and the compensation capacitors above the B row (design failure note "First cta layout", section "Twin difference on the source nets").
 
 Gain and level shifters
 ~~~~~~~~~~~~~~~~~~~~~~~
