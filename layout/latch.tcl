@@ -150,10 +150,13 @@ nfet MN1 -5.6 [expr {$ntop - 0.3}] 0.6 0.15 top
 nfet MN3 5.6 [expr {$ntop - 0.3}] 0.6 0.15 top
 pfet MP2 -5.6 [expr {$pbottom + 0.21}] 0.42 0.25 bottom
 pfet MP4 5.6 [expr {$pbottom + 0.21}] 0.42 0.25 bottom
-nfet MSN1 -7.2 [expr {$ntop - 0.21}] 0.42 0.15 bottom
-nfet MSN2 7.2 [expr {$ntop - 0.21}] 0.42 0.15 bottom
-pfet MSP1 -7.2 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
-pfet MSP2 7.2 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+# the isolation nfets reach down to 0.2 um above the clock track
+set wsn 1.1
+set wsp 1.0
+nfet MSN1 -7.2 [expr {$ntop - $wsn / 2}] $wsn 0.15 bottom
+nfet MSN2 7.2 [expr {$ntop - $wsn / 2}] $wsn 0.15 bottom
+pfet MSP1 -7.2 [expr {$pbottom + $wsp / 2}] $wsp 0.15 bottom
+pfet MSP2 7.2 [expr {$pbottom + $wsp / 2}] $wsp 0.15 bottom
 
 # strobe inverters at the two ends, the only devices without a mirror image
 nfet MIN1 -10.4 [expr {$ntop - 0.21}] 0.42 0.15 top
@@ -349,7 +352,7 @@ track metal2 $ydoutb -4.8 4.27
 
 # strobe and strobe_b: stubs on metal2 up to metal3 tracks above the vdd rail
 both locali -7.365 [expr {$yp - 0.085}] -6.235 [expr {$yp + 0.085}]
-set ysnpad [expr {$ntop - 0.42 - 0.275}]
+set ysnpad [expr {$ntop - $wsn - 0.275}]
 both locali -8.165 [expr {$ysnpad - 0.085}] -7.035 [expr {$ysnpad + 0.085}]
 foreach sign {-1 1} {
     mcon [expr {$sign * 6.4}] $yp

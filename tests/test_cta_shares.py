@@ -144,3 +144,22 @@ def test_quieted_switches_off_one_cell():
     assert ".subckt cta a b\nX1" in quiet
     with pytest.raises(MeasurementError):
         cta_shares.quieted(cells, ["sink"])
+
+
+def test_swapped_latch_replaces_only_the_latch():
+    cells = (".subckt cta a b\nX2 a b a a sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends cta\n"
+             "* latch, extracted by Magic\n.subckt latch inp inn strobe dout vdd vss\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+             ".ends latch\n.subckt sink col\nR1 col 0 1\n.ends sink\n")
+    latch = "** sch_path: latch.sch\n.subckt latch inp inn strobe dout vdd vss\nXMSN1 inp s p vss sky130_fd_pr__nfet_01v8 W=1.1\n.ends\n"
+    swapped = cta_shares.swapped(cells, latch)
+    assert "XMSN1 inp s p vss" in swapped
+    assert "X0 a b c d" not in swapped
+    assert ".subckt cta a b\nX2 a b a a" in swapped and ".subckt sink col\nR1 col 0 1\n.ends sink" in swapped
+    assert swapped.count(".subckt latch ") == 1
+
+
+def test_swapped_without_a_latch_fails():
+    with pytest.raises(MeasurementError):
+        cta_shares.swapped(".subckt cta a b\n.ends cta\n", ".subckt latch a\n.ends\n")
+    with pytest.raises(MeasurementError):
+        cta_shares.swapped(".subckt latch a\n.ends latch\n", ".subckt cta a b\n.ends cta\n")

@@ -210,33 +210,33 @@ C {devices/lab_pin.sym} 280 450 0 0 {name=l229 lab=strobe_b}
 C {devices/lab_pin.sym} 320 480 0 1 {name=l230 lab=clock}
 C {devices/lab_pin.sym} 320 420 0 1 {name=l231 lab=vdd}
 C {devices/lab_pin.sym} 320 450 0 1 {name=l232 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 650 0 0 {name=MSN1 L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {isolation gate, minimum size keeps its charge injection small} 540 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 650 0 0 {name=MSN1 L=0.15 W=1.1 nf=1 mult=1
+ad=0.319 as=0.319 pd=2.78 ps=2.78
+nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {isolation gate; at ss_cold the input level leaves it near threshold, and at 1.1 um its kit sigma of 19 mV keeps the gate within a few ns of out} 540 695 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l233 lab=strobe_b}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l234 lab=inp}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l235 lab=pgate}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l236 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=MSP1 L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pfet half of the isolation gate, opens first and cancels most of the nfet charge} 540 495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=MSP1 L=0.15 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pfet half of the isolation gate, opens first and cancels part of the nfet charge} 540 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l237 lab=strobe}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l238 lab=inp}
 C {devices/lab_pin.sym} 620 420 0 1 {name=l239 lab=pgate}
 C {devices/lab_pin.sym} 620 450 0 1 {name=l240 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 650 0 0 {name=MSN2 L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 650 0 0 {name=MSN2 L=0.15 W=1.1 nf=1 mult=1
+ad=0.319 as=0.319 pd=2.78 ps=2.78
+nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {same as msn1} 840 695 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 650 0 0 {name=l241 lab=strobe_b}
 C {devices/lab_pin.sym} 920 620 0 1 {name=l242 lab=inn}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l243 lab=ngate}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l244 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 450 0 0 {name=MSP2 L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 450 0 0 {name=MSP2 L=0.15 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {same as msp1} 840 495 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 450 0 0 {name=l245 lab=strobe}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l246 lab=inn}

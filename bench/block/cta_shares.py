@@ -310,6 +310,17 @@ def quieted(cells, quiet):
     return cells
 
 
+def swapped(cells, latch):
+    """The cells' netlist with its latch subcircuit replaced by another netlist's."""
+    pattern = r"^\.subckt latch .*?^\.ends( latch)?[ \t]*$"
+    found = re.search(pattern, latch, re.S | re.M | re.I)
+    if not found:
+        raise MeasurementError("no latch subcircuit in the replacement netlist")
+    if not re.search(pattern, cells, re.S | re.M | re.I):
+        raise MeasurementError("no latch subcircuit in the cells")
+    return re.sub(pattern, lambda _: found.group(0), cells, count=1, flags=re.S | re.M | re.I)
+
+
 def replay(arguments):
     """Reruns the threshold testbench's own decks under a signoff sim folder with out and outr saved."""
     source = Path(arguments.replay)
@@ -319,12 +330,17 @@ def replay(arguments):
         sys.exit(f"no threshold runs under {source}")
     init = source / "spice/.spiceinit"
     quiet = [cell for cell in arguments.quiet.split(",") if cell]
-    base = ROOT / "build/shares/replay" / (source.name + "".join(f"_{cell}_quiet" for cell in quiet))
+    latch = Path(arguments.latch).read_text() if arguments.latch else None
+    name = source.name + "".join(f"_{cell}_quiet" for cell in quiet) + (f"_{Path(arguments.latch).stem}" if latch else "")
+    base = ROOT / "build/shares/replay" / name
     folders = []
     for deck in samples:
         folder = base / deck.parent.name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text(quieted((deck.parent / "cells.spice").read_text(), quiet))
+        cells = (deck.parent / "cells.spice").read_text()
+        if latch:
+            cells = swapped(cells, latch)
+        (folder / "cells.spice").write_text(quieted(cells, quiet))
         if init.is_file():
             shutil.copy(init, folder / ".spiceinit")
         (folder / "deck.sp").write_text(replay_deck(deck.read_text(), [node for node in arguments.save.split(",") if node]))
@@ -451,6 +467,8 @@ def main():
     parser.add_argument("--project", help="signoff sim folder of the threshold testbench, whose draws are probed")
     parser.add_argument("--replay-table", help="with --project, the printed table of the replay of the same folder")
     parser.add_argument("--save", default="", help="with --replay, more nodes to write, as xcolumn.xcta.level_p")
+    parser.add_argument("--latch", help="with --replay, a netlist whose latch subcircuit replaces the samples' latch; "
+                                        "the draws of the cells after it move")
     parser.add_argument("--no-run", action="store_true", help="read the runs of the last call with the same options")
     arguments = parser.parse_args()
     if arguments.replay:

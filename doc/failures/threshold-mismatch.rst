@@ -46,4 +46,4 @@ Cause: two effects that the shares did not see. At ss_cold the kit's MIM capacit
 
 Fix: the script loads the corner's passives as signoff does and simulates the extracted cta and latch with ``--drawn``. Its sum then lay within 25 % of the threshold testbench at both corners (0.721 against 0.586 mV at tt, 0.759 against 0.755 mV at ss_cold). With the reset clamp of in_n the kit's draws fall on other devices, and the 30 samples read 0.867 and 1.151 mV against a sum of 0.729 and 0.794 mV. Projected through the shares, these samples' own draws give 0.778 and 0.871 mV, within 25 % of the samples at both corners. The level shifters' share belongs to the drawn cell and stays in the budget until the cell changes.
 
-What remains: sample by sample the closure at ss_cold is a cancellation. The seeds' draws give 0.76 of the population's spread, the search moves about 1.2 times as far as the shares because it works where the transfer's gain is lower, and the latch decides in the column with about twice the spread that the latch offset script finds. The cause of the latch's larger spread in the column is not found. The figures and runs are in the design document "Charge-transfer amplifier", section "Mismatch".
+What remains: sample by sample the closure at ss_cold is a cancellation. The seeds' draws give 0.76 of the population's spread, the search moves about 1.2 times as far as the shares because it works where the transfer's gain is lower, and the latch decides in the column with about twice the spread that the latch offset script finds. The latch's larger spread in the column came from its isolation gate, which at ss_cold followed out and outr with a time constant of 10 to 60 ns that each sample's draw of the gate's nfet changed by a factor of three per sigma (design failure note "Latch spread in the column"). The figures and runs are in the design document "Charge-transfer amplifier", section "Mismatch".

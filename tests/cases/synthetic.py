@@ -199,6 +199,18 @@ def powerdown_case(name, currents_na):
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 
+def latch_column_case(name):
+    """Two strobed conversions: out on 0.70 V in the first, rising 0.1 mV/ns from 0.75 V in the second, outr 2 mV below."""
+    lines = ["time strobe out outr"]
+    for step in range(221):
+        time = step * 5e-9
+        slot = round(time % 500e-9 * 1e9)
+        strobe = VDD / 2 if slot == 425 else VDD if 425 < slot < 500 and time < 1e-6 else 0.0
+        out = 0.70 if time < 500e-9 else 0.75 + 1e5 * (time - 500e-9)
+        lines.append(f"{time:.8g} {strobe:.8g} {out:.8g} {out - 0.002:.8g}")
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
 def main():
     column_case("column_correct.dat", COLUMN_BITS, COLUMN_BITS)
     column_case("column_reset_main_slower.dat", COLUMN_BITS, COLUMN_BITS,
@@ -225,6 +237,7 @@ def main():
     transfer_case("transfer_known.dat", (0, -2, -1.5, -1, -0.5, 0, 0.25, 0.5, 0.75, 1, 1.5, 2, 2.5, 3))
     powerdown_case("powerdown_known.dat", (20.0, 3.0, -1.0, 0.5, 0.5, 1.5))
     (HERE / "garbled.dat").write_text("time strobe\n0.0 0.0\n1e-9 zz\n2e-9 0.0\n")
+    latch_column_case("latch_column.dat")
 
 
 if __name__ == "__main__":
