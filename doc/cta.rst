@@ -25,7 +25,7 @@ The replica is built and timed exactly as the main CTA, with its own clamps onto
 Reset
 -----
 
-During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node (6 uA designed) and out of each B node (4 uA designed), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds. An 8 um pfet on ``reset_b`` holds ``in_n`` to VPRE_N beside its clamp through the reset, because a change of jot moves ``in_n`` through CS_N and the clamp's resistance (4.7 kOhm at ss_cold), and the unfinished reset would keep that displacement in B. It opens two slots before the clamp, which takes up its charge (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
+During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node and out of each B node (3.9 uA and 4.8 uA at the end of reset at tt on the schematic), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds. An 8 um pfet on ``reset_b`` holds ``in_n`` to VPRE_N beside its clamp through the reset, because a change of jot moves ``in_n`` through CS_N and the clamp's resistance (4.7 kOhm at ss_cold), and the unfinished reset would keep that displacement in B. It opens two slots before the clamp, which takes up its charge (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
 
 The reset does not finish. The column testbench reads, at the end of reset, each source's current from the step of the vdd current (A side) and of the vss current less the displacement current of CT_A and CT_B (B side) when reset ends, the level shifters' currents from the steps of the VPRE_P and VPRE_N sources less the gate displacement of MP and MN, and the shortfall of the current into each node against its source, CT·dV/dt over the source current (``reset_end_pct``, worst of main and replica). CT is read from the extracted cell, MIM and wiring. Column testbench, cta and latch drawn and extracted, ``signoff sim signoff/hatchreadout.toml column --corner CORNER``:
 
@@ -37,7 +37,19 @@ ss_cold     3.79 uA     4.20 uA     3.7 %      1.7 %      47.9 %       41.1 %
 ff_hot      4.84 uA     4.75 uA     3.8 %      3.0 %      25.1 %       25.1 %
 ==========  ==========  ==========  =========  =========  ===========  ===========
 
-At tt MP therefore carries about 60 % of its source's current when reset ends, MPD 3.7 % and CT_A the rest. The A sources deliver 4.3 uA of their 6 uA, because the pfet copies of L = 1 um lose current at the 0.58 V that A leaves them.
+The table above is from the drawn core of the earlier sources (A sources W = 48 um, L = 1 um, B sinks W = 16 um, L = 2 um). At tt MP therefore carries about 60 % of its source's current when reset ends, MPD 3.7 % and CT_A the rest. The A sources deliver 4.3 uA of their 6 uA, because the pfet copies of L = 1 um lose current at the 0.58 V that A leaves them.
+
+With the revised sources (below) the same column testbench on the schematic, ``signoff sim signoff/hatchreadout.toml column --corner CORNER --schematic``, reads:
+
+==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
+Corner      A source    B sink      MPD share  MND share  A shortfall  B shortfall  A headroom    B headroom
+==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
+tt          3.94 uA     4.78 uA     4.0 %      2.5 %      26.6 %       22.9 %       0.58 V        0.33 V
+ss_cold     3.54 uA     4.61 uA     4.3 %      2.2 %      31.9 %       24.3 %       0.31 V        0.29 V
+ff_hot      4.38 uA     5.03 uA     3.9 %      3.0 %      20.4 %       20.9 %       0.85 V        0.37 V
+==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
+
+The schematic of the earlier sources read shortfalls of 37.3 % and 30.9 % at tt and 46.7 % and 39.3 % at ss_cold. ``reset_end_pct``, the worst of the four nodes, is 26.6 %, 31.9 % and 20.9 % at tt, ss_cold and ff_hot. The reset still does not finish, because the charge that the power row leaves is about 0.4 pC a node against the 0.94 pC of the plan.
 
 Hand model of the reset
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -72,9 +84,30 @@ shares script                        342 uV         208 uV
 
 A copy of the schematic noise testbench run with 2.535 mV (three kit sigmas) in series with the gate of xsource_a, either sign, on the same landed design, checks the two factors apart. The end current moves by 2.35 % per sigma (t0 from 44.4 ns to 50.7 ns) against 2.67 % from the model, and the threshold by 14.6 mV per unit of δI_end/I_end against 15.9 mV, which moves it by 2.05 mV over the six sigmas, the 342 uV of the shares script. On the drawn core the same model gives 477 uV and 313 uV (``python3 bench/block/reset_model.py tt`` after the default column and noise runs at tt), against 355 uV and 231 uV from the shares on the extracted core (section "Mismatch"), 34 % and 36 % high. There the level shifters keep drawing current from A and B after the reset (section "Mismatch"), which the model leaves out.
 
+With the revised sources the script reads their sizes from the cta's netlist. On the schematic at tt (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic --out build/signoff/schematic-column``, the same for ``noise``, then ``python3 bench/block/reset_model.py tt --schematic``) it gives:
+
+===================================  =============  =============
+Factor                               A source       B sink
+===================================  =============  =============
+source current                       3.94 uA        4.78 uA
+gm/I of the source, kit DC sweep     17.2 /V        11.6 /V
+current spread per kit sigma         0.74 %         0.39 %
+s (tail fit)                         56.7 mV        33.2 mV
+t0                                   46.1 ns        29.7 ns
+share reached at the end, x          0.734          0.771
+gain onto the end current            1.54           1.70
+threshold per unit of δI_end/I_end   20.8 mV        14.4 mV
+predicted share                      238 uV         96 uV
+shares script                        159 uV         43 uV
+===================================  =============  =============
+
+The model reads 50 % high on the A side and 2.2 times on the B side. Most of the A side's excess comes from the signal charge, which the noise testbench now reads as 1.16 fC per mV at tt against 1.54 fC before, at an unchanged gain of 25.4. With 1.54 fC the model would give 180 uV and 72 uV. Why the signal charge read from A and B fell, and the B side's remaining excess, were not traced. The spread of the sources themselves follows the kit's sigma and the swept gm/I, and the measured shares fell as the spread per sigma did (table in section "Budgets").
+
 The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. It was not rerun on the current core, whose schematic estimate at tt moved from 65.2 uV to 65.3 uV (ff_hot not rerun). The script loads the corner's transistor models with nominal passives, so its ff_hot figure is at nominal MIM and resistor values, where the estimate it is set against used the corner's low ones. The estimate's CTA-node term therefore reads about 14 to 22 % low. Scaled by that ratio, the drawn core's noise at ff_hot would be near 0.127 mV against the 0.12 mV limit. The noise row is still judged on the estimate, and this is recorded as design review J1.
 
-The sources are copies of a pfet diode fed by the sink's 0.5 uA bias copy (A side, twelve times) and of an nfet diode fed by a pfet copy (B side, eight times). They stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal cancels most of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents").
+The A sources are pfets of W = 92 um, L = 2 um (eight fingers), copies of the pfet diode (W = 4 um, L = 1 um) that takes the sink's 0.5 uA bias copy. Their W/L is that of the earlier W = 48 um, L = 1 um sources, at 3.8 times the area, so the kit's threshold spread per source falls from 0.85 mV to 0.43 mV, while gm/I stays near 17 /V. The diode stays in moderate inversion, because a diode in strong inversion would leave ``bias`` below the 0.5 V that the sink's cascoded copy needs at ss_cold. The B sinks are nfets of W = 12 um, L = 8 um (twelve fingers), twelve copies of an nfet diode of W = 1 um, L = 8 um, which a pfet copy (W = 1.6 um) feeds with 0.2 uA. They run in strong inversion at about 3 uA per square, where gm/I is about 12 /V against 20 /V before, and their threshold spread falls from 0.60 mV to 0.34 mV. The sources stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal cancels most of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents"), 2.6 um square on the A side and 4 um square on the B side.
+
+An nfet switch (W = 1 um, L = 0.15 um) between each diode and the gates it feeds, ``hold_bias`` and ``hold_vbn`` on the inverted ``power_down``, opens in power-down. The 2 pF of A-source gates then keep their level while the floating diode drifts, and only the diode node has to settle at wake-up, because the sink's copy would otherwise carry the slow return of ``bias`` into the column (design failure note "Reset revision against power and wake-up").
 
 In power-down the clamps and out switches stay on and A and B are parked at VOUT, so MP and MN see no drain-source voltage. The bias diodes are left to float, because a gate parked at a rail takes about 1 us to return at 0.5 uA. After power-down the sequencer holds reset, clamp and precharge for 28 slots before the init conversion.
 
@@ -82,6 +115,8 @@ Slot table
 ----------
 
 The transfer is two slots earlier than in the first cut, so a larger fraction of the step reaches ``out`` by the strobe, and the clamps close again at slot 18, so that CS follows the next jot's selection with its far plates held.
+
+The reset stays in slots 0 to 3. A reset in slots 18 to 1 lowered the reset sources' shares to 0.72 of their values on the schematic, but it cost gain, noise at ff_hot and the jot change at ss_cold (design failure note "Reset revision against power and wake-up", section "Reset after the strobe").
 
 ======  =====  =====  =========  =====  ========  ======
 Slots   reset  clamp  precharge  track  transfer  strobe
@@ -163,6 +198,21 @@ The sum of the shares describes the population of columns, and 30 samples estima
 
 The core before the reset clamp of in_n, with its own draws (two devices fewer, so the kit's draws fell on other devices), read 699 and 741 uV for the cta and latch and 721 and 759 uV in all, against 586 and 755 uV from its 30 samples. Those draws lay 0.74 and 0.76 times below the population. A paired run with the same draws on the schematic shows that the clamps add no spread (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
 
+Revised reset sources on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The revised sources (section "Reset") have not been drawn yet, so their figures come from the schematic with the corner's passives (``python3 bench/block/cta_shares.py tt --only 'xsource_a|xsink_b'`` and the same at ss_cold). Main and replica read the same within 0.3 %.
+
+=================================  ===========  ===========  =======================
+Share per kit sigma, schematic     tt           ss_cold      Earlier sources, tt
+=================================  ===========  ===========  =======================
+A-side reset source (xsource_a)    159 uV       177 uV       345 uV
+B-side reset sink (xsink_b)        43 uV        45 uV        209 uV
+Quadrature sum of the four         233 uV       259 uV       569 uV
+=================================  ===========  ===========  =======================
+
+The threshold testbench's 30 samples on the schematic at tt (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic --samples 30 -j 3 --out build/signoff/threshold-tt-sch``) give a sigma of 0.309 mV against 0.3 mV, with a nominal threshold of 0.521 mV. The drawn cell adds the level shifters' shares of section "Level shifters in the drawn cell" and has read up to 40 % above the schematic on the reset sources.
+
 Level shifters in the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -215,9 +265,27 @@ The shares above use the offset script's figure. On the earlier core they closed
 Budgets
 -------
 
-**Power at tt** (column testbench, cta and latch drawn and extracted): 19.20 uW, of which the sink carries 10.73 uW (6 uA from the jot supply), vdd 6.54 uW (reset sources, bias diodes, latch and local inverters, with the drawn wiring of the switch nets), the bias input 1.80 uW and the level sources 0.13 uW.
+The figures below are from the schematic with the revised reset sources, which have not been drawn yet. The drawn core of the earlier sources read 19.20 uW at tt, 0.95 uW above its schematic, and 0.117 mV of noise at ff_hot.
 
-**Noise at ff_hot** (noise testbench, cta and latch drawn and extracted): 0.117 mV, from the CTA nodes 78 uV, the clamps 69 uV, the sink 51 uV and the output 16 uV, against 0.12 mV. The CTA-node term may read 14 to 22 % low (section "Reset").
+**Power at tt** (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic``): 18.34 uW, of which the sink carries 10.73 uW (6 uA from the jot supply), vdd 5.60 uW, the bias input 1.80 uW, vout 0.17 uW and vpre_p, vpre_n and ref 0.04 uW together. The schematic of the earlier sources read 18.25 uW in the same run, with 5.60 uW from vdd and 0.09 uW from vout. Of vdd, the static bias takes 1.26 uW (0.5 uA in the bias diode and 0.2 uA in its copy, against 0.98 uA before) and the A sources about 3.5 uW, of which their current at the end of reset accounts for 2.8 uW and the overshoot at the start of each reset for most of the rest. The B sinks draw their current from ``out``, which MP feeds from the A sources, so in reset vdd delivers 10.8 uA, the B sinks take about 9.6 uA and vout only 0.6 uA.
+
+**Hand budget of the reset at tt.** The A-side share is the threshold per unit of end-current change, times the reset's gain, times the source's current spread (section "Hand model of the reset"). Its target of 50 uV on the schematic is about a seventh of the 345 uV of the earlier sources, and the levers give:
+
+======================================  ==========================  ===============  =====================================
+Lever                                   A share, hand               Power at tt      Outcome
+======================================  ==========================  ===============  =====================================
+0.94 pC a node (9.4 uA for 100 ns)      0.45                        +3.7 uW          not taken, power
+Strong inversion, 0.23 V of overdrive   0.45 (gm/I 17 to 7.6 /V)    +0.9 uW          dropped, own diode branch needed
+3.8 times the area at the same W/L      0.51 (spread per sigma)     none             kept, 0.46 measured
+Reset in slots 18 to 1                  0.66 (per unit)             none             dropped, 0.72 measured
+Strong-inversion B sinks at 3 x area    0.33 (spread per sigma)     none             kept, 0.21 measured
+Bias copy from 0.5 uA to 0.2 uA         none                        -0.54 uW         kept
+ibias from 1 uA to 0.5 uA               none                        -0.9 uW          not taken, noise
+======================================  ==========================  ===============  =====================================
+
+The charge and strong inversion together would give about a fifth of the earlier A share and twice the area the rest, at about 22.8 uW on the schematic, and the 18.3 uW that the row leaves with the drawn core's 1 uW and 0.5 uW of margin holds only area and the B sinks' overdrive. A strong-inversion diode on the bias port leaves the sink's bias copy without headroom at ss_cold, so strong inversion of the A sources needs a third static branch. Halving ibias with twice the reference resistor passes twice the reference branch's noise power into the sink current, which takes the noise at ff_hot from 0.114 mV to about 0.125 mV (hand estimate, not run). Cutting the static bias between resets, the remaining lever, needs hold switches that sample the source gates around each reset and has not been built.
+
+**Noise at ff_hot** (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot --schematic``): 0.114 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 51 uV and the output 13 uV, against 0.12 mV. The CTA-node term may read 14 to 22 % low (section "Reset").
 
 Layout
 ------

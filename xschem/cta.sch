@@ -162,12 +162,12 @@ C {devices/lab_pin.sym} 3580 -100 0 0 {name=l67 lab=power_down}
 C {devices/lab_pin.sym} 3620 -130 0 1 {name=l68 lab=b}
 C {devices/lab_pin.sym} 3620 -70 0 1 {name=l69 lab=vout}
 C {devices/lab_pin.sym} 3620 -100 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=source_a L=1 W=48 nf=4 mult=1
-ad=3.48 as=4.35 pd=27.16 ps=30.16
-nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {twelve bias_diode units, 6 uA brings mp within about 10 % of its source current by the end of reset,
-so the start depends little on the charge returned} -60 245 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l71 lab=bias}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=source_a L=2 W=92 nf=8 mult=1
+ad=13.34 as=16.67 pd=94.32 ps=117.9
+nrd=0.003152 nrs=0.003152 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {the W/L of twelve bias_diode units at four times their area, which halves the current spread per kit sigma;
+about 4.1 uA at the end of reset at tt, as much as the power row leaves} -60 245 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l71 lab=bias_gate}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l73 lab=source_a}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l74 lab=vdd}
@@ -179,11 +179,11 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l75 lab=reset_b}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l76 lab=source_a}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l77 lab=a}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l78 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=sink_b L=2 W=16 nf=1 mult=1
-ad=4.64 as=4.64 pd=32.58 ps=32.58
-nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {eight bias_unit units, 4 uA out of b} 1140 245 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l79 lab=vbn_local}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=sink_b L=8 W=12 nf=12 mult=1
+ad=1.74 as=2.03 pd=15.48 ps=18.06
+nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twelve bias_unit units, l 8 in strong inversion for a low gm/I, about 4.3 uA out of b} 1140 245 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l79 lab=vbn_gate}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l80 lab=sink_b}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l82 lab=vss}
@@ -336,11 +336,11 @@ C {devices/lab_pin.sym} 3580 1200 0 0 {name=l153 lab=power_down}
 C {devices/lab_pin.sym} 3620 1170 0 1 {name=l154 lab=b_replica}
 C {devices/lab_pin.sym} 3620 1230 0 1 {name=l155 lab=vout}
 C {devices/lab_pin.sym} 3620 1200 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=source_a_replica L=1 W=48 nf=4 mult=1
-ad=3.48 as=4.35 pd=27.16 ps=30.16
-nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=source_a_replica L=2 W=92 nf=8 mult=1
+ad=13.34 as=16.67 pd=94.32 ps=117.9
+nrd=0.003152 nrs=0.003152 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as source_a} -60 1545 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l157 lab=bias}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l157 lab=bias_gate}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l158 lab=vdd}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l159 lab=source_a_replica}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l160 lab=vdd}
@@ -352,11 +352,11 @@ C {devices/lab_pin.sym} 580 1500 0 0 {name=l161 lab=reset_b}
 C {devices/lab_pin.sym} 620 1470 0 1 {name=l162 lab=source_a_replica}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l163 lab=a_replica}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l164 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=sink_b_replica L=2 W=16 nf=1 mult=1
-ad=4.64 as=4.64 pd=32.58 ps=32.58
-nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=sink_b_replica L=8 W=12 nf=12 mult=1
+ad=1.74 as=2.03 pd=15.48 ps=18.06
+nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as sink_b} 1140 1545 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l165 lab=vbn_local}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l165 lab=vbn_gate}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l166 lab=sink_b_replica}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l168 lab=vss}
@@ -372,37 +372,37 @@ T {local bias from the sink's 0.5 uA copy} 0 1750 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=bias_diode L=1 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {unit of source_a, left to its diode in power-down because a gate parked at a rail
+T {takes the sink's 0.5 uA and floats in power-down, because a gate parked at a rail
 takes about 1 us to return at 0.5 uA, and the drain switches already block the sources} -60 1945 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l173 lab=bias}
 C {devices/lab_pin.sym} 20 1870 0 1 {name=l174 lab=vdd}
 C {devices/lab_pin.sym} 20 1930 0 1 {name=l175 lab=bias}
 C {devices/lab_pin.sym} 20 1900 0 1 {name=l176 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1900 0 0 {name=bias_copy L=1 W=4 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {same as bias_diode, 0.5 uA into the vbn_local diode} 540 1945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1900 0 0 {name=bias_copy L=1 W=1.6 nf=1 mult=1
+ad=0.464 as=0.464 pd=3.78 ps=3.78
+nrd=0.1812 nrs=0.1812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.2 uA into the vbn_local diode, the static current that the larger A sources leave} 540 1945 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 1900 0 0 {name=l177 lab=bias}
 C {devices/lab_pin.sym} 620 1870 0 1 {name=l178 lab=vdd}
 C {devices/lab_pin.sym} 620 1930 0 1 {name=l179 lab=vbn_local}
 C {devices/lab_pin.sym} 620 1900 0 1 {name=l180 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1900 0 0 {name=bias_unit L=2 W=2 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1900 0 0 {name=bias_unit L=8 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {unit of sink_b} 1140 1945 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 1900 0 0 {name=l181 lab=vbn_local}
 C {devices/lab_pin.sym} 1220 1870 0 1 {name=l182 lab=vbn_local}
 C {devices/lab_pin.sym} 1220 1930 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1220 1900 0 1 {name=l184 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1900 0 0 {name=comp_bias model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1870 0 1 {name=l185 lab=bias}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1900 0 0 {name=comp_bias model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1870 0 1 {name=l185 lab=bias_gate}
 C {devices/lab_pin.sym} 1800 1930 0 1 {name=l186 lab=reset}
-T {the source drains jump when their switches close and kick bias through the overlap,
+T {the source drains jump when their switches close and kick bias_gate through the overlap,
 this cancels most of it from the opposite edge} 1740 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1900 0 0 {name=comp_vbn model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1870 0 1 {name=l187 lab=vbn_local}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1900 0 0 {name=comp_vbn model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 1870 0 1 {name=l187 lab=vbn_gate}
 C {devices/lab_pin.sym} 2400 1930 0 1 {name=l188 lab=reset_b}
-T {same as comp_bias, for the sink drains on vbn_local} 2340 1950 0 0 0.2 0.2 {}
+T {same as comp_bias, for the sink drains on vbn_gate} 2340 1950 0 0 0.2 0.2 {}
 T {local inverters} 0 2150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=inv_reset_p L=0.25 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -469,3 +469,36 @@ C {devices/lab_pin.sym} 2380 1500 0 0 {name=l217 lab=reset_b}
 C {devices/lab_pin.sym} 2420 1470 0 1 {name=l218 lab=vpre_n}
 C {devices/lab_pin.sym} 2420 1530 0 1 {name=l219 lab=in_n_replica}
 C {devices/lab_pin.sym} 2420 1500 0 1 {name=l220 lab=vpre_n}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=hold_bias L=0.15 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {opens in power-down, so the source gates keep their level while the diode drifts,
+and the bias port has only the diode and bias_copy to settle at wake-up} -60 2645 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l221 lab=power_down_b}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l222 lab=bias}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l223 lab=bias_gate}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l224 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=hold_vbn L=0.15 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as hold_bias, for the sink gates} 540 2645 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=l225 lab=power_down_b}
+C {devices/lab_pin.sym} 620 2570 0 1 {name=l226 lab=vbn_local}
+C {devices/lab_pin.sym} 620 2630 0 1 {name=l227 lab=vbn_gate}
+C {devices/lab_pin.sym} 620 2600 0 1 {name=l228 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2600 0 0 {name=inv_power_down_p L=0.25 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {same as inv_reset_p} 1140 2645 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l229 lab=power_down}
+C {devices/lab_pin.sym} 1220 2570 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 1220 2630 0 1 {name=l231 lab=power_down_b}
+C {devices/lab_pin.sym} 1220 2600 0 1 {name=l232 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2600 0 0 {name=inv_power_down_n L=0.15 W=0.42 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size} 1740 2645 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1780 2600 0 0 {name=l233 lab=power_down}
+C {devices/lab_pin.sym} 1820 2570 0 1 {name=l234 lab=power_down_b}
+C {devices/lab_pin.sym} 1820 2630 0 1 {name=l235 lab=vss}
+C {devices/lab_pin.sym} 1820 2600 0 1 {name=l236 lab=vss}

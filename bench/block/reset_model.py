@@ -23,10 +23,10 @@ CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, -20), "ff_hot": ("ff",
 RUNS = {False: ROOT / "build/signoff/hatchreadout.sim.", True: ROOT / "build/signoff/schematic-"}
 THERMAL_PER_K = 1.380649e-23 / 1.602176634e-19
 
-# reset source and sink as drawn: model, W, L, fingers, kit vth sigma in mV um
+# reset source and sink: cta instance, model and kit vth sigma in mV um
 SOURCES = {
-    "a": ("pfet", 48, 1, 4, 5.856),
-    "b": ("nfet", 16, 2, 1, 3.356),
+    "a": ("source_a", "pfet", 5.856),
+    "b": ("sink_b", "nfet", 3.356),
 }
 # times from the end of reset: out floats at slot 8 and the latch strobes at slot 17
 FLOAT_NS, STROBE_NS, RESET_NS = 100.0, 325.0, 100.0
@@ -38,6 +38,18 @@ def figures(bench, corner, schematic):
         sys.exit(f"missing {log}: run signoff sim signoff/hatchreadout.toml {bench} --corner {corner}"
                  + f" --schematic --out build/signoff/schematic-{bench}" * schematic)
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
+
+
+def device_size(netlist, name):
+    """W, L and fingers of one instance in the cta's netlist."""
+    match = re.search(rf"^X{name} (.*(?:\n\+.*)*)", netlist, re.M | re.I)
+    if not match:
+        raise ValueError(f"no instance X{name} in the cta netlist")
+    text = match.group(1).replace("\n+", " ")
+    values = dict((key.lower(), float(value)) for key, value in re.findall(r"\b(w|l|nf)=([0-9.eE+-]+)", text, re.I))
+    if not {"w", "l"} <= values.keys():
+        raise ValueError(f"X{name} has no W or L")
+    return values["w"], values["l"], int(values.get("nf", 1))
 
 
 def vth_sigma_mv(kind, width, length, unit):
@@ -84,7 +96,10 @@ def main():
     print(f"corner {corner}: {1e15 * charge_per_mv:.3f} fC on out per mV at the column")
     print(f"{'side':5s} {'I_src uA':>9s} {'gm/I 1/V':>9s} {'sigma I %':>10s} {'s mV':>6s} {'t0 ns':>6s} "
           f"{'x':>6s} {'T/tau':>6s} {'gain':>6s} {'mV per dI/I':>12s} {'share uV':>9s}")
-    for side, (kind, width, length, fingers, unit) in SOURCES.items():
+    # the drawn cell carries the schematic's sizes (LVS), so both read them from its netlist
+    cells = (ROOT / "build/xschem/cta.spice").read_text()
+    for side, (name, kind, unit) in SOURCES.items():
+        width, length, fingers = device_size(cells, name)
         probe = "n" if side == "b" else "p"
         current = 1e-6 * column[f"{side}_source_ua" if side == "a" else "b_sink_ua"]
         capacitance = 1e-12 * column[f"ct_{side}_pf"]

@@ -25,6 +25,9 @@ The specification allows a threshold sigma of 0.3 mV at tt and ss_cold on the ex
    * - Short strong reset
      - 8 uA A-side and 6 uA B-side reset for 75 ns, the same charge with t0 halved
      - Dropped before a mismatch run: the larger mirrors kicked their gates harder and power rose to 22.6 uW at tt (column testbench)
+   * - Reset revision
+     - A sources at 3.8 times the area, B sinks in strong inversion at 3 times the area, source gates held in power-down, 0.2 uA bias copy
+     - Shares on the schematic at tt: 159 uV for each A-side source and 43 uV for each B-side sink, at 18.34 uW. The reset after the strobe, strong-inversion A sources and a larger A area without the hold were dropped (design failure note "Reset revision against power and wake-up")
 
 What remains: the two A-side reset sources carry 0.35 mV each and the B-side sinks 0.21 mV each at tt, because the tail that out integrates after it floats still depends on the current at the end of reset. The overshoot of the kicked mirror gates had helped the reset to finish, at 1.9 uW of active power that the 20 uW limit could not carry. A Monte Carlo run of out - outr alone over 12 seeds (the shares deck with the kit's mismatch switched on) gives 0.47 mV, so the shares, whose quadrature sum is 0.33 mV, miss part of the spread. Neither the sink, the sampler and the bench followers, which the shares leave out, nor the kit's shared draw for MIM copies made with m accounts for it in the measured shares, and the gap is not explained yet. The latch adds about 0.16 mV (3.4 mV over a gain near 21).
 
