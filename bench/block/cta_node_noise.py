@@ -8,7 +8,6 @@ at the strobe over the gain is the CTA-node noise at the column. Cells from thei
 """
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -24,8 +23,9 @@ from hatchreadout import conversions as conv  # noqa: E402
 from hatchreadout import stimulus  # noqa: E402
 from hatchreadout.waveforms import read  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, -20), "ff_hot": ("ff", 1.98, 85)}
+sys.path.insert(0, str(ROOT / "bench/block"))
+from cta_shares import CORNERS, header  # noqa: E402
+
 CELLS = ("sink", "sampler", "cta", "latch")
 # the four channels whose noise the estimate's CTA-node term stands for: (instance, drain, source)
 CHANNELS = (("xmp", "out", "a"), ("xmn", "out", "b"),
@@ -65,9 +65,9 @@ def main():
     parser.add_argument("--conversions", type=int, default=48)
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args()
-    process, vdd, temp = CORNERS[arguments.corner]
+    _, vdd, _, passives = CORNERS[arguments.corner]
 
-    folder = ROOT / "build/node_noise" / arguments.corner
+    folder = ROOT / "build/node_noise" / f"{arguments.corner}_seed{arguments.seed}"
     folder.mkdir(parents=True, exist_ok=True)
     netlists = []
     for cell in CELLS:
@@ -84,8 +84,8 @@ def main():
     sequencer = (ROOT / "spice/sequencer.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "sequencer.spice").write_text(sequencer)
 
-    deck = [f"cta node noise at {arguments.corner}", f".lib {KIT} {process}", f".temp {temp}", f".param vdd={vdd}",
-            ".param noise_scale=0", f".option seed={arguments.seed} num_threads=1"]
+    deck = [f"cta node noise at {arguments.corner}"] + header(arguments.corner, passives)
+    deck += [".param noise_scale=0", f".option seed={arguments.seed}"]
     deck.append(f".include {folder / 'cells.spice'}")
     deck += [f".include {ROOT / 'spice' / name}" for name in ("column.spice", "jot.spice", "sources.spice")]
     deck += [f".include {folder / 'sequencer.spice'}", f".include {ROOT / 'spice/testbench.spice'}",
