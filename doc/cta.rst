@@ -44,12 +44,12 @@ With the revised sources (below) the same column testbench on the schematic, ``s
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
 Corner      A source    B sink      MPD share  MND share  A shortfall  B shortfall  A headroom    B headroom
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
-tt          3.94 uA     4.78 uA     4.0 %      2.5 %      26.6 %       22.9 %       0.58 V        0.33 V
-ss_cold     3.54 uA     4.61 uA     4.3 %      2.2 %      31.9 %       24.3 %       0.31 V        0.29 V
-ff_hot      4.38 uA     5.03 uA     3.9 %      3.0 %      20.4 %       20.9 %       0.85 V        0.37 V
+tt          3.75 uA     4.80 uA     4.3 %      2.5 %      20.4 %       24.7 %       0.57 V        0.33 V
+ss_cold     3.40 uA     4.62 uA     4.6 %      2.2 %      24.7 %       26.3 %       0.31 V        0.29 V
+ff_hot      4.15 uA     5.03 uA     4.2 %      3.0 %      15.3 %       22.5 %       0.85 V        0.37 V
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
 
-The schematic of the earlier sources read shortfalls of 37.3 % and 30.9 % at tt and 46.7 % and 39.3 % at ss_cold. ``reset_end_pct``, the worst of the four nodes, is 26.6 %, 31.9 % and 20.9 % at tt, ss_cold and ff_hot. The reset still does not finish, because the charge that the power row leaves is about 0.4 pC a node against the 0.94 pC of the plan.
+``reset_end_pct``, the worst of the four nodes, is 24.7 %, 26.3 % and 22.5 % at tt, ss_cold and ff_hot, now set by the B side. The A sources of L = 2 um (W = 92 um) read A shortfalls of 26.6 %, 31.9 % and 20.4 % on the same schematic, and the sources of L = 1 um 37.3 % at tt and 46.7 % at ss_cold. The reset still does not finish, because the charge that the power row leaves is about 0.4 pC a node against the 0.94 pC of the plan. In the same runs every conversion's column step lies within 0.031 mV (tt), 0.075 mV (ss_cold) and 0.027 mV (ff_hot) of its intended size, against the 0.1 mV that the testbench allows.
 
 Hand model of the reset
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -84,28 +84,30 @@ shares script                        342 uV         208 uV
 
 A copy of the schematic noise testbench run with 2.535 mV (three kit sigmas) in series with the gate of xsource_a, either sign, on the same landed design, checks the two factors apart. The end current moves by 2.35 % per sigma (t0 from 44.4 ns to 50.7 ns) against 2.67 % from the model, and the threshold by 14.6 mV per unit of δI_end/I_end against 15.9 mV, which moves it by 2.05 mV over the six sigmas, the 342 uV of the shares script. On the drawn core the same model gives 477 uV and 313 uV (``python3 bench/block/reset_model.py tt`` after the default column and noise runs at tt), against 355 uV and 231 uV from the shares on the extracted core (section "Mismatch"), 34 % and 36 % high. There the level shifters keep drawing current from A and B after the reset (section "Mismatch"), which the model leaves out.
 
-With the revised sources the script reads their sizes from the cta's netlist. On the schematic at tt (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic --out build/signoff/schematic-column``, the same for ``noise``, then ``python3 bench/block/reset_model.py tt --schematic``) it gives:
+With the revised sources the script reads their sizes from the cta's netlist. On the schematic at tt (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic --out build/signoff/schematic-column``, the same for ``noise``, then ``python3 bench/block/reset_model.py tt --schematic``) it gives, for the present sources and for the A sources of L = 2 um before them:
 
-===================================  =============  =============
-Factor                               A source       B sink
-===================================  =============  =============
-source current                       3.94 uA        4.78 uA
-gm/I of the source, kit DC sweep     17.2 /V        11.6 /V
-current spread per kit sigma         0.74 %         0.39 %
-s (tail fit)                         56.7 mV        33.2 mV
-t0                                   46.1 ns        29.7 ns
-share reached at the end, x          0.734          0.771
-gain onto the end current            1.54           1.70
-threshold per unit of δI_end/I_end   20.8 mV        14.4 mV
-predicted share                      238 uV         96 uV
-shares script                        159 uV         43 uV
-===================================  =============  =============
+===================================  =============  =============  ===============
+Factor                               A source       B sink         A source,
+                                                                   L = 2 um
+===================================  =============  =============  ===============
+source current                       3.75 uA        4.80 uA        3.94 uA
+gm/I of the source, kit DC sweep     17.1 /V        11.5 /V        17.2 /V
+current spread per kit sigma         0.385 %        0.389 %        0.74 %
+s (tail fit)                         56.8 mV        33.0 mV        56.7 mV
+t0                                   45.3 ns        31.3 ns        46.1 ns
+share reached at the end, x          0.796          0.753          0.734
+gain onto the end current            1.38           1.77           1.54
+signal charge, noise testbench       2.07 fC/mV     2.07 fC/mV     1.16 fC/mV
+threshold per unit of δI_end/I_end   11.6 mV        8.4 mV         20.8 mV
+predicted share                      62 uV          58 uV          238 uV
+shares script                        74 uV          48 uV          159 uV
+===================================  =============  =============  ===============
 
-The model reads 50 % high on the A side and 2.2 times on the B side. Most of the A side's excess comes from the signal charge, which the noise testbench now reads as 1.16 fC per mV at tt against 1.54 fC before, at an unchanged gain of 25.4. With 1.54 fC the model would give 180 uV and 72 uV. Why the signal charge read from A and B fell, and the B side's remaining excess, were not traced. The spread of the sources themselves follows the kit's sigma and the swept gm/I, and the measured shares fell as the spread per sigma did (table in section "Budgets").
+The factors that the model takes from the sources and the reset follow the measured shares. From the L = 2 um sources to the present ones the spread per sigma falls by 0.52 and the gain onto the end current by 0.90, while the tail's charge per unit of end-current change stays within 0.3 %, which predicts 0.47 of the A share, 74 uV against 74 uV measured. The absolute figure depends on the signal charge that the noise testbench reads from A and B, and that charge is not a property of the signal path alone. The same noise testbench gives 1.17 fC per mV with the L = 2 um sources and 2.07 fC with the present ones (a copy of the run with only the sources exchanged), at a gain of 24.7 in both. The shares of both designs fit the model with one fixed charge per side, 1.73 fC on the A side and 2.5 fC on the B side. The 50 % by which the model read high on the A side of the L = 2 um sources was therefore the low charge read in that run, and the B side's larger excess was not traced.
 
 The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. It was not rerun on the current core, whose schematic estimate at tt moved from 65.2 uV to 65.3 uV (ff_hot not rerun). The script loads the corner's transistor models with nominal passives, so its ff_hot figure is at nominal MIM and resistor values, where the estimate it is set against used the corner's low ones. The estimate's CTA-node term therefore reads about 14 to 22 % low. Scaled by that ratio, the drawn core's noise at ff_hot would be near 0.127 mV against the 0.12 mV limit. The noise row is still judged on the estimate, and this is recorded as design review J1.
 
-The A sources are pfets of W = 92 um, L = 2 um (eight fingers), copies of the pfet diode (W = 4 um, L = 1 um) that takes the sink's 0.5 uA bias copy. Their W/L is that of the earlier W = 48 um, L = 1 um sources, at 3.8 times the area, so the kit's threshold spread per source falls from 0.85 mV to 0.43 mV, while gm/I stays near 17 /V. The diode stays in moderate inversion, because a diode in strong inversion would leave ``bias`` below the 0.5 V that the sink's cascoded copy needs at ss_cold. The B sinks are nfets of W = 12 um, L = 8 um (twelve fingers), twelve copies of an nfet diode of W = 1 um, L = 8 um, which a pfet copy (W = 1.6 um) feeds with 0.2 uA. They run in strong inversion at about 3 uA per square, where gm/I is about 12 /V against 20 /V before, and their threshold spread falls from 0.60 mV to 0.34 mV. The sources stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal cancels most of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents"), 2.6 um square on the A side and 4 um square on the B side.
+The A sources are pfets of W = 170 um, L = 4 um (sixteen fingers), copies of the pfet diode (W = 4 um, L = 1 um) that takes the sink's 0.5 uA bias copy. Their W/L is that of 10.6 diodes, at 14 times the area of the earlier W = 48 um, L = 1 um sources, so the kit's threshold spread per source falls from 0.85 mV to 0.22 mV, while gm/I stays near 17 /V. The diode stays in moderate inversion, because a diode in strong inversion would leave ``bias`` below the 0.5 V that the sink's cascoded copy needs at ss_cold. The B sinks are nfets of W = 12 um, L = 8 um (twelve fingers), twelve copies of an nfet diode of W = 1 um, L = 8 um, which a pfet copy (W = 1.6 um) feeds with 0.2 uA. They run in strong inversion at about 3 uA per square, where gm/I is about 12 /V against 20 /V before, and their threshold spread falls from 0.60 mV to 0.34 mV. The sources stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal takes back part of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents"), 3.7 um square on the A side and 4 um square on the B side. On the A side the drains pull ``bias_gate`` down by about 50 mV when the switches close, mostly by their channel charge, and comp_bias puts back 14 mV, so the A sources run their reset with the gate 36 mV (tt) and 31 mV (ss_cold) below its level between resets at the start of reset, and carry 1.7 to 1.9 times the current that their static gate would give. The figures of this section were taken with that kick. When reset ends, a pfet of W = 1 um, L = 0.25 um on ``reset`` (restore_a, one for each source) pulls the source's drain back to vdd within about 5 ns at tt. Without it the L = 4 um source refills its own drain and channel over about 50 ns, which holds ``bias_gate`` and ``bias`` low past the precharge release, and the sink's bias copy moved the column's step by up to 0.11 mV at ss_cold (design failure note "Reset revision against power and wake-up", section "A sources at L = 4 um").
 
 An nfet switch (W = 1 um, L = 0.15 um) between each diode and the gates it feeds, ``hold_bias`` and ``hold_vbn`` on the inverted ``power_down``, opens in power-down. The 2 pF of A-source gates then keep their level while the floating diode drifts, and only the diode node has to settle at wake-up, because the sink's copy would otherwise carry the slow return of ``bias`` into the column (design failure note "Reset revision against power and wake-up").
 
@@ -203,15 +205,15 @@ Revised reset sources on the schematic
 
 The revised sources (section "Reset") have not been drawn yet, so their figures come from the schematic with the corner's passives (``python3 bench/block/cta_shares.py tt --only 'xsource_a|xsink_b'`` and the same at ss_cold). Main and replica read the same within 0.3 %.
 
-=================================  ===========  ===========  =======================
-Share per kit sigma, schematic     tt           ss_cold      Earlier sources, tt
-=================================  ===========  ===========  =======================
-A-side reset source (xsource_a)    159 uV       177 uV       345 uV
-B-side reset sink (xsink_b)        43 uV        45 uV        209 uV
-Quadrature sum of the four         233 uV       259 uV       569 uV
-=================================  ===========  ===========  =======================
+=================================  ===========  ===========  ================  =======================
+Share per kit sigma, schematic     tt           ss_cold      L = 2 um, tt      Earlier sources, tt
+=================================  ===========  ===========  ================  =======================
+A-side reset source (xsource_a)    74 uV        82 uV        159 uV            345 uV
+B-side reset sink (xsink_b)        48 uV        51 uV        43 uV             209 uV
+Quadrature sum of the four         124 uV       136 uV       233 uV            569 uV
+=================================  ===========  ===========  ================  =======================
 
-The threshold testbench's 30 samples on the schematic at tt (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic --samples 30 -j 3 --out build/signoff/threshold-tt-sch``) give a sigma of 0.309 mV against 0.3 mV, with a nominal threshold of 0.521 mV. The drawn cell adds the level shifters' shares of section "Level shifters in the drawn cell" and has read up to 40 % above the schematic on the reset sources.
+The column "L = 2 um" holds the A sources of W = 92 um, L = 2 um that came before the present ones (B sinks as now), which read 177 uV and 45 uV at ss_cold. The threshold testbench's 30 samples on the schematic at tt (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic --samples 30 -j 3 --out build/signoff/threshold-tt-sch``) gave a sigma of 0.309 mV against 0.3 mV with those sources, with a nominal threshold of 0.521 mV, and have not been run with the present ones. The drawn cell adds the level shifters' shares of section "Level shifters in the drawn cell" and has read up to 40 % above the schematic on the reset sources.
 
 Level shifters in the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -267,25 +269,27 @@ Budgets
 
 The figures below are from the schematic with the revised reset sources, which have not been drawn yet. The drawn core of the earlier sources read 19.20 uW at tt, 0.95 uW above its schematic, and 0.117 mV of noise at ff_hot.
 
-**Power at tt** (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic``): 18.34 uW, of which the sink carries 10.73 uW (6 uA from the jot supply), vdd 5.60 uW, the bias input 1.80 uW, vout 0.17 uW and vpre_p, vpre_n and ref 0.04 uW together. The schematic of the earlier sources read 18.25 uW in the same run, with 5.60 uW from vdd and 0.09 uW from vout. Of vdd, the static bias takes 1.26 uW (0.5 uA in the bias diode and 0.2 uA in its copy, against 0.98 uA before) and the A sources about 3.5 uW, of which their current at the end of reset accounts for 2.8 uW and the overshoot at the start of each reset for most of the rest. The B sinks draw their current from ``out``, which MP feeds from the A sources, so in reset vdd delivers 10.8 uA, the B sinks take about 9.6 uA and vout only 0.6 uA.
+**Power at tt** (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic``): 18.45 uW, of which the sink carries 10.73 uW (6 uA from the jot supply), vdd 5.83 uW, the bias input 1.80 uW, vout 0.05 uW and vpre_p, vpre_n and ref 0.04 uW together. The A sources of L = 2 um read 18.34 uW in the same run, with 5.61 uW from vdd and 0.17 uW from vout, and the earlier sources of L = 1 um 18.25 uW. Of vdd, the static bias takes about 1.3 uW (0.74 uA between resets, of which 0.5 uA in the bias diode and 0.2 uA in its copy), the A sources' current at the end of reset 2.7 uW, and the first 10 ns of each reset, when the switches close on the sources, 350 fC a period (1.26 uW) against 222 fC with the L = 2 um sources. The row leaves the schematic 18.55 uW, 20 uW less the drawn core's 0.95 uW and 0.5 uW of margin. The B sinks draw their current from ``out``, which MP feeds from the A sources, so in reset vdd delivers 10.8 uA, the B sinks take about 9.6 uA and vout only 0.6 uA.
 
-**Hand budget of the reset at tt.** The A-side share is the threshold per unit of end-current change, times the reset's gain, times the source's current spread (section "Hand model of the reset"). Its target of 50 uV on the schematic is about a seventh of the 345 uV of the earlier sources, and the levers give:
+**Hand budget of the reset at tt.** The A-side share is the threshold per unit of end-current change, times the reset's gain, times the source's current spread (section "Hand model of the reset"). Its target on the schematic is about 57 uV, the 80 uV of the extracted core less the 40 % by which the drawn core has read above the schematic on these sources, about a sixth of the 345 uV of the earlier sources. The levers give:
 
 ======================================  ==========================  ===============  =====================================
 Lever                                   A share, hand               Power at tt      Outcome
 ======================================  ==========================  ===============  =====================================
 0.94 pC a node (9.4 uA for 100 ns)      0.45                        +3.7 uW          not taken, power
 Strong inversion, 0.23 V of overdrive   0.45 (gm/I 17 to 7.6 /V)    +0.9 uW          dropped, own diode branch needed
-3.8 times the area at the same W/L      0.51 (spread per sigma)     none             kept, 0.46 measured
+3.8 times the area at the same W/L      0.51 (spread per sigma)     none             replaced, 0.46 measured
+3.7 times that area again, L = 4 um     0.24 (spread per sigma)     +0.11 uW         kept, 0.21 measured
 Reset in slots 18 to 1                  0.66 (per unit)             none             dropped, 0.72 measured
 Strong-inversion B sinks at 3 x area    0.33 (spread per sigma)     none             kept, 0.21 measured
 Bias copy from 0.5 uA to 0.2 uA         none                        -0.54 uW         kept
 ibias from 1 uA to 0.5 uA               none                        -0.9 uW          not taken, noise
+Static bias cut between resets          0.13 (charge and gain)      none             not built
 ======================================  ==========================  ===============  =====================================
 
-The charge and strong inversion together would give about a fifth of the earlier A share and twice the area the rest, at about 22.8 uW on the schematic, and the 18.3 uW that the row leaves with the drawn core's 1 uW and 0.5 uW of margin holds only area and the B sinks' overdrive. A strong-inversion diode on the bias port leaves the sink's bias copy without headroom at ss_cold, so strong inversion of the A sources needs a third static branch. Halving ibias with twice the reference resistor passes twice the reference branch's noise power into the sink current, which takes the noise at ff_hot from 0.114 mV to about 0.125 mV (hand estimate, not run). Cutting the static bias between resets, the remaining lever, needs hold switches that sample the source gates around each reset and has not been built.
+The charge and strong inversion together would give about a fifth of the earlier A share and twice the area the rest, at about 22.8 uW on the schematic, and the 18.55 uW that the row leaves holds only area and the B sinks' overdrive. A strong-inversion diode on the bias port leaves the sink's bias copy without headroom at ss_cold, so strong inversion of the A sources needs a third static branch. Halving ibias with twice the reference resistor passes twice the reference branch's noise power into the sink current, which takes the noise at ff_hot from 0.114 mV to about 0.125 mV (hand estimate, not run). The sources at L = 4 um carry 74 uV at tt and 82 uV at ss_cold (section "Mismatch"), less than the area alone gives, because their reset ends at a share of 0.80 against 0.73 (section "Hand model of the reset"). Cutting the static bias between resets is the remaining lever. If its 1.26 uW went into the A sources, 1.47 times the reset current would take the shortfall at tt from 20 % to about 6 %, the gain onto the end current from 1.38 to about 1.20 and t0 from 45 ns to about 26 ns, which gives about 45 uV (hand estimate, not built). It needs hold switches that sample the source gates around each reset.
 
-**Noise at ff_hot** (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot --schematic``): 0.114 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 51 uV and the output 13 uV, against 0.12 mV. The CTA-node term may read 14 to 22 % low (section "Reset").
+**Noise at ff_hot** (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot --schematic``): 0.114 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 51 uV and the output 13 uV, against 0.12 mV, as with the L = 2 um sources. The CTA-node term may read 14 to 22 % low (section "Reset").
 
 Layout
 ------

@@ -162,11 +162,11 @@ C {devices/lab_pin.sym} 3580 -100 0 0 {name=l67 lab=power_down}
 C {devices/lab_pin.sym} 3620 -130 0 1 {name=l68 lab=b}
 C {devices/lab_pin.sym} 3620 -70 0 1 {name=l69 lab=vout}
 C {devices/lab_pin.sym} 3620 -100 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=source_a L=2 W=92 nf=8 mult=1
-ad=13.34 as=16.67 pd=94.32 ps=117.9
-nrd=0.003152 nrs=0.003152 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {the W/L of twelve bias_diode units at four times their area, which halves the current spread per kit sigma;
-about 4.1 uA at the end of reset at tt, as much as the power row leaves} -60 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=source_a L=4 W=170 nf=16 mult=1
+ad=24.65 as=27.73 pd=174.64 ps=196.47
+nrd=0.001706 nrs=0.001706 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {the W/L of 10.6 bias_diode units; L = 4 um gives 680 um2, where the kit's threshold spread is 0.22 mV;
+about 3.8 uA at the end of reset at tt, as much as the power row leaves} -60 245 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l71 lab=bias_gate}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l73 lab=source_a}
@@ -175,6 +175,15 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=switch_a L=0.25 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {drain switch, l 0.25 for leakage in power-down} 540 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=restore_a L=0.25 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pulls source_a back to vdd when reset ends; the long source alone takes about 50 ns to refill
+its own channel, which holds bias low past the precharge release and moves col through the sink's copy} 2940 245 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=l237 lab=reset}
+C {devices/lab_pin.sym} 3020 170 0 1 {name=l238 lab=vdd}
+C {devices/lab_pin.sym} 3020 230 0 1 {name=l239 lab=source_a}
+C {devices/lab_pin.sym} 3020 200 0 1 {name=l240 lab=vdd}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l75 lab=reset_b}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l76 lab=source_a}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l77 lab=a}
@@ -336,10 +345,18 @@ C {devices/lab_pin.sym} 3580 1200 0 0 {name=l153 lab=power_down}
 C {devices/lab_pin.sym} 3620 1170 0 1 {name=l154 lab=b_replica}
 C {devices/lab_pin.sym} 3620 1230 0 1 {name=l155 lab=vout}
 C {devices/lab_pin.sym} 3620 1200 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=source_a_replica L=2 W=92 nf=8 mult=1
-ad=13.34 as=16.67 pd=94.32 ps=117.9
-nrd=0.003152 nrs=0.003152 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=source_a_replica L=4 W=170 nf=16 mult=1
+ad=24.65 as=27.73 pd=174.64 ps=196.47
+nrd=0.001706 nrs=0.001706 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as source_a} -60 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1500 0 0 {name=restore_a_replica L=0.25 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as restore_a} 2940 1545 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2980 1500 0 0 {name=l241 lab=reset}
+C {devices/lab_pin.sym} 3020 1470 0 1 {name=l242 lab=vdd}
+C {devices/lab_pin.sym} 3020 1530 0 1 {name=l243 lab=source_a_replica}
+C {devices/lab_pin.sym} 3020 1500 0 1 {name=l244 lab=vdd}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l157 lab=bias_gate}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l158 lab=vdd}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l159 lab=source_a_replica}
@@ -394,11 +411,11 @@ C {devices/lab_pin.sym} 1180 1900 0 0 {name=l181 lab=vbn_local}
 C {devices/lab_pin.sym} 1220 1870 0 1 {name=l182 lab=vbn_local}
 C {devices/lab_pin.sym} 1220 1930 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1220 1900 0 1 {name=l184 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1900 0 0 {name=comp_bias model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1900 0 0 {name=comp_bias model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1870 0 1 {name=l185 lab=bias_gate}
 C {devices/lab_pin.sym} 1800 1930 0 1 {name=l186 lab=reset}
-T {the source drains jump when their switches close and kick bias_gate through the overlap,
-this cancels most of it from the opposite edge} 1740 1950 0 0 0.2 0.2 {}
+T {the source drains jump when their switches close and kick bias_gate, mostly by channel charge;
+this puts back the overlap's part from the opposite edge (14 of 50 mV at tt), sized with the 340 um of source width} 1740 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1900 0 0 {name=comp_vbn model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1870 0 1 {name=l187 lab=vbn_gate}
 C {devices/lab_pin.sym} 2400 1930 0 1 {name=l188 lab=reset_b}
