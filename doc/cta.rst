@@ -25,7 +25,7 @@ The replica is built and timed exactly as the main CTA, with its own clamps onto
 Reset
 -----
 
-During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node and out of each B node (3.9 uA and 4.8 uA at the end of reset at tt on the schematic), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds. An 8 um pfet on ``reset_b`` holds ``in_n`` to VPRE_N beside its clamp through the reset, because a change of jot moves ``in_n`` through CS_N and the clamp's resistance (4.7 kOhm at ss_cold), and the unfinished reset would keep that displacement in B. It opens two slots before the clamp, which takes up its charge (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
+During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node and out of each B node (3.75 uA and 4.8 uA at the end of reset at tt on the schematic), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds. An 8 um pfet on ``reset_b`` holds ``in_n`` to VPRE_N beside its clamp through the reset, because a change of jot moves ``in_n`` through CS_N and the clamp's resistance (4.7 kOhm at ss_cold), and the unfinished reset would keep that displacement in B. It opens two slots before the clamp, which takes up its charge (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
 
 The reset does not finish. The column testbench reads, at the end of reset, each source's current from the step of the vdd current (A side) and of the vss current less the displacement current of CT_A and CT_B (B side) when reset ends, the level shifters' currents from the steps of the VPRE_P and VPRE_N sources less the gate displacement of MP and MN, and the shortfall of the current into each node against its source, CT·dV/dt over the source current (``reset_end_pct``, worst of main and replica). CT is read from the extracted cell, MIM and wiring. Column testbench, cta and latch drawn and extracted, ``signoff sim signoff/hatchreadout.toml column --corner CORNER``:
 
@@ -109,7 +109,7 @@ The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schema
 
 The A sources are pfets of W = 170 um, L = 4 um (sixteen fingers), copies of the pfet diode (W = 4 um, L = 1 um) that takes the sink's 0.5 uA bias copy. Their W/L is that of 10.6 diodes, at 14 times the area of the earlier W = 48 um, L = 1 um sources, so the kit's threshold spread per source falls from 0.85 mV to 0.22 mV, while gm/I stays near 17 /V. The diode stays in moderate inversion, because a diode in strong inversion would leave ``bias`` below the 0.5 V that the sink's cascoded copy needs at ss_cold. The B sinks are nfets of W = 12 um, L = 8 um (twelve fingers), twelve copies of an nfet diode of W = 1 um, L = 8 um, which a pfet copy (W = 1.6 um) feeds with 0.2 uA. They run in strong inversion at about 3 uA per square, where gm/I is about 12 /V against 20 /V before, and their threshold spread falls from 0.60 mV to 0.34 mV. The sources stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal takes back part of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents"), 3.7 um square on the A side and 4 um square on the B side. On the A side the drains pull ``bias_gate`` down by about 50 mV when the switches close, mostly by their channel charge, and comp_bias puts back 14 mV, so the A sources run their reset with the gate 36 mV (tt) and 31 mV (ss_cold) below its level between resets at the start of reset, and carry 1.7 to 1.9 times the current that their static gate would give. The figures of this section were taken with that kick. When reset ends, a pfet of W = 1 um, L = 0.25 um on ``reset`` (restore_a, one for each source) pulls the source's drain back to vdd within about 5 ns at tt. Without it the L = 4 um source refills its own drain and channel over about 50 ns, which holds ``bias_gate`` and ``bias`` low past the precharge release, and the sink's bias copy moved the column's step by up to 0.11 mV at ss_cold (design failure note "Reset revision against power and wake-up", section "A sources at L = 4 um").
 
-An nfet switch (W = 1 um, L = 0.15 um) between each diode and the gates it feeds, ``hold_bias`` and ``hold_vbn`` on the inverted ``power_down``, opens in power-down. The 2 pF of A-source gates then keep their level while the floating diode drifts, and only the diode node has to settle at wake-up, because the sink's copy would otherwise carry the slow return of ``bias`` into the column (design failure note "Reset revision against power and wake-up").
+An nfet switch (W = 1 um, L = 0.15 um) between each diode and the gates it feeds, ``hold_bias`` and ``hold_vbn`` on the inverted ``power_down``, opens in power-down. The 4 pF or so on ``bias_gate`` then keeps its level while the floating diode drifts, and only the diode node has to settle at wake-up, because the sink's copy would otherwise carry the slow return of ``bias`` into the column (design failure note "Reset revision against power and wake-up").
 
 In power-down the clamps and out switches stay on and A and B are parked at VOUT, so MP and MN see no drain-source voltage. The bias diodes are left to float, because a gate parked at a rail takes about 1 us to return at 0.5 uA. After power-down the sequencer holds reset, clamp and precharge for 28 slots before the init conversion.
 
@@ -213,7 +213,7 @@ B-side reset sink (xsink_b)        48 uV        51 uV        43 uV             2
 Quadrature sum of the four         124 uV       136 uV       233 uV            569 uV
 =================================  ===========  ===========  ================  =======================
 
-The column "L = 2 um" holds the A sources of W = 92 um, L = 2 um that came before the present ones (B sinks as now), which read 177 uV and 45 uV at ss_cold. The threshold testbench's 30 samples on the schematic at tt (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic --samples 30 -j 3 --out build/signoff/threshold-tt-sch``) gave a sigma of 0.309 mV against 0.3 mV with those sources, with a nominal threshold of 0.521 mV, and have not been run with the present ones. The drawn cell adds the level shifters' shares of section "Level shifters in the drawn cell" and has read up to 40 % above the schematic on the reset sources.
+The column "L = 2 um" holds the A sources of W = 92 um, L = 2 um that came before the present ones (B sinks as now), which read 177 uV and 45 uV at ss_cold. The threshold testbench's 30 samples on the schematic at tt (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic --samples 30 -j 3 --out build/signoff/threshold-tt-sch``) gave a sigma of 0.309 mV against 0.3 mV with those sources, with a nominal threshold of 0.521 mV. With the present sources the same command gives 0.189 mV and a nominal threshold of 0.486 mV. Taking the four sources' quadrature sum from 233 uV to 124 uV out of 0.309 mV leaves about 0.24 mV, and the 30 samples read 21 % below that. The present core has two devices more, so the same seeds put the kit's draws on other devices, and 30 samples estimate a sigma only within about 13 %. The drawn cell adds the level shifters' shares of section "Level shifters in the drawn cell" and has read up to 40 % above the schematic on the reset sources.
 
 Level shifters in the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -287,7 +287,9 @@ ibias from 1 uA to 0.5 uA               none                        -0.9 uW     
 Static bias cut between resets          0.13 (charge and gain)      none             not built
 ======================================  ==========================  ===============  =====================================
 
-The charge and strong inversion together would give about a fifth of the earlier A share and twice the area the rest, at about 22.8 uW on the schematic, and the 18.55 uW that the row leaves holds only area and the B sinks' overdrive. A strong-inversion diode on the bias port leaves the sink's bias copy without headroom at ss_cold, so strong inversion of the A sources needs a third static branch. Halving ibias with twice the reference resistor passes twice the reference branch's noise power into the sink current, which takes the noise at ff_hot from 0.114 mV to about 0.125 mV (hand estimate, not run). The sources at L = 4 um carry 74 uV at tt and 82 uV at ss_cold (section "Mismatch"), less than the area alone gives, because their reset ends at a share of 0.80 against 0.73 (section "Hand model of the reset"). Cutting the static bias between resets is the remaining lever. If its 1.26 uW went into the A sources, 1.47 times the reset current would take the shortfall at tt from 20 % to about 6 %, the gain onto the end current from 1.38 to about 1.20 and t0 from 45 ns to about 26 ns, which gives about 45 uV (hand estimate, not built). It needs hold switches that sample the source gates around each reset.
+The charge and strong inversion together would give about a fifth of the earlier A share and twice the area the rest, at about 22.8 uW on the schematic, and the 18.55 uW that the row leaves holds only area and the B sinks' overdrive. A strong-inversion diode on the bias port leaves the sink's bias copy without headroom at ss_cold, so strong inversion of the A sources needs a third static branch. Halving ibias with twice the reference resistor passes twice the reference branch's noise power into the sink current, which takes the noise at ff_hot from 0.114 mV to about 0.125 mV (hand estimate, not run). The sources at L = 4 um carry 74 uV at tt and 82 uV at ss_cold (section "Mismatch"), below the 83 uV that their area alone gives at tt, because their reset ends at a share of 0.80 against 0.73 (section "Hand model of the reset"). Their larger drains, held at vdd between resets, put 120 fC into each A node in the first 2 ns of the reset, against 48 fC at L = 2 um. Cutting the static bias between resets is the remaining lever. If its 1.26 uW went into the A sources, 1.47 times the reset current would take the shortfall at tt from 20 % to about 6 %, the gain onto the end current from 1.38 to about 1.20 and t0 from 45 ns to about 26 ns, which gives about 45 uV (hand estimate, not built). It needs hold switches that sample the source gates around each reset.
+
+**Wake-up at ss_cold** (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold --schematic``): 1.70 us against 2 us, and the same 1.70 us in each of two mismatch samples (``--samples 2``, seeds 1 and 2). The bias diode floats to 0.84 V in power-down, and ``bias`` comes back to 0.52 V when the hold switch closes and to within 3 mV of its running level 2.5 us after the release.
 
 **Noise at ff_hot** (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot --schematic``): 0.114 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 51 uV and the output 13 uV, against 0.12 mV, as with the L = 2 um sources. The CTA-node term may read 14 to 22 % low (section "Reset").
 
