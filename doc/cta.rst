@@ -103,7 +103,7 @@ predicted share                      62 uV          58 uV          238 uV
 shares script                        74 uV          48 uV          159 uV
 ===================================  =============  =============  ===============
 
-The factors that the model takes from the sources and the reset follow the measured shares. From the L = 2 um sources to the present ones the spread per sigma falls by 0.52 and the gain onto the end current by 0.90, while the tail's charge per unit of end-current change stays within 0.3 %, which predicts 0.47 of the A share, 74 uV against 74 uV measured. The absolute figure depends on the signal charge that the noise testbench reads from A and B, and that charge is not a property of the signal path alone. The same noise testbench gives 1.17 fC per mV with the L = 2 um sources and 2.07 fC with the present ones (a copy of the run with only the sources exchanged), at a gain of 24.7 in both. The shares of both designs fit the model with one fixed charge per side, 1.73 fC on the A side and 2.5 fC on the B side. The 50 % by which the model read high on the A side of the L = 2 um sources was therefore the low charge read in that run, and the B side's larger excess was not traced.
+The factors that the model takes from the sources and the reset follow the measured shares. From the L = 2 um sources to the present ones the spread per sigma falls by 0.52 and the gain onto the end current by 0.90, while the tail's charge per unit of end-current change stays within 0.3 %, which predicts 0.47 of the A share, 74 uV against 74 uV measured. The absolute figure depends on the signal charge that the noise testbench reads from A and B, and that charge is not a property of the signal path alone. The same noise testbench gives 1.17 fC per mV with the L = 2 um sources and 2.07 fC with the present ones (a copy of the run with the A sources, comp_bias and the restore pfets set back), at a gain of 24.7 in both. The shares of both designs fit the model with one fixed charge per side, 1.73 fC on the A side and 2.5 fC on the B side. The 50 % by which the model read high on the A side of the L = 2 um sources was therefore the low charge read in that run. Why the charge read from A and B moves with the A sources, and why the two sides need different charges, was not traced.
 
 The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. It was not rerun on the current core, whose schematic estimate at tt moved from 65.2 uV to 65.3 uV (ff_hot not rerun). The script loads the corner's transistor models with nominal passives, so its ff_hot figure is at nominal MIM and resistor values, where the estimate it is set against used the corner's low ones. The estimate's CTA-node term therefore reads about 14 to 22 % low. Scaled by that ratio, the drawn core's noise at ff_hot would be near 0.127 mV against the 0.12 mV limit. The noise row is still judged on the estimate, and this is recorded as design review J1.
 
@@ -213,7 +213,7 @@ B-side reset sink (xsink_b)        48 uV        51 uV        43 uV             2
 Quadrature sum of the four         124 uV       136 uV       233 uV            569 uV
 =================================  ===========  ===========  ================  =======================
 
-The column "L = 2 um" holds the A sources of W = 92 um, L = 2 um that came before the present ones (B sinks as now), which read 177 uV and 45 uV at ss_cold. The threshold testbench's 30 samples on the schematic at tt (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic --samples 30 -j 3 --out build/signoff/threshold-tt-sch``) gave a sigma of 0.309 mV against 0.3 mV with those sources, with a nominal threshold of 0.521 mV. With the present sources the same command gives 0.189 mV and a nominal threshold of 0.486 mV. Taking the four sources' quadrature sum from 233 uV to 124 uV out of 0.309 mV leaves about 0.24 mV, and the 30 samples read 21 % below that. The present core has two devices more, so the same seeds put the kit's draws on other devices, and 30 samples estimate a sigma only within about 13 %. The drawn cell adds the level shifters' shares of section "Level shifters in the drawn cell" and has read up to 40 % above the schematic on the reset sources.
+The column "L = 2 um" holds the A sources of W = 92 um, L = 2 um that came before the present ones (B sinks as now), which read 177 uV and 45 uV at ss_cold. The threshold testbench's 30 samples on the schematic at tt (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic --samples 30 -j 3 --out build/signoff/threshold-tt-sch``) gave a sigma of 0.309 mV against 0.3 mV with those sources, with a nominal threshold of 0.521 mV. With the present sources the same command gives 0.189 mV and a nominal threshold of 0.486 mV, and at ss_cold 0.179 mV and 0.601 mV (``--corner ss_cold``). Taking the four sources' quadrature sum from 233 uV to 124 uV out of 0.309 mV leaves about 0.24 mV, and the 30 samples read 21 % below that. The present core has two devices more, so the same seeds put the kit's draws on other devices, and 30 samples estimate a sigma only within about 13 %. The drawn cell adds the level shifters' shares of section "Level shifters in the drawn cell" and has read up to 40 % above the schematic on the reset sources.
 
 Level shifters in the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

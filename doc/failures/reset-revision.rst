@@ -58,7 +58,7 @@ The A sources of main and replica were drawn at W = 184 um, L = 4 um (sixteen fi
 
 Cause: a copy of the column testbench's deck at tt and ss_cold, run by ngspice with signoff's settings and with ``bias``, ``bias_gate`` and ``source_a`` saved, shows that the drains of the sources pull ``bias_gate`` down by about 50 mV when the switches close, against 14 mV that comp_bias puts back from the edge of ``reset``, so the gates sit 31 to 36 mV low through every reset (23 to 30 mV at L = 2 um). The kick is mostly channel charge, which grows with the area, and the gate capacitance grew with it. When reset ends, the L = 4 um source refills its own drain and channel from its few microamperes, so ``source_a`` needed about 50 ns to come within 10 mV of vdd, against about 15 ns at L = 2 um, and ``bias_gate`` and ``bias`` stayed low up to the precharge release. The sink's bias copy carried that into ``col`` (the fix below confirms it), which then rose by 0.10 to 0.11 mV between the release and the strobe in the conversions without a column step at ss_cold (0.05 mV with the L = 2 um sources), and the worst conversion missed its step by 0.113 mV (0.056 mV before). The extra power is drawn when the switches close on the larger sources, 350 fC a period from vdd in the first 10 ns of each reset against 222 fC before.
 
-Fix: a pfet of W = 1 um, L = 0.25 um on ``reset`` (restore_a and restore_a_replica) pulls each source drain back to vdd when reset ends, so ``source_a`` is back within 35 mV of vdd 5 ns after the end of reset at tt, against 275 mV without it. It raised the power to 18.76 uW (the sources' gates settle 1.7 mV lower between resets, so they carry 4 % more), so the sources were trimmed to W = 170 um at L = 4 um, the W/L of 10.6 bias diodes at 3.7 times the area of the L = 2 um sources. This design was kept. Every figure below is from the schematic, with ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER --schematic`` and ``python3 bench/block/cta_shares.py CORNER --only 'xsource_a|xsink_b'``.
+Fix: a pfet of W = 1 um, L = 0.25 um on ``reset`` (restore_a and restore_a_replica) pulls each source drain back to vdd when reset ends, so ``source_a`` is back within 35 mV of vdd 5 ns after the end of reset at tt, against 275 mV without it. In the copy of the deck with the two pfets added, it raised the power at tt to 18.76 uW (the sources' gates settle 1.7 mV lower between resets, so they carry 4 % more), so the sources were trimmed to W = 170 um at L = 4 um, the W/L of 10.6 bias diodes at 3.7 times the area of the L = 2 um sources. This design was kept. Every figure below is from the schematic, with ``signoff sim signoff/hatchreadout.toml BENCH --corner CORNER --schematic`` and ``python3 bench/block/cta_shares.py CORNER --only 'xsource_a|xsink_b'``.
 
 ======================================  ===========  ===========  ===========  ============
 Figure                                  L = 2 um     L = 4 um,    Kept, tt     Kept,
@@ -73,10 +73,10 @@ Worst column step error                 0.027 mV     0.041 mV     0.031 mV     0
 Power                                   18.34 uW     18.58 uW     18.45 uW     16.31 uW
 ======================================  ===========  ===========  ===========  ============
 
-The kept design meets every row on the schematic: the column testbench decides 100 % at tt, ss_cold and ff_hot with every column step within 0.075 mV, the wake-up at ss_cold reads 1.70 us nominal and in two mismatch samples (``--samples 2``, because the testbench takes no single sample), and the noise at ff_hot 0.114 mV. The threshold testbench's 30 samples on the schematic at tt (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic --samples 30 -j 3``) read 0.189 mV against 0.309 mV with the L = 2 um sources.
+The kept design meets the rows that were run on the schematic: the column testbench decides 100 % at tt, ss_cold and ff_hot with every column step within 0.075 mV, the wake-up at ss_cold reads 1.70 us nominal and in two mismatch samples (``--samples 2``, because the testbench takes no single sample), and the noise at ff_hot 0.114 mV. The threshold testbench's 30 samples on the schematic at tt (``signoff sim signoff/hatchreadout.toml threshold --corner tt --schematic --samples 30 -j 3``) read 0.189 mV against 0.309 mV with the L = 2 um sources, and 0.179 mV at ss_cold.
 
 The shares fell further than the area alone gives, and the hand model of the reset (design document, section "Hand model of the reset") accounts for the ratio. The kit's spread per source falls by sqrt(184 / 680) = 0.52, and the reset's gain onto the end current falls from 1.54 to 1.38 because the shortfall at tt falls from 26.6 % to 20.4 %, which leaves 0.47 of 159 uV, 74 uV, as measured (81.7 / 177 = 0.46 at ss_cold). The shortfall falls because the larger drain of the source, held at vdd between resets, puts more charge into A when the switch closes: A jumps by 54 mV in the first 2 ns at tt (120 fC on CT_A) against 22 mV (48 fC) at L = 2 um. The B sinks did not change, and their share rose 11 % with their own shortfall, by the gain onto the end current (1.70 to 1.77) and 3.5 % more tail charge per unit of end-current change, which gives 46 uV by hand against 47.6 uV.
 
 The A share stays 17 uV above the 57 uV on the schematic that an 80 uV target on the extracted core leaves, since the drawn core has read up to 40 % above the schematic on these sources, and at ss_cold it is 1.7 uV above 80 uV even on the schematic. A smaller source current is no lever, because the reset's gain onto the end current grows as the shortfall does. Cutting the static bias between resets would afford more reset charge: the diode and its copy take 0.7 uA from vdd, 1.26 uW, and each 0.1 pC more per node and reset costs 0.72 uW for the A sources of main and replica. If those 1.26 uW went into the A sources, about 0.17 pC more a node (1.47 times the reset current) would take T/τ from 2.95 to 4.3, the shortfall at tt from 20 % to about 6 % and the gain from 1.38 to about 1.20, and t0 from 45 ns to about 26 ns, which cuts the tail's charge per unit of end-current change to 0.70. That gives about 45 uV at tt (hand estimate with the model's formulas, not built). The same cut needs hold switches that sample the source gates around each reset. Moving to strong inversion needs its own diode branch (section "A sources on their own diode").
 
-Layout: the kept design has not been drawn. The A row of the drawn cell must grow from eight to sixteen fingers a source and take the two restore pfets beside the drain switches.
+The kept design has not been drawn. Its A row needs sixteen fingers of 10.6 um at L = 4 um for each source, and the two restore pfets stand beside the drain switches.
