@@ -25,7 +25,7 @@ The replica is built and timed exactly as the main CTA, with its own clamps onto
 Reset
 -----
 
-During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node and out of each B node (3.75 uA and 4.8 uA at the end of reset at tt on the schematic), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + |VGS,MP|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds. An 8 um pfet on ``reset_b`` holds ``in_n`` to VPRE_N beside its clamp through the reset, because a change of jot moves ``in_n`` through CS_N and the clamp's resistance (4.7 kOhm at ss_cold), and the unfinished reset would keep that displacement in B. It opens two slots before the clamp, which takes up its charge (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
+During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node and out of each B node (3.75 uA and 4.8 uA at the end of reset at tt on the schematic), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + \|VGS,MP\|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds. An 8 um pfet on ``reset_b`` holds ``in_n`` to VPRE_N beside its clamp through the reset, because a change of jot moves ``in_n`` through CS_N and the clamp's resistance (4.7 kOhm at ss_cold), and the unfinished reset would keep that displacement in B. It opens two slots before the clamp, which takes up its charge (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
 
 The reset does not finish. The column testbench reads, at the end of reset, each source's current from the step of the vdd current (A side) and of the vss current less the displacement current of CT_A and CT_B (B side) when reset ends, the level shifters' currents from the steps of the VPRE_P and VPRE_N sources less the gate displacement of MP and MN, and the shortfall of the current into each node against its source, CT·dV/dt over the source current (``reset_end_pct``, worst of main and replica). CT is read from the extracted cell, MIM and wiring. Column testbench, cta and latch drawn and extracted, ``signoff sim signoff/hatchreadout.toml column --corner CORNER``:
 
