@@ -5,7 +5,8 @@ set unit_size 11
 set cs_units 2
 set co_size 3
 set cref_size 2.1
-set comp_size 2.5
+set comp_bias_size 2.6
+set comp_vbn_size 4.0
 
 # device sizes (w l nf), from xschem/cta.sch; w is the whole device's
 array set size {
@@ -20,13 +21,15 @@ array set size {
     reset_clamp   {8 0.15}
     pre_n         {4 0.15}
     pre_p         {4 0.15}
-    source_a      {48 1 4}
+    source_a      {92 2 8}
     switch_a      {4 0.25}
-    sink_b        {16 2 1}
+    sink_b        {12 8 12}
     switch_b      {2 0.15}
     park          {1 0.15}
-    bias_p        {4 1}
-    bias_unit     {2 2}
+    bias_diode    {4 1}
+    bias_copy     {1.6 1}
+    bias_unit     {1 8}
+    hold          {1 0.15}
     inv_p         {1 0.25}
     inv_n         {0.42 0.15}
 }
@@ -72,9 +75,25 @@ array set model_of {
 # reset sources of main and replica, one row of each kind on the axis:
 # size key, model, supply, gate and main's drain
 set blocks {
-    source_a pfet_01v8 vdd bias source_a
-    sink_b nfet_01v8 vss vbn_local sink_b
+    source_a pfet_01v8 vdd bias_gate source_a
+    sink_b nfet_01v8 vss vbn_gate sink_b
 }
+
+# local bias, its hold switches and the power-down inverter in one row right
+# of the axis, turned over: name model size d g s b
+set bias_devices {
+    hold_vbn nfet_01v8 hold vbn_local power_down_b vbn_gate vss
+    bias_unit nfet_01v8 bias_unit vbn_local vbn_local vss vss
+    hold_bias nfet_01v8 hold bias power_down_b bias_gate vss
+    bias_diode pfet_01v8 bias_diode bias bias vdd vdd
+    bias_copy pfet_01v8 bias_copy vbn_local bias vdd vdd
+    inv_power_down_p pfet_01v8 inv_p power_down_b power_down vdd vdd
+    inv_power_down_n nfet_01v8 inv_n power_down_b power_down vss vss
+}
+# its buses under the row, nearest first; vss is the nfet gate channel's
+# power_down runs on to the replica's nfet gate bus, so it keeps clear of the
+# replica's sink link under the row
+set bias_tracks {power_down vdd bias bias_gate vbn_local vbn_gate power_down_b}
 set inverter_pfets {
     inv_clamp_p inv_p clamp_b clamp vdd vdd
     inv_precharge_p inv_p precharge_b precharge vdd vdd
@@ -304,9 +323,10 @@ proc direct_bar {net edge} {
 
 # a reset switch's source tap led on metal2 to its block's link on the axis
 proc link {net} {
-    global direct_taps block_link
+    global direct_taps block_link link_y
     lassign [lindex $direct_taps($net) 0] x bottom top
     set y [expr {$bottom + 0.5}]
+    set link_y($net) $y
     via1 $x $y
     paint_box metal2 $x [expr {$y - 0.15}] $block_link($net) [expr {$y + 0.15}]
     via2 $block_link($net) $y
@@ -447,13 +467,38 @@ set unit_cell [make_cap $unit_size]
 set last_x [expr {2.0 + $pitch / 2.0 + ([llength [lindex $rows 0]] + 1) * $pitch}]
 set axis [expr {$last_x - [dict get $unit_cell cx] + [dict get $unit_cell x2] + 2.0}]
 
-# each source row is centred on the axis, its unit cells 1.5 um apart; a
-# twin's link is a metal3 line 2 um beyond the row's end
+# the end of a transistor row as device_row draws it from 0
+proc row_end {model devices} {
+    global model_of
+    set x 0
+    foreach {inst key d g s b} $devices {
+        set kind [expr {[info exists model_of($inst)] ? $model_of($inst) : $model}]
+        set cell [make_device $kind {*}[device_size $key]]
+        set x [expr {$x + [dict get $cell x2] - [dict get $cell x1] + 1.5}]
+    }
+    return $x
+}
+
+# each source block is centred on the axis, its unit cells 1.5 um apart, in
+# as few rows as fit between the halves' rows; a twin's link is a metal3 line
+# 2 um beyond the block's end, and on the nfet side the inputs of the
+# inverters and power_down come down beyond that
+set pfet_end [row_end pfet_01v8 $pfets]
+set nfet_end [row_end nfet_01v8 $nfets]
+set room(source_a) [expr {2 * ($axis - $pfet_end - 2.5)}]
+set room(sink_b) [expr {2 * ($axis - $nfet_end - 9.5)}]
 foreach {key model supply gate net} $blocks {
     lassign [device_size $key] w l nf
     set cell [make_device $model $w $l]
     set width [expr {[dict get $cell x2] - [dict get $cell x1]}]
-    set count [expr {2 * $nf + 2}]
+    for {set fold 1} {$fold < $nf} {incr fold} {
+        if {$nf % $fold} continue
+        set count [expr {2 * $nf / $fold + 2}]
+        if {$count * $width + ($count - 1) * 1.5 <= $room($key)} break
+    }
+    set count [expr {2 * $nf / $fold + 2}]
+    set block_rows($key) $fold
+    set block_height($key) [expr {$fold * ([dict get $cell y2] - [dict get $cell y1] + 6.2) - 0.7}]
     set block_x($key) [expr {$axis - ($count * $width + ($count - 1) * 1.5) / 2.0}]
     set block_link($net) [expr {$block_x($key) - 2.0}]
 }
@@ -470,15 +515,17 @@ foreach {model list} [list pfet_01v8 $inverter_pfets nfet_01v8 $inverter_nfets] 
         set inverter_width [expr {$inverter_width + [dict get $cell x2] - [dict get $cell x1] + 1.5}]
     }
 }
+set bias_height 0
+foreach {inst model key d g s b} $bias_devices {
+    set cell [make_device $model {*}[device_size $key]]
+    set bias_height [expr {max($bias_height, [dict get $cell y2] - [dict get $cell y1])}]
+}
 load cta
 set inverter_x [expr {$axis - 9.0 - $inverter_width}]
 set input_x [expr {min($inverter_x, $block_link(sink_b)) - 2.0}]
-foreach net {clamp precharge reset} offset {0 1.5 3.0} {
+foreach net {clamp precharge reset power_down} offset {0 1.5 3.0 4.5} {
     set reach_end($net) [expr {$input_x - $offset}]
 }
-set cell [make_device nfet_01v8 {*}[device_size sink_b]]
-set sink_height [expr {[dict get $cell y2] - [dict get $cell y1]}]
-load cta
 
 foreach flip {0 1} {
     array unset local_tracks
@@ -492,7 +539,7 @@ foreach flip {0 1} {
     set nfet_out_y [expr {[lindex $nfet_drain 2] - 0.35}]
     link sink_b
     set ybottom [channel $taps_down -1.5 -1 metal1 metal2 via1 $nfet_gate_front $channel_back \
-        {vss clamp precharge reset}]
+        {vss clamp precharge reset power_down}]
     array set nfet_gate_tracks [array get channel_tracks]
     set y [channel $taps_up [expr {$nfet_top + 1.5}] 1 metal1 metal2 via1 $channel_front $channel_back]
     set vss_track $channel_tracks(vss)
@@ -504,10 +551,13 @@ foreach flip {0 1} {
     set gate_nets [lsort -unique [lmap {inst key d g s b} $pfets {set g}]]
     set pfet_base [expr {$co_y + $co_size / 2.0 + 3.5 + 0.7 * ([llength $gate_nets] + 4)}]
 
-    # the inverters' local buses under reset_b must clear the sink row's top bus
+    # the bias row and its buses stand on the nfet gate channel's vss bus,
+    # and the inverters' local buses and the compensation capacitors under
+    # reset_b above it
     set order [track_order $gate_nets $pfet_gate_front $channel_back {vdd vss}]
-    set sink_top [expr {$nfet_gate_tracks(vss) + 0.7 + $sink_height + 5.5}]
-    set pfet_base [expr {max($pfet_base, $sink_top + 6.5 + $inverter_height + 0.7 * [lsearch $order reset_b])}]
+    set bias_row_y [expr {$nfet_gate_tracks(vss) + 1.7 + 0.7 * [llength $bias_tracks]}]
+    set pfet_base [expr {max($pfet_base, $bias_row_y + $bias_height + 6.0 \
+        + max($comp_bias_size, $comp_vbn_size) + 0.7 * [lsearch $order reset_b])}]
     lassign [device_row pfet_01v8 $pfets 0 $pfet_base] pfet_end pfet_top
     set pfet_drain [lindex $direct_taps(out) 0]
     set pfet_out_y [direct_bar out -1]
@@ -541,7 +591,9 @@ foreach flip {0 1} {
     # coupling and reference capacitors, gate nets on the top plates; the
     # replica's bottom plates take the places of top and ref, tied to vss
     # the bottom-plate buses must clear the metal3 of the pfet trunk vias below
-    set cap_row_y [expr {$y + 10.0 + $unit_size / 2.0}]
+    # and the A rows between the halves
+    set a_top [expr {$pfet_base - 1.5 + $block_height(source_a)}]
+    set cap_row_y [expr {max($y + 10.0, $a_top + 5.5) + $unit_size / 2.0}]
     set taps_up {}
     set taps_down {}
     set x 4.0
@@ -689,161 +741,192 @@ proc bus {x1 x2 y} {
     paint_box metal2 [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]
 }
 
-# one source row: a dummy at each end and main's units (M) alternating with
-# the replica's (R), which are main's turned about the row's centre, so the
-# twins' drains, buses and links match by that turn; main's drain bus lies
-# above the row and the replica's below, each between the row and a supply
-# bus, then the gate buses, joined on the axis; a supply bus over the top
-# answers the channel's supply bus at y_supply under the bottom, and the
-# ends tie them all
-proc source_row {key model supply gate net y0 y_supply} {
-    global axis block_x block_link
+# a source block: rows of a dummy at each end and main's units (M)
+# alternating with the replica's (R), which are main's turned about the
+# block's centre, so the twins' drains, buses and links match by that turn;
+# in each row main's drain bus lies above the units and the replica's below,
+# each between the units and a supply bus, then the gate buses, and a supply
+# bus over the top, so every gate bus has a supply bus beyond it; main's
+# drain buses meet on the link at the left end, the replica's on the right,
+# the gate buses on the axis, and the supply buses on ties at both ends that
+# reach the channel's supply bus at y_supply
+proc source_block {key model supply gate net y0 y_supply} {
+    global axis block_x block_link block_rows link_y
     lassign [device_size $key] w l nf
     set cell [make_device $model $w $l]
     set width [expr {[dict get $cell x2] - [dict get $cell x1]}]
     set height [expr {[dict get $cell y2] - [dict get $cell y1]}]
     set replica ${net}_replica
-    set track(b3) $y0
-    set track(b2) [expr {$y0 + 0.7}]
-    set track(b1) [expr {$y0 + 1.4}]
-    set bottom [expr {$y0 + 2.4}]
-    set track(t1) [expr {$bottom + $height + 1.0}]
-    set track(t2) [expr {$track(t1) + 0.7}]
-    set track(t3) [expr {$track(t1) + 1.4}]
-    set track(t4) [expr {$track(t1) + 2.1}]
-    set units D
-    for {set i 0} {$i < $nf} {incr i} {lappend units M R}
-    lappend units D
-    set taps {}
-    set x $block_x($key)
-    set count 0
-    foreach unit $units {
-        set rotated [expr {$unit eq "R" || ($unit eq "D" && $count > 0)}]
-        switch $unit {
-            D {set nets [list $supply $supply $supply $supply]}
-            M {set nets [list $net $gate $supply $supply]}
-            R {set nets [list $replica $gate $supply $supply]}
-        }
-        lappend taps {*}[place_device $model [list $w $l 1] ${key}_[incr count] $x $bottom $rotated {*}$nets]
-        set x [expr {$x + $width + 1.5}]
-    }
-
-    # dummy gates sit on the supply bus of their side
-    array set row {t1 {} t2 {} t3 {} b1 {} b2 {} b3 {}}
-    foreach t $taps {
-        lassign $t tnet tx ty direction
-        set side [expr {$direction > 0 ? "t" : "b"}]
-        set level [expr {$tnet eq $supply ? 2 : $tnet eq $gate ? 3 : 1}]
-        rise $tx $ty $track($side$level)
-        lappend row($side$level) $tx
-    }
-
+    set rows $block_rows($key)
     set left $block_link($net)
     set right [expr {2 * $axis - $left}]
     set tie [expr {$left + 1.0}]
-    bus $left [tcl::mathfunc::max {*}$row(t1)] $track(t1)
-    bus [tcl::mathfunc::min {*}$row(b1)] $right $track(b1)
-    foreach level {t2 b2 t4} {bus $tie [expr {2 * $axis - $tie}] $track($level)}
-    foreach level {t3 b3} {
-        bus [tcl::mathfunc::min $axis {*}$row($level)] [tcl::mathfunc::max $axis {*}$row($level)] $track($level)
-    }
-
-    # links of the twins, supply ties at both ends, gate buses joined on the axis
-    set low [expr {$track(b3) - 0.3}]
-    set high [expr {$track(t3) + 0.3}]
-    foreach {x y} [list $left $track(t1) $right $track(b1)] {
-        paint_box metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
-        via2 $x $y
-    }
-    foreach x [list $tie [expr {2 * $axis - $tie}]] {
-        paint_box metal3 [expr {$x - 0.2}] $y_supply [expr {$x + 0.2}] $track(t4)
-        foreach y [list $y_supply $track(b2) $track(t2) $track(t4)] {via2 $x $y}
-    }
-    paint_box metal3 [expr {$axis - 0.2}] $track(b3) [expr {$axis + 0.2}] $track(t3)
-    foreach level {b3 t3} {via2 $axis $track($level)}
-    return [array get track]
-}
-
-# a pair of devices turned over above a source row, beside the axis; their
-# sources and rings drop to the supply bus and the first one's drain to the
-# gate bus, their gates meet on a metal2 bar over the axis; returns the bar's
-# y and the second drain's tap
-proc bias_pair {model key first second supply gate drain y track_supply track_gate} {
-    global axis
-    lassign [device_size $key] w l nf
-    set cell [make_device $model $w $l $nf]
-    set width [expr {[dict get $cell x2] - [dict get $cell x1]}]
-    set size [device_size $key]
-    set taps [place_device $model $size $first [expr {$axis - 0.75 - $width}] $y 1 $gate $gate $supply $supply]
-    lappend taps {*}[place_device $model $size $second [expr {$axis + 0.75}] $y 1 $drain $gate $supply $supply]
-    set gates {}
-    foreach t $taps {
-        lassign $t net x ty direction
-        if {$direction > 0} {
-            via1 $x $ty
-            lappend gates $x
-            set bar_y $ty
-        } elseif {$net eq $supply} {
-            rise $x $ty $track_supply
-        } elseif {$net eq $gate} {
-            rise $x $ty $track_gate
-        } else {
-            set drain_tap [list $x [expr {$ty + 0.3}]]
+    set count 0
+    set ties {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set base [expr {$y0 + $r * ($height + 6.2)}]
+        set track(b3) $base
+        set track(b2) [expr {$base + 0.7}]
+        set track(b1) [expr {$base + 1.4}]
+        set bottom [expr {$base + 2.4}]
+        set track(t1) [expr {$bottom + $height + 1.0}]
+        set track(t2) [expr {$track(t1) + 0.7}]
+        set track(t3) [expr {$track(t1) + 1.4}]
+        set track(t4) [expr {$track(t1) + 2.1}]
+        if {$r == 0} {set first $track(b3)}
+        set units D
+        for {set i 0} {$i < $nf / $rows} {incr i} {lappend units M R}
+        lappend units D
+        set taps {}
+        set x $block_x($key)
+        set index 0
+        foreach unit $units {
+            set rotated [expr {$unit eq "R" || ($unit eq "D" && $index > 0)}]
+            switch $unit {
+                D {set nets [list $supply $supply $supply $supply]}
+                M {set nets [list $net $gate $supply $supply]}
+                R {set nets [list $replica $gate $supply $supply]}
+            }
+            lappend taps {*}[place_device $model [list $w $l 1] ${key}_[incr count] $x $bottom $rotated {*}$nets]
+            set x [expr {$x + $width + 1.5}]
+            incr index
         }
+
+        # dummy gates sit on the supply bus of their side
+        array set row {t1 {} t2 {} t3 {} b1 {} b2 {} b3 {}}
+        foreach t $taps {
+            lassign $t tnet tx ty direction
+            set side [expr {$direction > 0 ? "t" : "b"}]
+            set level [expr {$tnet eq $supply ? 2 : $tnet eq $gate ? 3 : 1}]
+            rise $tx $ty $track($side$level)
+            lappend row($side$level) $tx
+        }
+        bus $left [tcl::mathfunc::max {*}$row(t1)] $track(t1)
+        bus [tcl::mathfunc::min {*}$row(b1)] $right $track(b1)
+        foreach level {t2 b2 t4} {bus $tie [expr {2 * $axis - $tie}] $track($level)}
+        foreach level {t3 b3} {
+            bus [tcl::mathfunc::min $axis {*}$row($level)] [tcl::mathfunc::max $axis {*}$row($level)] $track($level)
+            via2 $axis $track($level)
+        }
+        via2 $left $track(t1)
+        via2 $right $track(b1)
+        lappend ties $track(b2) $track(t2) $track(t4)
     }
-    bus [lindex $gates 0] [lindex $gates 1] $bar_y
-    return [list $bar_y $drain_tap]
+
+    # a block hung under its channel takes a supply bus under its bottom row
+    # as well, to answer the top row's
+    if {$y_supply > $y0} {
+        set y [expr {$y0 - 0.7}]
+        bus $tie [expr {2 * $axis - $tie}] $y
+        lappend ties $y
+    }
+
+    # links of the twins up to the switches' links, supply ties at both ends,
+    # gate buses joined on the axis
+    set low [expr {min($first, $link_y($net)) - 0.3}]
+    set high [expr {max($track(t3), $link_y($net)) + 0.3}]
+    foreach x [list $left $right] {
+        paint_box metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    }
+    set low [tcl::mathfunc::min $y_supply {*}$ties]
+    set high [tcl::mathfunc::max $y_supply {*}$ties]
+    foreach x [list $tie [expr {2 * $axis - $tie}]] {
+        paint_box metal3 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+        foreach y [list $y_supply {*}$ties] {via2 $x $y}
+    }
+    paint_box metal3 [expr {$axis - 0.2}] $first [expr {$axis + 0.2}] $track(t3)
+    return [list bottom $first top $track(t3) supply $track(t4)]
 }
 
-# reset sources and their local bias on the axis; vbn_local runs from the
-# copy's drain down the axis on metal4, over the bias line on metal3
-array set row_a [source_row source_a pfet_01v8 vdd bias source_a \
+# reset sources on the axis, the A rows on the pfet gate channel and the B
+# rows hung under the nfet gate channel, where only its vss bus reaches the axis
+array set row_a [source_block source_a pfet_01v8 vdd bias_gate source_a \
     [expr {$pfet_base - 1.5}] $pfet_gate_tracks(vdd)]
-array set row_b [source_row sink_b nfet_01v8 vss vbn_local sink_b \
-    [expr {$nfet_gate_tracks(vss) + 0.7}] $nfet_gate_tracks(vss)]
-set bias_y $row_a(b3)
+set y [expr {$nfet_gate_tracks(vss) - 0.7 - $block_height(sink_b)}]
+array set row_b [source_block sink_b nfet_01v8 vss vbn_gate sink_b $y $nfet_gate_tracks(vss)]
+set ybottom [expr {min($ybottom, $y - 1.5)}]
+set bias_y $row_a(bottom)
 set vbn_x $axis
-set cap_y [expr {$pfet_gate_tracks(reset_b) - 4.0}]
+set cap_y [expr {$pfet_gate_tracks(reset_b) - 2.0 - max($comp_bias_size, $comp_vbn_size) / 2.0}]
 
-lassign [bias_pair pfet_01v8 bias_p bias_diode bias_copy vdd bias vbn_local \
-    [expr {$row_a(t4) + 1.5}] $row_a(t2) $row_a(t3)] bar_y drain_tap
-paint_box metal3 [expr {$axis - 0.2}] $row_a(t3) [expr {$axis + 0.2}] $bar_y
-stack $axis $bar_y
-port_label bias metal3 [expr {$axis - 0.2}] [expr {$row_a(t1) - 0.2}] \
-    [expr {$axis + 0.2}] [expr {$row_a(t1) + 0.2}]
-lassign $drain_tap x vbn_top
-via1 $x $vbn_top
-stack $x $vbn_top
-paint_box metal4 $axis [expr {$vbn_top - 0.25}] $x [expr {$vbn_top + 0.25}]
-column $axis $row_b(t3) $vbn_top
-via3 $axis $row_b(t3)
-shield $axis
-
-# vbn_local diode under the sink row, beside the axis, its gate onto the axis
-set cell [make_device nfet_01v8 {*}[device_size bias_unit]]
-load cta
-set diode_y [expr {$nfet_gate_tracks(vss) - 0.5 - [dict get $cell y2] + [dict get $cell y1]}]
-set diode_x [expr {$axis - 0.75 - [dict get $cell x2] + [dict get $cell x1]}]
-set taps [place_device nfet_01v8 [device_size bias_unit] bias_unit $diode_x $diode_y 0 \
-    vbn_local vbn_local vss vss]
+# bias row right of the axis, its devices turned over so that sources and
+# drains drop to the buses under it; each gate comes down on metal3, and vdd
+# joins the pfet gate channel's beyond the row's end
+set x [expr {$axis + 1.5}]
+set taps {}
+foreach {inst model key d g s b} $bias_devices {
+    set cell [make_device $model {*}[device_size $key]]
+    load cta
+    lappend taps {*}[place_device $model [device_size $key] $inst $x $bias_row_y 1 $d $g $s $b]
+    set x [expr {$x + [dict get $cell x2] - [dict get $cell x1] + 1.5}]
+    set right_of($inst) [expr {$x - 0.75}]
+}
+set bias_end $x
+set bias_track(vss) $nfet_gate_tracks(vss)
+set i 0
+foreach net $bias_tracks {
+    set bias_track($net) [expr {$bias_row_y - 1.0 - 0.7 * $i}]
+    set bias_xs($net) {}
+    incr i
+}
 foreach t $taps {
     lassign $t net x y direction
+    set track $bias_track($net)
     if {$direction < 0} {
-        via1 $x $y
-        bus $x $axis $y
-        stack $axis $y
-        set vbn_bottom $y
-    } elseif {$net eq "vss"} {
-        rise $x $y $row_b(b2)
+        rise $x $y $track
     } else {
-        rise $x $y $row_b(b3)
+        # a via on the gate contact itself would come too close to the drain
+        # and source strips of the short devices
+        paint_box metal1 [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.5}]
+        set y [expr {$y + 0.5}]
+        via1 $x $y
+        via2 $x $y
+        paint_box metal3 [expr {$x - 0.15}] $track [expr {$x + 0.15}] $y
+        via2 $x $track
     }
+    if {$net ne "vss"} {lappend bias_xs($net) $x}
 }
-column $axis $vbn_bottom $row_b(t3)
+
+# ends: vbn_gate onto the axis line, bias_gate up to the A rows' gate bus
+# beside hold_bias, power_down to the replica's nfet gate bus, vdd up to the
+# pfet gate channel
+set bias_gate_x $right_of(hold_bias)
+set power_down_x [expr {2 * $axis - $reach_end(power_down)}]
+lappend bias_xs(vbn_gate) $axis
+lappend bias_xs(bias_gate) $bias_gate_x
+lappend bias_xs(power_down) $power_down_x
+lappend bias_xs(vdd) $bias_end
+foreach net $bias_tracks {
+    bus [tcl::mathfunc::min {*}$bias_xs($net)] [tcl::mathfunc::max {*}$bias_xs($net)] $bias_track($net)
+}
+set x [tcl::mathfunc::max {*}$bias_xs(bias)]
+port_label bias metal2 [expr {$x - 0.5}] [expr {$bias_track(bias) - 0.15}] $x [expr {$bias_track(bias) + 0.15}]
+
+stack $axis $bias_track(vbn_gate)
+column $axis $row_b(top) $cap_y
+via3 $axis $row_b(top)
+
+stack $bias_gate_x $bias_track(bias_gate)
+column $bias_gate_x $bias_track(bias_gate) $bias_y
+stack $bias_gate_x $bias_y
+bus $axis $bias_gate_x $bias_y
+shield $bias_gate_x
+
+via2 $bias_end $bias_track(vdd)
+paint_box metal3 [expr {$bias_end - 0.25}] $bias_track(vdd) [expr {$bias_end + 0.25}] $pfet_gate_tracks(vdd)
+via2 $bias_end $pfet_gate_tracks(vdd)
+
+foreach flip {0 1} {
+    column $reach_end(power_down) $nfet_gate_tracks(power_down) $bias_track(power_down)
+    stack $reach_end(power_down) $nfet_gate_tracks(power_down)
+}
+set flip 0
+stack $power_down_x $bias_track(power_down)
 
 # vbn_local compensation capacitor, its reset_b plate led round to the bus
-lassign [place_cap $comp_size comp_vbn [expr {$vbn_x + 5.0}] $cap_y] bx by
-paint_box metal4 [expr {$vbn_x - 0.25}] [expr {$cap_y - 0.25}] [expr {$vbn_x + 5.0}] [expr {$cap_y + 0.25}]
+set x [expr {$vbn_x + 3.0 + $comp_vbn_size / 2.0}]
+lassign [place_cap $comp_vbn_size comp_vbn $x $cap_y] bx by
+paint_box metal4 [expr {$vbn_x - 0.25}] [expr {$cap_y - 0.25}] $x [expr {$cap_y + 0.25}]
 set turn_x [expr {$bx + 1.5}]
 set turn_y [expr {$by - 1.0}]
 column $bx $turn_y $by
@@ -852,7 +935,10 @@ column $turn_x $turn_y $pfet_gate_tracks(reset_b)
 stack $turn_x $pfet_gate_tracks(reset_b)
 
 # inverters under the buses they drive, inputs tapped on local buses below
-set inverter_y [expr {$pfet_gate_tracks(reset_b) - 1.5 - $inverter_height}]
+# a tall bias capacitor takes them lower, so that its bottom-plate tap on the
+# reset bus stays clear of its own contacts
+set inverter_y [expr {min($pfet_gate_tracks(reset_b) - 1.5 - $inverter_height, \
+    $cap_y - $comp_bias_size / 2.0 + 1.0)}]
 set taps_up {}
 set taps_down {}
 lassign [device_row pfet_01v8 $inverter_pfets $inverter_x $inverter_y] x
@@ -881,8 +967,8 @@ foreach net {clamp precharge reset} {
 }
 
 # bias compensation capacitor between the inverters and the axis
-set comp_x [expr {$axis - 4.5}]
-lassign [place_cap $comp_size comp_bias $comp_x $cap_y] bx by
+set comp_x [expr {$axis - 3.2 - $comp_bias_size / 2.0}]
+lassign [place_cap $comp_bias_size comp_bias $comp_x $cap_y] bx by
 column $comp_x $cap_y $bias_y
 stack $comp_x $bias_y
 shield $comp_x
