@@ -290,7 +290,7 @@ The charge and strong inversion together would give about a fifth of the earlier
 Layout
 ------
 
-The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The reset sources of both and their local bias stand on the axis between the halves. The only difference that the schematic makes is in the bottom plates of main's coupling and reference capacitors, which go to ``top`` and ``ref``, while the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate.
+The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The reset sources of both stand on the axis between the halves, with their local bias beside the axis. The only difference that the schematic makes is in the bottom plates of main's coupling and reference capacitors, which go to ``top`` and ``ref``, while the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate.
 
 Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the three pfets on vpre_n (the in_n clamp pfet, the reset clamp of in_n and the level switch) each have their own n-well on vpre_n. The script takes every size from its size table (W, L and fingers of the whole device, as in the schematic), so a change there redraws the device and what is placed after it.
 
@@ -306,78 +306,106 @@ Each level shifter stands in the pfet row beside its level switches, the nfets a
 Reset sources
 ~~~~~~~~~~~~~
 
-The A-side sources of main and replica form one row of pfet units on the axis, at the height of the pfet rows, and the B-side sinks one row of nfet units at the height of the nfet rows. A twin of nf fingers is drawn as nf units of W/nf, and each row holds a dummy, the units of main (M) and of the replica (R) alternating, and another dummy, so the A row is D M R M R M R M R D for the present four fingers and the B row D M R D. The replica's units are main's turned by 180 degrees about the centre of the row, so the row maps onto itself with main and replica exchanged. The dummies have every terminal on the row's supply.
+The A-side sources of main and replica form one block of pfet units on the axis, standing on the pfet gate channel, and the B-side sinks one block of nfet units hung under the nfet gate channel. A twin of nf fingers is drawn as nf units of W/nf. Every row of a block holds a dummy, units of main (M) and of the replica (R) alternating, and another dummy. The script gives each block as few rows as fit between the transistor rows of the two halves, with nf a multiple of the row count. The A block is therefore one row of 18 units (D M R ... M R D, units of 11.5 um by 2 um), and the B block three rows of 10 units (four units of each twin in a row, 1 um by 8 um). The replica's units are main's turned by 180 degrees about the centre of the block, so the block maps onto itself with main and replica exchanged, and every row holds the same part of each twin. The dummies have every terminal on the block's supply.
 
-Main's drains meet on a metal2 bus above the row and the replica's on one below. Next come a supply bus and a gate bus on each side, and one more supply bus over the top answers the channel's supply bus that runs under the bottom. Both gate buses meet on a metal3 line on the axis, and the supply buses are tied at both ends of the row down to the channel's supply bus. Main's drain bus is led out on a metal3 line 2 um beyond the left end of the row, which spans the row's whole height, and the replica's on the same line turned to the right end. There the reset switch, the last device of its half's row, arrives on a metal2 link from its source contact.
+In every row main's drains meet on a metal2 bus above the units and the replica's on one below. Next come a supply bus and a gate bus on each side, and one more supply bus over the top, so that every gate bus has a supply bus beyond it. The B block has a further supply bus under its bottom row to answer the one over its top row. The gate buses meet on a metal3 line on the axis, and the supply buses on metal3 ties at both ends of the block, which reach the channel's supply bus. Main's drain buses are joined on a metal3 line 2 um beyond the left end of the block, and the replica's on the same line turned to the right end. There the reset switch, the last device of its half's row, arrives on a metal2 link from its source contact. In the nfet gate channel only the vss bus reaches the axis, and every other bus ends before the B block, so the block lies under that vss bus alone. The sinks thus take no height from the pfet side, which stands where CO needs it, and the strap of ``out`` keeps its length.
 
-The bias diode and its copy stand turned over above the A row beside the axis, their gates on a metal2 bar over the axis, where the row's gate line ends and the ``bias`` port is labelled. The vbn_local diode stands under the B row beside the axis. ``vbn_local`` runs from the copy's drain down the axis on metal4, over the bias line, to both gate buses of the B row and the gate of its diode. It crosses the switching buses of the pfet gate channel over a vss plate on metal3. The rows on the pfet side stand as high as the B row needs for the inverters' buses to clear it.
+With the A sources at W = 184 um, L = 4 um and nf = 16 and xcomp_bias at 5.2 x 5.2 um, entered in the size table and in a copy of the schematic, the script drew an A block of four rows of 10 units that passed DRC and LVS against that copy (``signoff run signoff/cta.toml --only drc,lvs``) in 249.9 um x 267.7 um (66,896 um2). ``source_a`` then carried 88.5 fF of wiring, and every twin net differed from its twin by at most 0.01 fF. The coupling row and the tail arrays stand above the A block, so the cell is 52.5 um taller than at the merged sizes, for the three added rows less the space that was free over the one row. A tall xcomp_bias takes the inverters lower, so that its bottom-plate tap on ``reset`` stays clear of its own contacts, and the ``bias_gate`` column lands on a gate bus drawn out to it when the block's own gate bus ends short of it.
 
-With the A sources at W = 96 um, L = 2 um and nf = 8 and the B sinks at W = 32 um, L = 4 um and nf = 4, entered in the size table and in a copy of the schematic, the script drew rows of 18 and 10 units that passed DRC and LVS against that copy (``signoff run signoff/cta.toml --only drc,lvs``) in 47,705 um2, with the twins' source nets 0.03 fF apart. The A row then fills the space between the halves' pfet rows, so a larger source needs the halves further apart.
+Local bias and shared devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Shared devices
-~~~~~~~~~~~~~~
+The local bias stands in one row right of the axis, above the nfet gate channel. From the axis outwards it holds hold_vbn, bias_unit, hold_bias, bias_diode, bias_copy and the power-down inverter (inv_power_down_p and inv_power_down_n), every device turned over. Their sources and drains drop to seven metal2 buses under the row, and their gates come down on metal3 to the same buses. vss is the bus of the nfet gate channel, and the row's vdd bus is joined to the vdd bus of the pfet gate channel on metal3 beyond the end of the row. ``power_down`` comes down on metal4 to the replica's nfet gate bus, which runs on to that place like the inverters' inputs on main's side, and main's bus carries the same column cut short. ``power_down`` is the bus nearest the row, so it stays clear of the replica's sink link. ``bias``, ``vbn_local`` and ``power_down_b`` stay on the row's buses, and the ``bias`` port is labelled on its bus. ``vbn_gate`` runs on its bus from hold_vbn to the axis, and on metal4 down the axis to the B block's gate line and up to xcomp_vbn. ``bias_gate`` goes up on a metal4 column beside hold_bias to the A block's lowest gate bus, where the column from xcomp_bias also lands. Both columns cross the switching buses of the pfet gate channel over a vss plate on metal3.
 
-The three inverters and the two compensation capacitors stand between the halves under the pfet gate channel, left of the axis for the inverters. The nets that they drive (``reset_b``, ``clamp_b`` and ``precharge_b``) have no trunk. Their metal2 buses run from the gates of each half straight to the axis, where the buses of main and replica meet. The inputs of the inverters come down on metal4 beside the B row to the ``reset``, ``clamp`` and ``precharge`` buses of main's nfet gate channel, which end there. The replica's buses carry the same columns, cut short, so that the links of the two B-side sinks cross alike, and the trunks of main and replica are joined across the foot of the cell on metal3 with the other port nets. The top plate of xcomp_bias reaches the A row's gate bus on a metal4 line, and that of xcomp_vbn the ``vbn_local`` line on the axis, each crossing the switching buses over a vss plate on metal3.
+The inverters of reset, clamp and precharge stand left of the axis under the pfet gate channel, and the two compensation capacitors between them and the axis, xcomp_bias left of it and xcomp_vbn right of it. The nets that the inverters drive (``reset_b``, ``clamp_b`` and ``precharge_b``) have no trunk. Their metal2 buses run from the gates of each half straight to the axis, where the buses of main and replica meet. The inputs of the inverters come down on metal4 beside the B block to the ``reset``, ``clamp`` and ``precharge`` buses of main's nfet gate channel, which end there. The replica's buses carry the same columns, cut short, so that the links of the two B-side sinks cross alike, and the trunks of main and replica are joined across the foot of the cell on metal3 with the other port nets. The bottom plate of xcomp_bias takes ``reset`` from the inverters' local bus, and that of xcomp_vbn takes ``reset_b`` from its bus on a metal4 line led round the capacitor.
 
 Figures
 ~~~~~~~
 
-The twin capacitances are compared by layout/compare_twins.py on the extracted netlist (build/extracted/cta.spice, from ``signoff extract signoff/cta.toml cta``). It prints, for every main net and its replica, the total wiring capacitance and each coupling, with ``top`` and ``ref`` counted against vss. With ``--against`` and an earlier extraction it prints, for each net, every coupling then and now.
+The twin capacitances are compared by layout/compare_twins.py on the extracted netlist (build/extracted/cta.spice, from ``signoff extract signoff/cta.toml cta``). It prints, for every main net and its replica, the total wiring capacitance and each coupling, with ``top`` and ``ref`` counted against vss. With ``--against`` and an earlier extraction it prints, for each net, every coupling then and now. The wiring figures below are from that script and from the same extracted netlist. Wiring counts every extracted capacitance of a net, not the devices' own.
 
-=======================================  ======================
-Figure (extracted)                       Value
-=======================================  ======================
-Width x height                           249.9 um x 191.6 um
-Area                                     47,890 um2
-Wiring on out, outr                      12.2 fF each
-Wiring on level_p, level_n               1.0 fF, 2.0 fF (replica the same)
-Wiring on in_p, in_n                     49.8 fF, 68.1 fF (replica the same)
-Wiring on top                            66.2 fF
-Wiring on a, b                           195.4 fF, 271.7 fF (replica the same)
-Wiring on source_a, sink_b               22.9 fF, 13.5 fF
-Wiring on reset_b, clamp_b, precharge_b  26.4 fF, 25.2 fF, 27.8 fF
-Wiring on bias, vbn_local                36.1 fF, 20.9 fF
-Difference, main against replica         under 0.01 fF on every twin net but source_a (0.05 fF) and sink_b (0.05 fF)
-Coupling out to outr                     none
-Coupling in_p to in_n                    2.1 fF
-Coupling out to a, b                     1.6 fF, 1.3 fF
-Coupling a to b                          8.0 fF (replica the same)
-Coupling in_n to reset, precharge        0.30 fF, 0.12 fF
-Coupling of main to the replica          none on a, b, out, in_p, in_n; 0.67 fF on source_a, 0.22 fF on sink_b
-Coupling bias to reset                   0.84 fF
-Coupling vbn_local to reset_b, reset     0.87 fF, 0.27 fF
-Other switching nets to bias, vbn_local  at most 0.02 fF
-Power-down current, ff_hot               0.15 nA (``signoff run signoff/cta.toml``)
-=======================================  ======================
+=========================================  ======================
+Figure (extracted)                         Value
+=========================================  ======================
+Width x height                             249.9 um x 215.2 um
+Area                                       53,770 um2
+Wiring on out, outr                        12.2 fF each
+Wiring on level_p, level_n                 1.0 fF, 2.0 fF (replica the same)
+Wiring on in_p, in_n                       49.7 fF, 67.9 fF (replica the same)
+Wiring on top                              66.2 fF
+Wiring on a, b                             195.4 fF, 271.7 fF (replica the same)
+Wiring on source_a, sink_b                 37.7 fF, 46.1 fF
+Wiring on reset_b, clamp_b, precharge_b    27.9 fF, 25.3 fF, 27.9 fF
+Wiring on bias, vbn_local, power_down_b    6.2 fF, 9.1 fF, 8.3 fF
+Wiring on bias_gate, vbn_gate              80.9 fF, 163.5 fF
+Difference, main against replica           at most 0.01 fF on every twin net
+Coupling out to outr                       none
+Coupling in_p to in_n                      2.1 fF
+Coupling out to a, b                       1.6 fF, 1.3 fF
+Coupling a to b                            8.0 fF (replica the same)
+Coupling in_n to reset, precharge          0.30 fF, 0.12 fF
+Coupling of main to the replica            none on a, b, out, in_p, in_n; 1.28 fF on source_a, 2.21 fF on sink_b
+Coupling bias_gate to reset                0.89 fF
+Coupling vbn_gate to reset_b, reset        1.85 fF, 0.22 fF
+Other switching nets to the bias nets      at most 0.05 fF
+Power-down current, ff_hot                 0.15 nA (``signoff sim signoff/cta.toml leakage --corner ff_hot``)
+=========================================  ======================
 
-Most of the wiring on ``a`` and ``b`` is the array's fringe to the vss sheet and screens, which adds to CT_A and CT_B. The couplings of ``bias`` to reset and of ``vbn_local`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 14 fF. In each source row every drain contact of main faces one of the replica across a gap, which gives the 0.67 fF and 0.22 fF between the twins' source nets. MND's source brings a ``b`` bus into the pfet channel, on the track next to ``a``, and ``a`` to ``b`` went from 5.9 fF to 8.0 fF with it. The 0.27 fF from reset to ``vbn_local`` is new in this drawing and was not traced to its shapes. The twins' source nets differ by 0.05 fF, mostly to vss and vdd, probably because the rows' surroundings are not turned with them: the bias devices stand above the A row and the channel buses under it, and the compensation capacitors above the B row (design failure note "First cta layout", section "Twin difference on the source nets").
+The cell is as wide as the drawing before and 23.6 um taller (47,890 um2 before). The three B rows hang 26 um under the nfet gate channel, while the pfet side now stands 0.7 um lower, because the single B row of before set its height and CO now does. The wiring on ``out`` is that of the drawing before (12.2 fF against 12.25 fF). A first drawing of these sources stood the B block on the nfet gate channel, which lifted the pfet side by 16 um and put 13.4 fF on ``out`` (design failure note "First cta layout", section "Sixth cta layout"). ``bias_gate`` and ``vbn_gate`` carry the gate buses of their blocks beside supply buses, which gives 49 fF to vdd and 152 fF to vss, against gates of about 2 pF on ``bias_gate`` (368 um2 of A-source gate) and 1 pF on ``vbn_gate`` (192 um2). The couplings of ``bias_gate`` to reset and of ``vbn_gate`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 13.5 fF and 32 fF. Each drain contact of main faces one of the replica across the gap between two units, 8 pairs in the A row and 12 in the B rows, which gives the 1.28 fF and 2.21 fF between the twins' source nets. The ``sink_b`` twins take 0.04 fF and 0.18 fF from ``power_down``, whose column and bus run past the replica's sink link, but their totals differ by 0.01 fF because the replica has as much less to vss.
 
 Gain and level shifters
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The column testbench on this drawing (``signoff sim signoff/hatchreadout.toml column --corner CORNER``, cta and latch drawn and extracted) and the shares script (``python3 bench/block/cta_shares.py CORNER --drawn --only 'xmpd|xmnd| xmp$| xmn$'``, main's devices) give:
+The column testbench on this drawing (``signoff sim signoff/hatchreadout.toml column --corner CORNER``, cta and latch drawn and extracted) and on the schematic (the same with ``--schematic``) gives:
 
-===============================  ============  ============  ===========
-Figure                           tt            ss_cold       ff_hot
-===============================  ============  ============  ===========
-Gain, this drawing               20.0          22.0          16.6
-Gain, drawing before             16.5          17.6          14.5
-Gain, schematic                  24.8          26.8
-MPD share, drawn / schematic     32 / 31 uV    35 / 34 uV
-MND share, drawn / schematic     7.9 / 12 uV   0.8 / 8.1 uV
-MP share, drawn / schematic      12 / 10 uV    15 / 13 uV
-MN share, drawn / schematic      4.9 / 5.1 uV  3.4 / 4.6 uV
-===============================  ============  ============  ===========
+=================================  ================  ================  ================
+Figure                             tt                ss_cold           ff_hot
+=================================  ================  ================  ================
+Decisions, drawn                   100 %             100 %             100 %
+Gain, drawn                        19.7              21.2              16.7
+Gain, schematic                    24.4              26.1              21.5
+Drawn against schematic            81 %              81 %              78 %
+reset_end_pct A / B, drawn         24.2 / 26.2 %     31.7 / 28.8 %     17.0 / 23.6 %
+reset_end_pct A / B, schematic     26.6 / 22.8 %     31.8 / 24.3 %     20.4 / 20.9 %
+Jot change, drawn / schematic      0.004 / 0.003 mV  0.022 / 0.015 mV  0.042 / 0.032 mV
+Power, drawn / schematic           19.23 / 18.35 uW  16.81 / 16.23 uW  22.03 / 20.69 uW
+A source share, drawn / schematic  165 / 160 uV      187 / 178 uV
+B sink share, drawn / schematic    86 / 43 uV        89 / 46 uV
+MPD share, drawn / schematic       34 / 32 uV        37 / 36 uV
+MND share, drawn / schematic       8.5 / 10.9 uV     1.4 / 7.4 uV
+MP share, drawn / schematic        14 / 12 uV        17 / 14 uV
+MN share, drawn / schematic        4.6 / 3.2 uV      3.1 / 2.9 uV
+Sum of these, drawn / schematic    267 / 239 uV      299 / 265 uV
+=================================  ================  ================  ================
 
-The schematic's gain is from the same testbench with ``--schematic``, and its shares from the same script without ``--drawn`` (``--only 'xmpd|xmnd|cta.xmp$|cta.xmn$'``). The gains of the drawing before come from the same testbench on that drawing, and the shares script with ``--drawn`` gave it MPD, MND, MP and MN shares of 227, 110, 74 and 31 uV at tt and 240, 90, 79 and 26 uV at ss_cold. The column decides 100 % at all three corners on this drawing, and the two jots' thresholds differ by 0.002, 0.035 and 0.035 mV at tt, ss_cold and ff_hot. The noise testbench at ff_hot (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot``) reads 0.114 mV on this drawing, against 0.117 mV on the drawing before, and the wake-up testbench at ss_cold (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``) 1.70 us, as before. The threshold testbench's own search without mismatch (``signoff sim signoff/hatchreadout.toml threshold --corner CORNER --samples 0``) reads 0.516 mV at tt and at ss_cold, against 0.551 and 0.502 mV on the drawing before.
+The reset_end_pct columns give the worse of main and replica for each tail. The shares come from the shares script (``python3 bench/block/cta_shares.py CORNER --drawn --only 'xsource_a|xsink_b|xmpd|xmnd| xmp$| xmn$'``) and, for the schematic, the same script without ``--drawn`` (``--only 'xsource_a|xsink_b|xmpd|xmnd|cta.xmp$|cta.xmn$'``). Each share is that of main's device, and a drawn device's units and fingers are summed in quadrature. The script's own gain is 19.9 drawn against 24.7 on the schematic at tt, and 22.4 against 26.8 at ss_cold. Every unit takes the kit's sigma for its own size, a 3-sigma shift of 3.66 mV for an A unit of 11.5 um by 2 um and 4.33 mV for a B unit of 1 um by 8 um. An A unit then moves the threshold by 58 uV at tt, and eight units in quadrature give 165 uV, within 3 % of the schematic device's 160 uV. The B sinks come out at twice the schematic's share. A factor of 1.24 of that is the kit's narrow-width term, which the script takes on the unit's width of 1 um instead of the device's 12 um, and the rest was not traced. MND's drawn share at ss_cold is small, as on the drawing before (0.8 against 8.1 uV then).
+
+The gain of the drawing is 81 % of the schematic's at tt and ss_cold, as on the drawing before (20.0 against 24.8 at tt), because ``out`` carries the same wiring. At ff_hot it is 78 %, and the jot change of 0.042 mV and the power of 22.03 uW miss their rows of 0.04 mV and 20 uW (design failure note "First cta layout", section "Gain, jot change and power at ff_hot"). The B shortfall is higher on the drawing because ``b`` carries 272 fF of wiring on top of CT_B (3.48 pF) and ``sink_b`` another 46 fF, 9 % in all. With the shortfall read as a settling exp(-t/τ) and τ grown by 9 %, the schematic's 22.8 % and 20.9 % become 25.8 % and 23.8 % at tt and ff_hot, near the measured 26.2 % and 23.6 %, and 24.3 % becomes 27.3 % at ss_cold against 28.8 %. The A shortfall is lower on the drawing although ``a`` carries 195 fF on 2.24 pF. The A sources deliver 4.01 uA there against 3.94 uA on the schematic, 2 % more, which explains only part of it, and the rest was not traced.
+
+At tt the supplies of the column take, drawn against schematic:
+
+======  ==============  ==============
+Supply  Drawn           Schematic
+======  ==============  ==============
+vdd     6.61 uW         5.61 uW
+vbias   1.80 uW         1.80 uW
+sink    10.73 uW        10.73 uW
+vout    0.04 uW         0.17 uW
+vpre_p  0.011 uW        0.009 uW
+vpre_n  0.031 uW        0.027 uW
+ref     under 0.001 uW  under 0.001 uW
+Total   19.23 uW        18.35 uW
+======  ==============  ==============
+
+Of the 1.0 uW more on vdd, the inverters' outputs (81 fF of wiring on ``reset_b``, ``clamp_b`` and ``precharge_b``, each charged once a conversion) take 81 fF x (1.8 V)^2 x 2 MHz = 0.53 uW, and the switching nets of the drawn latch (about 38 fF on its clock, tail, drains, set and reset nodes and half of its outputs) about 0.25 uW. The remaining 0.2 uW was not traced. The precharge returns charge to vout, because ``out`` ends each conversion 0.07 to 0.15 V above VOUT, and the drawing returns more (``out`` reaches 0.87 to 0.91 V before the precharge, against 0.83 to 0.87 V on the schematic). The extra charge accounts for about 0.01 uW of the 0.13 uW by which vout falls, so that difference is not explained.
 
 Out before and after
 ~~~~~~~~~~~~~~~~~~~~
 
-The drawing before this one carried 27.8 fF of wiring on ``out``. ``python3 layout/compare_twins.py --against OLD --nets out,level_p,level_n`` with OLD that drawing's extraction gives where the wiring went:
+The drawing before the fifth layout carried 27.8 fF of wiring on ``out``. ``python3 layout/compare_twins.py --against OLD --nets out,level_p,level_n`` with OLD that drawing's extraction gives where the wiring went:
 
 ===========================  ========  ========  ==========================================================
-Coupling of out, extracted   Before    Now       Cause of the change
+Coupling of out, extracted   Before    Fifth     Cause of the change
 ===========================  ========  ========  ==========================================================
 vss                          12.10 fF  3.94 fF   no out bus in either channel, and a metal4 strap of 27 um from MN's drain to MP's in place of a metal3 strap of 39 um between the buses
 a                            4.45 fF   1.63 fF   one drain strip between MP's sources instead of two drains beside them, no out bus beside a

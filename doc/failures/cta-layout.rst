@@ -128,3 +128,36 @@ Twin difference on the source nets
 ----------------------------------
 
 The source rows are turned onto themselves, but their surroundings are not. On the first drawing with the rows, the inverters' input columns crossed main's sink link and not the replica's, and ``sink_b`` carried 0.14 fF more than ``sink_b_replica`` (0.05 fF of it to reset, 0.03 fF each to clamp and precharge). The replica's buses now carry the same columns, cut short, and the difference is 0.05 fF on ``sink_b`` and 0.05 fF on ``source_a`` (``python3 layout/compare_twins.py``), mostly to vss and vdd. The likely cause is what surrounds the rows and is not turned with them: the bias devices above the A row and the channel buses under it, and the compensation capacitors above the B row. The parts were not measured apart. Every other twin net differs by under 0.01 fF. This stays open.
+
+Sixth cta layout
+================
+
+B rows on the nfet gate channel
+-------------------------------
+
+The first drawing of the merged sources stood the B block of three rows on the nfet gate channel, as the single B row stood before, with the local bias row on top of it. The pfet side then had to stand 16 um higher (``pfet_base`` 52.1 um against 36.0 um), and the strap of ``out`` grew with it. ``out`` carried 13.42 fF against 12.25 fF on the drawing before, 0.88 fF more to vss and 0.29 fF more to ``in_p``. The column testbench on that drawing (``signoff sim signoff/hatchreadout.toml column --corner CORNER``, cta and latch drawn) gave gains of 19.36 at tt and 20.86 at ss_cold, 79.4 % and 80.0 % of the schematic's 24.37 and 26.08, where the drawn gain must stay within 20 % of the schematic's. The B block now hangs under the nfet gate channel, where only the vss bus reaches the axis, and the bias row stands on that bus. The pfet side stands where CO needs it (35.3 um), ``out`` carries 12.20 fF, and the gains are 19.67 and 21.18 (80.7 % and 81.2 %).
+
+First build of the bias row
+---------------------------
+
+In the first build of the bias row each gate came up through a via placed on the gate contact itself. On the devices of L = 0.15 um that via's metal1 came within 0.14 um of the drain and source strips, and ``signoff run signoff/cta.toml --only drc,lvs`` failed with 28 items of "Metal1 spacing < 0.14um (met1.2)" on hold_vbn, hold_bias and the power-down inverter. The gate is now led 0.5 um away from the contact on a narrow metal1 stub before the via. The same run failed LVS because the ``bias`` label stood beyond the end of its bus, which left the port without devices. The label now stands on the bus.
+
+Supply ties beside the channel's bus
+------------------------------------
+
+With the B block hung under the nfet gate channel, the top supply bus of the block lies 0.7 um under the channel's vss bus, and the 0.4 um metal3 tie between their 0.5 um via landings left a notch of 0.2 um. DRC failed with "Metal3 spacing < 0.3um (met3.2)" at both ends of the block. The ties are now as wide as the landings.
+
+Power_down beside the replica's sink link
+-----------------------------------------
+
+With ``power_down`` on the bus farthest from the bias row, that bus ran 0.6 um beside the metal2 link of the replica's sink for 6 um on its way to the replica's nfet gate bus, and nothing alike ran beside main's link. ``python3 layout/compare_twins.py`` gave ``sink_b_replica`` 0.29 fF to ``power_down`` against 0.01 fF on ``sink_b``, and the twins 0.12 fF apart. ``power_down`` now takes the bus nearest the row, and the twins are 0.01 fF apart (0.04 fF and 0.18 fF to ``power_down``, balanced by vss). Every twin net of this drawing, the source nets included, now differs by at most 0.01 fF, which closes the open item of section "Twin difference on the source nets".
+
+A sources of four rows
+----------------------
+
+The check with the A sources at W = 184 um, L = 4 um and nf = 16 and xcomp_bias at 5.2 um (size table and a copy of the schematic) first failed LVS with ``bias_gate`` in two parts: the A block of four narrower rows had its lowest gate bus end short of the ``bias_gate`` column. DRC failed with "via3.2 : min. via3 spacing" between the bottom-plate contacts of the taller xcomp_bias and the via of its tap on the ``reset`` bus. The gate bus is now drawn out to the column, and a tall xcomp_bias takes the inverters and their local buses lower. Neither change moves a shape of the drawing at the merged sizes.
+
+Gain, jot change and power at ff_hot
+------------------------------------
+
+On this drawing the column testbench at ff_hot (``signoff sim signoff/hatchreadout.toml column --corner ff_hot``, cta and latch drawn) decides 100 %, but its gain is 16.70 against 21.46 on the schematic (77.8 %), outside the 20 % that the drawing may lose. The jot change is 0.042 mV against the row's 0.04 mV (0.032 mV on the schematic), and the power is 22.03 uW against the row's 20 uW (20.69 uW on the schematic, which misses it too). ``out`` carries the same wiring as on the drawing before, which gave a gain of 16.6 and a jot change of 0.035 mV at ff_hot. The schematic of that time was not run at ff_hot, so it is not known whether that drawing was outside the 20 % as well. At tt and ss_cold the drawing keeps 81 % of the schematic's gain, as before. This stays open.
