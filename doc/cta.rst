@@ -380,7 +380,7 @@ Sum of these, drawn / schematic    267 / 239 uV      299 / 265 uV
 
 The reset_end_pct columns give the worse of main and replica for each tail. The shares come from the shares script (``python3 bench/block/cta_shares.py CORNER --drawn --only 'xsource_a|xsink_b|xmpd|xmnd| xmp$| xmn$'``) and, for the schematic, the same script without ``--drawn`` (``--only 'xsource_a|xsink_b|xmpd|xmnd|cta.xmp$|cta.xmn$'``). Each share is that of main's device, and a drawn device's units and fingers are summed in quadrature. The script's own gain is 19.9 drawn against 24.7 on the schematic at tt, and 22.4 against 26.8 at ss_cold. Every unit takes the kit's sigma for its own size, a 3-sigma shift of 3.66 mV for an A unit of 11.5 um by 2 um and 4.33 mV for a B unit of 1 um by 8 um. An A unit then moves the threshold by 58 uV at tt, and eight units in quadrature give 165 uV, within 3 % of the schematic device's 160 uV. The B sinks come out at twice the schematic's share. A factor of 1.24 of that is the kit's narrow-width term, which the script takes on the unit's width of 1 um instead of the device's 12 um, and the rest was not traced. MND's drawn share at ss_cold is small, as on the drawing before (0.8 against 8.1 uV then).
 
-The gain of the drawing is 81 % of the schematic's at tt and ss_cold, as on the drawing before (20.0 against 24.8 at tt), because ``out`` carries the same wiring. At ff_hot it is 78 %, and the jot change of 0.042 mV and the power of 22.03 uW miss their rows of 0.04 mV and 20 uW (design failure note "First cta layout", section "Gain, jot change and power at ff_hot"). The B shortfall is higher on the drawing because ``b`` carries 272 fF of wiring on top of CT_B (3.48 pF) and ``sink_b`` another 46 fF, 9 % in all. With the shortfall read as a settling exp(-t/τ) and τ grown by 9 %, the schematic's 22.8 % and 20.9 % become 25.8 % and 23.8 % at tt and ff_hot, near the measured 26.2 % and 23.6 %, and 24.3 % becomes 27.3 % at ss_cold against 28.8 %. The A shortfall is lower on the drawing although ``a`` carries 195 fF on 2.24 pF. The A sources deliver 4.01 uA there against 3.94 uA on the schematic, 2 % more, which explains only part of it, and the rest was not traced.
+The gain of the drawing is 81 % of the schematic's at tt and ss_cold, as on the drawing before (20.0 against 24.8 at tt), because ``out`` carries the same wiring. At ff_hot it is 78 %, and the jot change of 0.042 mV and the power of 22.03 uW miss their rows of 0.04 mV and 20 uW (design failure note "First cta layout", section "Gain, jot change and power at ff_hot"). The B shortfall is higher on the drawing because ``b`` carries 272 fF of wiring on top of CT_B (3.48 pF) and ``sink_b`` another 46 fF, 9 % in all. With the shortfall read as a settling exp(-t/τ) and τ grown by 9 %, the schematic's 22.8 % and 20.9 % become 25.8 % and 23.8 % at tt and ff_hot, near the measured 26.2 % and 23.6 %, and 24.3 % becomes 27.3 % at ss_cold against 28.8 %. The A shortfall is lower on the drawing although ``a`` carries 195 fF on 2.24 pF. The A sources deliver 4.01 uA there against 3.94 uA on the schematic, and 0.07 uA more over the 100 ns of reset lifts ``a`` by 2.9 mV on 2.43 pF. In the waveforms at tt ``a`` ends reset 3.2 mV higher (1.2275 V against 1.2243 V) and rises at 400 mV/us against 468 mV/us, so more of the A current already flows in MP and MPD, and CT_A takes 0.97 uA of 4.01 uA (24 %) against 1.05 uA of 3.94 uA (27 %).
 
 At tt the supplies of the column take, drawn against schematic:
 
@@ -397,7 +397,7 @@ ref     under 0.001 uW  under 0.001 uW
 Total   19.23 uW        18.35 uW
 ======  ==============  ==============
 
-Of the 1.0 uW more on vdd, the inverters' outputs (81 fF of wiring on ``reset_b``, ``clamp_b`` and ``precharge_b``, each charged once a conversion) take 81 fF x (1.8 V)^2 x 2 MHz = 0.53 uW, and the switching nets of the drawn latch (about 38 fF on its clock, tail, drains, set and reset nodes and half of its outputs) about 0.25 uW. The remaining 0.2 uW was not traced. The precharge returns charge to vout, because ``out`` ends each conversion 0.07 to 0.15 V above VOUT, and the drawing returns more (``out`` reaches 0.87 to 0.91 V before the precharge, against 0.83 to 0.87 V on the schematic). The extra charge accounts for about 0.01 uW of the 0.13 uW by which vout falls, so that difference is not explained.
+Of the 1.0 uW more on vdd, the inverters' outputs (81 fF of wiring on ``reset_b``, ``clamp_b`` and ``precharge_b``, each charged once a conversion) take 81 fF x (1.8 V)^2 x 2 MHz = 0.53 uW, and the switching nets of the drawn latch (about 38 fF on its clock, strobe_b, tail, drains, set and reset nodes and half of its outputs) about 0.25 uW. The remaining 0.2 uW was not traced. The precharge returns charge to vout, because ``out`` ends each conversion 0.06 to 0.15 V above VOUT, and the drawing returns more (``out`` reaches 0.87 to 0.91 V before the precharge, against 0.83 to 0.87 V on the schematic). The extra charge accounts for about 0.01 uW of the 0.13 uW by which vout falls, so that difference is not explained.
 
 Out before and after
 ~~~~~~~~~~~~~~~~~~~~
