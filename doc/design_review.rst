@@ -281,4 +281,4 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The noise estimate refers the CTA-node noise through f·ΣCT (3.1 fC per mV at tt), while a 1 mV column fall moves only 1.54 fC onto out, because the floating gates follow their sources through Cgs. Seeded shot noise across MP and MN in transient gives a CTA-node term 14 to 22 % above the estimate's, which would put the drawn core near 0.127 mV at ff_hot.
      - Risks, may block, noise
      - Not fixed. The CTA-node term should be referred through the measured transfer, or taken from the transient run. The transient runs below show that the row is then likely missed at tt and ff_hot.
-     - bench/block/cta_node_noise.py, schematic, 54 conversions, on the core before the reset clamp of in_n: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV, with nominal passives. On the core with the reset sources matched by area, with the corner's passives, seeds 1 to 4 at ff_hot: 126, 95, 105 and 122 uV, 113 uV over the 216 conversions, and seeds 1 and 2 at tt: 111 and 83 uV, 98 uV over 108, against the estimate's 75.1 and 65.3 uV (noise, schematic, same core). The term is 1.5 times the estimate's at both corners, which would put the schematic's noise at about 0.142 mV at ff_hot and 0.122 mV at tt against 0.12 mV. By hand, shot noise integrated from the float to the strobe leaves about 0.1 fC on each A and B node and 0.2 fC on out - outr, or 0.13 mV over 1.54 fC per mV. The row is still judged on the estimate, and signoff/pending lists the finding.
+     - bench/block/cta_node_noise.py, schematic, 54 conversions, on the core before the reset clamp of in_n: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV, with nominal passives. With the corner's passives, on the core with the A sources at W = 92 um, L = 2 um, four seeds at ff_hot gave 113 uV over 216 conversions and two at tt 98 uV over 108. On the present core (A sources at W = 170 um, L = 4 um) seeds 1 to 4 at ff_hot gave 116, 131, 116 and 119 uV, 121 uV over 216 conversions, and seeds 1 and 2 at tt 101 and 115 uV, 108 uV over 108, against the estimate's 75.1 and 65.3 uV (noise, schematic, same core). The term is 1.6 times the estimate's, which would put the schematic's noise at about 0.148 mV at ff_hot and 0.130 mV at tt against 0.12 mV. The script uses 2qI, the weak-inversion value, and MP and MN in moderate inversion would have up to about 20 % less. By hand, shot noise integrated from the float to the strobe leaves about 0.1 fC on each A and B node and 0.2 fC on out - outr, or 0.13 mV over 1.54 fC per mV. The row is still judged on the estimate, and signoff/pending lists the finding.
