@@ -101,25 +101,25 @@ proc pfet {name x middle w l side {via 0}} {
 # rows: the nfet row ends at ntop and the pfet row starts at pbottom; the
 # nfet gate contacts lie at yn and the pfet ones at yp between them, and a
 # gate shared by a column is joined across on poly and li
-set ntop 7.9
-set pbottom 8.84
+set ntop 8.9
+set pbottom 9.84
 set yn [expr {$ntop + 0.275}]
 set yp [expr {$pbottom - 0.32}]
 set yvss -3.8
-set yvdd 11.2
+set yvdd 12.2
 set xend 11.6
 
 # tracks on metal2
-set yclock 6.0
-set ysetb 7.05
-set yresetb 7.55
-set yjoin 9.05
-set ydout 10.15
-set ydoutb 10.65
+set yclock 7.0
+set ysetb 8.05
+set yresetb 8.55
+set yjoin 10.05
+set ydout 11.15
+set ydoutb 11.65
 
 # tracks on metal3 above the vdd rail
-set ystrobe 12.2
-set ystrobeb 12.9
+set ystrobe 13.2
+set ystrobeb 13.9
 
 # input quad: M1A and M2B on the left, M2A and M1B on the right; the drains
 # face the axis and the tails lie outside
@@ -132,14 +132,14 @@ nfet M2B -$xq $yqbottom 2 1.5 top 1
 nfet M1B $xq $yqbottom 2 1.5 top 1
 
 # cross-coupled pair and precharge
-nfet M3 -1.115 [expr {$ntop - 0.5}] 1 0.3 top
-nfet M4 1.115 [expr {$ntop - 0.5}] 1 0.3 top
-pfet M9 -0.57 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
-pfet M10 0.57 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
-pfet M5 -1.63 [expr {$pbottom + 0.5}] 1 0.15 bottom
-pfet M6 1.63 [expr {$pbottom + 0.5}] 1 0.15 bottom
-pfet M7 -2.63 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
-pfet M8 2.63 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+nfet M3 -1.245 [expr {$ntop - 1.0}] 2 0.6 top
+nfet M4 1.245 [expr {$ntop - 1.0}] 2 0.6 top
+pfet M9 -0.57 [expr {$pbottom + 0.84}] 1.68 0.15 bottom
+pfet M10 0.57 [expr {$pbottom + 0.84}] 1.68 0.15 bottom
+pfet M5 -1.665 [expr {$pbottom + 1.0}] 2 0.3 bottom
+pfet M6 1.665 [expr {$pbottom + 1.0}] 2 0.3 bottom
+pfet M7 -2.805 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
+pfet M8 2.805 [expr {$pbottom + 0.21}] 0.42 0.15 bottom
 
 # nand stage and isolation gates, in columns that share the gate contact row
 nfet MN2 -4.0 [expr {$ntop - 0.3}] 0.6 0.15 top
@@ -227,7 +227,7 @@ track metal2 $ypdrain -0.6 0.2
 track metal2 $yndrain -0.2 0.6
 
 # pdrain runs straight up from the quad through M3 to M9
-both metal1 -0.935 [expr {$yqtop + 1.0}] -0.675 [expr {$pbottom + 0.42}]
+both metal1 -0.935 [expr {$yqtop + 1.0}] -0.675 [expr {$pbottom + 1.68}]
 
 # tail: outer diffusions joined outside the quad and below it
 set xtail [expr {$xq + 0.895}]
@@ -247,32 +247,35 @@ both metal1 -1.085 [expr {$yvss + 0.6}] -0.855 [expr {$ytail - 0.5}]
 
 # cross-coupled pair: M3 and M5 gates joined on poly and li, with the li run
 # on to a contact at 2.05 um
-both poly -1.795 [expr {$ntop + 0.11}] -0.95 [expr {$pbottom - 0.155}]
+both poly -1.815 [expr {$ntop + 0.11}] -0.95 [expr {$pbottom - 0.155}]
 both locali -2.215 [expr {$yn - 0.085}] -0.95 [expr {$yp + 0.085}]
-mcon -2.05 $yn
-mcon 2.05 $yn
+mcon -2.2 $yn
+mcon 2.2 $yn
 
 # setb and resetb cross on two tracks over the nfet row; every stub runs
 # down to the lower track, so both nets carry the same metal
 set xcolumn 3.29
-foreach x [list -2.05 2.05 -$xcolumn $xcolumn] {
+foreach x [list -2.2 2.2 -$xcolumn $xcolumn] {
     wire metal1 $x [expr {$ysetb - 0.16}] [expr {$yn + 0.115}]
 }
-via1 -2.05 $yresetb
+via1 -2.2 $yresetb
 via1 $xcolumn $yresetb
-via1 1.41 $yresetb
-via1 2.05 $ysetb
+via1 1.685 $yresetb
+via1 2.2 $ysetb
 via1 -$xcolumn $ysetb
-via1 -1.41 $ysetb
-track metal2 $ysetb -$xcolumn 2.05
-track metal2 $yresetb -2.05 $xcolumn
+via1 -1.685 $ysetb
+track metal2 $ysetb -$xcolumn 2.2
+track metal2 $yresetb -2.2 $xcolumn
 
-# drains of M3 and M5, and M7 joined on metal2
-both metal1 -1.525 [expr {$ntop - 1.0}] -1.295 [expr {$pbottom + 1.0}]
+# drains of M3 and M5 step across in the gap between the rows, and M7 is
+# joined on metal2
+both metal1 -1.8 [expr {$ntop - 2.0}] -1.57 [expr {$ntop + 0.3}]
+both metal1 -1.8 [expr {$ntop + 0.07}] -1.26 [expr {$ntop + 0.3}]
+both metal1 -1.49 [expr {$ntop + 0.07}] -1.26 [expr {$pbottom + 2.0}]
 foreach sign {-1 1} {
-    via1 [expr {$sign * 1.41}] $yjoin
-    via1 [expr {$sign * 2.41}] $yjoin
-    track metal2 $yjoin [expr {$sign * 1.41}] [expr {$sign * 2.41}]
+    via1 [expr {$sign * 1.375}] $yjoin
+    via1 [expr {$sign * 2.59}] $yjoin
+    track metal2 $yjoin [expr {$sign * 1.375}] [expr {$sign * 2.59}]
 }
 
 # nand gates: MN2 and MP1 take setb through li to the stub at 3.29 um
@@ -294,11 +297,11 @@ mcon $xcolumn $yn
 rect locali -0.735 [expr {$yp - 0.085}] 0.735 [expr {$yp + 0.085}]
 mcon 0 $yp
 stack 0 $yp
-foreach x {-2.63 2.63} {
+foreach x {-2.805 2.805} {
     mcon $x $yp
     via1 $x $yp
 }
-track metal2 $yp -2.63 2.63
+track metal2 $yp -2.805 2.805
 track metal2 $yclock -7.2 10.18
 via2 0 $yclock
 rect metal3 -0.17 [expr {$ytailgate - 0.17}] 0.17 [expr {$yp + 0.17}]
@@ -404,7 +407,7 @@ rect nwell -$xend [expr {$pbottom - 0.5}] $xend [expr {$yvdd + 1.0}]
 foreach x {-3.78 3.78 -10.62 10.62} {
     wire metal1 $x [expr {$yvss + 0.6}] [expr {$ntop - 0.42}]
 }
-foreach {x top} {-0.35 0.42 -1.85 1.0 -2.85 0.42 -3.73 0.42 -5.87 0.42 -10.62 0.42} {
+foreach {x top} {-0.35 1.68 -1.955 2.0 -3.02 0.42 -3.73 0.42 -5.87 0.42 -10.62 0.42} {
     both metal1 [expr {$x - 0.115}] [expr {$pbottom + $top}] [expr {$x + 0.115}] $yvdd
 }
 wire metal1 10.67 [expr {$pbottom + 0.84}] $yvdd

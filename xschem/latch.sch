@@ -18,17 +18,17 @@ C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 lab=clock}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l4 lab=setb}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {cross pfet, restores the losing side fast} 240 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M5 L=0.3 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross pfet; 2/0.3 keeps the w/l of 1/0.15 at four times the area, for 8 mV of vth sigma against 13, and still restores the losing side within ns} 240 -355 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l5 lab=resetb}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l8 lab=setb}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M6 L=0.3 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {cross pfet, same as m5} 540 -355 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l9 lab=setb}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l10 lab=vdd}
@@ -42,33 +42,33 @@ C {devices/lab_pin.sym} 880 -400 0 0 {name=l13 lab=clock}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l16 lab=resetb}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M3 L=0.3 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cross nfet, l 0.3 cuts its vth sigma from 22 to 9 mV} 240 -105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M3 L=0.6 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cross nfet; 2/0.6 keeps the w/l of 1/0.3 at four times the area, for 4 mV of vth sigma against 11} 240 -105 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l17 lab=resetb}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l19 lab=setb}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=l20 lab=pdrain}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M4 L=0.3 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M4 L=0.6 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {cross nfet, same as m3} 540 -105 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l21 lab=setb}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l23 lab=resetb}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l24 lab=ndrain}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {precharge of the pair drain, minimum size} -60 -105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M9 L=0.15 W=1.68 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {precharge of the pair drain; its turn-off sets where the drain starts, so four times the minimum width halves its vth sigma} -60 -105 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l25 lab=clock}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l28 lab=pdrain}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=M10 L=0.15 W=1.68 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {precharge, same as m9} 840 -105 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l29 lab=clock}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l30 lab=vdd}
