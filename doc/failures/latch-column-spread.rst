@@ -104,7 +104,7 @@ Quadrature sum                          3.43 mV      3.05 mV
 Hand calculation of the shares that moved:
 
 - M3 turns on once pdrain has fallen by about one threshold from vdd, and it then acts as a common-gate stage on pdrain, so a threshold step of M3 competes with the drain difference that the pair has built by then. The offset per millivolt of M3's threshold was 0.107 before and 0.100 now, because W/L and the current are the same. The share therefore follows the kit sigma: 1.15 mV × 3.9/10.8 = 0.41 mV a device, 0.59 mV for the two, against 0.55 mV measured.
-- M5 and M6 take part only once setb or resetb has fallen a pfet threshold, after further gain in the nfets, so their ratio is smaller, 0.035 before. The nfets now carry four times the capacitance at the same gm and regenerate more slowly, which leaves more of the decision to the pfets. Their ratio rose to 0.047, and 0.035 × 1.35 × 7.6 mV = 0.36 mV a device against 0.35 mV measured. With the nfets enlarged and the pfets kept at 1/0.15 the pfets' share rose from 0.65 to 1.15 mV (3.21 mV in all), and with the pfets at 4/0.15 (the same L, four times W) it was 0.92 mV, because a wider pfet gains gm faster than it loses sigma.
+- M5 and M6 take part only once setb or resetb has fallen a pfet threshold, after further gain in the nfets, so their ratio is smaller, 0.035 before. The nfets now carry four times the capacitance at the same gm and regenerate more slowly, which leaves more of the decision to the pfets. Their ratio rose to 0.047, and 0.035 × 1.35 × 7.6 mV = 0.36 mV a device against 0.35 mV measured. With the nfets enlarged and the pfets kept at 1/0.15 the pfets' share rose from 0.65 to 1.15 mV (3.21 mV in all), and with the nfets at 4/0.3 and the pfets at 4/0.15 (the same L, four times W) it was 0.92 mV, because a wider pfet gains gm faster than it loses sigma.
 - M9 leaves pdrain at a level set by when it stops conducting as the clock rises. The ratio is 0.020 before and after, so the share halves with the sigma: 0.42 mV × 10.3/21.2 = 0.20 mV a device, 0.29 mV for the two, against 0.30 mV measured. A 0.84/0.3 um device gave 0.15 mV but did not fit beside M5 at its new size.
 - The quadrature sum falls by the removed squares: sqrt(3.43² - 1.62² + 0.55² - 0.65² + 0.50² - 0.60² + 0.30²) = 3.00 mV, against 3.05 mV measured with the unchanged rows read again.
 
