@@ -312,11 +312,27 @@ Each level shifter stands in the pfet row beside its level switches, the nfets a
 Reset sources
 ~~~~~~~~~~~~~
 
-The A-side sources of main and replica form one block of pfet units on the axis, standing on the pfet gate channel, and the B-side sinks one block of nfet units hung under the nfet gate channel. A twin of nf fingers is drawn as nf units of W/nf. Every row of a block holds a dummy, units of main (M) and of the replica (R) alternating, and another dummy. The script gives each block as few rows as fit between the transistor rows of the two halves, with nf a multiple of the row count. The A block is therefore one row of 18 units (D M R ... M R D, units of 11.5 um by 2 um), and the B block three rows of 10 units (four units of each twin in a row, 1 um by 8 um). The replica's units are main's turned by 180 degrees about the centre of the block, so the block maps onto itself with main and replica exchanged, and every row holds the same part of each twin. The dummies have every terminal on the block's supply.
+The A-side sources of main and replica form one block of pfet units on the axis, standing on the pfet gate channel, and the B-side sinks one block of nfet units hung under the nfet gate channel. A twin of nf fingers is drawn as nf units of W/nf. Every row of a block holds a dummy, units of main (M) and of the replica (R) alternating, and another dummy. The script gives each block as few rows as fit between the transistor rows of the two halves, with nf a multiple of the row count. The A block is therefore four rows of 10 units (four units of each twin in a row, units of 10.625 um by 4 um), and the B block three rows of 10 units (four units of each twin in a row, 1 um by 8 um). The replica's units are main's turned by 180 degrees about the centre of the block, so the block maps onto itself with main and replica exchanged, and every row holds the same part of each twin. The dummies have every terminal on the block's supply.
 
-In every row main's drains meet on a metal2 bus above the units and the replica's on one below. Next come a supply bus and a gate bus on each side, and one more supply bus over the top, so that every gate bus has a supply bus beyond it. The B block has a further supply bus under its bottom row to answer the one over its top row. The gate buses meet on a metal3 line on the axis, and the supply buses on metal3 ties at both ends of the block, which reach the channel's supply bus. Main's drain buses are joined on a metal3 line 2 um beyond the left end of the block, and the replica's on the same line turned to the right end. There the reset switch, the last device of its half's row, arrives on a metal2 link from its source contact. In the nfet gate channel only the vss bus reaches the axis, and every other bus ends before the B block, so the block lies under that vss bus alone. The sinks thus take no height from the pfet side, which stands where CO needs it, and the strap of ``out`` keeps its length.
+In every row main's drains meet on a metal2 bus above the units and the replica's on one below. Next come a supply bus and a gate bus on each side, and one more supply bus over the top, so that every gate bus has a supply bus beyond it. The B block has a further supply bus under its bottom row to answer the one over its top row. The gate buses meet on a metal3 line on the axis, and the supply buses on metal3 ties at both ends of the block, which reach the channel's supply bus. Main's drain buses are joined on a metal3 line 2 um beyond the left end of the block, and the replica's on the same line turned to the right end. The reset switch and the restore pfet (restore_a, W = 1 um, L = 0.25 um) stand last in their half's pfet row, with their ``source_a`` contacts side by side, and one metal2 link joins both contacts to that line. The restore pfet takes ``reset`` from the pfet gate channel, and its source and ring go to vdd. The replica's pair is the mirror image of main's. Main's line ends at the top of the A block and the replica's at its foot, where the vdd bus of the pfet gate channel passes under it, so the top supply bus of the A block runs on 1.5 um past both lines to give main's line the same neighbour. In the nfet gate channel only the vss bus reaches the axis, and every other bus ends before the B block, so the block lies under that vss bus alone. The sinks thus take no height from the pfet side, which stands where CO needs it, and the strap of ``out`` keeps its length.
 
-With the A sources at W = 184 um, L = 4 um and nf = 16 and xcomp_bias at 5.2 x 5.2 um, entered in the size table and in a copy of the schematic, the script drew an A block of four rows of 10 units that passed DRC and LVS against that copy (``signoff run signoff/cta.toml --only drc,lvs``) in 249.9 um x 267.7 um (66,896 um2). ``source_a`` then carried 88.5 fF of wiring, and every twin net differed from its twin by at most 0.01 fF. The coupling row and the tail arrays stand above the A block, so the cell is 52.5 um taller than at the merged sizes, for the three added rows less the space that was free over the one row. A tall xcomp_bias takes the inverters lower, so that its bottom-plate tap on ``reset`` stays clear of its own contacts, and the ``bias_gate`` column lands on a gate bus drawn out to it when the block's own gate bus ends short of it.
+The coupling row stands 8.5 um over the A block. At 5.5 um main's ``source_a`` took 0.015 fF from ``top`` and 0.004 fF from ``in_p``, which the replica's twin, facing vss plates, did not match (design failure note "First cta layout", section "Twin balance of the A sources at L = 4 um").
+
+B sinks of 3 um units
+~~~~~~~~~~~~~~~~~~~~~
+
+A copy of the schematic with sink_b and sink_b_replica at nf = 4 (W = 12 um, L = 8 um, 3 um fingers), not part of the design, was drawn from the size table with ``sink_b`` at {12 8 4}. The script gave a B block of one row of 10 units of 3 um by 8 um, and ``signoff run signoff/cta.toml --only drc,lvs`` passed against the copy's netlist. It was drawn with the script before the twin fix of the A block (66,026 um2 at nf = 12) and came to 62,033 um2, 16.0 um shorter. ``sink_b`` carried 18.7 fF of wiring against 46.1 fF, and the twins differed by 0.018 fF. ``python3 bench/block/cta_shares.py tt --drawn --only 'xsink_b'`` on that extraction gives:
+
+=====================================  =================  =================
+Figure, tt, extracted                  12 units of 1 um   4 units of 3 um
+=====================================  =================  =================
+3-sigma shift of one unit              4.33 mV            2.15 mV
+Share of one unit                      24.90 uV           31.39 uV
+Share of xsink_b                       86.3 uV            62.8 uV
+Schematic's share (xsink_b, nf = 12)   43 uV              43 uV
+=====================================  =================  =================
+
+The 12-unit figures are those of the committed drawing's run at tt (section "Gain and level shifters"). The kit's sigma of a unit carries the narrow-width factor 0.965 + 0.245/W, which is 1.21 for W = 1 um and 1.05 for W = 3 um, so the sigma of the whole sink, the unit's over the square root of the unit count, falls by 1.16 from the narrow units to the wide ones. The sensitivity of the threshold to the whole sink, the unit's share over its shift times the unit count, falls from 69.0 to 58.3 uV per mV. Together they give 86.3 / 1.16 / 1.18 = 63 uV, as measured. The schematic device reads 42.5 uV per mV (43 uV over its 3-sigma shift of 1.01 mV), so the drawn sinks are still 1.37 times as sensitive as the schematic device with 3 um units, and that part was not traced. The committed size table keeps nf = 12, as the schematic does.
 
 Local bias and shared devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -333,31 +349,30 @@ The twin capacitances are compared by layout/compare_twins.py on the extracted n
 =========================================  ======================
 Figure (extracted)                         Value
 =========================================  ======================
-Width x height                             249.9 um x 215.2 um
-Area                                       53,770 um2
+Width x height                             249.9 um x 267.2 um
+Area                                       66,776 um2
 Wiring on out, outr                        12.2 fF each
 Wiring on level_p, level_n                 1.0 fF, 2.0 fF (replica the same)
-Wiring on in_p, in_n                       49.7 fF, 67.9 fF (replica the same)
+Wiring on in_p, in_n                       53.6 fF, 72.1 fF (replica the same)
 Wiring on top                              66.2 fF
-Wiring on a, b                             195.4 fF, 271.7 fF (replica the same)
-Wiring on source_a, sink_b                 37.7 fF, 46.1 fF
-Wiring on reset_b, clamp_b, precharge_b    27.9 fF, 25.3 fF, 27.9 fF
+Wiring on a, b                             199.6 fF, 275.5 fF (replica the same)
+Wiring on source_a, sink_b                 85.7 fF, 46.1 fF
+Wiring on reset_b, clamp_b, precharge_b    29.2 fF, 25.6 fF, 29.0 fF
 Wiring on bias, vbn_local, power_down_b    6.2 fF, 9.1 fF, 8.3 fF
-Wiring on bias_gate, vbn_gate              80.9 fF, 163.5 fF
-Difference, main against replica           at most 0.01 fF on every twin net
+Wiring on bias_gate, vbn_gate              195.7 fF, 163.5 fF
+Difference, main against replica           0.008 fF on source_a, 0.015 fF on sink_b, under 0.001 fF on every other twin net
 Coupling out to outr                       none
 Coupling in_p to in_n                      2.1 fF
 Coupling out to a, b                       1.6 fF, 1.3 fF
-Coupling a to b                            8.0 fF (replica the same)
+Coupling a to b                            8.9 fF (replica the same)
 Coupling in_n to reset, precharge          0.30 fF, 0.12 fF
-Coupling of main to the replica            none on a, b, out, in_p, in_n; 1.28 fF on source_a, 2.21 fF on sink_b
-Coupling bias_gate to reset                0.89 fF
-Coupling vbn_gate to reset_b, reset        1.85 fF, 0.22 fF
-Other switching nets to the bias nets      at most 0.05 fF
-Power-down current, ff_hot                 0.15 nA (``signoff sim signoff/cta.toml leakage --corner ff_hot``)
+Coupling of main to the replica            none on a, b, out, in_p, in_n; 2.37 fF on source_a, 2.21 fF on sink_b
+Coupling bias_gate to reset                1.60 fF
+Coupling vbn_gate to reset_b, reset        1.85 fF, 0.25 fF
+Other switching nets to the bias nets      at most 0.06 fF
 =========================================  ======================
 
-The cell is as wide as the drawing before and 23.6 um taller (47,890 um2 before). The three B rows hang 26 um under the nfet gate channel, while the pfet side now stands 0.7 um lower, because the single B row of before set its height and CO now does. The wiring on ``out`` is that of the drawing before (12.2 fF against 12.25 fF). A first drawing of these sources stood the B block on the nfet gate channel, which lifted the pfet side by 16 um and put 13.4 fF on ``out`` (design failure note "First cta layout", section "Sixth cta layout"). ``bias_gate`` and ``vbn_gate`` carry the gate buses of their blocks beside supply buses, which gives 49 fF to vdd and 152 fF to vss, against gates of about 2 pF on ``bias_gate`` (368 um2 of A-source gate) and 1 pF on ``vbn_gate`` (192 um2). The couplings of ``bias_gate`` to reset and of ``vbn_gate`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 13.5 fF and 32 fF. Each drain contact of main faces one of the replica across the gap between two units, 8 pairs in the A row and 12 in the B rows, which gives the 1.28 fF and 2.21 fF between the twins' source nets. The ``sink_b`` twins take 0.04 fF and 0.18 fF from ``power_down``, whose column and bus run past the replica's sink link, but their totals differ by 0.01 fF because the replica has as much less to vss.
+The cell is as wide as the drawing at the earlier reset sizes and 52.0 um taller (53,770 um2 before), for the three added rows of the A block and the 3 um more over them. The wiring on ``out`` is that of the drawing before (12.2 fF). ``source_a`` carries 85.7 fF against 37.7 fF, of which 50.5 fF to vdd and 17.6 fF to ``bias_gate`` from the buses of four rows. ``bias_gate`` and ``vbn_gate`` carry the gate buses of their blocks beside supply buses, which gives 127 fF to vdd on ``bias_gate`` and 152 fF to vss on ``vbn_gate``, against gates of about 7 pF on ``bias_gate`` (1,360 um2 of A-source gate) and 1 pF on ``vbn_gate`` (192 um2). The couplings of ``bias_gate`` to reset and of ``vbn_gate`` to reset_b are the fringe of the two compensation capacitors, in parallel with their 27.4 fF and 32 fF. Each drain contact of main faces one of the replica across the gap between two units, 16 pairs in the A rows and 12 in the B rows, which gives the 2.37 fF and 2.21 fF between the twins' source nets. The ``sink_b`` twins take 0.04 fF and 0.18 fF from ``power_down``, whose column and bus run past the replica's sink link, and 0.011 fF and 0.047 fF from ``vpre_p``, balanced by vss to within 0.015 fF. The script prints that as 0.01 fF. The power-down current (``signoff sim signoff/cta.toml leakage``) was not run on this drawing.
 
 Gain and level shifters
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -368,42 +383,35 @@ The column testbench on this drawing (``signoff sim signoff/hatchreadout.toml co
 Figure                             tt                ss_cold           ff_hot
 =================================  ================  ================  ================
 Decisions, drawn                   100 %             100 %             100 %
-Gain, drawn                        19.7              21.2              16.7
-Gain, schematic                    24.4              26.1              21.5
-Drawn against schematic            81 %              81 %              78 %
-reset_end_pct A / B, drawn         24.2 / 26.2 %     31.7 / 28.8 %     17.0 / 23.6 %
-reset_end_pct A / B, schematic     26.6 / 22.8 %     31.8 / 24.3 %     20.4 / 20.9 %
-Jot change, drawn / schematic      0.004 / 0.003 mV  0.022 / 0.015 mV  0.042 / 0.032 mV
-Power, drawn / schematic           19.23 / 18.35 uW  16.81 / 16.23 uW  22.03 / 20.69 uW
-A source share, drawn / schematic  165 / 160 uV      187 / 178 uV
-B sink share, drawn / schematic    86 / 43 uV        89 / 46 uV
-MPD share, drawn / schematic       34 / 32 uV        37 / 36 uV
-MND share, drawn / schematic       8.5 / 10.9 uV     1.4 / 7.4 uV
-MP share, drawn / schematic        14 / 12 uV        17 / 14 uV
-MN share, drawn / schematic        4.6 / 3.2 uV      3.1 / 2.9 uV
-Sum of these, drawn / schematic    267 / 239 uV      299 / 265 uV
+Gain, drawn                        19.5              21.3              15.9
+Gain, schematic                    24.4              26.2              21.3
+Drawn against schematic            80 %              81 %              75 %
+reset_end_pct A / B, drawn         14.9 / 27.6 %     22.2 / 30.5 %     8.7 / 24.7 %
+reset_end_pct A / B, schematic     20.4 / 24.7 %     24.7 / 26.3 %     15.4 / 22.5 %
+Jot change, drawn / schematic      0.003 / 0.002 mV  0.023 / 0.015 mV  0.033 / 0.028 mV
+Power, drawn / schematic           19.79 / 18.45 uW  16.97 / 16.31 uW  22.85 / 20.92 uW
 =================================  ================  ================  ================
 
-The reset_end_pct columns give the worse of main and replica for each tail. The shares come from the shares script (``python3 bench/block/cta_shares.py CORNER --drawn --only 'xsource_a|xsink_b|xmpd|xmnd| xmp$| xmn$'``) and, for the schematic, the same script without ``--drawn`` (``--only 'xsource_a|xsink_b|xmpd|xmnd|cta.xmp$|cta.xmn$'``). Each share is that of main's device, and a drawn device's units and fingers are summed in quadrature. The script's own gain is 19.9 drawn against 24.7 on the schematic at tt, and 22.4 against 26.8 at ss_cold. Every unit takes the kit's sigma for its own size, a 3-sigma shift of 3.66 mV for an A unit of 11.5 um by 2 um and 4.33 mV for a B unit of 1 um by 8 um. An A unit then moves the threshold by 58 uV at tt, and eight units in quadrature give 165 uV, within 3 % of the schematic device's 160 uV. The B sinks come out at twice the schematic's share. A factor of 1.24 of that is the kit's narrow-width term, which the script takes on the unit's width of 1 um instead of the device's 12 um, and the rest was not traced. MND's drawn share at ss_cold is small, as on the drawing before (0.8 against 8.1 uV then).
+The reset_end_pct columns give the worse of main and replica for each tail. The jot change (jot_threshold_difference_mv) stays within its 0.04 mV at every corner, drawn and on the schematic.
 
-The gain of the drawing is 81 % of the schematic's at tt and ss_cold, as on the drawing before (20.0 against 24.8 at tt), because ``out`` carries the same wiring. At ff_hot it is 78 %, and the jot change of 0.042 mV and the power of 22.03 uW miss their rows of 0.04 mV and 20 uW (design failure note "First cta layout", section "Gain, jot change and power at ff_hot"). The B shortfall is higher on the drawing because ``b`` carries 272 fF of wiring on top of CT_B (3.48 pF) and ``sink_b`` another 46 fF, 9 % in all. With the shortfall read as a settling exp(-t/τ) and τ grown by 9 %, the schematic's 22.8 % and 20.9 % become 25.8 % and 23.8 % at tt and ff_hot, near the measured 26.2 % and 23.6 %, and 24.3 % becomes 27.3 % at ss_cold against 28.8 %. The A shortfall is lower on the drawing although ``a`` carries 195 fF on 2.24 pF. The A sources deliver 4.01 uA there against 3.94 uA on the schematic, and 0.07 uA more over the 100 ns of reset lifts ``a`` by 2.9 mV on 2.43 pF. In the waveforms at tt ``a`` ends reset 3.2 mV higher (1.2275 V against 1.2243 V) and rises at 400 mV/us against 468 mV/us, so more of the A current already flows in MP and MPD, and CT_A takes 0.97 uA of 4.01 uA (24 %) against 1.05 uA of 3.94 uA (27 %).
+The gain of the drawing is 80 % and 81 % of the schematic's at tt and ss_cold, as on the drawing before, because ``out`` carries the same wiring. With f·ΣCT from the table of section "Circuit", the drawing acts as 22 fF (tt) and 19 fF (ss_cold) more on ``out``, that is 12.2 fF of wiring, the drawn latch and the larger drains. At ff_hot it acts as 39 fF more (33 fF on the drawing before), so the gain is 75 % of the schematic's and outside the 20 % that the drawing may lose (design failure note "First cta layout", section "Gain at ff_hot at the final reset sizes"). The B shortfall is higher on the drawing because ``b`` carries 276 fF of wiring on top of CT_B (3.48 pF) and ``sink_b`` another 46 fF, 9.2 % in all. With the shortfall read as a settling exp(-t/τ) and τ grown by 9.2 %, the schematic's 24.7 %, 26.3 % and 22.5 % become 27.7 %, 29.4 % and 25.5 %, against the measured 27.6 %, 30.5 % and 24.7 %. The A shortfall is lower on the drawing. When reset starts, the switch puts the charge of ``source_a``, held at vdd by the restore pfet, onto ``a``, and the drawing adds 85.7 fF there, 50 fC at tt (0.58 V from vdd to ``a``), 27 fC at ss_cold and 73 fC at ff_hot. The A sources deliver 379 fC over the 100 ns of reset at tt, so ``a`` starts its reset 13 % of the way further. The A shortfall falls by 5.5, 2.5 and 6.7 points at tt, ss_cold and ff_hot, in the order of that charge and about 0.1 point per fC at every corner. A model of the step was not made. In the runs ``a`` ends reset 4.8 mV higher than on the schematic at tt (1.2305 V against 1.2257 V in conversion 5).
 
 At tt the supplies of the column take, drawn against schematic:
 
 ======  ==============  ==============
 Supply  Drawn           Schematic
 ======  ==============  ==============
-vdd     6.61 uW         5.61 uW
+vdd     7.06 uW         5.83 uW
 vbias   1.80 uW         1.80 uW
 sink    10.73 uW        10.73 uW
-vout    0.04 uW         0.17 uW
-vpre_p  0.011 uW        0.009 uW
-vpre_n  0.031 uW        0.027 uW
+vout    0.16 uW         0.05 uW
+vpre_p  0.013 uW        0.010 uW
+vpre_n  0.030 uW        0.026 uW
 ref     under 0.001 uW  under 0.001 uW
-Total   19.23 uW        18.35 uW
+Total   19.79 uW        18.45 uW
 ======  ==============  ==============
 
-Of the 1.0 uW more on vdd, the inverters' outputs (81 fF of wiring on ``reset_b``, ``clamp_b`` and ``precharge_b``, each charged once a conversion) take 81 fF x (1.8 V)^2 x 2 MHz = 0.53 uW, and the switching nets of the drawn latch (about 38 fF on its clock, strobe_b, tail, drains, set and reset nodes and half of its outputs) about 0.25 uW. The remaining 0.2 uW was not traced. The precharge returns charge to vout, because ``out`` ends each conversion 0.06 to 0.15 V above VOUT, and the drawing returns more (``out`` reaches 0.87 to 0.91 V before the precharge, against 0.83 to 0.87 V on the schematic). The extra charge accounts for about 0.01 uW of the 0.13 uW by which vout falls, so that difference is not explained.
+Of the 1.23 uW more on vdd, the restore pfets recharge the 85.7 fF of wiring on each ``source_a`` from ``a`` to vdd once a conversion, 2 x 85.7 fF x 0.58 V x 1.8 V x 2 MHz = 0.36 uW. The inverters' outputs (83.8 fF of wiring on ``reset_b``, ``clamp_b`` and ``precharge_b``) take 83.8 fF x (1.8 V)^2 x 2 MHz = 0.54 uW, and the switching nets of the drawn latch about 0.25 uW. The remaining 0.08 uW was not traced. The vout supply takes 0.11 uW more on the drawing, which was not traced either. The power row of the column testbench (20 uW) is met at tt and missed at ff_hot, drawn and on the schematic.
 
 Out before and after
 ~~~~~~~~~~~~~~~~~~~~

@@ -5,7 +5,7 @@ set unit_size 11
 set cs_units 2
 set co_size 3
 set cref_size 2.1
-set comp_bias_size 2.6
+set comp_bias_size 3.7
 set comp_vbn_size 4.0
 
 # device sizes (w l nf), from xschem/cta.sch; w is the whole device's
@@ -21,8 +21,9 @@ array set size {
     reset_clamp   {8 0.15}
     pre_n         {4 0.15}
     pre_p         {4 0.15}
-    source_a      {92 2 8}
+    source_a      {170 4 16}
     switch_a      {4 0.25}
+    restore_a     {1 0.25}
     sink_b        {12 8 12}
     switch_b      {2 0.15}
     park          {1 0.15}
@@ -44,7 +45,8 @@ file mkdir $output
 # pfets: name size d g s b
 # MP and MN stand first, their drains in line, with the out switches beside
 # them; each level shifter stands beside its level switches in the pfet row,
-# and the reset switches stand last, nearest their sources on the axis
+# and the reset switches stand last, nearest their sources on the axis, each
+# with its restore pfet beyond, their source_a contacts side by side
 set pfets {
     mp mp out in_p a a
     pre_p pre_p vout precharge_b out vdd
@@ -56,6 +58,7 @@ set pfets {
     clamp_np clamp_np in_n clamp_b vpre_n vpre_n
     reset_clamp reset_clamp in_n reset_b vpre_n vpre_n
     switch_a switch_a source_a reset_b a vdd
+    restore_a restore_a vdd reset source_a vdd
 }
 set nfets {
     mn mn out in_n b vss
@@ -321,14 +324,15 @@ proc direct_bar {net edge} {
     return $y
 }
 
-# a reset switch's source tap led on metal2 to its block's link on the axis
+# the source taps of a reset switch (and restore pfet) led on metal2 to its
+# block's link on the axis
 proc link {net} {
     global direct_taps block_link link_y
-    lassign [lindex $direct_taps($net) 0] x bottom top
-    set y [expr {$bottom + 0.5}]
+    set y [expr {[tcl::mathfunc::max {*}[lmap t $direct_taps($net) {lindex $t 1}]] + 0.5}]
     set link_y($net) $y
-    via1 $x $y
-    paint_box metal2 $x [expr {$y - 0.15}] $block_link($net) [expr {$y + 0.15}]
+    set xs [lmap t $direct_taps($net) {lindex $t 0}]
+    foreach x $xs {via1 $x $y}
+    paint_box metal2 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.15}] $block_link($net) [expr {$y + 0.15}]
     via2 $block_link($net) $y
     unset direct_taps($net)
 }
@@ -591,9 +595,10 @@ foreach flip {0 1} {
     # coupling and reference capacitors, gate nets on the top plates; the
     # replica's bottom plates take the places of top and ref, tied to vss
     # the bottom-plate buses must clear the metal3 of the pfet trunk vias below
-    # and the A rows between the halves
+    # and the A rows between the halves; 8.5 um over the A rows keeps main's
+    # top and in_p off main's source_a, which the replica's twins do not face
     set a_top [expr {$pfet_base - 1.5 + $block_height(source_a)}]
-    set cap_row_y [expr {max($y + 10.0, $a_top + 5.5) + $unit_size / 2.0}]
+    set cap_row_y [expr {max($y + 10.0, $a_top + 8.5) + $unit_size / 2.0}]
     set taps_up {}
     set taps_down {}
     set x 4.0
@@ -804,6 +809,13 @@ proc source_block {key model supply gate net y0 y_supply} {
         bus $left [tcl::mathfunc::max {*}$row(t1)] $track(t1)
         bus [tcl::mathfunc::min {*}$row(b1)] $right $track(b1)
         foreach level {t2 b2 t4} {bus $tie [expr {2 * $axis - $tie}] $track($level)}
+
+        # over a block standing on its channel, the top supply bus runs on past
+        # both links, as the channel's supply bus does under the block, because
+        # main's link ends at the top and the replica's at the bottom
+        if {$r == $rows - 1 && $y_supply < $y0} {
+            bus [expr {$left - 1.5}] [expr {$right + 1.5}] $track(t4)
+        }
         foreach level {t3 b3} {
             bus [tcl::mathfunc::min $axis {*}$row($level)] [tcl::mathfunc::max $axis {*}$row($level)] $track($level)
             via2 $axis $track($level)

@@ -161,3 +161,20 @@ Gain, jot change and power at ff_hot
 ------------------------------------
 
 On this drawing the column testbench at ff_hot (``signoff sim signoff/hatchreadout.toml column --corner ff_hot``, cta and latch drawn) decides 100 %, but its gain is 16.70 against 21.46 on the schematic (77.8 %), outside the 20 % that the drawing may lose. The jot change is 0.042 mV against the row's 0.04 mV (0.032 mV on the schematic), and the power is 22.03 uW against the row's 20 uW (20.69 uW on the schematic, which misses it too). ``out`` carries the same wiring as on the drawing before, which gave a gain of 16.6 and a jot change of 0.035 mV at ff_hot. The schematic of that time was not run at ff_hot, so it is not known whether that drawing was outside the 20 % as well. At tt and ss_cold the drawing keeps 81 % of the schematic's gain, as before. This stays open.
+
+Seventh cta layout
+==================
+
+Twin balance of the A sources at L = 4 um
+-----------------------------------------
+
+The first build at the final reset sizes (A sources W = 170 um, L = 4 um, nf = 16 in four rows of 10 units, xcomp_bias 3.7 um, a restore pfet beside each reset switch) passed ``signoff run signoff/cta.toml --only drc,lvs`` at once, but ``python3 layout/compare_twins.py`` on its extraction put ``source_a`` at 85.728 fF against 85.708 fF on ``source_a_replica``, 0.020 fF apart. Main took 0.046 fF more from vss and ``top``, and the replica 0.018 fF more from vdd and 0.008 fF more from ``bias_gate``. The drawing at the earlier sizes showed the same pattern (0.037, 0.018 and 0.008 fF), which other terms had hidden there.
+
+The parts were measured apart on copies of the flat GDS, with shapes erased and the cell extracted again with the settings of ``signoff extract``. The same cell turned by 180 degrees gave the same figures. Erasing the bias row, the inverters and the compensation capacitors under the A block moved the difference by under 0.004 fF, and the A block alone, with everything beyond it erased, still gave 0.016 fF. Inside it, the vdd term came from the pfet gate channel's vdd bus, which passes under the foot of the replica's drain line, while main's line ended at the top of the block beside nothing. The ``bias_gate`` term came from the via stacks where the columns of hold_bias and xcomp_bias land on the lowest gate bus, under the replica's lowest drain bus. The coupling row 5.5 um over the block gave main 0.015 fF to ``top`` and 0.004 fF to ``in_p``.
+
+The top supply bus of the A block now runs on 1.5 um past both drain lines, which alone gave 0.017 fF, and the coupling row stands 8.5 um over the block, which gives 0.008 fF (7.5 um gave 0.011 fF and 6.5 um 0.012 fF). The cell grew from 66,026 um2 to 66,776 um2. The ``bias_gate`` term stays. ``sink_b`` differs by 0.015 fF, as it did on the first build, from ``power_down`` (0.04 fF against 0.18 fF) and ``vpre_p`` (0.011 fF against 0.047 fF), balanced by vss. The script prints both differences as 0.01 fF.
+
+Gain at ff_hot at the final reset sizes
+---------------------------------------
+
+On the final drawing the column testbench (``signoff sim signoff/hatchreadout.toml column --corner ff_hot``, cta and latch drawn) decides 100 % with a gain of 15.95 against 21.28 on the schematic (``--schematic``), 75.0 %, outside the 20 % that the drawing may lose. The drawing acts as 39 fF more on ``out`` at ff_hot (f·ΣCT of 2.5 pC/V), against 22 fF at tt and 19 fF at ss_cold, where it keeps 80 % and 81 %. The jot change is 0.033 mV (0.028 mV on the schematic) and meets its row of 0.04 mV, which closes that part of section "Gain, jot change and power at ff_hot". The power is 22.85 uW against the row's 20 uW (20.92 uW on the schematic). Why the drawing costs more gain at ff_hot than at the other corners was not traced. This stays open.
