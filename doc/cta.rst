@@ -298,6 +298,11 @@ Layout
 
 The cell is drawn by layout/cta.tcl with the PDK's Magic device generators and built by ``make layout`` into build/layout/cta.gds. The main CTA is drawn once on the left, and the replica is the same drawing mirrored about a vertical axis, so every net of main and its replica twin sees the same wiring and the same neighbours. The reset sources of both stand on the axis between the halves, with their local bias beside the axis. The only difference that the schematic makes is in the bottom plates of main's coupling and reference capacitors, which go to ``top`` and ``ref``, while the replica's, drawn in the same places, go to vss. Every gate node (``in_p``, ``in_n`` and their replicas) is on a top plate.
 
+.. figure:: cta_layout.png
+   :width: 600
+
+   The drawn cell, main left and replica right, the A block on the axis under the coupling row and the B block at the foot. Plotted from build/layout/cta.gds (``make layout``) by ``python3 layout/plot.py build/layout/cta.gds doc/cta_layout.png 900``.
+
 Every transistor sits in its own guard ring, tied to vss for the nfets and to the body net for the pfets, so the three pfets on vpre_n (the in_n clamp pfet, the reset clamp of in_n and the level switch) each have their own n-well on vpre_n. The script takes every size from its size table (W, L and fingers of the whole device, as in the schematic), so a change there redraws the device and what is placed after it.
 
 CT_A and CT_B of each half form one array of 0.25 pF units with a common vss bottom plate and a ring of dummy units with both plates on vss. Every row holds units of one tail only, in the order CT_B, CT_A, CT_B, CT_A, CT_B from the bottom, and the fourth CT_B row and the second CT_A row leave their centre unit as a dummy. The metal5 track of a row therefore passes over its own units alone. A metal4 line on vss lies in the gap between every two rows and screens ``a`` from ``b``. The reference capacitors stand at the left end of the coupling row, followed by CS_P, CS_N, CS_N and CS_P. The nets leave the array on metal5 and the transistor rows on metal2, and meet on metal4 trunks at the outer edge of each half, where ``vdd`` lies between the trunks of ``a`` and ``b``. In every transistor channel the buses of ``in_p`` and ``in_n`` come last, each after a vss shield track, because a switching bus beside a gate of main kicks the column through CS.
