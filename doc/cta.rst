@@ -337,7 +337,7 @@ Share of xsink_b                       86.3 uV            62.8 uV
 Schematic's share (xsink_b, nf = 12)   43 uV              43 uV
 =====================================  =================  =================
 
-The 12-unit figures are those of the committed drawing's run at tt (section "Gain and level shifters"). The kit's sigma of a unit carries the narrow-width factor 0.965 + 0.245/W, which is 1.21 for W = 1 um and 1.05 for W = 3 um, so the sigma of the whole sink, the unit's over the square root of the unit count, falls by 1.16 from the narrow units to the wide ones. The sensitivity of the threshold to the whole sink, the unit's share over its shift times the unit count, falls from 69.0 to 58.3 uV per mV. Together they give 86.3 / 1.16 / 1.18 = 63 uV, as measured. The schematic device reads 42.5 uV per mV (43 uV over its 3-sigma shift of 1.01 mV), so the drawn sinks are still 1.37 times as sensitive as the schematic device with 3 um units, and that part was not traced. The committed size table keeps nf = 12, as the schematic does.
+The 12-unit figures are from the same script on the drawing at the earlier reset sizes (A sources W = 92 um, L = 2 um), whose B block is the one drawn here, and the schematic's from the script without ``--drawn`` on that schematic. The kit's sigma of a unit carries the narrow-width factor 0.965 + 0.245/W, which is 1.21 for W = 1 um and 1.05 for W = 3 um, so the sigma of the whole sink, the unit's over the square root of the unit count, falls by 1.16 from the narrow units to the wide ones. The sensitivity of the threshold to the whole sink, the unit's share over its shift times the unit count, falls from 69.0 to 58.3 uV per mV. Together they give 86.3 / 1.16 / 1.18 = 63 uV, as measured. The schematic device reads 42.5 uV per mV (43 uV over its 3-sigma shift of 1.01 mV), so the drawn sinks are still 1.37 times as sensitive as the schematic device with 3 um units, and that part was not traced. The committed size table keeps nf = 12, as the schematic does.
 
 Local bias and shared devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
