@@ -332,12 +332,12 @@ A copy of the schematic with sink_b and sink_b_replica at nf = 4 (W = 12 um, L =
 Figure, tt, extracted                  12 units of 1 um   4 units of 3 um
 =====================================  =================  =================
 3-sigma shift of one unit              4.33 mV            2.15 mV
-Share of one unit                      24.90 uV           31.39 uV
-Share of xsink_b                       86.3 uV            62.8 uV
+Share of one unit                      26.74 uV           31.39 uV
+Share of xsink_b                       92.6 uV            62.8 uV
 Schematic's share (xsink_b, nf = 12)   43 uV              43 uV
 =====================================  =================  =================
 
-The 12-unit figures are from the same script on the drawing at the earlier reset sizes (A sources W = 92 um, L = 2 um), whose B block is the one drawn here, and the schematic's from the script without ``--drawn`` on that schematic. The kit's sigma of a unit carries the narrow-width factor 0.965 + 0.245/W, which is 1.21 for W = 1 um and 1.05 for W = 3 um, so the sigma of the whole sink, the unit's over the square root of the unit count, falls by 1.16 from the narrow units to the wide ones. The sensitivity of the threshold to the whole sink, the unit's share over its shift times the unit count, falls from 69.0 to 58.3 uV per mV. Together they give 86.3 / 1.16 / 1.18 = 63 uV, as measured. The schematic device reads 42.5 uV per mV (43 uV over its 3-sigma shift of 1.01 mV), so the drawn sinks are still 1.37 times as sensitive as the schematic device with 3 um units, and that part was not traced. The committed size table keeps nf = 12, as the schematic does.
+The 12-unit figures are from the committed drawing (``python3 bench/block/cta_shares.py tt --drawn --only 'xsource_a$|xsink_b$|xmpd$|xmnd$| xmp$| xmn$'``, gain 19.7), and the schematic's from the script without ``--drawn`` on the schematic of the earlier reset sizes, not run again. On that run xsource_a reads 71.0 uV, xmpd 36.9 uV, xmp 14.5 uV, xmnd 8.8 uV and xmn 5.0 uV. The shares at ss_cold were not run. The kit's sigma of a unit carries the narrow-width factor 0.965 + 0.245/W, which is 1.21 for W = 1 um and 1.05 for W = 3 um, so the sigma of the whole sink, the unit's over the square root of the unit count, falls by 1.16 from the narrow units to the wide ones. The sensitivity of the threshold to the whole sink, the unit's share over its shift times the unit count, falls from 74.1 to 58.3 uV per mV. Together they give 92.6 / 1.16 / 1.27 = 63 uV, as measured. The schematic device reads 42.5 uV per mV (43 uV over its 3-sigma shift of 1.01 mV), so the drawn sinks are still 1.37 times as sensitive as the schematic device with 3 um units, and that part was not traced. The committed size table keeps nf = 12, as the schematic does.
 
 Local bias and shared devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
