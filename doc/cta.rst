@@ -29,17 +29,17 @@ During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out sw
 
 The reset does not finish. The column testbench reads, at the end of reset, each source's current from the step of the vdd current (A side) and of the vss current less the displacement current of CT_A and CT_B (B side) when reset ends, the level shifters' currents from the steps of the VPRE_P and VPRE_N sources less the gate displacement of MP and MN, and the shortfall of the current into each node against its source, CT·dV/dt over the source current (``reset_end_pct``, worst of main and replica). CT is read from the extracted cell, MIM and wiring. Column testbench, cta and latch drawn and extracted, ``signoff sim signoff/hatchreadout.toml column --corner CORNER``:
 
-==========  ==========  ==========  =========  =========  ===========  ===========
-Corner      A source    B sink      MPD share  MND share  A shortfall  B shortfall
-==========  ==========  ==========  =========  =========  ===========  ===========
-tt          4.33 uA     4.47 uA     3.7 %      2.3 %      36.7 %       32.7 %
-ss_cold     3.79 uA     4.20 uA     3.7 %      1.7 %      47.9 %       41.1 %
-ff_hot      4.84 uA     4.75 uA     3.8 %      3.0 %      25.1 %       25.1 %
-==========  ==========  ==========  =========  =========  ===========  ===========
+==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
+Corner      A source    B sink      MPD share  MND share  A shortfall  B shortfall  A headroom    B headroom
+==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
+tt          3.80 uA     4.67 uA     4.6 %      2.7 %      14.8 %       27.6 %       0.57 V        0.33 V
+ss_cold     3.36 uA     4.28 uA     5.0 %      2.1 %      22.1 %       30.5 %       0.31 V        0.29 V
+ff_hot      4.27 uA     5.04 uA     4.4 %      3.2 %      8.7 %        24.7 %       0.85 V        0.37 V
+==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
 
-The table above is from the drawn core of the earlier sources (A sources W = 48 um, L = 1 um, B sinks W = 16 um, L = 2 um). At tt MP therefore carries about 60 % of its source's current when reset ends, MPD 3.7 % and CT_A the rest. The A sources deliver 4.3 uA of their 6 uA, because the pfet copies of L = 1 um lose current at the 0.58 V that A leaves them.
+At tt MP therefore carries about 80 % of its source's current when reset ends, MPD 4.6 % and CT_A the rest. The A shortfall is lower on the drawn core than on the schematic (below), because the 86 fF of wiring on ``source_a``, held at vdd between resets, adds about 50 fC to A when the reset switch closes (section "Layout"). The drawn core of the earlier sources (A sources W = 48 um, L = 1 um, B sinks W = 16 um, L = 2 um) read A shortfalls of 36.7 %, 47.9 % and 25.1 % and B shortfalls of 32.7 %, 41.1 % and 25.1 %.
 
-With the revised sources (below) the same column testbench on the schematic, ``signoff sim signoff/hatchreadout.toml column --corner CORNER --schematic``, reads:
+The same column testbench on the schematic, ``signoff sim signoff/hatchreadout.toml column --corner CORNER --schematic``, reads:
 
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
 Corner      A source    B sink      MPD share  MND share  A shortfall  B shortfall  A headroom    B headroom
@@ -175,28 +175,27 @@ Mismatch
 
 bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. The script loads the kit's models with the corner's resistor and capacitor corner, as signoff does, and its ``--drawn`` option simulates the cta and the latch from their extractions (``signoff extract signoff/cta.toml cta`` and ``signoff extract signoff/latch.toml latch``). There every finger and every capacitor unit is its own instance with its own kit sigma, as in the kit's Monte Carlo of the drawn cells. The script labels each one by its nets and the schematic device that it belongs to, and sums the fingers and units of each schematic device in quadrature. The latch's own offset does not show in out - outr, so it is taken from bench/block/latch_offset.py on the extracted latch (``--netlist build/extracted/latch.spice``, 30 samples) and divided by the mean gain of the threshold testbench's samples.
 
-Share of each device in uV at the column per kit sigma, with the cta and the latch extracted and the corner's passives (``python3 bench/block/cta_shares.py tt --drawn`` and ``python3 bench/block/cta_shares.py ss_cold --drawn``). For the devices listed, main and replica read the same within 1.2 %, and each row gives the main one.
+Share of each device in uV at the column per kit sigma, with the cta and the latch extracted and the corner's passives, for main's devices (``python3 bench/block/cta_shares.py CORNER --drawn --only 'xsource_a$|xsink_b$|xmpd$|xmnd$| xmp$| xmn$|xclamp_np$'``). Each replica device is counted with main's figure in the sums. The last column is the drawn core of the earlier reset sources (A W = 48 um, L = 1 um, B W = 16 um, L = 2 um) at tt.
 
-===========================================  ===========  ===========
-Device                                       tt           ss_cold
-===========================================  ===========  ===========
-A-side reset source (xsource_a)              355          402
-B-side reset sink (xsink_b)                  231          258
-Level shifter MPD                            227          240
-Level shifter MND                            110          90
-MP                                           74           79
-MN                                           31           26
-In_n clamp pfet (xclamp_np)                  22           19
-Every other device of the cta and the latch  16           30
-Quadrature sum, cta and latch                706          776
-Latch offset over the gain                   180          167
-Total                                        729          794
-Threshold testbench, 30 samples              867          1151
-===========================================  ===========  ===========
+===========================================  ===========  ===========  ===========  ==============
+Device                                       tt           ss_cold      Budget       Earlier, tt
+===========================================  ===========  ===========  ===========  ==============
+A-side reset source (xsource_a)              71           81           80           355
+B-side reset sink (xsink_b)                  93           96           60           231
+Level shifter MPD                            37           40                        227
+Level shifter MND                            9            2                         110
+MP                                           15           20                        74
+MN                                           5            3                         31
+In_n clamp pfet (xclamp_np)                  21           19                        22
+Quadrature sum, main and replica             177          191                       701
+Latch offset over the gain                   162          139          100          180
+Total                                        240          236                           729
+Threshold testbench, 30 samples              241          276                       867
+===========================================  ===========  ===========  ===========  ==============
 
-The latch offset is 2.90 mV at tt and 2.85 mV at ss_cold (30 samples of the extracted latch), over the samples' mean gains of 16.1 and 17.1. The threshold testbench's figures come from ``signoff sim signoff/hatchreadout.toml threshold --corner tt --out build/signoff/threshold-tt`` and the same at ss_cold, which run the row's 30 samples on the extracted cta and latch. The reset pfet of in_n carries 0.3 uV at tt and 1.2 uV at ss_cold.
+The latch's figure is its offset from 30 samples of the extracted latch with the column's inputs (3.17 mV at tt and 2.96 mV at ss_cold, section "Latch in the column") over the drawn column's gains of 19.5 and 21.3 (``signoff sim signoff/hatchreadout.toml column --corner CORNER``). The devices left out of the run carried 16 uV at tt and 30 uV at ss_cold on the earlier drawn core, which adds under 1 uV at tt and 2 uV at ss_cold to the totals. The threshold testbench's figures come from ``signoff sim signoff/hatchreadout.toml threshold --corner CORNER --samples 30 -j 3 --out build/signoff/threshold-CORNER``, which runs the row's 30 samples on the extracted cta and latch. The sum closes on the samples within 1 % at tt and lies 15 % below them at ss_cold, inside 25 % at both corners. Thirty samples estimate a sigma only within about 13 %. The row is met at both corners, with 0.059 and 0.024 mV of margin. The design target of 0.19 mV and the stretch row of 0.2 mV are not reached, and three budgets are missed on the drawn core (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core").
 
-The sum of the shares describes the population of columns, and 30 samples estimate its sigma only within about 13 %. Projected through the shares, the kit's own draws in these 30 samples give 0.778 mV at tt and 0.871 mV at ss_cold (section "Samples against the shares"), so the shares close within 25 % on the samples at both corners, 10 % below them at tt and 24 % below at ss_cold. These draws lie 1.10 and 1.12 times above the population's spread from the cta's shares. The rest at ss_cold is the search, which moves further than the shares and carries the latch's larger spread in the column (section "Latch in the column").
+On the drawn core of the earlier reset sources the sum was 729 uV at tt and 794 uV at ss_cold against 867 and 1151 uV from its 30 samples. The rest of this section and the sections "Samples against the shares" and "Latch in the column" describe how that core was accounted for.
 
 The core before the reset clamp of in_n, with its own draws (two devices fewer, so the kit's draws fell on other devices), read 699 and 741 uV for the cta and latch and 721 and 759 uV in all, against 586 and 755 uV from its 30 samples. Those draws lay 0.74 and 0.76 times below the population. A paired run with the same draws on the schematic shows that the clamps add no spread (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
 
@@ -264,10 +263,12 @@ With the cta quiet, out - outr's crossing spreads by only 0.089 mV at ss_cold an
 
 The shares above use the offset script's figure. On the earlier core they closed on the samples at ss_cold because three effects cancelled: the seeds' draws gave 0.76 of the population's spread, the search moved 1.21 times as far as the shares, and the latch decided with about twice the script's spread. Over many seeds, the shares times the fitted slope with the latch's part in the column give about 0.79 mV at tt and 0.95 mV at ss_cold for that core, between its 30 samples (0.586 and 0.755 mV) and the current core's (0.867 and 1.151 mV), which use other draws of the same population.
 
+The isolation gate of the latch is now 1.1 um (nfet) and 1 um (pfet) wide, so that it follows out and outr within a few ns at ss_cold (design failure note "Latch spread in the column"). The latch's cross-coupled pair and pair-drain precharge are four times their earlier area (M3 and M4 2/0.6 um, M5 and M6 2/0.3 um, M9 and M10 1.68/0.15 um). They load no input and take the latch's offset from 3.43 to 3.05 mV in quadrature (shares of the latch on its schematic at tt). Thirty samples of the extracted latch with the column's inputs give 3.17 mV at tt and 2.96 mV at ss_cold (``python3 bench/block/latch_offset.py --corner CORNER --netlist build/extracted/latch.spice --column build/signoff/column-CORNER/spec/column/CORNER/column.dat --steps 8``), or 0.162 and 0.139 mV at the column over the drawn core's gains of 19.5 and 21.3 (column testbench). The input pair and the boost capacitors hold 2.91 mV of the offset and set the input capacitance, so the latch's share can reach 0.1 mV only by cancelling its offset while out and outr sit at VOUT (design failure note "Latch spread in the column", where the cancellation is sketched).
+
 Budgets
 -------
 
-The figures below are from the schematic with the revised reset sources, which have not been drawn yet. The drawn core of the earlier sources read 19.20 uW at tt, 0.95 uW above its schematic, and 0.117 mV of noise at ff_hot.
+**Drawn core.** With the cta and the latch drawn and extracted, the column testbench (``signoff sim signoff/hatchreadout.toml column --corner tt``) reads 19.92 uW at tt: the sink 10.73 uW, vdd 7.19 uW, the bias input 1.80 uW, vout 0.16 uW and vpre_p, vpre_n and ref 0.04 uW together. That is 1.36 uW above the schematic's 18.57 uW and leaves 0.08 uW of the 0.5 uW margin that the budget asks (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core"). The noise testbench (``signoff sim signoff/hatchreadout.toml noise --corner CORNER``) reads 0.099, 0.084 and 0.114 mV at tt, ss_cold and ff_hot, and the wake-up testbench at ss_cold (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``) 1.70 us. With mismatch (``--samples 2``, the fewest the testbench takes) sample 1 wakes in 1.70 us. Sample 2 decides the last 1 mV step before power-down as 0, so the testbench refuses to measure its wake-up. The threshold testbench's sample 2 at ss_cold, with the same seed, sits at 0.999 mV, so that column cannot resolve a 1 mV step at all. On the schematic both samples wake in 1.70 us (below). The figures below are from the schematic.
 
 **Power at tt** (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic``): 18.45 uW, of which the sink carries 10.73 uW (6 uA from the jot supply), vdd 5.83 uW, the bias input 1.80 uW, vout 0.05 uW and vpre_p, vpre_n and ref 0.04 uW together. The A sources of L = 2 um read 18.34 uW in the same run, with 5.61 uW from vdd and 0.17 uW from vout, and the earlier sources of L = 1 um 18.25 uW. Of vdd, the static bias takes about 1.3 uW (0.74 uA between resets, of which 0.5 uA in the bias diode and 0.2 uA in its copy), the A sources' current at the end of reset 2.7 uW, and the first 10 ns of each reset, when the switches close on the sources, 350 fC a period (1.26 uW) against 222 fC with the L = 2 um sources. The row leaves the schematic 18.55 uW, 20 uW less the drawn core's 0.95 uW and 0.5 uW of margin. The B sinks draw their current from ``out``, which MP feeds from the A sources, so in reset vdd delivers 10.8 uA, the B sinks take about 9.6 uA and vout only 0.6 uA.
 
@@ -291,7 +292,7 @@ The charge and strong inversion together would give about a fifth of the earlier
 
 **Wake-up at ss_cold** (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold --schematic``): 1.70 us against 2 us, and the same 1.70 us in each of two mismatch samples (``--samples 2``, seeds 1 and 2). The bias diode floats to 0.84 V in power-down, and ``bias`` comes back to 0.52 V when the hold switch closes and to within 3 mV of its running level 2.5 us after the release.
 
-**Noise at ff_hot** (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot --schematic``): 0.114 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 51 uV and the output 13 uV, against 0.12 mV, as with the L = 2 um sources. The CTA-node term may read 14 to 22 % low (section "Reset").
+**Noise at ff_hot** (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot --schematic``): 0.114 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 51 uV and the output 13 uV, against 0.12 mV, as with the L = 2 um sources. The CTA-node term reads about 1.6 times lower than the transient runs of section "Hand model of the reset" (design review J1).
 
 Layout
 ------

@@ -210,9 +210,9 @@ Blocks
    * - sampler
      - Transmission gate col to top (track), its pfet in a well on col, and its local inverter.
    * - cta
-     - Main and replica CTAs with split gates: CS_P and CS_N (0.5 pF each), CREF_P and CREF_N (10 fF), MP and MN (20/1 um), switched level shifters MPD and MND (1/2 um), CT_A (2.24 pF), CT_B (3.49 pF), CO (20 fF), clamps to vpre_p and vpre_n, out switch to vout, 6 uA and 4 uA switched reset currents from a local bias, and a pfet that holds in_n through the reset. Described in the cta design document.
+     - Main and replica CTAs with split gates: CS_P and CS_N (0.5 pF each), CREF_P and CREF_N (10 fF), MP and MN (20/1 um), switched level shifters MPD and MND (1/2 um), CT_A (2.24 pF), CT_B (3.49 pF), CO (20 fF), clamps to vpre_p and vpre_n, out switch to vout, about 4 uA and 5 uA switched reset currents from sources matched by area (A sources 170/4 um, B sinks 12/8 um) on a local bias whose gates are held in power-down, a restore pfet on each A source's drain, and a pfet that holds in_n through the reset. Described in the cta design document.
    * - latch
-     - StrongARM with inputs isolated at the strobe edge and clock-boosted input gates, a cross-quad input pair of 2/1.5 um halves, and a NAND SR stage. Offset sigma 3.44 mV at tt (30 samples, schematic).
+     - StrongARM with inputs isolated at the strobe edge and clock-boosted input gates, a cross-quad input pair of 2/1.5 um halves, and a NAND SR stage. Cross-coupled pair and drain precharge at four times the area of the input side's devices. Offset sigma 2.71 mV at tt on the schematic and 3.17 mV on the extracted cell with the column's inputs (30 samples).
    * - sequencer
      - Slot counter and mode register with reset and pd synchronisers, 40 MHz, shared by all columns (rtl/sequencer.sv).
 
@@ -239,31 +239,31 @@ Every row of the specification and the project's own rows, with the worst figure
      - met
    * - Decision threshold at the column
      - 0.3 to 0.7 mV
-     - 0.551 mV
-     - tt
-     - extracted core
-     - met (0.502 mV at ss_cold, 0.503 mV at ff_hot)
-   * - Threshold mismatch sigma
-     - 0.3 mV
-     - 1.15 mV
-     - ss_cold
-     - extracted core
-     - missed (0.87 mV at tt), pending
-   * - Input-referred noise (estimate)
-     - 0.12 mV
-     - 0.117 mV
+     - 0.372 mV
      - ff_hot
      - extracted core
-     - met (0.101 mV at tt, 0.088 mV at ss_cold)
+     - met (0.489 mV at tt, 0.591 mV at ss_cold)
+   * - Threshold mismatch sigma
+     - 0.3 mV
+     - 0.276 mV
+     - ss_cold
+     - extracted core
+     - met (0.241 mV at tt)
+   * - Input-referred noise (estimate)
+     - 0.12 mV
+     - 0.114 mV
+     - ff_hot
+     - extracted core
+     - met (0.099 mV at tt, 0.084 mV at ss_cold), see design review J1
    * - Active power per column, sink included
      - 20 uW
-     - 19.20 uW
+     - 19.92 uW
      - tt
      - extracted core
      - met
    * - Power-down current per column
      - 50 nA
-     - 4.9 nA
+     - 3.7 nA
      - ff_hot
      - extracted core
      - met
@@ -275,7 +275,7 @@ Every row of the specification and the project's own rows, with the worst figure
      - met
    * - Model threshold against the transistors'
      - 0.1 mV
-     - 0.023 mV
+     - 0.035 mV
      - tt
      - model and extracted core
      - met
@@ -299,30 +299,30 @@ Every row of the specification and the project's own rows, with the worst figure
      - met
    * - Threshold mismatch sigma (stretch)
      - 0.2 mV
-     - 1.15 mV
+     - 0.276 mV
      - ss_cold
      - extracted core
-     - printed only
+     - printed only (0.241 mV at tt)
    * - Model bit error rate, median column, 0.15 mV read noise (stretch)
      - 1 %
-     - 0.505 %
+     - 0.288 %
      - tt
      - model
      - printed only
    * - Threshold difference between two jots (project row)
      - 0.04 mV
-     - 0.0375 mV
+     - 0.033 mV
      - ff_hot
      - extracted core
-     - met (0.0024 mV at tt, 0.032 mV at ss_cold)
+     - met (0.0033 mV at tt, 0.023 mV at ss_cold)
    * - Model threshold inside the threshold window (project row)
      - 0.3 to 0.7 mV
-     - 0.574 mV
+     - 0.524 mV
      - tt
      - model
      - met
 
-The missed row has its recorded attempts in the design failure note "Threshold mismatch above its limit". Its two figures come from a different set of kit draws than the earlier 0.59 mV at tt and 0.75 mV at ss_cold, because the reset clamp of in_n added two devices and so reordered the draws. A paired run with the same draws on the schematic shows the clamps add no spread (design failure note "Column settling after a change of jot"). The jot difference is also met at three of the four crossings of the ranges and missed at ff, 1.98 V, 85 C with high passives (0.070 mV, design document "Crossings"), which signoff/pending lists. The noise estimate's CTA-node term may read 14 to 22 % low (design review J1). The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise.
+Every row is met. The threshold spread is met with 0.059 mV of margin at tt and 0.024 mV at ss_cold, and the stretch row of 0.2 mV is not. The budgets set for the spread are partly missed on the drawn core (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core"), and the power leaves 0.08 uW of the 0.5 uW margin that was planned. The jot difference is also met at three of the four crossings of the ranges and missed at ff, 1.98 V, 85 C with high passives (design document "Crossings"), which signoff/pending lists. A transient run of the CTA-node noise with seeded shot noise across MP and MN reads 1.6 times the estimate's term, which would put the noise at about 0.13 mV at tt and 0.15 mV at ff_hot against 0.12 mV (design review J1). The row is judged on the estimate, and signoff/pending lists the finding. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise.
 
 Supply current
 --------------
@@ -337,19 +337,19 @@ From the column testbench (16 conversions) with the extracted core.
      - ss_cold
      - ff_hot
    * - Power per column
-     - 19.20 uW
-     - 16.70 uW
-     - 22.07 uW
+     - 19.92 uW
+     - 17.07 uW
+     - 23.08 uW
    * - Peak precharge current from vdd
-     - 35.4 uA
-     - 31.6 uA
-     - 56.0 uA
+     - 93.7 uA
+     - 73.0 uA
+     - 130.3 uA
    * - Gain, out - outr per column fall
-     - 16.5
-     - 17.6
-     - 14.5
+     - 19.5
+     - 21.3
+     - 15.9
 
-The specification bounds power at tt only. At tt the 19.20 uW splits into 10.73 uW for the sink current through the jot follower, 6.54 uW from vdd, 1.80 uW for ibias and 0.13 uW from the three level sources. The peak precharge current is the vdd current averaged over 5 ns, its highest value in slots 0 to 9 of each conversion, when the reset sources switch on and the out switches close.
+The specification bounds power at tt only. At tt the 19.92 uW splits into 10.73 uW for the sink current through the jot follower, 7.19 uW from vdd, 1.80 uW for ibias, 0.16 uW from vout and 0.04 uW from vpre_p, vpre_n and ref. That leaves 0.08 uW under the limit. The peak precharge current is the vdd current averaged over 5 ns, its highest value in slots 0 to 9 of each conversion. It was 35 uA at tt with the earlier reset sources. The restore pfets now pull the A sources' drains back to vdd when reset ends, about 0.1 pC each within a few ns (hand estimate, not separated in the run).
 
 Area
 ----
@@ -361,16 +361,16 @@ Area
      - Area
      - Size
    * - cta (main and replica, with the capacitor array), drawn
-     - 51,605 um2
-     - 257.9 um x 200.1 um
+     - 66,776 um2
+     - 249.9 um x 267.2 um
    * - latch, drawn
-     - 392 um2
-     - 23.2 um x 16.9 um
+     - 416 um2
+     - 23.2 um x 17.9 um
    * - sink and sampler, not drawn
      - about 3,000 um2, estimated
      -
    * - column
-     - about 55,000 um2
+     - about 70,000 um2
      -
    * - sequencer, routed by the flow testbench (flow/run.py), shared by all columns
      - 3,600 um2 (core 2,432 um2, 98 cells)
@@ -394,7 +394,7 @@ Each plot is made by a committed script from the run that it names.
      - ``signoff sim signoff/plots/plots.toml transfer --corner tt,ss_cold,ff_hot``, extracted core
      - ``python3 -m hatchreadout.plot transfer``
    * - threshold.png, threshold over mismatch
-     - ``signoff sim signoff/hatchreadout.toml threshold --corner tt,ss_cold --samples 30``, extracted core
+     - ``signoff sim signoff/hatchreadout.toml threshold --corner CORNER --samples 30 -j 3`` at tt and at ss_cold, extracted core
      - ``python3 -m hatchreadout.plot threshold``
    * - wakeup.png, wake-up from power-down at ss_cold
      - ``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``, extracted core
@@ -409,9 +409,9 @@ Each plot is made by a committed script from the run that it names.
      - ``signoff sim signoff/hatchreadout.toml column --corner tt``
      - ``python3 -m hatchreadout.plot column``
 
-``make datasheet-plots`` runs the first three and redraws them. Between column falls of -0.5 and 1.5 mV, out - outr lies within 0.4 mV of its fitted line at tt and ff_hot and within 1.1 mV at ss_cold, and the circles mark the conversions that decided 1. The wake-up plot shows the sink's bias settling within 1 us of the release, the init conversion, and valid decisions from 1.7 us.
+``make datasheet-plots`` runs the first three and redraws them. Between column falls of -0.5 and 1.5 mV, out - outr lies within 0.31 mV of its fitted line at tt, 0.44 mV at ss_cold and 0.42 mV at ff_hot, and the circles mark the conversions that decided 1. The wake-up plot shows ``bias`` falling from the 0.84 V to which its diode floats in power-down to about 0.52 V as soon as the hold switch closes at the release, the init conversion, and valid decisions from 1.7 us.
 
 Model
 -----
 
-The error and noise model (design document "Error and noise model") predicts the threshold from the REF step, CREF/CS and the out-referred offsets over the gain, and the bit error rate from the threshold and the noise. At tt it places the threshold at 0.516 mV against the transistors' 0.565 mV, and gives an error rate of 0.295 % for a column at its median threshold with 0.15 mV rms read noise. An array of untrimmed columns errs far more often, because of the spread of thresholds: 7.7 % at the specification's 0.3 mV sigma, and about 21 % at the 0.59 mV measured at tt.
+The error and noise model (design document "Error and noise model") predicts the threshold from the REF step, CREF/CS and the out-referred offsets over the gain, and the bit error rate from the threshold and the noise. At tt it places the threshold at 0.524 mV against the transistors' 0.489 mV, and gives an error rate of 0.288 % for a column at its median threshold with 0.15 mV rms read noise (``make model-records``, model fed by the extracted core). An array of untrimmed columns errs more often, because of the spread of thresholds: 4.9 % at tt with the measured 0.241 mV sigma around the model's threshold, 7.1 % at ss_cold with 0.276 mV, and 7.6 % at the specification's 0.3 mV around 0.5 mV (``model.population_bit_error_rate`` with the corner's model threshold and circuit noise from the same run). A spread of 0.59 mV, measured on an earlier drawn core at tt, gives about 21 %.

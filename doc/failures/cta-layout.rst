@@ -160,7 +160,7 @@ The check with the A sources at W = 184 um, L = 4 um and nf = 16 and xcomp_bias 
 Gain, jot change and power at ff_hot
 ------------------------------------
 
-On this drawing the column testbench at ff_hot (``signoff sim signoff/hatchreadout.toml column --corner ff_hot``, cta and latch drawn) decides 100 %, but its gain is 16.70 against 21.46 on the schematic (77.8 %), outside the 20 % that the drawing may lose. The jot change is 0.042 mV against the row's 0.04 mV (0.032 mV on the schematic), and the power is 22.03 uW against the row's 20 uW (20.69 uW on the schematic, which misses it too). ``out`` carries the same wiring as on the drawing before, which gave a gain of 16.6 and a jot change of 0.035 mV at ff_hot. The schematic of that time was not run at ff_hot, so it is not known whether that drawing was outside the 20 % as well. At tt and ss_cold the drawing keeps 81 % of the schematic's gain, as before. This stays open.
+On this drawing the column testbench at ff_hot (``signoff sim signoff/hatchreadout.toml column --corner ff_hot``, cta and latch drawn) decides 100 %, but its gain is 16.70 against 21.46 on the schematic (77.8 %), outside the 20 % that the drawing may lose. The jot change is 0.042 mV against the row's 0.04 mV (0.032 mV on the schematic), and the power is 22.03 uW (20.69 uW on the schematic), where the power row, which the specification sets at tt only, does not apply. ``out`` carries the same wiring as on the drawing before, which gave a gain of 16.6 and a jot change of 0.035 mV at ff_hot. The schematic of that time was not run at ff_hot, so it is not known whether that drawing was outside the 20 % as well. At tt and ss_cold the drawing keeps 81 % of the schematic's gain, as before. This stays open.
 
 Seventh cta layout
 ==================
@@ -177,4 +177,4 @@ The top supply bus of the A block now runs on 1.5 um past both drain lines, whic
 Gain at ff_hot at the final reset sizes
 ---------------------------------------
 
-On the final drawing the column testbench (``signoff sim signoff/hatchreadout.toml column --corner ff_hot``, cta and latch drawn) decides 100 % with a gain of 15.95 against 21.28 on the schematic (``--schematic``), 75.0 %, outside the 20 % that the drawing may lose. The drawing acts as 39 fF more on ``out`` at ff_hot (f·ΣCT of 2.5 pC/V), against 22 fF at tt and 19 fF at ss_cold, where it keeps 80 % and 81 %. The jot change is 0.033 mV (0.028 mV on the schematic) and meets its row of 0.04 mV, which closes that part of section "Gain, jot change and power at ff_hot". The power is 22.85 uW against the row's 20 uW (20.92 uW on the schematic). Why the drawing costs more gain at ff_hot than at the other corners was not traced. This stays open.
+On the final drawing the column testbench (``signoff sim signoff/hatchreadout.toml column --corner ff_hot``, cta and latch drawn) decides 100 % with a gain of 15.95 against 21.28 on the schematic (``--schematic``), 75.0 %, outside the 20 % that the drawing may lose. The drawing acts as 39 fF more on ``out`` at ff_hot (f·ΣCT of 2.5 pC/V), against 22 fF at tt and 19 fF at ss_cold, where it keeps 80 % and 81 %. The jot change is 0.033 mV (0.028 mV on the schematic) and meets its row of 0.04 mV, which closes that part of section "Gain, jot change and power at ff_hot". The power is 22.85 uW (20.92 uW on the schematic), outside the power row, which applies at tt only. Why the drawing costs more gain at ff_hot than at the other corners was not traced. This stays open.

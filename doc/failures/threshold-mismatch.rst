@@ -28,6 +28,9 @@ The specification allows a threshold sigma of 0.3 mV at tt and ss_cold on the ex
    * - Reset revision
      - A sources at 3.8 times the area, B sinks in strong inversion at 3 times the area, source gates held in power-down, 0.2 uA bias copy
      - Shares on the schematic at tt: 159 uV for each A-side source and 43 uV for each B-side sink, at 18.34 uW. The reset after the strobe, strong-inversion A sources and a larger A area without the hold were dropped (design failure note "Reset revision against power and wake-up")
+   * - Sources at L = 4 um
+     - A sources at W = 170 um, L = 4 um with a restore pfet on each drain, latch isolation gate 1.1 um wide, latch cross-coupled pair and drain precharge at four times their area
+     - Drawn and extracted core: 0.241 mV at tt and 0.276 mV at ss_cold with 30 samples, met (design document "Charge-transfer amplifier", section "Mismatch")
 
 What remains: the two A-side reset sources carry 0.35 mV each and the B-side sinks 0.21 mV each at tt, because the tail that out integrates after it floats still depends on the current at the end of reset. The overshoot of the kicked mirror gates had helped the reset to finish, at 1.9 uW of active power that the 20 uW limit could not carry. A Monte Carlo run of out - outr alone over 12 seeds (the shares deck with the kit's mismatch switched on) gives 0.47 mV, so the shares, whose quadrature sum is 0.33 mV, miss part of the spread. Neither the sink, the sampler and the bench followers, which the shares leave out, nor the kit's shared draw for MIM copies made with m accounts for it in the measured shares, and the gap is not explained yet. The latch adds about 0.16 mV (3.4 mV over a gain near 21).
 
@@ -50,3 +53,37 @@ Cause: two effects that the shares did not see. At ss_cold the kit's MIM capacit
 Fix: the script loads the corner's passives as signoff does and simulates the extracted cta and latch with ``--drawn``. Its sum then lay within 25 % of the threshold testbench at both corners (0.721 against 0.586 mV at tt, 0.759 against 0.755 mV at ss_cold). With the reset clamp of in_n the kit's draws fall on other devices, and the 30 samples read 0.867 and 1.151 mV against a sum of 0.729 and 0.794 mV. Projected through the shares, these samples' own draws give 0.778 and 0.871 mV, within 25 % of the samples at both corners. The level shifters' share belongs to the drawn cell and stays in the budget until the cell changes.
 
 What remains: sample by sample the closure at ss_cold is a cancellation. The seeds' draws give 0.76 of the population's spread, the search moves about 1.2 times as far as the shares because it works where the transfer's gain is lower, and the latch decides in the column with about twice the spread that the latch offset script finds. The latch's larger spread in the column came from its isolation gate, which at ss_cold followed out and outr with a time constant of 10 to 60 ns that each sample's draw of the gate's nfet changed by a factor of three per sigma (design failure note "Latch spread in the column"). The figures and runs are in the design document "Charge-transfer amplifier", section "Mismatch".
+
+Budgets on the drawn core
+-------------------------
+
+With the A sources at L = 4 um the row is met on the drawn and extracted core, 0.241 mV at tt and 0.276 mV at ss_cold (``signoff sim signoff/hatchreadout.toml threshold --corner CORNER --samples 30 -j 3``), but the design target of 0.19 mV is not, and three of the budgets that were set for it are missed. The shares are from ``python3 bench/block/cta_shares.py CORNER --drawn`` for main's devices, and the latch's from bench/block/latch_offset.py on the extracted latch with the column's inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 40
+
+   * - Budget
+     - Limit
+     - Drawn, tt and ss_cold
+     - Cause and the step that remains
+   * - Each A-side reset source
+     - 0.08 mV
+     - 0.071 and 0.081 mV
+     - Met at tt and 1 uV over at ss_cold, where CT is 11.5 % high and the reset ends further from settled. The remaining lever is to cut the static bias between resets and give its 1.26 uW to the A sources, about 45 uV at tt by hand (design document, section "Budgets").
+   * - Each B-side sink
+     - 0.06 mV
+     - 0.093 and 0.096 mV
+     - The schematic gives 48 and 51 uV. The drawn sinks are twelve units of 1 um, whose narrow-width term raises their kit sigma by 1.16 and their sensitivity by 1.27, and the rest (1.37) is not traced. A drawing of four 3 um units gave 63 uV at tt, but the wider fingers carry more current from the same diode, and on the schematic the column's power rose by 0.32 uW at tt, which the power margin below does not leave (design document "Charge-transfer amplifier", section "Layout").
+   * - Latch at the column
+     - 0.1 mV
+     - 0.162 and 0.139 mV
+     - The input pair and the boost capacitors hold 2.91 mV of the offset and set the gain, so sizing cannot reach 0.1 mV. Offset cancellation while out and outr sit at VOUT is sketched but not built (design failure note "Latch spread in the column").
+   * - Power at tt, margin under 20 uW
+     - 0.5 uW
+     - 0.08 uW (19.92 uW)
+     - The schematic draws 18.57 uW. The drawing adds 1.36 uW: the wiring of the A block (86 fF on each ``source_a``, recharged to vdd every period, 0.36 uW), the local inverters' outputs (0.54 uW), the drawn latch (about 0.38 uW with its larger devices) and 0.11 uW on vout that is not traced. Cutting the static bias between resets would also free about 1.3 uW here.
+   * - Drawn gain against the schematic's
+     - 80 %
+     - 80 % at tt, 81 % at ss_cold, 75 % at ff_hot
+     - The drawing acts as 39 fF more on ``out`` at ff_hot against 22 fF at tt, not traced (design failure note "First cta layout", section "Gain at ff_hot at the final reset sizes").

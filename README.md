@@ -24,33 +24,34 @@ The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --
 |---|---|---|---|---|
 | Correct decisions, typical | at least 100 % | 100 % | tt | met, extracted cta and latch |
 | Correct decisions, every corner | at least 100 % | 100 % | all three | met, extracted cta and latch |
-| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.551 mV | tt | met, extracted cta and latch (0.502 mV at ss_cold, 0.503 mV at ff_hot) |
-| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 1.15 mV | ss_cold | missed, extracted cta and latch (0.87 mV at tt) |
-| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.117 mV | ff_hot | met, extracted cta and latch (0.101 mV at tt, 0.088 mV at ss_cold); the CTA-node term may read 14 to 22 % low (design review J1) |
-| Active power per column, sink included | at most 20 uW | 19.20 uW | tt | met, extracted cta and latch |
-| Power-down current per column | at most 50 nA | 4.9 nA | ff_hot | met, extracted cta and latch |
+| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.372 mV | ff_hot | met, extracted cta and latch (0.489 mV at tt, 0.591 mV at ss_cold) |
+| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.276 mV | ss_cold | met, extracted cta and latch (0.241 mV at tt) |
+| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.114 mV | ff_hot | met, extracted cta and latch (0.099 mV at tt, 0.084 mV at ss_cold); a transient run puts the CTA-node term 1.6 times higher, listed in signoff/pending (design review J1) |
+| Active power per column, sink included | at most 20 uW | 19.92 uW | tt | met, extracted cta and latch |
+| Power-down current per column | at most 50 nA | 3.7 nA | ff_hot | met, extracted cta and latch |
 | Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, extracted cta and latch |
-| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.0375 mV | ff_hot | met, extracted cta and latch (0.0024 mV at tt, 0.032 mV at ss_cold) |
-| Model threshold against the transistors' | at most 0.1 mV | 0.023 mV | tt | met, model fed by the extracted cta and latch (model 0.574 mV, transistors 0.551 mV; 0.040 mV at ss_cold and 0.011 mV at ff_hot, printed only) |
-| Model threshold inside the threshold window (project row) | 0.3 to 0.7 mV | 0.574 mV | tt | met, model |
-| Model bit error rate, median column, 0.15 mV read noise (stretch) | at most 1 % | 0.505 % | tt | printed only, model |
+| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.033 mV | ff_hot | met, extracted cta and latch (0.0033 mV at tt, 0.023 mV at ss_cold) |
+| Model threshold against the transistors' | at most 0.1 mV | 0.035 mV | tt | met, model fed by the extracted cta and latch (model 0.524 mV, transistors 0.489 mV; 0.012 mV at ss_cold and 0.047 mV at ff_hot, printed only) |
+| Model threshold inside the threshold window (project row) | 0.3 to 0.7 mV | 0.524 mV | tt | met, model |
+| Model bit error rate, median column, 0.15 mV read noise (stretch) | at most 1 % | 0.288 % | tt | printed only, model |
+| Threshold mismatch sigma, 30 samples (stretch) | at most 0.2 mV | 0.276 mV | ss_cold | printed only, not reached, extracted cta and latch (0.241 mV at tt) |
 | Sequencer testbench and reset test | 0 failures | 0 | none | met, RTL (Verilator against a reference model, Icarus reset test) |
 | Sequencer worst slack, slow and fast corners, 5 % derate | at least 0 ns | 0.116 ns | fast | met, routed layout |
 | Sequencer routing, antenna and electrical violations | 0 | 0 | none | met, routed layout |
 
-The column testbench also prints the gain (16.5 at tt, 17.6 at ss_cold, 14.5 at ff_hot), the memory of the previous decision (0.06, 0.08 and 0.04 mV), the headroom of the reset sources at the end of reset (0.32 V for the A source and 0.30 V for the B sink at ss_cold), each reset source's current at the end of reset (4.33 uA into A and 4.47 uA out of B at tt), the level shifters' shares of it, and the shortfall of the current into A and B against their sources (`reset_end_pct`: 36.6 %, 47.9 % and 25.9 % at tt, ss_cold and ff_hot), because the reset does not finish. The design document "Charge-transfer amplifier", section "Reset", models that shortfall and the threshold shares of the reset sources by hand.
+The column testbench also prints the gain (19.5 at tt, 21.3 at ss_cold, 15.9 at ff_hot, against 24.4, 26.2 and 21.3 on the schematic), the memory of the previous decision (0.04, 0.06 and 0.02 mV), the headroom of the reset sources at the end of reset (0.31 V for the A source and 0.29 V for the B sink at ss_cold), each reset source's current at the end of reset (3.80 uA into A and 4.67 uA out of B at tt), the level shifters' shares of it, and the shortfall of the current into A and B against their sources (`reset_end_pct`: 27.6 %, 30.5 % and 24.7 % at tt, ss_cold and ff_hot, set by the B side), because the reset does not finish. The design document "Charge-transfer amplifier", section "Reset", models that shortfall and the threshold shares of the reset sources by hand, and its section "Mismatch" accounts for the threshold spread device by device.
 
 The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-down row on the drawn cta, and signoff/latch.toml passes DRC, LVS and its decision row on the drawn latch at every corner. The column testbenches simulate both drawn cells from their extracted netlists.
 
 | Cell | Area |
 |---|---|
-| cta (main and replica, with the capacitor array) | 51,605 um2 (257.9 um x 200.1 um) |
-| latch | 392 um2 (23.2 um x 16.9 um) |
+| cta (main and replica, with the capacitor array) | 66,776 um2 (249.9 um x 267.2 um) |
+| latch | 416 um2 (23.2 um x 17.9 um) |
 | sequencer, routed on sky130hd by the flow testbench, shared by all columns | 3,600 um2 (60 um x 60 um, 98 cells) |
 
 The datasheet (doc/datasheet.rst) is the reference manual, with the pins, operating conditions, every row, the supply current, the peak precharge current, the areas and the plots. The error and noise model is described in the design document "Error and noise model".
 
-Every part of the specification is built. The row still missed, threshold_sigma, is listed with its best figures in signoff/pending, which CI prints, and its attempts are in the design failure note "Threshold mismatch above its limit". The same list holds the project's jot_change at one crossing of the ranges outside CI (ff, 1.98 V, 85 C with high passives), from the design document "Crossings".
+Every part of the specification is built and every row is met. signoff/pending, which CI prints, holds the project's jot_change at one crossing of the ranges outside CI (ff, 1.98 V, 85 C with high passives), from the design document "Crossings", and the finding that a transient run of the CTA-node noise reads 1.6 times the noise estimate's term (design review J1). The budgets set for the threshold spread that the drawn core misses are listed in the design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core".
 
 ## Set-up and tests
 
@@ -68,7 +69,7 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Net
 | `make datasheet-plots` | Runs the transfer curve (signoff/plots), 30 threshold samples at tt and ss_cold and the wake-up at ss_cold, and redraws doc/transfer.png, doc/threshold.png and doc/wakeup.png (not part of CI) |
 | `make test` | Builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI: bench/block/cta_shares.py (threshold share of every device, `python3 bench/block/cta_shares.py tt`, with `--drawn` for the extracted cta and latch, and its replay and projection of the threshold testbench's samples), bench/block/reset_model.py (the hand model of the reset shares from the column and noise runs at a corner), bench/block/cta_node_noise.py (the CTA-node noise in transient from seeded channel shot noise, `python3 bench/block/cta_node_noise.py tt`), the latch's offset script, and the latch decks, which run through `signoff sim signoff/latch.toml latch_decide --corner tt`. Decks that include spice/sequencer.spice name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first. On this 8-core machine `.ci/run` on a fresh clone beside a copy of shared/ with an empty HOME took 800 s in `make test` on commit 5a45983, which differs from the commit that carries this sentence in a guard and a cached capacitance read in the column and noise measurements, two tests of the column step's arrival and its documents. Of that, 583 s is the spec check of signoff/hatchreadout.toml, led by the 60 mismatch samples of the threshold testbench on the extracted cta and latch, and 83 s is its four planted faults.
+`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI: bench/block/cta_shares.py (threshold share of every device, `python3 bench/block/cta_shares.py tt`, with `--drawn` for the extracted cta and latch, and its replay and projection of the threshold testbench's samples), bench/block/reset_model.py (the hand model of the reset shares from the column and noise runs at a corner), bench/block/cta_node_noise.py (the CTA-node noise in transient from seeded channel shot noise, `python3 bench/block/cta_node_noise.py tt --seed 1`, one run folder per corner and seed), the latch's offset script, and the latch decks, which run through `signoff sim signoff/latch.toml latch_decide --corner tt`. Decks that include spice/sequencer.spice name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first. On this 8-core machine `.ci/run` on a fresh clone beside a copy of shared/ with an empty HOME took 722 s in `make test` on commit 10022e7, the drawn core before the reset sources were matched by area. The present core has larger reset sources and a larger latch, and its CI run was not timed before this sentence was written.
 
 ## Contents
 
