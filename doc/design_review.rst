@@ -220,13 +220,13 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
    * - D1
      - At tt A still rises by 0.67 mV/ns when reset ends, so each reset source's mismatch passes into the integrated tail with gain. The four sources carry 0.35, 0.35, 0.21 and 0.21 mV, and threshold_sigma is 0.59 mV at tt and 0.75 mV at ss_cold.
      - Blocks threshold_sigma
-     - The reset redesign of the next revision matches the sources by area at the charge that the power row allows. Here the end of reset is measured and modelled.
-     - column, drawn: a shortfall of the current into A of 36.7 %, 47.9 % and 25.1 % at tt, ss_cold and ff_hot (``reset_end_pct``), each source's current printed. Hand model of the reset shares in the design document "Charge-transfer amplifier", section "Reset": 425 uV and 262 uV against 342 uV and 208 uV from shares at tt, schematic; 477 and 313 uV against 355 and 231 uV on the extracted core.
+     - The reset sources are matched by area at the charge that the power row allows: the A sources at W = 170 um, L = 4 um (four times the area of the L = 2 um step at the same W/L) with a restore pfet on each drain, the B sinks at W = 12 um, L = 8 um in strong inversion, their gates held in power-down.
+     - column, drawn: A shortfall 14.8 %, 22.1 % and 8.7 % and B shortfall 27.6 %, 30.5 % and 24.7 % at tt, ss_cold and ff_hot. shares, drawn: 71 and 81 uV for each A source and 93 and 96 uV for each B sink at tt and ss_cold. threshold, drawn, 30 samples: 0.241 mV at tt and 0.276 mV at ss_cold, met. The B sinks and the A sources at ss_cold stay above their budgets (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core").
    * - D2
      - The drawn gain is 16.6 at tt against 24.8 on the schematic, so the latch's 3.44 mV is 0.21 mV at the column.
      - Blocks threshold_sigma
-     - More gain on the drawn out node or less latch offset, in the reset redesign.
-     - column, drawn: gain 16.6, 17.6 and 14.1. column at tt, schematic: 24.8. Not yet fixed.
+     - Less latch offset: the isolation gate widened so that it follows out at ss_cold, and the cross-coupled pair and drain precharge at four times their area. The drawn out node keeps 80 % of the schematic's gain at tt and ss_cold.
+     - column, drawn: gain 19.5, 21.3 and 15.9 at tt, ss_cold and ff_hot against 24.4, 26.2 and 21.3 on the schematic (75 % at ff_hot, outside the 20 % that the drawing may lose, not traced). Latch offset, extracted, 30 samples with the column's inputs: 3.17 and 2.96 mV, or 0.162 and 0.139 mV at the column against 0.1 mV. Not fixed: offset cancellation in precharge is sketched in the design failure note "Latch spread in the column".
    * - D3
      - The cta was a hand-written SPICE cell, where the specification asks for xschem leaf cells under the hand-written column.
      - Departs from the specification
@@ -241,12 +241,12 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - jot_change is 0.069 mV at ss_cold against 0.04 mV, and col settles with a time constant near 30 ns at tt against about 11 ns expected for 2 pF over the follower's gm.
      - Blocks jot_change
      - The column pole is the follower's 1/gm (7.3 kOhm at 6 uA, slope factor 1.68 with its body on its source) against 3.07 pF, CS included: 25 ns by hand, in AC and in the fit. A second pole, the sink's mirror kicked by col through its cascode (about 46 ns), is cut by a 4 um cascode. At ss_cold the figure follows the resistance of the in_n clamp while the unfinished reset stores its displacement, so in_n is also held by an 8 um pfet on reset_b and its clamp pfet is 10 um. The column current stays at 6 uA, because 5 uA gives 0.134 mV at ff_hot.
-     - settling, schematic: column time constant 25.2 and 25.7 ns at tt. column, drawn: jot difference 0.0024, 0.032 and 0.0375 mV at tt, ss_cold and ff_hot. Crossings: met at three of four, 0.070 mV at ff, 1.98 V, 85 C with high passives, listed in signoff/pending.
+     - settling, schematic: column time constant 25.2 and 25.7 ns at tt. column, drawn: jot difference 0.0033, 0.023 and 0.033 mV at tt, ss_cold and ff_hot. Crossings: met at three of four, 0.050 mV at ff, 1.98 V, 85 C with high passives, listed in signoff/pending.
    * - D6
      - Each A source gives about 5 uA of its 6 uA in reset, and static bias takes 3.6 of the 19.08 uW.
      - Costs margin, blocks the fix of D1
      - The power budget of the reset redesign, with static bias cut where the wake-up allows.
-     - column, drawn: each supply printed, the A sources 4.33 uA, 3.79 uA and 4.84 uA and the B sinks 4.47 uA, 4.20 uA and 4.75 uA at tt, ss_cold and ff_hot.
+     - column, drawn, at tt: 19.92 uW, of which vdd 7.19 uW, the bias input 1.80 uW, the sink 10.73 uW, vout 0.16 uW and the level sources 0.04 uW, with the A sources 3.80 uA and the B sinks 4.67 uA at the end of reset. The bias copy is 0.2 uA. The margin under 20 uW is 0.08 uW against the 0.5 uW planned, and cutting the static bias between resets is not built.
    * - D7
      - The model left out the later arrival of the column step against REF and was off by -0.093 mV at ff_hot and +0.039 mV at ss_cold.
      - Costs margin
@@ -256,27 +256,27 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - MP runs in moderate inversion with 66 mV per e-fold of current at tt, not n·UT, so a reset settled to 2 % in 100 ns needs 13.3 uA and 23.4 uW in all.
      - Blocks power
      - The reset redesign budgets from the kit's slope and matches the sources by area at about 0.94 pC a node.
-     - noise, drawn: 61.5 mV per e-fold at tt from the tail fit (56.6 mV on the schematic), used by the hand model of D1. The redesign is not built yet.
+     - noise, drawn: t0 of 43.7 ns and 55.9 mV per e-fold on the A side at tt (45.3 ns and 56.8 mV on the schematic). The reset charge stays near 0.4 pC a node, which the power row leaves, and the A sources match by area instead (D1). Not settled: A shortfall 14.8 % at tt on the drawn core.
    * - E2
      - A shorter, stronger reset needs more charge, because the slope grows with current, and a 50 ns reset cuts the gain by 11 %.
      - Risks power and threshold
      - The reset stays at 100 ns or longer.
-     - Slot table unchanged (reset in slots 0 to 3). The redesign is not built yet.
+     - Slot table unchanged (reset in slots 0 to 3). A reset moved to slots 18 to 1 cost gain, noise and jot change and was dropped (design failure note "Reset revision against power and wake-up").
    * - E3
      - At ss_cold the shares summed to about 0.54 mV against 0.75 mV measured, so about 0.5 mV in quadrature belonged to no device, and the 30 samples' mean sat 0.13 mV (tt) and 0.22 mV (ss_cold) above the nominal threshold.
      - Risks, may block, threshold_sigma at ss_cold
      - Found, not yet fixed: on the drawn cell ``level_p`` and ``level_n`` carry 28 fF and 32 fF of wiring, which MPD and MND go on charging after their switches open, so MPD, MND and MP carry 230, 88 and 76 uV at ss_cold against 33, 8 and 13 uV on the schematic. At ss_cold the MIM capacitance is 11.5 % high, which slows the reset and raises the four sources from 504 to 617 uV. The mean is the seeds' own draw, which the projection of each sample's draws through the shares reproduces. The latch decides in the column with about 1.6 to 2 times the spread of its offset script, which is not explained yet.
-     - shares, drawn, on the current core: 729 uV at tt and 794 uV at ss_cold with the latch, and 778 and 871 uV when each of the 30 samples' own draws is projected through them, against 867 and 1151 uV from threshold with those 30 samples (10 % and 24 % below). On the core before the reset clamp of in_n: 721 and 759 uV against 586 and 755 uV (design document "Charge-transfer amplifier", section "Mismatch").
+     - shares, drawn, on the present core: 240 uV at tt and 236 uV at ss_cold with the latch, against 241 and 276 uV from threshold with 30 samples (within 1 % and 15 % below). On the earlier core: 729 and 794 uV against 867 and 1151 uV (design document "Charge-transfer amplifier", section "Mismatch").
    * - E4
      - With the static bias cut and sources of 2 x 96 um, the sources reach 90 % of their current 2.12 us after the bias is released at ss_cold.
      - Risks wakeup
-     - Full bias current through the settling slots, cut only between resets in operation.
-     - To be shown by the wake-up at ss_cold with one mismatch sample in the reset redesign. Not run yet.
+     - The static bias is not cut between resets. The source gates are held by a switch in power-down, so only the diode node moves while the bias is off.
+     - wakeup, drawn, at ss_cold: 1.70 us. With --samples 2, sample 1 1.70 us, and sample 2, whose threshold sits at 0.999 mV, decides the step before power-down wrong and is not measured. wakeup, schematic, --samples 2: 1.70 us in both.
    * - E5
      - In reset MPD carries 4 to 5 % of the A current and MND 2 to 4 % of the B current, so MP and MN never end within 2 % of their sources, and the design document gave about 2 %.
      - Costs margin
      - The end of reset is judged by CT·dV/dt against the source current, and the design document is corrected.
-     - column, drawn: MPD 3.7 %, 3.7 % and 3.8 % and MND 2.3 %, 1.7 % and 3.0 % of their sources at the end of reset at tt, ss_cold and ff_hot.
+     - column, drawn: MPD 4.6 %, 5.0 % and 4.4 % and MND 2.7 %, 2.1 % and 3.2 % of their sources at the end of reset at tt, ss_cold and ff_hot.
    * - J1
      - The noise estimate refers the CTA-node noise through f·ΣCT (3.1 fC per mV at tt), while a 1 mV column fall moves only 1.54 fC onto out, because the floating gates follow their sources through Cgs. Seeded shot noise across MP and MN in transient gives a CTA-node term 14 to 22 % above the estimate's, which would put the drawn core near 0.127 mV at ff_hot.
      - Risks, may block, noise
