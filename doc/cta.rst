@@ -202,7 +202,7 @@ The core before the reset clamp of in_n, with its own draws (two devices fewer, 
 Revised reset sources on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The revised sources (section "Reset") have not been drawn yet, so their figures come from the schematic with the corner's passives (``python3 bench/block/cta_shares.py tt --only 'xsource_a|xsink_b'`` and the same at ss_cold). Main and replica read the same within 0.3 %.
+The figures of the revised sources (section "Reset") on the schematic, with the corner's passives, come from ``python3 bench/block/cta_shares.py tt --only 'xsource_a|xsink_b'`` and the same at ss_cold. Main and replica read the same within 0.3 %.
 
 =================================  ===========  ===========  ================  =======================
 Share per kit sigma, schematic     tt           ss_cold      L = 2 um, tt      Earlier sources, tt
@@ -270,7 +270,7 @@ Budgets
 
 **Drawn core.** With the cta and the latch drawn and extracted, the column testbench (``signoff sim signoff/hatchreadout.toml column --corner tt``) reads 19.92 uW at tt: the sink 10.73 uW, vdd 7.19 uW, the bias input 1.80 uW, vout 0.16 uW and vpre_p, vpre_n and ref 0.04 uW together. That is 1.36 uW above the schematic's 18.57 uW and leaves 0.08 uW of the 0.5 uW margin that the budget asks (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core"). The noise testbench (``signoff sim signoff/hatchreadout.toml noise --corner CORNER``) reads 0.099, 0.084 and 0.114 mV at tt, ss_cold and ff_hot, and the wake-up testbench at ss_cold (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``) 1.70 us. With mismatch (``--samples 2``, the fewest the testbench takes) sample 1 wakes in 1.70 us. Sample 2 decides the last 1 mV step before power-down as 0, so the testbench refuses to measure its wake-up. The threshold testbench's sample 2 at ss_cold, with the same seed, sits at 0.999 mV, so that column cannot resolve a 1 mV step at all. On the schematic both samples wake in 1.70 us (below). The figures below are from the schematic.
 
-**Power at tt** (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic``): 18.45 uW, of which the sink carries 10.73 uW (6 uA from the jot supply), vdd 5.83 uW, the bias input 1.80 uW, vout 0.05 uW and vpre_p, vpre_n and ref 0.04 uW together. The A sources of L = 2 um read 18.34 uW in the same run, with 5.61 uW from vdd and 0.17 uW from vout, and the earlier sources of L = 1 um 18.25 uW. Of vdd, the static bias takes about 1.3 uW (0.74 uA between resets, of which 0.5 uA in the bias diode and 0.2 uA in its copy), the A sources' current at the end of reset 2.7 uW, and the first 10 ns of each reset, when the switches close on the sources, 350 fC a period (1.26 uW) against 222 fC with the L = 2 um sources. The row leaves the schematic 18.55 uW, 20 uW less the drawn core's 0.95 uW and 0.5 uW of margin. The B sinks draw their current from ``out``, which MP feeds from the A sources, so in reset vdd delivers 10.8 uA, the B sinks take about 9.6 uA and vout only 0.6 uA.
+**Power at tt** (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic``): 18.45 uW with the earlier latch and 18.57 uW with its larger cross-coupled pair and drain precharge (vdd 5.95 uW), of which, with the earlier latch, the sink carries 10.73 uW (6 uA from the jot supply), vdd 5.83 uW, the bias input 1.80 uW, vout 0.05 uW and vpre_p, vpre_n and ref 0.04 uW together. The A sources of L = 2 um read 18.34 uW in the same run, with 5.61 uW from vdd and 0.17 uW from vout, and the earlier sources of L = 1 um 18.25 uW. Of vdd, the static bias takes about 1.3 uW (0.74 uA between resets, of which 0.5 uA in the bias diode and 0.2 uA in its copy), the A sources' current at the end of reset 2.7 uW, and the first 10 ns of each reset, when the switches close on the sources, 350 fC a period (1.26 uW) against 222 fC with the L = 2 um sources. The row leaves the schematic 18.55 uW, 20 uW less the drawn core's 0.95 uW and 0.5 uW of margin. The B sinks draw their current from ``out``, which MP feeds from the A sources, so in reset vdd delivers 10.8 uA, the B sinks take about 9.6 uA and vout only 0.6 uA.
 
 **Hand budget of the reset at tt.** The A-side share is the threshold per unit of end-current change, times the reset's gain, times the source's current spread (section "Hand model of the reset"). Its target on the schematic is about 57 uV, the 80 uV of the extracted core less the 40 % by which the drawn core has read above the schematic on these sources, about a sixth of the 345 uV of the earlier sources. The levers give:
 

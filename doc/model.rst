@@ -34,15 +34,15 @@ Block runs
 
 The ``model`` testbench is a signoff command testbench that lists the four cells in ``cell``, so signoff hands it the corner's model header and the cells' netlists. It makes its own runs in its run folder and shares no results with the other testbenches.
 
-================  =====================================================  =============  =============  =============  =============
-Median threshold (mV)  Spread 0.0 mV  Spread 0.2 mV  Spread 0.3 mV  Spread 0.6 mV
-=====================  =============  =============  =============  =============
-0.3                    2.44 %         6.89 %         10.9 %         22.4 %
-0.4                    0.702 %        4.11 %         8.51 %         21.5 %
-0.5                    0.288 %        3.19 %         7.68 %         21.3 %
-0.6                    0.702 %        4.11 %         8.51 %         21.5 %
-0.7                    2.44 %         6.89 %         10.9 %         22.4 %
-=====================  =============  =============  =============  =============
+================  =====================================================  ===========================================
+Run               Deck                                                   Figures
+================  =====================================================  ===========================================
+noise             the noise testbench                                    noise terms
+idle              the noise testbench with the REF step set to 0         G and V_out, from 0 mV and 1 mV steps
+latch             the extracted latch, inputs at the out level, each on  V_latch, by bisection to 1.2 uV
+                  the cta's load on ``out`` behind 1 MOhm
+search            the threshold testbench                                the transistors' threshold
+================  =====================================================  ===========================================
 
 It prints threshold_error_mv, the magnitude of the difference between the model's threshold and the transistors', held to 0.1 mV at tt by the specification, and ber_percent, the error rate of a median-threshold column with 0.15 mV rms read noise, a stretch row. It also prints model_threshold_mv, held to the threshold row's window at tt, so that the planted fault with CREF drawn twice its size shows up in the model as well as in the transistors.
 
@@ -54,39 +54,39 @@ The ``model`` testbench was run at the three corners (``signoff sim signoff/hatc
 =========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
 Corner     G       V_out   V_lat   t_d     REF term  Model   Transistors  Difference  Noise
 =========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
-tt         16.83   -0.83   0.22    27.1    0.512     0.574   0.551        +0.023      0.101
-ss_cold    18.95   -0.35   -0.19   24.3    0.534     0.542   0.502        +0.040      0.088
-ff_hot     13.86   0.51    0.55    29.4    0.490     0.492   0.503        -0.011      0.117
+tt         19.68   -0.52   -0.33   28.0    0.515     0.524   0.489        +0.035      0.099
+ss_cold    22.47   -2.11   -0.62   25.3    0.537     0.603   0.591        +0.012      0.084
+ff_hot     14.60   1.06    0.02    29.9    0.491     0.420   0.372        +0.047      0.114
 =========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
 
-V_out and V_latch (V_lat) are in mV at out, t_d in ns of a 198 ns window, and the thresholds, the REF term and the noise in mV at the column. The specification compares the model with the transistors at tt alone, where it is within 0.023 mV. Without the arrival term the differences were -0.049, +0.039 and -0.093 mV on the core before the reset clamp of in_n.
+V_out and V_latch (V_lat) are in mV at out, t_d in ns of a 198 ns window, and the thresholds, the REF term and the noise in mV at the column. The table is from ``make model-records`` on the core with the reset sources matched by area. The specification compares the model with the transistors at tt alone, where it is within 0.035 mV. Without the arrival term the differences were -0.049, +0.039 and -0.093 mV on the core before the reset clamp of in_n.
 
 Records
 -------
 
 The records below are from the model alone, with the figures of ``make model-records`` (the three corners of the agreement table above), and are printed by ``python3 -m hatchreadout.records``. At each corner the threshold is the model's and the circuit noise is that corner's.
 
-===============  =========  ==========  =========
-Read noise (mV)  tt         ss_cold     ff_hot
-===============  =========  ==========  =========
-0.05             0.00416 %  0.000151 %  0.00455 %
-0.10             0.0712 %   0.0157 %    0.0599 %
-0.15             0.505 %    0.257 %     0.435 %
-0.20             1.7 %      1.23 %      1.56 %
-0.25             3.7 %      3.12 %      3.52 %
-0.30             6.21 %     5.65 %      6.04 %
-===============  =========  ==========  =========
+===============  ==========  ==========  ==========
+Read noise (mV)  tt          ss_cold     ff_hot
+===============  ==========  ==========  ==========
+0.05             0.000472 %  0.0013 %    0.0194 %
+0.10             0.0223 %    0.0605 %    0.147 %
+0.15             0.288 %     0.538 %     0.705 %
+0.20             1.29 %      1.82 %      2.01 %
+0.25             3.19 %      3.87 %      4.04 %
+0.30             5.72 %      6.39 %      6.55 %
+===============  ==========  ==========  ==========
 
 The error rate of a population of columns, with 0.15 mV read noise and the circuit noise at tt, against the median threshold and the spread of thresholds over columns:
 
 =====================  =============  =============  =============  =============
 Median threshold (mV)  Spread 0.0 mV  Spread 0.2 mV  Spread 0.3 mV  Spread 0.6 mV
 =====================  =============  =============  =============  =============
-0.3                    2.43 %         6.88 %         10.9 %         22.4 %
-0.4                    0.697 %        4.1 %          8.51 %         21.5 %
-0.5                    0.285 %        3.18 %         7.67 %         21.2 %
-0.6                    0.697 %        4.1 %          8.51 %         21.5 %
-0.7                    2.43 %         6.88 %         10.9 %         22.4 %
+0.3                    2.37 %         6.84 %         10.9 %         22.4 %
+0.4                    0.667 %        4.06 %         8.47 %         21.5 %
+0.5                    0.267 %        3.14 %         7.63 %         21.2 %
+0.6                    0.667 %        4.06 %         8.47 %         21.5 %
+0.7                    2.37 %         6.84 %         10.9 %         22.4 %
 =====================  =============  =============  =============  =============
 
-A single column at its median threshold meets the stretch row's 1 %, but the spread of untrimmed thresholds dominates the error rate of an array: at the 0.3 mV limit of the specification a population of columns errs on 7.7 % of jots, and at the spread measured on the extracted core (0.59 to 0.87 mV at tt over two sets of 30 samples, design document "Charge-transfer amplifier", section "Mismatch") on more than 21 %. The plot model_ber.png beside this document shows both records.
+A single column at its median threshold meets the stretch row's 1 %, but the spread of untrimmed thresholds dominates the error rate of an array. At the spread measured on the extracted core, 0.241 mV at tt and 0.276 mV at ss_cold (design document "Charge-transfer amplifier", section "Mismatch"), a population of columns errs on 4.9 % and 7.1 % of jots around each corner's model threshold, and at the 0.3 mV limit of the specification around 0.5 mV on 7.6 % (``model.population_bit_error_rate`` with the figures above). The earlier drawn core, whose spread was 0.59 to 0.87 mV at tt, erred on more than 21 %. The plot model_ber.png beside this document shows both records.

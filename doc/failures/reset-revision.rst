@@ -79,4 +79,4 @@ The shares fell further than the area alone gives, and the hand model of the res
 
 The A share stays 17 uV above the 57 uV on the schematic that an 80 uV target on the extracted core leaves, since the drawn core has read up to 40 % above the schematic on these sources, and at ss_cold it is 1.7 uV above 80 uV even on the schematic. A smaller source current is no lever, because the reset's gain onto the end current grows as the shortfall does. Cutting the static bias between resets would afford more reset charge: the diode and its copy take 0.7 uA from vdd, 1.26 uW, and each 0.1 pC more per node and reset costs 0.72 uW for the A sources of main and replica. If those 1.26 uW went into the A sources, about 0.17 pC more a node (1.47 times the reset current) would take T/τ from 2.95 to 4.3, the shortfall at tt from 20 % to about 6 % and the gain from 1.38 to about 1.20, and t0 from 45 ns to about 26 ns, which cuts the tail's charge per unit of end-current change to 0.70. That gives about 45 uV at tt (hand estimate with the model's formulas, not built). The same cut needs hold switches that sample the source gates around each reset. Moving to strong inversion needs its own diode branch (section "A sources on their own diode").
 
-The kept design has not been drawn. Its A row needs sixteen fingers of 10.6 um at L = 4 um for each source, and the two restore pfets stand beside the drain switches.
+On the drawn and extracted core the A sources carry 71 uV at tt and 81 uV at ss_cold, and the threshold testbench reads 0.241 and 0.276 mV (design document "Charge-transfer amplifier", section "Mismatch"). The drawing's 86 fF of wiring on each ``source_a`` ends the A reset further than on the schematic, but the drawn B sinks read twice the schematic's share (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core").
