@@ -402,7 +402,7 @@ The reset_end_pct columns give the worse of main and replica for each tail. The 
 
 The gain of the drawing is 80 % and 81 % of the schematic's at tt and ss_cold, as on the drawing before, because ``out`` carries the same wiring. With f·ΣCT from the table of section "Circuit", the drawing acts as 22 fF (tt) and 19 fF (ss_cold) more on ``out``, that is 12.2 fF of wiring, the drawn latch and the larger drains. At ff_hot it acts as 39 fF more (33 fF on the drawing before), so the gain is 75 % of the schematic's and outside the 20 % that the drawing may lose (design failure note "First cta layout", section "Gain at ff_hot at the final reset sizes"). The B shortfall is higher on the drawing because ``b`` carries 276 fF of wiring on top of CT_B (3.48 pF) and ``sink_b`` another 46 fF, 9.2 % in all. With the shortfall read as a settling exp(-t/τ) and τ grown by 9.2 %, the schematic's 24.7 %, 26.3 % and 22.5 % become 27.7 %, 29.4 % and 25.5 %, against the measured 27.6 %, 30.5 % and 24.7 %. The A shortfall is lower on the drawing. When reset starts, the switch puts the charge of ``source_a``, held at vdd by the restore pfet, onto ``a``, and the drawing adds 85.7 fF there, 50 fC at tt (0.58 V from vdd to ``a``), 27 fC at ss_cold and 73 fC at ff_hot. The A sources deliver 379 fC over the 100 ns of reset at tt, so ``a`` starts its reset 13 % of the way further. The A shortfall falls by 5.5, 2.5 and 6.7 points at tt, ss_cold and ff_hot, in the order of that charge and about 0.1 point per fC at every corner. A model of the step was not made. In the runs ``a`` ends reset 4.8 mV higher than on the schematic at tt (1.2305 V against 1.2257 V in conversion 5).
 
-At tt the supplies of the column take, drawn against schematic:
+At tt the supplies of the column take, drawn against schematic, in runs made with the latch before its cross-coupled pair and drain precharge were enlarged (with the present latch the drawn column reads 19.92 uW, section "Budgets"):
 
 ======  ==============  ==============
 Supply  Drawn           Schematic

@@ -32,9 +32,9 @@ The specification allows a threshold sigma of 0.3 mV at tt and ss_cold on the ex
      - A sources at W = 170 um, L = 4 um with a restore pfet on each drain, latch isolation gate 1.1 um wide, latch cross-coupled pair and drain precharge at four times their area
      - Drawn and extracted core: 0.241 mV at tt and 0.276 mV at ss_cold with 30 samples, met (design document "Charge-transfer amplifier", section "Mismatch")
 
-What remains: the two A-side reset sources carry 0.35 mV each and the B-side sinks 0.21 mV each at tt, because the tail that out integrates after it floats still depends on the current at the end of reset. The overshoot of the kicked mirror gates had helped the reset to finish, at 1.9 uW of active power that the 20 uW limit could not carry. A Monte Carlo run of out - outr alone over 12 seeds (the shares deck with the kit's mismatch switched on) gives 0.47 mV, so the shares, whose quadrature sum is 0.33 mV, miss part of the spread. Neither the sink, the sampler and the bench followers, which the shares leave out, nor the kit's shared draw for MIM copies made with m accounts for it in the measured shares, and the gap is not explained yet. The latch adds about 0.16 mV (3.4 mV over a gain near 21).
+Before the reset revision, the two A-side reset sources carried 0.35 mV each and the B-side sinks 0.21 mV each at tt, because the tail that out integrates after it floats still depends on the current at the end of reset. The overshoot of the kicked mirror gates had helped the reset to finish, at 1.9 uW of active power that the 20 uW limit could not carry. A Monte Carlo run of out - outr alone over 12 seeds (the shares deck with the kit's mismatch switched on) gives 0.47 mV, so the shares, whose quadrature sum is 0.33 mV, miss part of the spread. Neither the sink, the sampler and the bench followers, which the shares leave out, nor the kit's shared draw for MIM copies made with m accounts for it in the measured shares, and the gap is not explained yet. The latch adds about 0.16 mV (3.4 mV over a gain near 21).
 
-With the cta and the latch drawn and extracted (design failure note "First cta layout", section "Fourth cta layout"), the threshold testbench reads 0.59 mV at tt and 0.75 mV at ss_cold with 30 samples (``signoff sim signoff/hatchreadout.toml threshold --corner tt`` and ``--corner ss_cold``), every sample inside the search. The row stays open with that best figure. The reset-source share falls with the square root of their area and with the charge per reset, but the area slows the bias mirrors after power-down (wake-up limit 2 us at ss_cold) and the charge costs active power (18.0 uW at tt against 20 uW).
+With the cta and the latch drawn and extracted (design failure note "First cta layout", section "Fourth cta layout"), the threshold testbench read 0.59 mV at tt and 0.75 mV at ss_cold with 30 samples (``signoff sim signoff/hatchreadout.toml threshold --corner tt`` and ``--corner ss_cold``), every sample inside the search. The row stayed open with that figure until the reset revision (section "Budgets on the drawn core"). The reset-source share falls with the square root of their area and with the charge per reset, but the area slows the bias mirrors after power-down (wake-up limit 2 us at ss_cold) and the charge costs active power (18.0 uW at tt against 20 uW).
 
 Shares script stopped on an unsaved signal
 ------------------------------------------
@@ -52,7 +52,7 @@ Cause: two effects that the shares did not see. At ss_cold the kit's MIM capacit
 
 Fix: the script loads the corner's passives as signoff does and simulates the extracted cta and latch with ``--drawn``. Its sum then lay within 25 % of the threshold testbench at both corners (0.721 against 0.586 mV at tt, 0.759 against 0.755 mV at ss_cold). With the reset clamp of in_n the kit's draws fall on other devices, and the 30 samples read 0.867 and 1.151 mV against a sum of 0.729 and 0.794 mV. Projected through the shares, these samples' own draws give 0.778 and 0.871 mV, within 25 % of the samples at both corners. The level shifters' share belongs to the drawn cell and stays in the budget until the cell changes.
 
-What remains: sample by sample the closure at ss_cold is a cancellation. The seeds' draws give 0.76 of the population's spread, the search moves about 1.2 times as far as the shares because it works where the transfer's gain is lower, and the latch decides in the column with about twice the spread that the latch offset script finds. The latch's larger spread in the column came from its isolation gate, which at ss_cold followed out and outr with a time constant of 10 to 60 ns that each sample's draw of the gate's nfet changed by a factor of three per sigma (design failure note "Latch spread in the column"). The figures and runs are in the design document "Charge-transfer amplifier", section "Mismatch".
+On that core, sample by sample the closure at ss_cold is a cancellation. The seeds' draws give 0.76 of the population's spread, the search moves about 1.2 times as far as the shares because it works where the transfer's gain is lower, and the latch decides in the column with about twice the spread that the latch offset script finds. The latch's larger spread in the column came from its isolation gate, which at ss_cold followed out and outr with a time constant of 10 to 60 ns that each sample's draw of the gate's nfet changed by a factor of three per sigma (design failure note "Latch spread in the column"). The figures and runs are in the design document "Charge-transfer amplifier", section "Mismatch".
 
 Budgets on the drawn core
 -------------------------
