@@ -14,8 +14,13 @@ import sys
 
 import numpy as np
 
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from hatchreadout.waveforms import MeasurementError, crossings, read  # noqa: E402
+
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-NETLIST = pathlib.Path(__file__).resolve().parents[2] / "build/xschem/latch.spice"
+NETLIST = ROOT / "build/xschem/latch.spice"
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, -20), "ff_hot": ("ff", 1.98, 85)}
 
 
@@ -31,30 +36,19 @@ class OffsetError(Exception):
 
 def column_common(path, step=5e-9):
     """Times and levels of (out + outr)/2 over the last whole conversion of a column run, from its start."""
-    header = pathlib.Path(path).read_text().split("\n", 1)[0].split()
-    names = [name.lower() for name in header]
-    for name in ("time", "strobe", "out", "outr"):
-        if name not in names:
-            raise OffsetError(f"{path}: no signal {name}")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise OffsetError(f"{path}: {error}") from None
-    if data.shape[0] < 3 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise OffsetError(f"{path}: unreadable waveform")
-    time = data[:, names.index("time")]
-    strobe = data[:, names.index("strobe")]
-    half = strobe.max() / 2
-    indices = np.flatnonzero((strobe[:-1] < half) & (strobe[1:] >= half))
-    rises = time[indices] + (half - strobe[indices]) / (strobe[indices + 1] - strobe[indices]) * np.diff(time)[indices]
+        waves = read(path, ("strobe", "out", "outr"))
+    except MeasurementError as error:
+        raise OffsetError(str(error)) from None
+    time, strobe = waves.time, waves["strobe"]
+    rises = crossings(time, strobe, strobe.max() / 2)
     # the last rise may have no conversion after it, so the one before is used
     rises = [rise for rise in rises if rise - STROBE_RISE >= time[0] and rise + PERIOD - STROBE_RISE <= time[-1]]
     if not rises:
         raise OffsetError(f"{path}: no whole conversion around a strobe")
     start = rises[-1] - STROBE_RISE
     offsets = np.arange(0.0, PERIOD, step)
-    common = (np.interp(start + offsets, time, data[:, names.index("out")])
-              + np.interp(start + offsets, time, data[:, names.index("outr")])) / 2
+    common = (np.interp(start + offsets, time, waves["out"]) + np.interp(start + offsets, time, waves["outr"])) / 2
     return offsets, common
 
 
