@@ -18,6 +18,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "bench/block"))
+
+from cta_shares import devices  # noqa: E402
+
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, -20), "ff_hot": ("ff", 1.98, 85)}
 RUNS = {False: ROOT / "build/signoff/hatchreadout.sim.", True: ROOT / "build/signoff/schematic-"}
@@ -42,11 +46,9 @@ def figures(bench, corner, schematic):
 
 def device_size(netlist, name):
     """W, L and fingers of one instance in the cta's netlist."""
-    match = re.search(rf"^X{name} (.*(?:\n\+.*)*)", netlist, re.M | re.I)
-    if not match:
+    values = next((size for found, _, _, size in devices(netlist) if found == f"x{name}".lower()), None)
+    if values is None:
         raise ValueError(f"no instance X{name} in the cta netlist")
-    text = match.group(1).replace("\n+", " ")
-    values = dict((key.lower(), float(value)) for key, value in re.findall(r"\b(w|l|nf)=([0-9.eE+-]+)", text, re.I))
     if not {"w", "l"} <= values.keys():
         raise ValueError(f"X{name} has no W or L")
     return values["w"], values["l"], int(values.get("nf", 1))
