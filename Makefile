@@ -2,7 +2,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := sink sampler latch cta
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-STIMULUS := $(foreach bench,column wakeup settling threshold powerdown noise transfer,build/bench/$(bench)_stimulus.spice)
+STIMULUS := $(foreach bench,column wakeup powerup settling threshold powerdown noise transfer,build/bench/$(bench)_stimulus.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

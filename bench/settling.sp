@@ -4,14 +4,9 @@
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/build/bench/settling_stimulus.spice
 
-* supplies
-vdd vdd 0 {vdd}
-vjot vjot 0 {vdd}
-vbias vbias 0 {vdd}
-
 * phases and sources
 xsequencer clk rst_n pd power_down reset clamp precharge track init transfer strobe valid vdd 0 sequencer_model
-xvpre vpre level_source level=0.78
+xvpre vpre vdd level_source level=0.78
 xibias ibias power_down vbias ibias_source
 
 * column line and two alternating jots

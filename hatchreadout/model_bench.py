@@ -19,7 +19,7 @@ from . import threshold
 from .waveforms import MeasurementError, read
 
 ROOT = Path(__file__).resolve().parents[1]
-REFERENCE_SOURCE = re.compile(r"^(xref ref_drive transfer ref_source)\s*$", re.M)
+REFERENCE_SOURCE = re.compile(r"^(xref ref_drive transfer vdd ref_source)\s*$", re.M)
 REFERENCE_STEP = re.compile(r"^\.subckt ref_source .*\bvstep=([\d.eE+-]+)", re.M)
 TRANSIENT_SIGNALS = ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "top", "out", "outr")
 LATCH_SPAN_MV = 10.0

@@ -1,4 +1,4 @@
-"""Bench stimulus: clock, rst_n, pd and the two-jot column pattern.
+"""Bench stimulus: supplies, clock, rst_n, pd and the two-jot column pattern.
 
 Writes ngspice include files. Run as python3 -m hatchreadout.stimulus OUTDIR.
 """
@@ -29,6 +29,10 @@ COLUMN_BITS = (0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0)
 WAKEUP_BEFORE = (0, 1, 0, 1)
 WAKEUP_AFTER = (0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
 WAKEUP_SLEEP = 2e-6
+# power-up from 0 V: every supply ramps over SUPPLY_RISE, then rst_n rises and pd falls
+SUPPLY_RISE = 1e-6
+POWERUP_RESET_DELAY = 100e-9
+POWERUP_WAKE_DELAY = 300e-9
 NOISE_BITS = (0, 1, 0, 1)
 # column falls of the transfer curve, in units of the photoelectron step
 TRANSFER_FALLS = (0, -2, -1.5, -1, -0.5, 0, 0.25, 0.5, 0.75, 1, 1.5, 2, 2.5, 3)
@@ -96,11 +100,13 @@ def jot_lines(starts, bits):
     return lines
 
 
-def clock_lines(stop):
-    return [
+def clock_lines(stop, release=RESET_RELEASE, rise=0.0):
+    """Supplies, clock, rst_n and the stop time; with rise, the supplies ramp from 0 V."""
+    level = f"pwl(0 0 {rise * 1e9:.4f}n {{vdd}})" if rise else "{vdd}"
+    return [f"{supply} {supply} 0 {level}" for supply in ("vdd", "vjot", "vbias")] + [
         f"vclk clk 0 pulse(0 {{vdd}} {CLOCK_FIRST_EDGE * 1e9:.4f}n {EDGE * 1e9:.4f}n {EDGE * 1e9:.4f}n "
         f"{(SLOT / 2 - EDGE) * 1e9:.4f}n {SLOT * 1e9:.4f}n)",
-        f"vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE * 1e9:.4f}n 0 {(RESET_RELEASE + EDGE) * 1e9:.4f}n {{vdd}})",
+        f"vrst_n rst_n 0 pwl(0 0 {release * 1e9:.4f}n 0 {(release + EDGE) * 1e9:.4f}n {{vdd}})",
         f".param stop_time={stop:.6g}",
     ]
 
@@ -130,6 +136,19 @@ def wakeup_bench():
               f".param wake_time={wake:.6g}"]
     lines += jot_lines(starts, before + after)
     return lines
+
+
+def powerup_bench():
+    """Supplies ramped from 0 V with pd held high, then the wake-up bench's pattern after pd falls."""
+    wake = SUPPLY_RISE + POWERUP_WAKE_DELAY
+    after = (0,) + WAKEUP_AFTER
+    first = first_conversion(wake, WAKE_LATENCY_EDGES)
+    starts = [first + index * CONVERSION for index in range(len(after))]
+    stop = starts[-1] + CONVERSION + 2 * SLOT
+    lines = clock_lines(stop, SUPPLY_RISE + POWERUP_RESET_DELAY, SUPPLY_RISE)
+    lines += [f"vpd pd 0 pwl(0 {{vdd}} {wake * 1e9:.4f}n {{vdd}} {(wake + EDGE) * 1e9:.4f}n 0)",
+              f".param wake_time={wake:.6g}"]
+    return lines + jot_lines(starts, after)
 
 
 def settling_bench():
@@ -174,7 +193,8 @@ def powerdown_bench():
 def main(argv):
     out = Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
-    for name, build in (("column", column_bench), ("wakeup", wakeup_bench), ("settling", settling_bench),
+    for name, build in (("column", column_bench), ("wakeup", wakeup_bench), ("powerup", powerup_bench),
+                        ("settling", settling_bench),
                         ("threshold", threshold_bench),
                         ("powerdown", powerdown_bench), ("noise", noise_bench),
                         ("transfer", transfer_bench)):

@@ -29,15 +29,21 @@ def measure(path, vdd):
         raise MeasurementError("pd must rise once and fall once")
     found = conv.valid(conv.find(waves, vdd))
     before = [conversion for conversion in found if conversion.end < sleeps[0]]
-    after = [conversion for conversion in found if conversion.strobe > wakes[0]]
-    if len(before) < len(WAKEUP_BEFORE) or len(after) < len(WAKEUP_AFTER):
-        raise MeasurementError(f"{len(before)} valid conversions before sleep, {len(after)} after wake")
+    if len(before) < len(WAKEUP_BEFORE):
+        raise MeasurementError(f"{len(before)} valid conversions before sleep")
     held = before[-1].decision
     if held != WAKEUP_BEFORE[-1] or held == WAKEUP_AFTER[0]:
         raise MeasurementError(f"held bit {held}: the first step after wake must be opposite to it")
-    after = after[:len(WAKEUP_AFTER)]
+    return woken(found, wakes[0])
+
+
+def woken(conversions, wake):
+    """wake_us from the valid conversions after wake, whose column steps must follow WAKEUP_AFTER."""
+    after = [conversion for conversion in conversions if conversion.strobe > wake][:len(WAKEUP_AFTER)]
+    if len(after) < len(WAKEUP_AFTER):
+        raise MeasurementError(f"{len(after)} valid conversions after wake, {len(WAKEUP_AFTER)} needed")
     conv.check_steps(after, WAKEUP_AFTER)
-    return [("wake_us", 1e6 * wake_time(after, WAKEUP_AFTER, wakes[0]))]
+    return [("wake_us", 1e6 * wake_time(after, WAKEUP_AFTER, wake))]
 
 
 def main():

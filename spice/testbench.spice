@@ -1,21 +1,17 @@
-* column testbench
-* supplies
-vdd vdd 0 {vdd}
-vjot vjot 0 {vdd}
-vbias vbias 0 {vdd}
+* column testbench; vdd, vjot and vbias come from the stimulus
 
 * phases
 xsequencer clk rst_n pd power_down reset clamp precharge track init transfer strobe valid vdd 0 sequencer_model
 
 * sources of the macro
-xvpre_p vpre_p_drive level_source level=0.20
+xvpre_p vpre_p_drive vdd level_source level=0.20
 vmeter_vpre_p vpre_p_drive vpre_p 0
-xvpre_n vpre_n_drive level_source level=0.97
+xvpre_n vpre_n_drive vdd level_source level=0.97
 vmeter_vpre_n vpre_n_drive vpre_n 0
-xvout vout_drive level_source level=0.78
+xvout vout_drive vdd level_source level=0.78
 vmeter_vout vout_drive vout 0
 xibias ibias power_down vbias ibias_source
-xref ref_drive transfer ref_source
+xref ref_drive transfer vdd ref_source
 vmeter_ref ref_drive ref 0
 
 * column line and two alternating jots

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hatchreadout import column, conversions, powerdown, settling, threshold, wakeup
+from hatchreadout import column, conversions, powerdown, powerup, settling, threshold, wakeup
 from hatchreadout.waveforms import MeasurementError, crossings, read, window_mean
 
 CASES = Path(__file__).parent / "cases"
@@ -143,6 +143,26 @@ def test_wakeup_bad_column_prints_nothing(case):
         wakeup.measure(CASES / case, VDD)
 
 
+# power-up
+
+def test_powerup_correct():
+    # pd falls at 0.8 us and the first valid strobe rises at slot 17 of the conversion from 2.5 us
+    assert figures(powerup, "powerup_correct.dat")["wake_us"] == pytest.approx(2.125, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", [
+    "powerup_stuck_low.dat",
+    "powerup_stuck_high.dat",
+    "powerup_second_wrong.dat",
+    "powerup_no_ramp.dat",
+    "powerup_early_release.dat",
+    "powerup_pd_twice.dat",
+])
+def test_powerup_bad_run_prints_nothing(case):
+    with pytest.raises(MeasurementError):
+        powerup.measure(CASES / case, VDD)
+
+
 # power-down
 
 def test_powerdown_sums_magnitudes_after_settling():
@@ -154,7 +174,7 @@ def test_powerdown_sums_magnitudes_after_settling():
 
 # waveform files
 
-@pytest.mark.parametrize("module", [column, threshold, wakeup, powerdown])
+@pytest.mark.parametrize("module", [column, threshold, wakeup, powerup, powerdown])
 def test_missing_file_fails(module, tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         module.measure(tmp_path / "absent.dat", VDD)

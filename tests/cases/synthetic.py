@@ -182,6 +182,26 @@ def wakeup_case(name, after_decisions):
     write(name, rows, ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "pd"), signal)
 
 
+def powerup_case(name, after_decisions, supply_from=0.0, pd_changes=(0.8e-6,)):
+    """The supply ramps from supply_from to VDD over 0.5 us with pd high, and pd changes at each
+    of pd_changes (falling first); the init conversion and the wake-up pattern follow from 2 us."""
+    bits = (0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
+    rows = build(bits, (0,) + tuple(after_decisions), (0,) + (1,) * (len(bits) - 1), start=2e-6)
+    ramp_end = 0.5e-6
+    for time in (ramp_end,) + tuple(change + sign * EDGE for change in pd_changes for sign in (-1, 1)):
+        rows.append((time, dict(rows[0][1])))
+    rows.sort(key=lambda row: row[0])
+
+    def signal(column, time, state):
+        if column == "pd":
+            return logic(1 - sum(time >= change for change in pd_changes) % 2)
+        if column == "supply":
+            return supply_from + (VDD - supply_from) * min(1.0, time / ramp_end)
+        return column_signal(column, time, state)
+
+    write(name, rows, ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "pd", "supply"), signal)
+
+
 def transfer_case(name, falls, threshold_mv=0.5):
     """The transfer testbench's sweep of column falls, with the synthetic gain of 40."""
     decisions = [int(fall > threshold_mv) for fall in falls]
@@ -234,6 +254,13 @@ def main():
     wakeup_case("wakeup_stuck_high.dat", (1,) * 12)
     wakeup_case("wakeup_third.dat", (0, 1, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0))
     wakeup_case("wakeup_second_wrong.dat", (0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0))
+    powerup_case("powerup_correct.dat", (0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0))
+    powerup_case("powerup_stuck_low.dat", (0,) * 11)
+    powerup_case("powerup_stuck_high.dat", (1,) * 11)
+    powerup_case("powerup_second_wrong.dat", (0, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0))
+    powerup_case("powerup_no_ramp.dat", (0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0), supply_from=VDD)
+    powerup_case("powerup_early_release.dat", (0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0), pd_changes=(0.3e-6,))
+    powerup_case("powerup_pd_twice.dat", (0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0), pd_changes=(0.8e-6, 1.0e-6, 1.2e-6))
     transfer_case("transfer_known.dat", (0, -2, -1.5, -1, -0.5, 0, 0.25, 0.5, 0.75, 1, 1.5, 2, 2.5, 3))
     powerdown_case("powerdown_known.dat", (20.0, 3.0, -1.0, 0.5, 0.5, 1.5))
     (HERE / "garbled.dat").write_text("time strobe\n0.0 0.0\n1e-9 zz\n2e-9 0.0\n")
