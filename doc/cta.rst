@@ -109,9 +109,9 @@ The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schema
 
 The A sources are pfets of W = 170 um, L = 4 um (sixteen fingers), copies of the pfet diode (W = 4 um, L = 1 um) that takes the sink's 0.5 uA bias copy. Their W/L is that of 10.6 diodes, at 14 times the area of the earlier W = 48 um, L = 1 um sources, so the kit's threshold spread per source falls from 0.85 mV to 0.22 mV, while gm/I stays near 17 /V. The diode stays in moderate inversion, because a diode in strong inversion would leave ``bias`` below the 0.5 V that the sink's cascoded copy needs at ss_cold. The B sinks are nfets of W = 12 um, L = 8 um (twelve fingers), twelve copies of an nfet diode of W = 1 um, L = 8 um, which a pfet copy (W = 1.6 um) feeds with 0.2 uA. They run in strong inversion at about 3 uA per square, where gm/I is about 12 /V against 20 /V before, and their threshold spread falls from 0.60 mV to 0.34 mV. The sources stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal takes back part of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents"), 3.7 um square on the A side and 4 um square on the B side. On the A side the drains pull ``bias_gate`` down by about 50 mV when the switches close, mostly by their channel charge, and comp_bias puts back 14 mV, so the A sources run their reset with the gate 36 mV (tt) and 31 mV (ss_cold) below its level between resets at the start of reset, and carry 1.7 to 1.9 times the current that their static gate would give. The figures of this section were taken with that kick. When reset ends, a pfet of W = 1 um, L = 0.25 um on ``reset`` (restore_a, one for each source) pulls the source's drain back to vdd within about 5 ns at tt. Without it the L = 4 um source refills its own drain and channel over about 50 ns, which holds ``bias_gate`` and ``bias`` low past the precharge release, and the sink's bias copy moved the column's step by up to 0.11 mV at ss_cold (design failure note "Reset revision against power and wake-up", section "A sources at L = 4 um").
 
-An nfet switch (W = 1 um, L = 0.15 um) between each diode and the gates it feeds, ``hold_bias`` and ``hold_vbn`` on the inverted ``power_down``, opens in power-down. The 4 pF or so on ``bias_gate`` then keeps its level while the floating diode drifts, and only the diode node has to settle at wake-up, because the sink's copy would otherwise carry the slow return of ``bias`` into the column (design failure note "Reset revision against power and wake-up").
+An nfet switch (W = 1 um, L = 0.15 um) between each diode and the gates it feeds, ``hold_bias`` and ``hold_vbn`` on the inverted ``power_down``, opens in power-down. Through a short power-down the 7 pF or so on ``bias_gate`` keeps its level while the floating diode drifts, and only the diode node has to settle at wake-up, because the sink's copy would otherwise carry the slow return of ``bias`` into the column (design failure note "Reset revision against power and wake-up"). A supply ramp, though, carries the floating ``bias_gate`` to near vdd, from where only the sink's 0.5 uA copy pulls it down, and the column then decides wrongly for about 10 us (design failure note "Reset-source gates after a power-up").
 
-In power-down the clamps and out switches stay on and A and B are parked at VOUT, so MP and MN see no drain-source voltage. The bias diodes are left to float, because a gate parked at a rail takes about 1 us to return at 0.5 uA. After power-down the sequencer holds reset, clamp and precharge for 28 slots before the init conversion.
+In power-down the clamps and out switches stay on and A and B are parked at VOUT, so MP and MN see no drain-source voltage. The bias diodes are left to float, and the source and sink gates with them. A gate parked at vss returns with the diode's time constant, about 0.9 us at tt, which leaves the first valid conversions with strong sources and costs the power and threshold-spread rows (same note). After power-down the sequencer holds reset, clamp and precharge for 28 slots before the init conversion.
 
 Slot table
 ----------

@@ -194,7 +194,7 @@ A conversion is 20 slots of 25 ns.
      - 0
      - 1
 
-In power-down the sequencer holds power_down, clamp and precharge high and the other phases low. Three clock edges after pd falls, power_down falls, and reset, clamp, precharge and track stay high for 28 slots. One init conversion follows, and valid rises for the conversions after it. The first valid decision lands 1.7 us after pd falls at ss_cold.
+In power-down the sequencer holds power_down, clamp and precharge high and the other phases low. Three clock edges after pd falls, power_down falls, and reset, clamp, precharge and track stay high for 28 slots. One init conversion follows, and valid rises for the conversions after it. The first valid decision lands 1.7 us after pd falls at every corner. The gates of the reset sources float in power-down and keep the level of the last conversion, so a release from a short power-down starts from that level. After a power-up from 0 V they start near vdd instead, and the valid decisions of about the first 10 us are wrong (design failure note "Reset-source gates after a power-up").
 
 Blocks
 ------
@@ -260,7 +260,7 @@ Every row of the specification and the project's own rows, with the worst figure
      - 19.92 uW
      - tt
      - extracted core
-     - met
+     - met, about 20.00 uW once running (Supply current)
    * - Power-down current per column
      - 50 nA
      - 3.7 nA
@@ -273,6 +273,12 @@ Every row of the specification and the project's own rows, with the worst figure
      - ss_cold
      - extracted core
      - met
+   * - Wake-up from pd release to the first correct decision, after a power-up from 0 V
+     - 2 us
+     - none
+     - all
+     - extracted core
+     - not met, the first valid decisions are wrong at tt and ss_cold
    * - Model threshold against the transistors'
      - 0.1 mV
      - 0.035 mV
@@ -322,7 +328,7 @@ Every row of the specification and the project's own rows, with the worst figure
      - model
      - met
 
-Every row is met. The threshold spread is met with 0.059 mV of margin at tt and 0.024 mV at ss_cold, and the stretch row of 0.2 mV is not. The budgets set for the spread are partly missed on the drawn core (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core"), and the power leaves 0.08 uW of the 0.5 uW margin that was planned. The jot difference is also met at three of the four crossings of the ranges and missed at ff, 1.98 V, 85 C with high passives (design document "Crossings"), which signoff/pending lists. A transient run of the CTA-node noise with seeded shot noise across MP and MN reads 1.6 times the estimate's term, which would put the noise at about 0.13 mV at tt and 0.15 mV at ff_hot against 0.12 mV (design review J1). The row is judged on the estimate, and signoff/pending lists the finding. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise.
+Every row is met but the wake-up after a power-up from 0 V, which signoff/pending lists. The threshold spread is met with 0.059 mV of margin at tt and 0.024 mV at ss_cold, and the stretch row of 0.2 mV is not. The budgets set for the spread are partly missed on the drawn core (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core"), and the power leaves none of the 0.5 uW margin that was planned once the column runs (section "Supply current"). The jot difference is also met at three of the four crossings of the ranges and missed at ff, 1.98 V, 85 C with high passives (design document "Crossings"), which signoff/pending lists. A transient run of the CTA-node noise with seeded shot noise across MP and MN reads 1.6 times the estimate's term, which would put the noise at about 0.13 mV at tt and 0.15 mV at ff_hot against 0.12 mV (design review J1). The row is judged on the estimate, and signoff/pending lists the finding. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise.
 
 Supply current
 --------------
@@ -349,7 +355,7 @@ From the column testbench (16 conversions) with the extracted core.
      - 21.3
      - 15.9
 
-The specification bounds power at tt only. At tt the 19.92 uW splits into 10.73 uW for the sink current through the jot follower, 7.19 uW from vdd, 1.80 uW for ibias, 0.16 uW from vout and 0.04 uW from vpre_p, vpre_n and ref. That leaves 0.08 uW under the limit. The peak precharge current is the vdd current averaged over 5 ns, its highest value in slots 0 to 9 of each conversion. It was 35 uA at tt with the earlier reset sources. The restore pfets now pull the A sources' drains back to vdd when reset ends, about 0.1 pC each within a few ns (hand estimate, not separated in the run).
+The specification bounds power at tt only. At tt the 19.92 uW splits into 10.73 uW for the sink current through the jot follower, 7.19 uW from vdd, 1.80 uW for ibias, 0.16 uW from vout and 0.04 uW from vpre_p, vpre_n and ref. That leaves 0.08 uW under the limit in the testbench, whose 16 conversions start from power-down with the reset-source gates above their running level, so the A sources run weak at first. In the same run vdd delivers 6.98 uW over conversions 0 to 3 and 7.27 uW over conversions 12 to 15, so the column draws about 20.00 uW once it runs. The peak precharge current is the vdd current averaged over 5 ns, its highest value in slots 0 to 9 of each conversion. It was 35 uA at tt with the earlier reset sources. The restore pfets now pull the A sources' drains back to vdd when reset ends, about 0.1 pC each within a few ns (hand estimate, not separated in the run).
 
 Area
 ----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The first cut was then reviewed from its netlists, waveforms and CI run (F1 to F9), its revision by one reviewer (G1 to G5), and the split-gate cta plan of the design document by one reviewer who had no part in it, before it was simulated (H1 to H7). L1 to L3 are faults of the drawn cells, found from their extractions. The column with the drawn core was reviewed from its netlists, waveforms and CI run (D1 to D7), and the plan for its reset redesign by one reviewer who had no part in it (E1 to E5). J1 was found while the reset was modelled. The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown" and "wakeup" are the benches of signoff/hatchreadout.toml run with ``signoff sim`` at the corner named, with the cta from its schematic and the latch drawn, unless marked "schematic" (every cell from its schematic) or "drawn" (the cta and the latch drawn and extracted, as the benches now run). "shares" is bench/block/cta_shares.py.
+The plan was reviewed by reading before any design work, by reviewers who saw only the specification and the plan. Each finding below came with a worked failing case. Two faults were found while the plan was written (P1, P2), ten in the first review (R1 to R10), and five more in a second review of the plan (S1 to S5). The first cut was then reviewed from its netlists, waveforms and CI run (F1 to F9), its revision by one reviewer (G1 to G5), and the split-gate cta plan of the design document by one reviewer who had no part in it, before it was simulated (H1 to H7). L1 to L3 are faults of the drawn cells, found from their extractions. The column with the drawn core was reviewed from its netlists, waveforms and CI run (D1 to D7), and the plan for its reset redesign by one reviewer who had no part in it (E1 to E5). J1 was found while the reset was modelled, and K1 with a testbench that ramps the supply. The last column names the test or run that covers each one, with its result, or says that it has not been run. Runs named "column", "threshold", "noise", "powerdown", "wakeup" and "powerup" are the benches of signoff/hatchreadout.toml run with ``signoff sim`` at the corner named, with the cta from its schematic and the latch drawn, unless marked "schematic" (every cell from its schematic) or "drawn" (the cta and the latch drawn and extracted, as the benches now run). "shares" is bench/block/cta_shares.py.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,8 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Risks, may block, noise
      - Not fixed. The CTA-node term should be referred through the measured transfer, or taken from the transient run. The transient runs below show that the row is then likely missed at tt and ff_hot.
      - bench/block/cta_node_noise.py, schematic, 54 conversions, on the core before the reset clamp of in_n: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV, with nominal passives. With the corner's passives, on the core with the A sources at W = 92 um, L = 2 um, four seeds at ff_hot gave 113 uV over 216 conversions and two at tt 98 uV over 108. On the present core (A sources at W = 170 um, L = 4 um) seeds 1 to 4 at ff_hot gave 116, 131, 116 and 119 uV, 121 uV over 216 conversions, and seeds 1 and 2 at tt 101 and 115 uV, 108 uV over 108, against the estimate's 75.1 and 65.3 uV (noise, schematic, same core). The term is 1.6 times the estimate's, which would put the schematic's noise at about 0.148 mV at ff_hot and 0.130 mV at tt against 0.12 mV. The script uses 2qI, the weak-inversion value, and MP and MN in moderate inversion would have up to about 20 % less. By hand, shot noise integrated from the float to the strobe leaves about 0.1 fC on each A and B node and 0.2 fC on out - outr, or 0.13 mV over 1.54 fC per mV. The row is still judged on the estimate, and signoff/pending lists the finding.
+   * - K1
+     - After a supply ramp the floating reset-source gates start near vdd, so valid decisions are wrong for about 10 us.
+     - Blocks wakeup_powerup
+     - Not fixed. Gates parked at vss cost the power and threshold-spread rows.
+     - powerup, drawn, every corner: no figure.
