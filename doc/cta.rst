@@ -105,7 +105,7 @@ shares script                        74 uV          48 uV          159 uV
 
 The factors that the model takes from the sources and the reset follow the measured shares. From the L = 2 um sources to the present ones the spread per sigma falls by 0.52 and the gain onto the end current by 0.90, while the tail's charge per unit of end-current change stays within 0.3 %, which predicts 0.47 of the A share, 74 uV against 74 uV measured. The absolute figure depends on the signal charge that the noise testbench reads from A and B, and that charge is not a property of the signal path alone. The same noise testbench gives 1.17 fC per mV with the L = 2 um sources and 2.07 fC with the present ones (a copy of the run with the A sources, comp_bias and the restore pfets set back), at a gain of 24.7 in both. The shares of both designs fit the model with one fixed charge per side, 1.73 fC on the A side and 2.5 fC on the B side. The 50 % by which the model read high on the A side of the L = 2 um sources was therefore the low charge read in that run. Why the charge read from A and B moves with the A sources, and why the two sides need different charges, was not traced.
 
-The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. With the corner's passives, on the present core (A sources at W = 170 um, L = 4 um), four seeds at ff_hot gave 116, 131, 116 and 119 uV, or 121 uV over the 216 conversions, and two seeds at tt 101 and 115 uV, or 108 uV over 108 (``python3 bench/block/cta_node_noise.py CORNER --seed N``), against the estimate's 75.1 and 65.3 uV from ``signoff sim signoff/hatchreadout.toml noise --corner CORNER --schematic`` on the same core. The A sources at W = 92 um, L = 2 um had given 113 and 98 uV in the same runs. The transient term is 1.6 times the estimate's, and with it the schematic's noise would be about 0.148 mV at ff_hot and 0.130 mV at tt against the 0.12 mV limit. The script puts 2qI on each channel, the weak-inversion value, and MP and MN in moderate inversion would carry up to about 20 % less. By hand, the shot noise that MP and MN integrate from the float to the strobe leaves about 0.1 fC on each node, 0.2 fC on out - outr over the four nodes, or 0.13 mV over 1.54 fC per mV. The noise row is still judged on the estimate, and this is recorded as design review J1 and listed in signoff/pending.
+The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. With the corner's passives, on the present core (A sources at W = 170 um, L = 4 um), four seeds at ff_hot gave 116, 131, 116 and 119 uV, or 121 uV over the 216 conversions, and two seeds at tt 101 and 115 uV, or 108 uV over 108 (``python3 bench/block/cta_node_noise.py CORNER --seed N``), against the estimate's 75.1 and 65.3 uV from ``signoff sim signoff/hatchreadout.toml noise --corner CORNER --schematic`` on the same core. The A sources at W = 92 um, L = 2 um had given 113 and 98 uV in the same runs. The transient term is 1.6 times the estimate's, and with it the schematic's noise would be about 0.148 mV at ff_hot and 0.130 mV at tt against the 0.12 mV limit. The script puts 2qI on each channel, the weak-inversion value, and MP and MN in moderate inversion would carry up to about 20 % less. By hand, the shot noise that MP and MN integrate from the float to the strobe leaves about 0.1 fC on each node, 0.2 fC on out - outr over the four nodes, or 0.13 mV over 1.54 fC per mV. The noise row is therefore missed, while the noise testbench's estimate, which refers the term through f·ΣCT, reads low. The finding is design review J1, and signoff/pending lists it.
 
 The A sources are pfets of W = 170 um, L = 4 um (sixteen fingers), copies of the pfet diode (W = 4 um, L = 1 um) that takes the sink's 0.5 uA bias copy. Their W/L is that of 10.6 diodes, at 14 times the area of the earlier W = 48 um, L = 1 um sources, so the kit's threshold spread per source falls from 0.85 mV to 0.22 mV, while gm/I stays near 17 /V. The diode stays in moderate inversion, because a diode in strong inversion would leave ``bias`` below the 0.5 V that the sink's cascoded copy needs at ss_cold. The B sinks are nfets of W = 12 um, L = 8 um (twelve fingers), twelve copies of an nfet diode of W = 1 um, L = 8 um, which a pfet copy (W = 1.6 um) feeds with 0.2 uA. They run in strong inversion at about 3 uA per square, where gm/I is about 12 /V against 20 /V before, and their threshold spread falls from 0.60 mV to 0.34 mV. The sources stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal takes back part of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents"), 3.7 um square on the A side and 4 um square on the B side. On the A side the drains pull ``bias_gate`` down by about 50 mV when the switches close, mostly by their channel charge, and comp_bias puts back 14 mV, so the A sources run their reset with the gate 36 mV (tt) and 31 mV (ss_cold) below its level between resets at the start of reset, and carry 1.7 to 1.9 times the current that their static gate would give. The figures of this section were taken with that kick. When reset ends, a pfet of W = 1 um, L = 0.25 um on ``reset`` (restore_a, one for each source) pulls the source's drain back to vdd within about 5 ns at tt. Without it the L = 4 um source refills its own drain and channel over about 50 ns, which holds ``bias_gate`` and ``bias`` low past the precharge release, and the sink's bias copy moved the column's step by up to 0.11 mV at ss_cold (design failure note "Reset revision against power and wake-up", section "A sources at L = 4 um").
 

@@ -126,6 +126,12 @@ Operating conditions
      -
      - 2 pF
      -
+   * - Level difference between the jots of successive conversions
+     -
+     -
+     - 50 mV
+
+The column may sit anywhere from 0.8 to 1.5 V, but the jots of successive conversions must lie close together. The testbenches alternate two jots whose followers differ by 30 mV and move each jot's level by up to 20 mV between its conversions, so successive jots differ by up to 50 mV, and every figure of this datasheet holds there. A larger difference can give wrong decisions, because the column must settle the whole change between the selection of the next jot and the opening of the clamps.
 
 The sign-off corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The sequencer's outputs reach the columns through drivers of 1 kOhm with 1 ns edges in the testbenches.
 
@@ -249,12 +255,12 @@ Every row of the specification and the project's own rows, with the worst figure
      - ss_cold
      - extracted core
      - met (0.241 mV at tt)
-   * - Input-referred noise (estimate)
+   * - Input-referred noise
      - 0.12 mV
-     - 0.114 mV
+     - about 0.148 mV
      - ff_hot
-     - extracted core
-     - met (0.099 mV at tt, 0.084 mV at ss_cold), see design review J1
+     - schematic, CTA-node term from bench/block/cta_node_noise.py
+     - not met (about 0.130 mV at tt), design review J1; the f·ΣCT estimate, which reads low, gives 0.114 mV on the extracted core
    * - Active power per column, sink included
      - 20 uW
      - 19.92 uW
@@ -328,7 +334,7 @@ Every row of the specification and the project's own rows, with the worst figure
      - model
      - met
 
-Every row is met but the wake-up after a power-up from 0 V, which signoff/pending lists. The threshold spread is met with 0.059 mV of margin at tt and 0.024 mV at ss_cold, and the stretch row of 0.2 mV is not. The budgets set for the spread are partly missed on the drawn core (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core"), and the power leaves none of the 0.5 uW margin that was planned once the column runs (section "Supply current"). The jot difference is also met at three of the four crossings of the ranges and missed at ff, 1.98 V, 85 C with high passives (design document "Crossings"), which signoff/pending lists. A transient run of the CTA-node noise with seeded shot noise across MP and MN reads 1.6 times the estimate's term, which would put the noise at about 0.13 mV at tt and 0.15 mV at ff_hot against 0.12 mV (design review J1). The row is judged on the estimate, and signoff/pending lists the finding. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise.
+Two rows are missed, the input-referred noise and the wake-up after a power-up from 0 V, and signoff/pending lists both. The threshold spread is met with 0.059 mV of margin at tt and 0.024 mV at ss_cold, and the stretch row of 0.2 mV is not. The budgets set for the spread are partly missed on the drawn core (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core"), and the power leaves none of the 0.5 uW margin that was planned once the column runs (section "Supply current"). The jot difference is also met at three of the four crossings of the ranges and missed at ff, 1.98 V, 85 C with high passives (design document "Crossings"), which signoff/pending lists. A transient run of the CTA-node noise with seeded shot noise across MP and MN reads 1.6 times the estimate's term, which puts the noise at about 0.130 mV at tt and 0.148 mV at ff_hot on the schematic against 0.12 mV (design review J1), so the noise row is missed. The noise testbench's 0.114 mV is its estimate with that term referred through f·ΣCT, which reads low, because a column fall moves only about half of f·ΣCT onto out. That figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the CTA-node noise of main and replica from the measured slope factors and settled fractions, the clamp kT/C of both gates of main and replica less the share that the first interrogation absorbs, the sink noise at the sampled node from .noise with double sampling from clamp release to strobe, and the kT/C of out and outr over the measured gain. The latch's own noise is not included. The jot follower's noise (59 uV at tt) belongs to the jot read noise.
 
 Supply current
 --------------

@@ -136,7 +136,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - Noise 0.143 mV at ff_hot, with the sink term 74 uV at tt against 50 uV budgeted.
      - Blocks noise
      - Sink degeneration at 0.2 V, f raised from 0.43 to 0.56 by moving the transfer two slots earlier, the sink term taken at top, the node CS samples. Later the sink degeneration at 0.4 V.
-     - noise at ff_hot: 0.123 mV (CTA nodes 75 uV, clamp 68 uV, sink 68 uV, output 14 uV), open. With 0.4 V of degeneration, drawn: 0.117 mV (sink 50 uV), met at every corner.
+     - noise at ff_hot: 0.123 mV (CTA nodes 75 uV, clamp 68 uV, sink 68 uV, output 14 uV), open. With 0.4 V of degeneration, drawn: 0.117 mV (sink 50 uV), under 0.12 mV at every corner on the estimate, which reads low (J1).
    * - F9
      - Power 19.7 uW at tt with the A-side reset at 10 uA against 8 uA.
      - Costs margin
@@ -281,7 +281,7 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The noise estimate refers the CTA-node noise through f·ΣCT (3.1 fC per mV at tt), while a 1 mV column fall moves only 1.54 fC onto out, because the floating gates follow their sources through Cgs. Seeded shot noise across MP and MN in transient gives a CTA-node term 14 to 22 % above the estimate's, which would put the drawn core near 0.127 mV at ff_hot.
      - Risks, may block, noise
      - Not fixed. The CTA-node term should be referred through the measured transfer, or taken from the transient run. The transient runs below show that the row is then likely missed at tt and ff_hot.
-     - bench/block/cta_node_noise.py, schematic, 54 conversions, on the core before the reset clamp of in_n: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV, with nominal passives. With the corner's passives, on the core with the A sources at W = 92 um, L = 2 um, four seeds at ff_hot gave 113 uV over 216 conversions and two at tt 98 uV over 108. On the present core (A sources at W = 170 um, L = 4 um) seeds 1 to 4 at ff_hot gave 116, 131, 116 and 119 uV, 121 uV over 216 conversions, and seeds 1 and 2 at tt 101 and 115 uV, 108 uV over 108, against the estimate's 75.1 and 65.3 uV (noise, schematic, same core). The term is 1.6 times the estimate's, which would put the schematic's noise at about 0.148 mV at ff_hot and 0.130 mV at tt against 0.12 mV. The script uses 2qI, the weak-inversion value, and MP and MN in moderate inversion would have up to about 20 % less. By hand, shot noise integrated from the float to the strobe leaves about 0.1 fC on each A and B node and 0.2 fC on out - outr, or 0.13 mV over 1.54 fC per mV. The row is still judged on the estimate, and signoff/pending lists the finding.
+     - bench/block/cta_node_noise.py, schematic, 54 conversions, on the core before the reset clamp of in_n: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV, with nominal passives. With the corner's passives, on the core with the A sources at W = 92 um, L = 2 um, four seeds at ff_hot gave 113 uV over 216 conversions and two at tt 98 uV over 108. On the present core (A sources at W = 170 um, L = 4 um) seeds 1 to 4 at ff_hot gave 116, 131, 116 and 119 uV, 121 uV over 216 conversions, and seeds 1 and 2 at tt 101 and 115 uV, 108 uV over 108, against the estimate's 75.1 and 65.3 uV (noise, schematic, same core). The term is 1.6 times the estimate's, which would put the schematic's noise at about 0.148 mV at ff_hot and 0.130 mV at tt against 0.12 mV. The script uses 2qI, the weak-inversion value, and MP and MN in moderate inversion would have up to about 20 % less. By hand, shot noise integrated from the float to the strobe leaves about 0.1 fC on each A and B node and 0.2 fC on out - outr, or 0.13 mV over 1.54 fC per mV. The noise row is therefore missed, and signoff/pending lists it.
    * - K1
      - After a supply ramp the floating reset-source gates start near vdd, so valid decisions are wrong for about 10 us.
      - Blocks wakeup_powerup

@@ -26,4 +26,4 @@ The noise estimate (noise testbench) must stay at or under 0.12 mV at every corn
      - 0.4 V of degeneration in both sink branches and in the cta's bias copy (resistors twice as long), the cta and the latch drawn and extracted
      - 0.117 mV: CTA nodes 78 uV, clamp 69 uV, sink 50 uV, output 16 uV. 0.101 mV at tt and 0.088 mV at ss_cold
 
-The clamp term grew when the clamps opened two slots after reset instead of three, because the first interrogation then absorbs less of the clamp's kT/C. A lower noise needs more coupling capacitance with a faster column (more sink current, so more power) or a sink filter with a strong bypass during wake-up. With the cta drawn and extracted and 0.2 V of degeneration the estimate was 0.126 mV at ff_hot (CTA nodes 78 uV, clamp 69 uV, sink 69 uV, output 16 uV). With 0.4 V the sink's noise current is close to the resistor's own, 4kT/R, and the row is met at every corner. The sink's compliance rises from about 0.5 V to about 0.7 V, against a lowest column of 0.98 V at ss_cold, and the wake-up at ss_cold stays at 1.70 us.
+The clamp term grew when the clamps opened two slots after reset instead of three, because the first interrogation then absorbs less of the clamp's kT/C. A lower noise needs more coupling capacitance with a faster column (more sink current, so more power) or a sink filter with a strong bypass during wake-up. With the cta drawn and extracted and 0.2 V of degeneration the estimate was 0.126 mV at ff_hot (CTA nodes 78 uV, clamp 69 uV, sink 69 uV, output 16 uV). With 0.4 V the sink's noise current is close to the resistor's own, 4kT/R, and the estimate is under 0.12 mV at every corner. The estimate reads low in its CTA-node term, and with that term from transient the row is missed (design review J1). The sink's compliance rises from about 0.5 V to about 0.7 V, against a lowest column of 0.98 V at ss_cold, and the wake-up at ss_cold stays at 1.70 us.

@@ -26,7 +26,7 @@ The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --
 | Correct decisions, every corner | at least 100 % | 100 % | all three | met, extracted cta and latch |
 | Decision threshold referred to the column | 0.3 to 0.7 mV | 0.372 mV | ff_hot | met, extracted cta and latch (0.489 mV at tt, 0.591 mV at ss_cold) |
 | Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.276 mV | ss_cold | met, extracted cta and latch (0.241 mV at tt) |
-| Input-referred noise, estimate from .noise plus sampled kT/C | at most 0.12 mV | 0.114 mV | ff_hot | met, extracted cta and latch (0.099 mV at tt, 0.084 mV at ss_cold); a transient run puts the CTA-node term 1.6 times higher, listed in signoff/pending (design review J1) |
+| Input-referred noise | at most 0.12 mV | about 0.148 mV | ff_hot | not met, schematic, the CTA-node term from bench/block/cta_node_noise.py with the noise testbench's other terms (about 0.130 mV at tt, design review J1); the noise testbench's estimate from .noise plus sampled kT/C, which refers that term through f·ΣCT and reads low, gives 0.114 mV on the extracted cta and latch (0.099 mV at tt, 0.084 mV at ss_cold) |
 | Active power per column, sink included | at most 20 uW | 19.92 uW | tt | met, extracted cta and latch; about 20.00 uW once running, because the testbench's 16 conversions start from power-down with the reset-source gates above their level (design failure note "Reset-source gates after a power-up") |
 | Power-down current per column | at most 50 nA | 3.7 nA | ff_hot | met, extracted cta and latch |
 | Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, extracted cta and latch |
@@ -52,7 +52,7 @@ The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-
 
 The datasheet (doc/datasheet.rst) is the reference manual, with the pins, operating conditions, every row, the supply current, the peak precharge current, the areas and the plots. The error and noise model is described in the design document "Error and noise model".
 
-Every part of the specification is built, and every row is met but the wake-up after a power-up from 0 V (design failure note "Reset-source gates after a power-up"). signoff/pending, which CI prints, lists that row and holds the project's jot_change at one crossing of the ranges outside CI (ff, 1.98 V, 85 C with high passives), from the design document "Crossings", and the finding that a transient run of the CTA-node noise reads 1.6 times the noise estimate's term (design review J1). The budgets set for the threshold spread that the drawn core misses are listed in the design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core".
+Every part of the specification is built, and two rows are missed: the input-referred noise, whose CTA-node term reads 1.6 times the noise estimate's in a transient run (design review J1), and the wake-up after a power-up from 0 V (design failure note "Reset-source gates after a power-up"). signoff/pending, which CI prints, lists both, and the project's jot_change at one crossing of the ranges outside CI (ff, 1.98 V, 85 C with high passives), from the design document "Crossings". The budgets set for the threshold spread that the drawn core misses are listed in the design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core".
 
 ## Set-up and tests
 
