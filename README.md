@@ -70,7 +70,7 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Net
 | `make datasheet-plots` | Runs the transfer curve (signoff/plots), 30 threshold samples at tt and ss_cold and the wake-up at ss_cold, and redraws doc/transfer.png, doc/threshold.png and doc/wakeup.png (not part of CI) |
 | `make test` | Builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI: bench/block/cta_shares.py (threshold share of every device, `python3 bench/block/cta_shares.py tt`, with `--drawn` for the extracted cta and latch, and its replay and projection of the threshold testbench's samples), bench/block/reset_model.py (the hand model of the reset shares from the column and noise runs at a corner), bench/block/cta_node_noise.py (the CTA-node noise in transient from seeded channel shot noise, `python3 bench/block/cta_node_noise.py tt --seed 1`, one run folder per corner and seed), the latch's offset script, and the latch decks, which run through `signoff sim signoff/latch.toml latch_decide --corner tt`. Decks that include spice/sequencer.spice name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first. On this 8-core machine `.ci/run` on a fresh clone beside a copy of shared/ with an empty HOME took 1035 s in `make test` on commit 368d41b, which differs from the commit that carries this sentence in documents and in two block scripts outside CI (bench/block/latch_offset.py and bench/block/reset_model.py). Most of it is the spec check of signoff/hatchreadout.toml (762 s), led by the 60 mismatch samples of the threshold testbench on the extracted cta and latch, and its four planted faults take 130 s.
+`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI: bench/block/cta_shares.py (threshold share of every device, `python3 bench/block/cta_shares.py tt`, with `--drawn` for the extracted cta and latch, and its replay and projection of the threshold testbench's samples), bench/block/reset_model.py (the hand model of the reset shares from the column and noise runs at a corner), bench/block/cta_node_noise.py (the CTA-node noise in transient from seeded channel shot noise, `python3 bench/block/cta_node_noise.py tt --seed 1`, one run folder per corner and seed), the latch's offset script, and the latch decks, which run through `signoff sim signoff/latch.toml latch_decide --corner tt`. Decks that include spice/sequencer.spice name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first. On this 8-core machine `.ci/run` on a fresh clone beside a copy of shared/ with an empty HOME took 1035 s in `make test` on commit 368d41b, before the power-up testbench was added, which runs once at each corner in about a minute. Most of it is the spec check of signoff/hatchreadout.toml (762 s), led by the 60 mismatch samples of the threshold testbench on the extracted cta and latch, and its four planted faults take 130 s.
 
 ## Contents
 
