@@ -2,7 +2,6 @@ import sys
 
 from . import conversions as conv
 from .benchio import run
-from .stimulus import WAKEUP_AFTER
 from .waveforms import MeasurementError, crossings, read
 from .wakeup import woken
 
