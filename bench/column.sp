@@ -1,4 +1,4 @@
-* hatchreadout column, 16 conversions at 2 MS/s
+* hatchreadout column, its 16-conversion pattern twice at 2 MS/s
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/jot.spice
 .include $ROOT/spice/sources.spice

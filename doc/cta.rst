@@ -25,16 +25,16 @@ The replica is built and timed exactly as the main CTA, with its own clamps onto
 Reset
 -----
 
-During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node and out of each B node (3.75 uA and 4.8 uA at the end of reset at tt on the schematic), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + \|VGS,MP\|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds. An 8 um pfet on ``reset_b`` holds ``in_n`` to VPRE_N beside its clamp through the reset, because a change of jot moves ``in_n`` through CS_N and the clamp's resistance (4.7 kOhm at ss_cold), and the unfinished reset would keep that displacement in B. It opens two slots before the clamp, which takes up its charge (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
+During reset (slots 0 to 3) the clamps hold ``in_p`` and ``in_n`` and the out switch holds ``out`` at VOUT. A switched current flows into each A node and out of each B node (3.83 uA and 4.92 uA at the end of reset at tt on the schematic, running column), and the level shifters MPD and MND are connected to their clamp levels through switches that close with reset alone. A rises toward the level where MP and MPD carry the current, near VPRE_P + \|VGS,MP\|, and B falls toward VPRE_N - VGS,MN. MPD and MND are W = 1 um, L = 2 um. When reset ends, MP and MN start the first interrogation from the current that they carry, whatever their thresholds. An 8 um pfet on ``reset_b`` holds ``in_n`` to VPRE_N beside its clamp through the reset, because a change of jot moves ``in_n`` through CS_N and the clamp's resistance (4.7 kOhm at ss_cold), and the unfinished reset would keep that displacement in B. It opens two slots before the clamp, which takes up its charge (design failure note "Column settling after a change of jot", section "In_n clamp through the reset").
 
-The reset does not finish. The column testbench reads, at the end of reset, each source's current from the step of the vdd current (A side) and of the vss current less the displacement current of CT_A and CT_B (B side) when reset ends, the level shifters' currents from the steps of the VPRE_P and VPRE_N sources less the gate displacement of MP and MN, and the shortfall of the current into each node against its source, CT·dV/dt over the source current (``reset_end_pct``, worst of main and replica). CT is read from the extracted cell, MIM and wiring. Column testbench, cta and latch drawn and extracted, ``signoff sim signoff/hatchreadout.toml column --corner CORNER``:
+The reset does not finish. The column testbench reads, at the end of reset, each source's current from the step of the vdd current (A side) and of the vss current less the displacement current of CT_A and CT_B (B side) when reset ends, the level shifters' currents from the steps of the VPRE_P and VPRE_N sources less the gate displacement of MP and MN, and the shortfall of the current into each node against its source, CT·dV/dt over the source current (``reset_end_pct``, worst of main and replica). CT is read from the extracted cell, MIM and wiring. The currents, shares and shortfalls are means over the second pass of the testbench's pattern, where the column runs, and the headroom is the least over the first pass, which holds the return of the reset-source gates from vss. Column testbench, cta and latch drawn and extracted, ``signoff sim signoff/hatchreadout.toml column --corner CORNER``:
 
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
 Corner      A source    B sink      MPD share  MND share  A shortfall  B shortfall  A headroom    B headroom
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
-tt          3.80 uA     4.67 uA     4.6 %      2.7 %      14.8 %       27.6 %       0.57 V        0.33 V
-ss_cold     3.36 uA     4.28 uA     5.0 %      2.1 %      22.1 %       30.5 %       0.31 V        0.29 V
-ff_hot      4.27 uA     5.04 uA     4.4 %      3.2 %      8.7 %        24.7 %       0.85 V        0.37 V
+tt          3.88 uA     4.78 uA     4.6 %      2.7 %      14.4 %       26.6 %       0.55 V        0.30 V
+ss_cold     3.42 uA     4.38 uA     5.0 %      2.1 %      21.8 %       29.7 %       0.29 V        0.27 V
+ff_hot      4.40 uA     5.20 uA     4.4 %      3.2 %      8.3 %        23.4 %       0.82 V        0.34 V
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
 
 At tt MP therefore carries about 80 % of its source's current when reset ends, MPD 4.6 % and CT_A the rest. The A shortfall is lower on the drawn core than on the schematic (below), because the 86 fF of wiring on ``source_a``, held at vdd between resets, adds about 50 fC to A when the reset switch closes (section "Layout"). The drawn core of the earlier sources (A sources W = 48 um, L = 1 um, B sinks W = 16 um, L = 2 um) read A shortfalls of 36.7 %, 47.9 % and 25.1 % and B shortfalls of 32.7 %, 41.1 % and 25.1 %.
@@ -44,12 +44,12 @@ The same column testbench on the schematic, ``signoff sim signoff/hatchreadout.t
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
 Corner      A source    B sink      MPD share  MND share  A shortfall  B shortfall  A headroom    B headroom
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
-tt          3.75 uA     4.80 uA     4.3 %      2.5 %      20.4 %       24.7 %       0.57 V        0.33 V
-ss_cold     3.40 uA     4.62 uA     4.6 %      2.2 %      24.7 %       26.3 %       0.31 V        0.29 V
-ff_hot      4.15 uA     5.03 uA     4.2 %      3.0 %      15.3 %       22.5 %       0.85 V        0.37 V
+tt          3.83 uA     4.92 uA     4.3 %      2.5 %      19.8 %       23.6 %       0.55 V        0.30 V
+ss_cold     3.46 uA     4.72 uA     4.7 %      2.2 %      24.2 %       25.4 %       0.29 V        0.27 V
+ff_hot      4.27 uA     5.19 uA     4.2 %      3.0 %      14.6 %       21.0 %       0.82 V        0.34 V
 ==========  ==========  ==========  =========  =========  ===========  ===========  ============  ============
 
-``reset_end_pct``, the worst of the four nodes, is 24.7 %, 26.3 % and 22.5 % at tt, ss_cold and ff_hot, now set by the B side. The A sources of L = 2 um (W = 92 um) read A shortfalls of 26.6 %, 31.9 % and 20.4 % on the same schematic, and the sources of L = 1 um 37.3 % at tt and 46.7 % at ss_cold. The reset still does not finish, because the charge that the power row leaves is about 0.4 pC a node against the 0.94 pC of the plan. In the same runs every conversion's column step lies within 0.031 mV (tt), 0.075 mV (ss_cold) and 0.027 mV (ff_hot) of its intended size, against the 0.1 mV that the testbench allows.
+``reset_end_pct``, the worst of the four nodes, is 23.6 %, 25.4 % and 21.0 % at tt, ss_cold and ff_hot, now set by the B side. The A sources of L = 2 um (W = 92 um) read A shortfalls of 26.6 %, 31.9 % and 20.4 % on the same schematic, and the sources of L = 1 um 37.3 % at tt and 46.7 % at ss_cold. The reset still does not finish, because the charge that the power row leaves is about 0.4 pC a node against the 0.94 pC of the plan. In the same runs every conversion's column step lies within 0.035 mV (tt), 0.042 mV (ss_cold) and 0.014 mV (ff_hot) of its intended size, against the 0.1 mV that the testbench allows.
 
 Hand model of the reset
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -84,7 +84,7 @@ shares script                        342 uV         208 uV
 
 A copy of the schematic noise testbench run with 2.535 mV (three kit sigmas) in series with the gate of xsource_a, either sign, on the same landed design, checks the two factors apart. The end current moves by 2.35 % per sigma (t0 from 44.4 ns to 50.7 ns) against 2.67 % from the model, and the threshold by 14.6 mV per unit of δI_end/I_end against 15.9 mV, which moves it by 2.05 mV over the six sigmas, the 342 uV of the shares script. On the drawn core the same model gives 477 uV and 313 uV (``python3 bench/block/reset_model.py tt`` after the default column and noise runs at tt), against 355 uV and 231 uV from the shares on the extracted core (section "Mismatch"), 34 % and 36 % high. There the level shifters keep drawing current from A and B after the reset (section "Mismatch"), which the model leaves out.
 
-With the revised sources the script reads their sizes from the cta's netlist. On the schematic at tt (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic --out build/signoff/schematic-column``, the same for ``noise``, then ``python3 bench/block/reset_model.py tt --schematic``) it gives, for the present sources and for the A sources of L = 2 um before them:
+With the revised sources the script reads their sizes from the cta's netlist. On the schematic at tt (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic --out build/signoff/schematic-column``, the same for ``noise``, then ``python3 bench/block/reset_model.py tt --schematic``) it gave, on the core before the reset-source gates were parked, for the present sources and for the A sources of L = 2 um before them:
 
 ===================================  =============  =============  ===============
 Factor                               A source       B sink         A source,
@@ -103,15 +103,15 @@ predicted share                      62 uV          58 uV          238 uV
 shares script                        74 uV          48 uV          159 uV
 ===================================  =============  =============  ===============
 
-The factors that the model takes from the sources and the reset follow the measured shares. From the L = 2 um sources to the present ones the spread per sigma falls by 0.52 and the gain onto the end current by 0.90, while the tail's charge per unit of end-current change stays within 0.3 %, which predicts 0.47 of the A share, 74 uV against 74 uV measured. The absolute figure depends on the signal charge that the noise testbench reads from A and B, and that charge is not a property of the signal path alone. The same noise testbench gives 1.17 fC per mV with the L = 2 um sources and 2.07 fC with the present ones (a copy of the run with the A sources, comp_bias and the restore pfets set back), at a gain of 24.7 in both. The shares of both designs fit the model with one fixed charge per side, 1.73 fC on the A side and 2.5 fC on the B side. The 50 % by which the model read high on the A side of the L = 2 um sources was therefore the low charge read in that run. Why the charge read from A and B moves with the A sources, and why the two sides need different charges, was not traced.
+The factors that the model takes from the sources and the reset follow the measured shares. From the L = 2 um sources to the present ones the spread per sigma falls by 0.52 and the gain onto the end current by 0.90, while the tail's charge per unit of end-current change stays within 0.3 %, which predicts 0.47 of the A share, 74 uV against 74 uV measured. The absolute figure depends on the signal charge that the noise testbench reads from A and B, and that charge is not a property of the signal path alone. The same noise testbench gives 1.17 fC per mV with the L = 2 um sources and 2.07 fC with the present ones (a copy of the run with the A sources, comp_bias and the restore pfets set back), at a gain of 24.7 in both. The shares of both designs fit the model with one fixed charge per side, 1.73 fC on the A side and 2.5 fC on the B side. The 50 % by which the model read high on the A side of the L = 2 um sources was therefore the low charge read in that run. Why the charge read from A and B moves with the A sources, and why the two sides need different charges, was not traced. With the gates parked, the noise testbench's four conversions come while the gates return from vss, and the same schematic run reads 1.69 fC per mV at tt, which puts the model's shares at 73 uV (A) and 64 uV (B) on source currents of 3.83 and 4.92 uA; the shares script was not run on this core.
 
-The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. With the corner's passives, on the present core (A sources at W = 170 um, L = 4 um), four seeds at ff_hot gave 116, 131, 116 and 119 uV, or 121 uV over the 216 conversions, and two seeds at tt 101 and 115 uV, or 108 uV over 108 (``python3 bench/block/cta_node_noise.py CORNER --seed N``), against the estimate's 75.1 and 65.3 uV from ``signoff sim signoff/hatchreadout.toml noise --corner CORNER --schematic`` on the same core. The A sources at W = 92 um, L = 2 um had given 113 and 98 uV in the same runs. The transient term is 1.6 times the estimate's, and with it the schematic's noise would be about 0.148 mV at ff_hot and 0.130 mV at tt against the 0.12 mV limit. The script puts 2qI on each channel, the weak-inversion value, and MP and MN in moderate inversion would carry up to about 20 % less. By hand, the shot noise that MP and MN integrate from the float to the strobe leaves about 0.1 fC on each node, 0.2 fC on out - outr over the four nodes, or 0.13 mV over 1.54 fC per mV. The noise row is therefore missed, while the noise testbench's estimate, which refers the term through f·ΣCT, reads low. The finding is design review J1, and signoff/pending lists it.
+The charge that 1 mV at the column moves onto out is 1.54 fC at tt on the schematic and 1.57 fC on the drawn core, about half of f·ΣCT (3.1 fC), because the gate nodes float on CS after slot 6 and follow their sources through the gate capacitance. In a conversion with no column step ``in_p`` falls by 5.3 mV and ``in_n`` rises by 4.1 mV between the transfer and the strobe, while A falls by 48 mV and B rises by 30 mV, and 1 mV at ``top`` moves ``in_p`` by 0.82 mV and ``in_n`` by 0.65 mV, of which A follows 0.28 mV and B 0.26 mV by the strobe (the same copy of the noise run with ``in_p``, ``in_n`` and ``top`` saved, on the core before the reset clamp of in_n). The noise testbench refers the CTA-node noise through f·ΣCT. The channel noise of MP and MN acts at A and B, where the gate coupling holds it back as it holds back the signal, so the error is smaller than that factor. bench/block/cta_node_noise.py puts a seeded current source with the shot noise 2qI of each channel's own current across MP and MN of main and replica (the estimate's own assumption) and reads the spread of out - outr at the strobe over 54 conversions against a noiseless run of the same pattern. On the schematic of the core before the reset clamp of in_n it gave 79 uV at tt (90 % interval 69 to 95 uV) and 86 uV at ff_hot (74 to 102 uV), against the estimate's 65 uV and 75 uV from the noise testbench with ``--schematic`` on the same core. With the corner's passives, on the present core (A sources at W = 170 um, L = 4 um, reset-source gates parked in power-down), four seeds at ff_hot gave 127.5, 115.3, 109.8 and 100.2 uV, or 113.6 uV over the 216 conversions, and two seeds at tt 112.0 and 101.5 uV, or 106.4 uV over 108 (``python3 bench/block/cta_node_noise.py CORNER --seed N``), against the estimate's 75.2 and 65.4 uV from ``signoff sim signoff/hatchreadout.toml noise --corner CORNER --schematic`` on the same core. The seeds' sources fall on other draws once the netlist changes: before the gates were parked the same seeds gave 121 uV at ff_hot and 108 uV at tt, and the A sources at W = 92 um, L = 2 um 113 and 98 uV. The transient term is 1.5 (ff_hot) to 1.6 (tt) times the estimate's, and with it the schematic's noise would be about 0.142 mV at ff_hot and 0.129 mV at tt against the 0.12 mV limit. The script puts 2qI on each channel, the weak-inversion value, and MP and MN in moderate inversion would carry up to about 20 % less. By hand, the shot noise that MP and MN integrate from the float to the strobe leaves about 0.1 fC on each node, 0.2 fC on out - outr over the four nodes, or 0.13 mV over 1.54 fC per mV. The noise row is therefore missed, while the noise testbench's estimate, which refers the term through f·ΣCT, reads low. The finding is design review J1, and signoff/pending lists it.
 
-The A sources are pfets of W = 170 um, L = 4 um (sixteen fingers), copies of the pfet diode (W = 4 um, L = 1 um) that takes the sink's 0.5 uA bias copy. Their W/L is that of 10.6 diodes, at 14 times the area of the earlier W = 48 um, L = 1 um sources, so the kit's threshold spread per source falls from 0.85 mV to 0.22 mV, while gm/I stays near 17 /V. The diode stays in moderate inversion, because a diode in strong inversion would leave ``bias`` below the 0.5 V that the sink's cascoded copy needs at ss_cold. The B sinks are nfets of W = 12 um, L = 8 um (twelve fingers), twelve copies of an nfet diode of W = 1 um, L = 8 um, which a pfet copy (W = 1.6 um) feeds with 0.2 uA. They run in strong inversion at about 3 uA per square, where gm/I is about 12 /V against 20 /V before, and their threshold spread falls from 0.60 mV to 0.34 mV. The sources stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal takes back part of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents"), 3.7 um square on the A side and 4 um square on the B side. On the A side the drains pull ``bias_gate`` down by about 50 mV when the switches close, mostly by their channel charge, and comp_bias puts back 14 mV, so the A sources run their reset with the gate 36 mV (tt) and 31 mV (ss_cold) below its level between resets at the start of reset, and carry 1.7 to 1.9 times the current that their static gate would give. The figures of this section were taken with that kick. When reset ends, a pfet of W = 1 um, L = 0.25 um on ``reset`` (restore_a, one for each source) pulls the source's drain back to vdd within about 5 ns at tt. Without it the L = 4 um source refills its own drain and channel over about 50 ns, which holds ``bias_gate`` and ``bias`` low past the precharge release, and the sink's bias copy moved the column's step by up to 0.11 mV at ss_cold (design failure note "Reset revision against power and wake-up", section "A sources at L = 4 um").
+The A sources are pfets of W = 170 um, L = 4 um (sixteen fingers), copies of the pfet diode (W = 4 um, L = 1 um) that takes the sink's 0.5 uA bias copy. Their W/L is that of 10.6 diodes, at 14 times the area of the earlier W = 48 um, L = 1 um sources, so the kit's threshold spread per source falls from 0.85 mV to 0.22 mV, while gm/I stays near 17 /V. The diode stays in moderate inversion, because a diode in strong inversion would leave ``bias`` below the 0.5 V that the sink's copy needs at ss_cold. The B sinks are nfets of W = 12 um, L = 8 um (twelve fingers), twelve copies of an nfet diode of W = 1 um, L = 8 um, which a pfet copy (W = 1.6 um) feeds with 0.2 uA. They run in strong inversion at about 3 uA per square, where gm/I is about 12 /V against 20 /V before, and their threshold spread falls from 0.60 mV to 0.34 mV. The sources stay biased and are switched at their drains. A MIM capacitor from each gate node to the opposite edge of the switch signal takes back part of the kick that the jumping drains put on the gates (design failure note "Mirror drain kicks on the reset currents"), 3.7 um square on the A side and 4 um square on the B side. On the A side the drains pull ``bias_gate`` down by about 50 mV when the switches close, mostly by their channel charge, and comp_bias puts back 14 mV, so the A sources run their reset with the gate 36 mV (tt) and 31 mV (ss_cold) below its level between resets at the start of reset, and carry 1.7 to 1.9 times the current that their static gate would give. The figures of this section were taken with that kick. When reset ends, a pfet of W = 1 um, L = 0.25 um on ``reset`` (restore_a, one for each source) pulls the source's drain back to vdd within about 5 ns at tt. Without it the L = 4 um source refills its own drain and channel over about 50 ns, which holds ``bias_gate`` and ``bias`` low past the precharge release, and the sink's bias copy moved the column's step by up to 0.11 mV at ss_cold (design failure note "Reset revision against power and wake-up", section "A sources at L = 4 um").
 
-An nfet switch (W = 1 um, L = 0.15 um) between each diode and the gates it feeds, ``hold_bias`` and ``hold_vbn`` on the inverted ``power_down``, opens in power-down. Through a short power-down the 7 pF or so on ``bias_gate`` keeps its level while the floating diode drifts, and only the diode node has to settle at wake-up, because the sink's copy would otherwise carry the slow return of ``bias`` into the column (design failure note "Reset revision against power and wake-up"). A supply ramp, though, carries the floating ``bias_gate`` to near vdd, from where only the sink's 0.5 uA copy pulls it down, and the column then decides wrongly for about 10 us (design failure note "Reset-source gates after a power-up").
+An nfet switch (W = 1 um, L = 0.15 um) between each diode and the gates it feeds, ``hold_bias`` and ``hold_vbn`` on the inverted ``power_down``, opens in power-down. The diode node floats in power-down, so the sink's copy does not carry a slow return of ``bias`` into the column (design failure note "Reset revision against power and wake-up"). Two nfets of the same size on ``power_down``, ``park_bias`` and ``park_vbn``, hold the gate nodes at vss in power-down, so that every release, after a power-up, a long idle or a short power-down, starts from the same level. Floating, the 7 pF or so on ``bias_gate`` followed a supply ramp to near vdd, and the column decided wrongly for about 10 us after a power-up (design failure note "Reset-source gates after a power-up").
 
-In power-down the clamps and out switches stay on and A and B are parked at VOUT, so MP and MN see no drain-source voltage. The bias diodes are left to float, and the source and sink gates with them. A gate parked at vss returns with the diode's time constant, about 0.9 us at tt, which leaves the first valid conversions with strong sources and costs the power and threshold-spread rows (same note). After power-down the sequencer holds reset, clamp and precharge for 28 slots before the init conversion.
+In power-down the clamps and out switches stay on and A and B are parked at VOUT, so MP and MN see no drain-source voltage. The bias diodes float, and the source and sink gates are parked at vss. At the release ``bias`` shares its charge with the parked gates, and the gates return with the diode's time constant, C/gm of about 0.85 us at tt (6.9 pF on ``bias_gate`` over the diode's 8.2 uS), 0.72 us read from ``bias_gate`` at the end of successive resets. At the first valid conversion ``bias_gate`` is still 15 mV low and ``vbn_gate`` 49 mV high at tt, so the first conversions run strong sources, and every decision is right (same note). After power-down the sequencer holds reset, clamp and precharge for 28 slots before the init conversion.
 
 Slot table
 ----------
@@ -158,24 +158,24 @@ The three levels come from the bench through 100 ohm source impedances and are f
 Operating point
 ---------------
 
-Column testbench (``signoff sim signoff/hatchreadout.toml column`` at each corner, the cta and the latch drawn and extracted), with the highest A and the lowest B at the end of reset over its 16 conversions:
+Column testbench (``signoff sim signoff/hatchreadout.toml column`` at each corner, the cta and the latch drawn and extracted), with the highest A and the lowest B at the end of reset, the gain and the threshold over the first pass of its pattern, and the power over the second:
 
 ==========  ==========  ==========  ============  ============  =======
 Corner      A, reset    B, reset    Gain          Threshold     Power
 ==========  ==========  ==========  ============  ============  =======
-tt          1.223 V     0.335 V     16.5          0.549 mV      19.2 uW
-ss_cold     1.301 V     0.298 V     17.6          0.523 mV      16.7 uW
-ff_hot      1.129 V     0.376 V     14.5          0.466 mV      22.1 uW
+tt          1.253 V     0.303 V     19.7          0.509 mV      20.0 uW
+ss_cold     1.332 V     0.268 V     21.4          0.561 mV      17.1 uW
+ff_hot      1.161 V     0.339 V     16.3          0.410 mV      23.2 uW
 ==========  ==========  ==========  ============  ============  =======
 
-The threshold here is the column fall where out - outr crosses zero over the 16 conversions. The threshold testbench's own search reads 0.551, 0.502 and 0.503 mV. The two jots' thresholds differ by 0.002, 0.032 and 0.038 mV. At ss_cold the A source and its switch keep 0.32 V and the B sink and its switch 0.30 V at the end of reset. Power is specified at tt alone.
+The threshold here is the column fall where out - outr crosses zero over the first 16 conversions. The threshold testbench's own search reads 0.490, 0.550 and 0.372 mV. The two jots' thresholds differ by 0.003, 0.023 and 0.032 mV. At ss_cold the A source and its switch keep 0.29 V and the B sink and its switch 0.27 V at the end of reset. The highest A and the lowest B come in the first conversions, while the reset-source gates return from vss. Power is specified at tt alone.
 
 Mismatch
 --------
 
 bench/block/cta_shares.py shifts every MOSFET of the cta and the latch by plus and minus three kit sigmas (a source in series with its gate) and every MIM capacitor by three sigmas of its capacitance, runs an init conversion and four conversions, and reads the threshold from out - outr 2 ns before the strobe. The share of a device is the threshold change over six. The script loads the kit's models with the corner's resistor and capacitor corner, as signoff does, and its ``--drawn`` option simulates the cta and the latch from their extractions (``signoff extract signoff/cta.toml cta`` and ``signoff extract signoff/latch.toml latch``). There every finger and every capacitor unit is its own instance with its own kit sigma, as in the kit's Monte Carlo of the drawn cells. The script labels each one by its nets and the schematic device that it belongs to, and sums the fingers and units of each schematic device in quadrature. The latch's own offset does not show in out - outr, so it is taken from bench/block/latch_offset.py on the extracted latch (``--netlist build/extracted/latch.spice``, 30 samples) and divided by the mean gain of the threshold testbench's samples.
 
-Share of each device in uV at the column per kit sigma, with the cta and the latch extracted and the corner's passives, for main's devices (``python3 bench/block/cta_shares.py CORNER --drawn --only 'xsource_a$|xsink_b$|xmpd$|xmnd$| xmp$| xmn$|xclamp_np$'``). Each replica device is counted with main's figure in the sums. The last column is the drawn core of the earlier reset sources (A W = 48 um, L = 1 um, B W = 16 um, L = 2 um) at tt.
+Share of each device in uV at the column per kit sigma, with the cta and the latch extracted and the corner's passives, for main's devices (``python3 bench/block/cta_shares.py CORNER --drawn --only 'xsource_a$|xsink_b$|xmpd$|xmnd$| xmp$| xmn$|xclamp_np$'``). Each replica device is counted with main's figure in the sums. The last column is the drawn core of the earlier reset sources (A W = 48 um, L = 1 um, B W = 16 um, L = 2 um) at tt. The table was taken before the reset-source gates were parked in power-down. Parked, the netlist draws the threshold testbench's 30 samples anew, and they read 0.290 mV at tt and 0.309 mV at ss_cold, while 90 samples at ss_cold read 0.277 mV against 0.270 mV before (design failure note "Reset-source gates after a power-up", section "Threshold spread"). The shares were not run again.
 
 ===========================================  ===========  ===========  ===========  ==============
 Device                                       tt           ss_cold      Budget       Earlier, tt
@@ -263,14 +263,14 @@ With the cta quiet, out - outr's crossing spreads by only 0.089 mV at ss_cold an
 
 The shares above use the offset script's figure. On the earlier core they closed on the samples at ss_cold because three effects cancelled: the seeds' draws gave 0.76 of the population's spread, the search moved 1.21 times as far as the shares, and the latch decided with about twice the script's spread. Over many seeds, the shares times the fitted slope with the latch's part in the column give about 0.79 mV at tt and 0.95 mV at ss_cold for that core, between its 30 samples (0.586 and 0.755 mV) and the current core's (0.867 and 1.151 mV), which use other draws of the same population.
 
-The isolation gate of the latch is now 1.1 um (nfet) and 1 um (pfet) wide, so that it follows out and outr within a few ns at ss_cold (design failure note "Latch spread in the column"). The latch's cross-coupled pair and pair-drain precharge are four times their earlier area (M3 and M4 2/0.6 um, M5 and M6 2/0.3 um, M9 and M10 1.68/0.15 um). They load no input and take the latch's offset from 3.43 to 3.05 mV in quadrature (shares of the latch on its schematic at tt). Thirty samples of the extracted latch with the column's inputs give 3.17 mV at tt and 2.96 mV at ss_cold (``python3 bench/block/latch_offset.py --corner CORNER --netlist build/extracted/latch.spice --column build/signoff/column-CORNER/spec/column/CORNER/column.dat --steps 8``), or 0.162 and 0.139 mV at the column over the drawn core's gains of 19.5 and 21.3 (column testbench). The input pair and the boost capacitors hold 2.91 mV of the offset and set the input capacitance, so the latch's share can reach 0.1 mV only by cancelling its offset while out and outr sit at VOUT (design failure note "Latch spread in the column", where the cancellation is sketched).
+The isolation gate of the latch is now 1.1 um (nfet) and 1 um (pfet) wide, so that it follows out and outr within a few ns at ss_cold (design failure note "Latch spread in the column"). The latch's cross-coupled pair and pair-drain precharge are four times their earlier area (M3 and M4 2/0.6 um, M5 and M6 2/0.3 um, M9 and M10 1.68/0.15 um). They load no input and take the latch's offset from 3.43 to 3.05 mV in quadrature (shares of the latch on its schematic at tt). Thirty samples of the extracted latch with the column's inputs give 3.17 mV at tt and 2.96 mV at ss_cold (``python3 bench/block/latch_offset.py --corner CORNER --netlist build/extracted/latch.spice --column build/signoff/column-CORNER/spec/column/CORNER/column.dat --steps 8``), or 0.161 and 0.138 mV at the column over the drawn core's gains of 19.7 and 21.4 (column testbench). The input pair and the boost capacitors hold 2.91 mV of the offset and set the input capacitance, so the latch's share can reach 0.1 mV only by cancelling its offset while out and outr sit at VOUT (design failure note "Latch spread in the column", where the cancellation is sketched).
 
 Budgets
 -------
 
-**Drawn core.** With the cta and the latch drawn and extracted, the column testbench (``signoff sim signoff/hatchreadout.toml column --corner tt``) reads 19.92 uW at tt: the sink 10.73 uW, vdd 7.19 uW, the bias input 1.80 uW, vout 0.16 uW and vpre_p, vpre_n and ref 0.04 uW together. That is 1.36 uW above the schematic's 18.57 uW and leaves 0.08 uW of the 0.5 uW margin that the budget asks (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core"). The noise testbench (``signoff sim signoff/hatchreadout.toml noise --corner CORNER``) reads 0.099, 0.084 and 0.114 mV at tt, ss_cold and ff_hot, and the wake-up testbench at ss_cold (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``) 1.70 us. With mismatch (``--samples 2``, the fewest the testbench takes) sample 1 wakes in 1.70 us. Sample 2 decides the last 1 mV step before power-down as 0, so the testbench refuses to measure its wake-up. The threshold testbench's sample 2 at ss_cold, with the same seed, sits at 0.999 mV, so that column cannot resolve a 1 mV step at all. On the schematic both samples wake in 1.70 us (below). The figures below are from the schematic.
+**Drawn core.** With the cta and the latch drawn and extracted, the column testbench (``signoff sim signoff/hatchreadout.toml column --corner tt``) reads 19.99 uW at tt over the second pass of its pattern, where the column runs: the sink 10.73 uW, vdd 7.27 uW, the bias input 1.80 uW, vout 0.15 uW and vpre_p, vpre_n and ref 0.04 uW together. That is 1.34 uW above the schematic's 18.65 uW over the same conversions and leaves 0.007 uW of the 0.5 uW margin that the budget asks (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core"). The noise testbench (``signoff sim signoff/hatchreadout.toml noise --corner CORNER``) reads 0.098, 0.084 and 0.114 mV at tt, ss_cold and ff_hot, and the wake-up testbench at ss_cold (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``) 1.70 us. With mismatch (``--samples 2``, the fewest the testbench takes) sample 1 wakes in 1.70 us. Sample 2 decides the last 1 mV step before power-down as 0, so the testbench refuses to measure its wake-up. The threshold testbench's sample 2 at ss_cold, with the same seed, sits at 1.18 mV, so that column cannot resolve a 1 mV step at all. On the schematic both samples wake in 1.70 us. The figures below are from the schematic, but for the wake-up.
 
-**Power at tt** (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic``): 18.45 uW with the earlier latch and 18.57 uW with its larger cross-coupled pair and drain precharge (vdd 5.95 uW), of which, with the earlier latch, the sink carries 10.73 uW (6 uA from the jot supply), vdd 5.83 uW, the bias input 1.80 uW, vout 0.05 uW and vpre_p, vpre_n and ref 0.04 uW together. The A sources of L = 2 um read 18.34 uW in the same run, with 5.61 uW from vdd and 0.17 uW from vout, and the earlier sources of L = 1 um 18.25 uW. Of vdd, the static bias takes about 1.3 uW (0.74 uA between resets, of which 0.5 uA in the bias diode and 0.2 uA in its copy), the A sources' current at the end of reset 2.7 uW, and the first 10 ns of each reset, when the switches close on the sources, 350 fC a period (1.26 uW) against 222 fC with the L = 2 um sources. The row leaves the schematic 18.55 uW, 20 uW less the drawn core's 0.95 uW and 0.5 uW of margin. The B sinks draw their current from ``out``, which MP feeds from the A sources, so in reset vdd delivers 10.8 uA, the B sinks take about 9.6 uA and vout only 0.6 uA.
+**Power at tt** (``signoff sim signoff/hatchreadout.toml column --corner tt --schematic``, in the one-pass testbench, before the gates were parked): 18.45 uW with the earlier latch and 18.57 uW with its larger cross-coupled pair and drain precharge (vdd 5.95 uW), of which, with the earlier latch, the sink carries 10.73 uW (6 uA from the jot supply), vdd 5.83 uW, the bias input 1.80 uW, vout 0.05 uW and vpre_p, vpre_n and ref 0.04 uW together. The A sources of L = 2 um read 18.34 uW in the same run, with 5.61 uW from vdd and 0.17 uW from vout, and the earlier sources of L = 1 um 18.25 uW. Of vdd, the static bias takes about 1.3 uW (0.74 uA between resets, of which 0.5 uA in the bias diode and 0.2 uA in its copy), the A sources' current at the end of reset 2.7 uW, and the first 10 ns of each reset, when the switches close on the sources, 350 fC a period (1.26 uW) against 222 fC with the L = 2 um sources. The row leaves the schematic 18.55 uW, 20 uW less the drawn core's 0.95 uW and 0.5 uW of margin. The B sinks draw their current from ``out``, which MP feeds from the A sources, so in reset vdd delivers 10.8 uA, the B sinks take about 9.6 uA and vout only 0.6 uA.
 
 **Hand budget of the reset at tt.** The A-side share is the threshold per unit of end-current change, times the reset's gain, times the source's current spread (section "Hand model of the reset"). Its target on the schematic is about 57 uV, the 80 uV of the extracted core less the 40 % by which the drawn core has read above the schematic on these sources, about a sixth of the 345 uV of the earlier sources. The levers give:
 
@@ -290,9 +290,9 @@ Static bias cut between resets          0.13 (charge and gain)      none        
 
 The charge and strong inversion together would give about a fifth of the earlier A share and twice the area the rest, at about 22.8 uW on the schematic, and the 18.55 uW that the row leaves holds only area and the B sinks' overdrive. A strong-inversion diode on the bias port leaves the sink's bias copy without headroom at ss_cold, so strong inversion of the A sources needs a third static branch. Halving ibias with twice the reference resistor passes twice the reference branch's noise power into the sink current, which takes the noise at ff_hot from 0.114 mV to about 0.125 mV (hand estimate, not run). The sources at L = 4 um carry 74 uV at tt and 82 uV at ss_cold (section "Mismatch"), below the 83 uV that their area alone gives at tt, because their reset ends at a share of 0.80 against 0.73 (section "Hand model of the reset"). Their larger drains, held at vdd between resets, put 120 fC into each A node in the first 2 ns of the reset, against 48 fC at L = 2 um. Cutting the static bias between resets is the remaining lever. If its 1.26 uW went into the A sources, 1.47 times the reset current would take the shortfall at tt from 20 % to about 6 %, the gain onto the end current from 1.38 to about 1.20 and t0 from 45 ns to about 26 ns, which gives about 45 uV (hand estimate, not built). It needs hold switches that sample the source gates around each reset.
 
-**Wake-up at ss_cold** (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold --schematic``): 1.70 us against 2 us, and the same 1.70 us in each of two mismatch samples (``--samples 2``, seeds 1 and 2). The bias diode floats to 0.84 V in power-down, and ``bias`` comes back to 0.52 V when the hold switch closes and to within 3 mV of its running level 2.5 us after the release.
+**Wake-up at ss_cold** (``signoff sim signoff/hatchreadout.toml wakeup --corner ss_cold``, drawn core): 1.70 us against 2 us. The bias diode floats to 0.83 V in power-down. When the hold switch closes, ``bias`` shares its charge with the parked gates and falls to 0.03 V, and its mean over 500 ns is within 3 mV of its running level 2.1 us after the release. The first valid decision comes at 1.70 us with ``bias`` and the source gates still about 12 mV low at the end of its reset.
 
-**Noise at ff_hot** (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot --schematic``): 0.114 mV, from the CTA nodes 75 uV, the clamps 68 uV, the sink 51 uV and the output 13 uV, against 0.12 mV, as with the L = 2 um sources. The CTA-node term reads about 1.6 times lower than the transient runs of section "Hand model of the reset" (design review J1).
+**Noise at ff_hot** (``signoff sim signoff/hatchreadout.toml noise --corner ff_hot --schematic``): 0.114 mV, from the CTA nodes 75 uV, the clamps 67 uV, the sink 52 uV and the output 13 uV, against 0.12 mV. The testbench's four conversions come while the reset-source gates return from vss after the release. The CTA-node term reads about 1.5 times lower than the transient runs of section "Hand model of the reset" (design review J1).
 
 Layout
 ------
@@ -343,7 +343,7 @@ The 12-unit figures are from the committed drawing (``python3 bench/block/cta_sh
 Local bias and shared devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The local bias stands in one row right of the axis, above the nfet gate channel. From the axis outwards it holds hold_vbn, bias_unit, hold_bias, bias_diode, bias_copy and the power-down inverter (inv_power_down_p and inv_power_down_n), every device turned over. Their sources and drains drop to seven metal2 buses under the row, and their gates come down on metal3 to the same buses. vss is the bus of the nfet gate channel, and the row's vdd bus is joined to the vdd bus of the pfet gate channel on metal3 beyond the end of the row. ``power_down`` comes down on metal4 to the replica's nfet gate bus, which runs on to that place like the inverters' inputs on main's side, and main's bus carries the same column cut short. ``power_down`` is the bus nearest the row, so it stays clear of the replica's sink link. ``bias``, ``vbn_local`` and ``power_down_b`` stay on the row's buses, and the ``bias`` port is labelled on its bus. ``vbn_gate`` runs on its bus from hold_vbn to the axis, and on metal4 down the axis to the B block's gate line and up to xcomp_vbn. ``bias_gate`` goes up on a metal4 column beside hold_bias to the A block's lowest gate bus, where the column from xcomp_bias also lands. Both columns cross the switching buses of the pfet gate channel over a vss plate on metal3.
+The local bias stands in one row right of the axis, above the nfet gate channel. From the axis outwards it holds park_vbn, hold_vbn, bias_unit, park_bias, hold_bias, bias_diode, bias_copy and the power-down inverter (inv_power_down_p and inv_power_down_n), every device turned over. Their sources and drains drop to seven metal2 buses under the row, and their gates come down on metal3 to the same buses. vss is the bus of the nfet gate channel, and the row's vdd bus is joined to the vdd bus of the pfet gate channel on metal3 beyond the end of the row. ``power_down`` comes down on metal4 to the replica's nfet gate bus, which runs on to that place like the inverters' inputs on main's side, and main's bus carries the same column cut short. ``power_down`` is the bus nearest the row, so it stays clear of the replica's sink link. ``bias``, ``vbn_local`` and ``power_down_b`` stay on the row's buses, and the ``bias`` port is labelled on its bus. ``vbn_gate`` runs on its bus from hold_vbn to the axis, and on metal4 down the axis to the B block's gate line and up to xcomp_vbn. ``bias_gate`` goes up on a metal4 column beside hold_bias to the A block's lowest gate bus, where the column from xcomp_bias also lands. Both columns cross the switching buses of the pfet gate channel over a vss plate on metal3.
 
 The inverters of reset, clamp and precharge stand left of the axis under the pfet gate channel, and the two compensation capacitors between them and the axis, xcomp_bias left of it and xcomp_vbn right of it. The nets that the inverters drive (``reset_b``, ``clamp_b`` and ``precharge_b``) have no trunk. Their metal2 buses run from the gates of each half straight to the axis, where the buses of main and replica meet. The inputs of the inverters come down on metal4 beside the B block to the ``reset``, ``clamp`` and ``precharge`` buses of main's nfet gate channel, which end there. The replica's buses carry the same columns, cut short, so that the links of the two B-side sinks cross alike, and the trunks of main and replica are joined across the foot of the cell on metal3 with the other port nets. The bottom plate of xcomp_bias takes ``reset`` from the inverters' local bus, and that of xcomp_vbn takes ``reset_b`` from its bus on a metal4 line led round the capacitor.
 
@@ -364,8 +364,8 @@ Wiring on top                              66.2 fF
 Wiring on a, b                             199.6 fF, 275.5 fF (replica the same)
 Wiring on source_a, sink_b                 85.7 fF, 46.1 fF
 Wiring on reset_b, clamp_b, precharge_b    29.2 fF, 25.6 fF, 29.0 fF
-Wiring on bias, vbn_local, power_down_b    6.2 fF, 9.1 fF, 8.3 fF
-Wiring on bias_gate, vbn_gate              195.7 fF, 163.5 fF
+Wiring on bias, vbn_local, power_down_b    6.5 fF, 10.0 fF, 8.9 fF
+Wiring on bias_gate, vbn_gate              198.5 fF, 165.2 fF
 Difference, main against replica           0.008 fF on source_a, 0.015 fF on sink_b, under 0.001 fF on every other twin net
 Coupling out to outr                       none
 Coupling in_p to in_n                      2.1 fF
@@ -389,20 +389,20 @@ The column testbench on this drawing (``signoff sim signoff/hatchreadout.toml co
 Figure                             tt                ss_cold           ff_hot
 =================================  ================  ================  ================
 Decisions, drawn                   100 %             100 %             100 %
-Gain, drawn                        19.5              21.3              15.9
-Gain, schematic                    24.4              26.2              21.3
-Drawn against schematic            80 %              81 %              75 %
-reset_end_pct A / B, drawn         14.9 / 27.6 %     22.2 / 30.5 %     8.7 / 24.7 %
-reset_end_pct A / B, schematic     20.4 / 24.7 %     24.7 / 26.3 %     15.4 / 22.5 %
-Jot change, drawn / schematic      0.003 / 0.002 mV  0.023 / 0.015 mV  0.033 / 0.028 mV
-Power, drawn / schematic           19.79 / 18.45 uW  16.97 / 16.31 uW  22.85 / 20.92 uW
+Gain, drawn                        19.7              21.4              16.3
+Gain, schematic                    24.5              26.4              21.4
+Drawn against schematic            80 %              81 %              76 %
+reset_end_pct A / B, drawn         14.4 / 26.6 %     21.8 / 29.7 %     8.3 / 23.4 %
+reset_end_pct A / B, schematic     19.8 / 23.6 %     24.2 / 25.4 %     14.6 / 21.0 %
+Jot change, drawn / schematic      0.003 / 0.002 mV  0.023 / 0.017 mV  0.032 / 0.030 mV
+Power, drawn / schematic           19.99 / 18.65 uW  17.12 / 16.44 uW  23.21 / 21.26 uW
 =================================  ================  ================  ================
 
-The reset_end_pct columns give the worse of main and replica for each tail. The jot change (jot_threshold_difference_mv) stays within its 0.04 mV at every corner, drawn and on the schematic.
+The gain and the jot change come from the first pass of the testbench's pattern, and reset_end_pct and the power from the second, where the column runs. The reset_end_pct columns give the worse of main and replica for each tail. The jot change (jot_threshold_difference_mv) stays within its 0.04 mV at every corner, drawn and on the schematic.
 
-The gain of the drawing is 80 % and 81 % of the schematic's at tt and ss_cold, as on the drawing before, because ``out`` carries the same wiring. With f·ΣCT from the table of section "Circuit", the drawing acts as 22 fF (tt) and 19 fF (ss_cold) more on ``out``, that is 12.2 fF of wiring, the drawn latch and the larger drains. At ff_hot it acts as 39 fF more (33 fF on the drawing before), so the gain is 75 % of the schematic's and outside the 20 % that the drawing may lose (design failure note "First cta layout", section "Gain at ff_hot at the final reset sizes"). The B shortfall is higher on the drawing because ``b`` carries 276 fF of wiring on top of CT_B (3.48 pF) and ``sink_b`` another 46 fF, 9.2 % in all. With the shortfall read as a settling exp(-t/τ) and τ grown by 9.2 %, the schematic's 24.7 %, 26.3 % and 22.5 % become 27.7 %, 29.4 % and 25.5 %, against the measured 27.6 %, 30.5 % and 24.7 %. The A shortfall is lower on the drawing. When reset starts, the switch puts the charge of ``source_a``, held at vdd by the restore pfet, onto ``a``, and the drawing adds 85.7 fF there, 50 fC at tt (0.58 V from vdd to ``a``), 27 fC at ss_cold and 73 fC at ff_hot. The A sources deliver 379 fC over the 100 ns of reset at tt, so ``a`` starts its reset 13 % of the way further. The A shortfall falls by 5.5, 2.5 and 6.7 points at tt, ss_cold and ff_hot, in the order of that charge and about 0.1 point per fC at every corner. A model of the step was not made. In the runs ``a`` ends reset 4.8 mV higher than on the schematic at tt (1.2305 V against 1.2257 V in conversion 5).
+The gain of the drawing is 80 % and 81 % of the schematic's at tt and ss_cold, as on the drawing before, because ``out`` carries the same wiring. With f·ΣCT from the table of section "Circuit", the drawing acts as 22 fF (tt) and 19 fF (ss_cold) more on ``out``, that is 12.2 fF of wiring, the drawn latch and the larger drains. At ff_hot it acts as 39 fF more (33 fF on the drawing before), so the gain is 76 % of the schematic's and outside the 20 % that the drawing may lose (design failure note "First cta layout", section "Gain at ff_hot at the final reset sizes"). The B shortfall is higher on the drawing because ``b`` carries 276 fF of wiring on top of CT_B (3.48 pF) and ``sink_b`` another 46 fF, 9.2 % in all. With the shortfall read as a settling exp(-t/τ) and τ grown by 9.2 %, the schematic's 23.6 %, 25.4 % and 21.0 % become 26.6 %, 28.5 % and 24.0 %, against the measured 26.6 %, 29.7 % and 23.4 %. The A shortfall is lower on the drawing. When reset starts, the switch puts the charge of ``source_a``, held at vdd by the restore pfet, onto ``a``, and the drawing adds 85.7 fF there, 50 fC at tt (0.58 V from vdd to ``a``), 27 fC at ss_cold and 73 fC at ff_hot. The A sources deliver 379 fC over the 100 ns of reset at tt, so ``a`` starts its reset 13 % of the way further. The A shortfall falls by 5.4, 2.4 and 6.3 points at tt, ss_cold and ff_hot, in the order of that charge and about 0.1 point per fC at every corner. A model of the step was not made. In the runs ``a`` ends reset 4.8 mV higher than on the schematic at tt (1.2331 V against 1.2283 V in conversion 5).
 
-At tt the supplies of the column take, drawn against schematic, in runs made with the latch before its cross-coupled pair and drain precharge were enlarged (with the present latch the drawn column reads 19.92 uW, section "Budgets"):
+At tt the supplies of the column take, drawn against schematic, in runs made with the latch before its cross-coupled pair and drain precharge were enlarged (with the present latch and the gates parked in power-down the drawn column reads 19.99 uW over the running conversions, section "Budgets"):
 
 ======  ==============  ==============
 Supply  Drawn           Schematic

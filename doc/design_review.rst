@@ -221,12 +221,12 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - At tt A still rises by 0.67 mV/ns when reset ends, so each reset source's mismatch passes into the integrated tail with gain. The four sources carry 0.35, 0.35, 0.21 and 0.21 mV, and threshold_sigma is 0.59 mV at tt and 0.75 mV at ss_cold.
      - Blocks threshold_sigma
      - The reset sources are matched by area at the charge that the power row allows: the A sources at W = 170 um, L = 4 um (four times the area of the L = 2 um step at the same W/L) with a restore pfet on each drain, the B sinks at W = 12 um, L = 8 um in strong inversion, their gates held in power-down.
-     - column, drawn: A shortfall 14.8 %, 22.1 % and 8.7 % and B shortfall 27.6 %, 30.5 % and 24.7 % at tt, ss_cold and ff_hot. shares, drawn: 71 and 81 uV for each A source and 93 and 96 uV for each B sink at tt and ss_cold. threshold, drawn, 30 samples: 0.241 mV at tt and 0.276 mV at ss_cold, met. The B sinks and the A sources at ss_cold stay above their budgets (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core").
+     - column, drawn, running column: A shortfall 14.4 %, 21.8 % and 8.3 % and B shortfall 26.6 %, 29.7 % and 23.4 % at tt, ss_cold and ff_hot. shares, drawn, on the core before the gates were parked (K1): 71 and 81 uV for each A source and 93 and 96 uV for each B sink at tt and ss_cold. threshold, drawn, 30 samples: 0.290 mV at tt and 0.309 mV at ss_cold, missed at ss_cold on samples drawn anew by K1's netlist (0.277 mV over 90 samples, 0.276 mV on the 30 of the core before). The B sinks and the A sources at ss_cold stay above their budgets (design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core").
    * - D2
      - The drawn gain is 16.6 at tt against 24.8 on the schematic, so the latch's 3.44 mV is 0.21 mV at the column.
      - Blocks threshold_sigma
      - Less latch offset: the isolation gate widened so that it follows out at ss_cold, and the cross-coupled pair and drain precharge at four times their area. The drawn out node keeps 80 % of the schematic's gain at tt and ss_cold.
-     - column, drawn: gain 19.5, 21.3 and 15.9 at tt, ss_cold and ff_hot against 24.4, 26.2 and 21.3 on the schematic (75 % at ff_hot, outside the 20 % that the drawing may lose, not traced). Latch offset, extracted, 30 samples with the column's inputs: 3.17 and 2.96 mV, or 0.162 and 0.139 mV at the column against 0.1 mV. Not fixed: offset cancellation in precharge is sketched in the design failure note "Latch spread in the column".
+     - column, drawn: gain 19.7, 21.4 and 16.3 at tt, ss_cold and ff_hot against 24.5, 26.4 and 21.4 on the schematic (76 % at ff_hot, outside the 20 % that the drawing may lose, not traced). Latch offset, extracted, 30 samples with the column's inputs: 3.17 and 2.96 mV, or 0.161 and 0.138 mV at the column against 0.1 mV. Not fixed: offset cancellation in precharge is sketched in the design failure note "Latch spread in the column".
    * - D3
      - The cta was a hand-written SPICE cell, where the specification asks for xschem leaf cells under the hand-written column.
      - Departs from the specification
@@ -241,17 +241,17 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - jot_change is 0.069 mV at ss_cold against 0.04 mV, and col settles with a time constant near 30 ns at tt against about 11 ns expected for 2 pF over the follower's gm.
      - Blocks jot_change
      - The column pole is the follower's 1/gm (7.3 kOhm at 6 uA, slope factor 1.68 with its body on its source) against 3.07 pF, CS included: 25 ns by hand, in AC and in the fit. A second pole, the sink's mirror kicked by col through its cascode (about 46 ns), is cut by a 4 um cascode. At ss_cold the figure follows the resistance of the in_n clamp while the unfinished reset stores its displacement, so in_n is also held by an 8 um pfet on reset_b and its clamp pfet is 10 um. The column current stays at 6 uA, because 5 uA gives 0.134 mV at ff_hot.
-     - settling, schematic: column time constant 25.2 and 25.7 ns at tt. column, drawn: jot difference 0.0033, 0.023 and 0.033 mV at tt, ss_cold and ff_hot. Crossings: met at three of four, 0.050 mV at ff, 1.98 V, 85 C with high passives, listed in signoff/pending.
+     - settling, schematic: column time constant 25.2 and 25.7 ns at tt. column, drawn: jot difference 0.0031, 0.023 and 0.032 mV at tt, ss_cold and ff_hot. Crossings: met at three of four, 0.044 mV at ff, 1.98 V, 85 C with high passives, listed in signoff/pending.
    * - D6
      - Each A source gives about 5 uA of its 6 uA in reset, and static bias takes 3.6 of the 19.08 uW.
      - Costs margin, blocks the fix of D1
      - The power budget of the reset redesign, with static bias cut where the wake-up allows.
-     - column, drawn, at tt: 19.92 uW, of which vdd 7.19 uW, the bias input 1.80 uW, the sink 10.73 uW, vout 0.16 uW and the level sources 0.04 uW, with the A sources 3.80 uA and the B sinks 4.67 uA at the end of reset. The bias copy is 0.2 uA. The margin under 20 uW is 0.08 uW against the 0.5 uW planned, and cutting the static bias between resets is not built.
+     - column, drawn, at tt, running column: 19.99 uW, of which vdd 7.27 uW, the bias input 1.80 uW, the sink 10.73 uW, vout 0.15 uW and the level sources 0.04 uW, with the A sources 3.88 uA and the B sinks 4.78 uA at the end of reset. The bias copy is 0.2 uA. The margin under 20 uW is 0.007 uW against the 0.5 uW planned, and cutting the static bias between resets is not built.
    * - D7
      - The model left out the later arrival of the column step against REF and was off by -0.093 mV at ff_hot and +0.039 mV at ss_cold.
      - Costs margin
      - The REF term is raised by the transfer window over the window less the mean arrival of the column step, read from ``top`` in the idle run.
-     - model, drawn: threshold_error_mv 0.023, 0.040 and 0.011 mV at tt, ss_cold and ff_hot, with arrivals of 27.1, 24.3 and 29.4 ns.
+     - model, drawn: threshold_error_mv 0.006, 0.019 and 0.003 mV at tt, ss_cold and ff_hot, with arrivals of 27.1, 24.6 and 28.9 ns.
    * - E1
      - MP runs in moderate inversion with 66 mV per e-fold of current at tt, not n·UT, so a reset settled to 2 % in 100 ns needs 13.3 uA and 23.4 uW in all.
      - Blocks power
@@ -266,11 +266,11 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - At ss_cold the shares summed to about 0.54 mV against 0.75 mV measured, so about 0.5 mV in quadrature belonged to no device, and the 30 samples' mean sat 0.13 mV (tt) and 0.22 mV (ss_cold) above the nominal threshold.
      - Risks, may block, threshold_sigma at ss_cold
      - Found, not yet fixed: on the drawn cell ``level_p`` and ``level_n`` carry 28 fF and 32 fF of wiring, which MPD and MND go on charging after their switches open, so MPD, MND and MP carry 230, 88 and 76 uV at ss_cold against 33, 8 and 13 uV on the schematic. At ss_cold the MIM capacitance is 11.5 % high, which slows the reset and raises the four sources from 504 to 617 uV. The mean is the seeds' own draw, which the projection of each sample's draws through the shares reproduces. The latch decides in the column with about 1.6 to 2 times the spread of its offset script, which is not explained yet.
-     - shares, drawn, on the present core: 240 uV at tt and 236 uV at ss_cold with the latch, against 241 and 276 uV from threshold with 30 samples (within 1 % and 15 % below). On the earlier core: 729 and 794 uV against 867 and 1151 uV (design document "Charge-transfer amplifier", section "Mismatch").
+     - shares, drawn, on the core before the gates were parked (K1): 240 uV at tt and 236 uV at ss_cold with the latch, against 241 and 276 uV from threshold with 30 samples (within 1 % and 15 % below). On the earlier core: 729 and 794 uV against 867 and 1151 uV (design document "Charge-transfer amplifier", section "Mismatch").
    * - E4
      - With the static bias cut and sources of 2 x 96 um, the sources reach 90 % of their current 2.12 us after the bias is released at ss_cold.
      - Risks wakeup
-     - The static bias is not cut between resets. The source gates are held by a switch in power-down, so only the diode node moves while the bias is off.
+     - The static bias is not cut between resets. In power-down the source gates are parked at vss and the diode node floats (K1).
      - wakeup, drawn, at ss_cold: 1.70 us. With --samples 2, sample 1 1.70 us, and sample 2, whose threshold sits at 0.999 mV, decides the step before power-down wrong and is not measured. wakeup, schematic, --samples 2: 1.70 us in both.
    * - E5
      - In reset MPD carries 4 to 5 % of the A current and MND 2 to 4 % of the B current, so MP and MN never end within 2 % of their sources, and the design document gave about 2 %.
@@ -281,9 +281,9 @@ The plan was reviewed by reading before any design work, by reviewers who saw on
      - The noise estimate refers the CTA-node noise through f·ΣCT (3.1 fC per mV at tt), while a 1 mV column fall moves only 1.54 fC onto out, because the floating gates follow their sources through Cgs. Seeded shot noise across MP and MN in transient gives a CTA-node term 14 to 22 % above the estimate's, which would put the drawn core near 0.127 mV at ff_hot.
      - Risks, may block, noise
      - Not fixed. The CTA-node term should be referred through the measured transfer, or taken from the transient run. The transient runs below show that the row is then likely missed at tt and ff_hot.
-     - bench/block/cta_node_noise.py, schematic, 54 conversions, on the core before the reset clamp of in_n: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV, with nominal passives. With the corner's passives, on the core with the A sources at W = 92 um, L = 2 um, four seeds at ff_hot gave 113 uV over 216 conversions and two at tt 98 uV over 108. On the present core (A sources at W = 170 um, L = 4 um) seeds 1 to 4 at ff_hot gave 116, 131, 116 and 119 uV, 121 uV over 216 conversions, and seeds 1 and 2 at tt 101 and 115 uV, 108 uV over 108, against the estimate's 75.1 and 65.3 uV (noise, schematic, same core). The term is 1.6 times the estimate's, which would put the schematic's noise at about 0.148 mV at ff_hot and 0.130 mV at tt against 0.12 mV. The script uses 2qI, the weak-inversion value, and MP and MN in moderate inversion would have up to about 20 % less. By hand, shot noise integrated from the float to the strobe leaves about 0.1 fC on each A and B node and 0.2 fC on out - outr, or 0.13 mV over 1.54 fC per mV. The noise row is therefore missed, and signoff/pending lists it.
+     - bench/block/cta_node_noise.py, schematic, 54 conversions, on the core before the reset clamp of in_n: 79 uV at tt (69 to 95 uV, 90 %) and 86 uV at ff_hot (74 to 102 uV) against the estimate's 65 uV and 75 uV, with nominal passives. With the corner's passives, on the core with the A sources at W = 92 um, L = 2 um, four seeds at ff_hot gave 113 uV over 216 conversions and two at tt 98 uV over 108. With the A sources at W = 170 um, L = 4 um, seeds 1 to 4 at ff_hot gave 121 uV over 216 conversions and seeds 1 and 2 at tt 108 uV over 108 before the gates were parked (K1). On the present core the same seeds give 127.5, 115.3, 109.8 and 100.2 uV, 113.6 uV over 216 conversions, and 112.0 and 101.5 uV, 106.4 uV over 108, against the estimate's 75.2 and 65.4 uV (noise, schematic, same core). The term is 1.5 to 1.6 times the estimate's, which would put the schematic's noise at about 0.142 mV at ff_hot and 0.129 mV at tt against 0.12 mV. The script uses 2qI, the weak-inversion value, and MP and MN in moderate inversion would have up to about 20 % less. By hand, shot noise integrated from the float to the strobe leaves about 0.1 fC on each A and B node and 0.2 fC on out - outr, or 0.13 mV over 1.54 fC per mV. The noise row is therefore missed, and signoff/pending lists it.
    * - K1
-     - After a supply ramp the floating reset-source gates start near vdd, so valid decisions are wrong for about 10 us.
+     - After a supply ramp the floating reset-source gates started near vdd, so valid decisions were wrong for about 10 us.
      - Blocks wakeup_powerup
-     - Not fixed. Gates parked at vss cost the power and threshold-spread rows.
-     - powerup, drawn, every corner: no figure.
+     - Gates parked at vss in power-down; sink copy without cascode.
+     - powerup, drawn: 1.69 us at every corner.

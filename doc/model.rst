@@ -54,12 +54,12 @@ The ``model`` testbench was run at the three corners (``signoff sim signoff/hatc
 =========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
 Corner     G       V_out   V_lat   t_d     REF term  Model   Transistors  Difference  Noise
 =========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
-tt         19.68   -0.52   -0.33   28.0    0.515     0.524   0.489        +0.035      0.099
-ss_cold    22.47   -2.11   -0.62   25.3    0.537     0.603   0.591        +0.012      0.084
-ff_hot     14.60   1.06    0.02    29.9    0.491     0.420   0.372        +0.047      0.114
+tt         19.78   0.21    -0.34   27.1    0.512     0.484   0.490        -0.006      0.098
+ss_cold    22.31   -0.58   -0.64   24.6    0.534     0.531   0.550        -0.019      0.084
+ff_hot     15.76   1.88    0.00    28.9    0.488     0.369   0.372        -0.003      0.114
 =========  ======  ======  ======  ======  ========  ======  ===========  ==========  =======
 
-V_out and V_latch (V_lat) are in mV at out, t_d in ns of a 198 ns window, and the thresholds, the REF term and the noise in mV at the column. The table is from ``make model-records`` on the core with the reset sources matched by area. The specification compares the model with the transistors at tt alone, where it is within 0.035 mV. Without the arrival term the differences were -0.049, +0.039 and -0.093 mV on the core before the reset clamp of in_n.
+V_out and V_latch (V_lat) are in mV at out, t_d in ns of a 198 ns window, and the thresholds, the REF term and the noise in mV at the column. The table is from ``signoff sim signoff/hatchreadout.toml model --corner tt,ss_cold,ff_hot -j 3``, as ``make model-records`` runs it, on the core with the reset sources matched by area and their gates parked in power-down. The idle and search runs start from the release, so their first conversions come while the reset-source gates return from vss. The specification compares the model with the transistors at tt alone, where it is within 0.006 mV. On the core before the gates were parked the same runs gave differences of +0.035, +0.012 and +0.047 mV, with V_out at -0.52, -2.11 and 1.06 mV. Without the arrival term the differences were -0.049, +0.039 and -0.093 mV on the core before the reset clamp of in_n.
 
 Records
 -------
@@ -69,12 +69,12 @@ The records below are from the model alone, with the figures of ``make model-rec
 ===============  ==========  ==========  ==========
 Read noise (mV)  tt          ss_cold     ff_hot
 ===============  ==========  ==========  ==========
-0.05             0.000472 %  0.0013 %    0.0194 %
-0.10             0.0223 %    0.0605 %    0.147 %
-0.15             0.288 %     0.538 %     0.705 %
-0.20             1.29 %      1.82 %      2.01 %
-0.25             3.19 %      3.87 %      4.04 %
-0.30             5.72 %      6.39 %      6.55 %
+0.05             0.000323 %  4.41e-05 %  0.0742 %
+0.10             0.019 %     0.00964 %   0.372 %
+0.15             0.27 %      0.211 %     1.27 %
+0.20             1.25 %      1.13 %      2.87 %
+0.25             3.15 %      2.99 %      5.02 %
+0.30             5.67 %      5.52 %      7.49 %
 ===============  ==========  ==========  ==========
 
 The error rate of a population of columns, with 0.15 mV read noise and the circuit noise at tt, against the median threshold and the spread of thresholds over columns:
@@ -82,11 +82,11 @@ The error rate of a population of columns, with 0.15 mV read noise and the circu
 =====================  =============  =============  =============  =============
 Median threshold (mV)  Spread 0.0 mV  Spread 0.2 mV  Spread 0.3 mV  Spread 0.6 mV
 =====================  =============  =============  =============  =============
-0.3                    2.37 %         6.84 %         10.9 %         22.4 %
-0.4                    0.667 %        4.06 %         8.47 %         21.5 %
-0.5                    0.267 %        3.14 %         7.63 %         21.2 %
-0.6                    0.667 %        4.06 %         8.47 %         21.5 %
-0.7                    2.37 %         6.84 %         10.9 %         22.4 %
+0.3                    2.35 %         6.82 %         10.9 %         22.4 %
+0.4                    0.656 %        4.04 %         8.45 %         21.5 %
+0.5                    0.261 %        3.12 %         7.62 %         21.2 %
+0.6                    0.656 %        4.04 %         8.45 %         21.5 %
+0.7                    2.35 %         6.82 %         10.9 %         22.4 %
 =====================  =============  =============  =============  =============
 
-A single column at its median threshold meets the stretch row's 1 %, but the spread of untrimmed thresholds dominates the error rate of an array. At the spread measured on the extracted core, 0.241 mV at tt and 0.276 mV at ss_cold (design document "Charge-transfer amplifier", section "Mismatch"), a population of columns errs on 4.9 % and 7.1 % of jots around each corner's model threshold, and at the 0.3 mV limit of the specification around 0.5 mV on 7.6 % (``model.population_bit_error_rate`` with the figures above). The earlier drawn core, whose spread was 0.59 to 0.87 mV at tt, erred on more than 21 %. The plot model_ber.png beside this document shows both records.
+A single column at its median threshold meets the stretch row's 1 % at tt and ss_cold, and misses it at ff_hot, where the model's threshold sits at 0.369 mV, but the spread of untrimmed thresholds dominates the error rate of an array. At the spread measured on the extracted core, 0.290 mV at tt and 0.309 mV at ss_cold with the row's 30 samples, a population of columns errs on 7.1 % and 8.0 % of jots around each corner's model threshold, and at the 0.3 mV limit of the specification around 0.5 mV on 7.6 % (``model.population_bit_error_rate`` with the figures above). The earlier drawn core, whose spread was 0.59 to 0.87 mV at tt, erred on more than 21 %. The plot model_ber.png beside this document shows both records.

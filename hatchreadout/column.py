@@ -6,7 +6,7 @@ import numpy as np
 from . import conversions as conv
 from .benchio import run
 from .noise import MIM, node_load
-from .stimulus import COLUMN_BITS
+from .stimulus import COLUMN_BITS, COLUMN_PASSES
 from .waveforms import MeasurementError, read
 
 PHASES = ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col")
@@ -94,7 +94,7 @@ def reset_end(waves, conversions, netlist, corner):
     return lines
 
 
-def measure(path, vdd, intended=COLUMN_BITS, netlist=None):
+def measure(path, vdd, intended=COLUMN_BITS * COLUMN_PASSES, netlist=None):
     waves = read(path, PHASES + PROBES + METERS + tuple(f"p_{name}" for name in SUPPLIES))
     found = conv.valid(conv.find(waves, vdd))
     if not conv.both_orders(intended):
@@ -105,13 +105,17 @@ def measure(path, vdd, intended=COLUMN_BITS, netlist=None):
     conv.check_steps(found, intended)
 
     lines = [("correct_pct", conv.score(found, intended))]
-    start, stop = found[0].end - conv.CONVERSION, found[-1].end
-    power = supply_power(waves, start, stop, vdd)
+    # active power and the reset currents over the last pass, the running column: power-down parks the
+    # reset-source gates at vss, and the first conversions run strong while the gates return
+    running = found[-len(COLUMN_BITS):]
+    power = supply_power(waves, running[0].end - conv.CONVERSION, running[-1].end, vdd)
     lines.append(("power_uw", 1e6 * sum(power.values())))
     lines += [(f"power_{name}_uw", 1e6 * value) for name, value in power.items()]
+    # the transfer, the headroom and the spread of out - outr over the first pass, return included
+    found, intended = found[:len(COLUMN_BITS)], intended[:len(COLUMN_BITS)]
     lines.append(("peak_precharge_ua", 1e6 * peak_precharge(waves, found)))
 
-    # charge-transfer gain from all conversions, and the spread of out - outr (design review R1)
+    # charge-transfer gain from the first pass, and the spread of out - outr (design review R1)
     differences = conv.output_differences(waves, found)
     gain, offset = conv.transfer_gain(differences, found)
     lines += [("gain_mv_per_mv", gain), ("offset_mv", offset)]
@@ -142,7 +146,7 @@ def measure(path, vdd, intended=COLUMN_BITS, netlist=None):
     corner = os.environ.get("SIGNOFF_CAP", "typ")
     if corner not in MIM:
         raise MeasurementError(f"unknown capacitor corner {corner}")
-    lines += reset_end(waves, found, netlist.read_text(), corner)
+    lines += reset_end(waves, running, netlist.read_text(), corner)
     spread = 0.0
     for index in (0, 1, len(found) - 1):
         same = [difference for difference, bit in zip(differences, intended) if bit == intended[index]]

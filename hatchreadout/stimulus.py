@@ -26,6 +26,9 @@ GATE_STEP = 1.01e-3
 # each jot sees every pair of previous and present bit twice, so a memory of the previous
 # decision cannot pass for a difference between the jots
 COLUMN_BITS = (0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0)
+# the column testbench runs the pattern twice: the second pass is the running column, whose
+# power no longer depends on the level that power-down left the bias at
+COLUMN_PASSES = 2
 WAKEUP_BEFORE = (0, 1, 0, 1)
 WAKEUP_AFTER = (0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
 WAKEUP_SLEEP = 2e-6
@@ -113,7 +116,7 @@ def clock_lines(stop, release=RESET_RELEASE, rise=0.0):
 
 def column_bench():
     first = first_conversion(RESET_RELEASE)
-    bits = (0,) + COLUMN_BITS
+    bits = (0,) + COLUMN_BITS * COLUMN_PASSES
     starts = [first + index * CONVERSION for index in range(len(bits))]
     stop = starts[-1] + CONVERSION + 2 * SLOT
     lines = clock_lines(stop) + ["vpd pd 0 0"] + jot_lines(starts, bits)

@@ -82,11 +82,13 @@ set blocks {
     sink_b nfet_01v8 vss vbn_gate sink_b
 }
 
-# local bias, its hold switches and the power-down inverter in one row right
+# local bias, its hold and park switches and the power-down inverter in one row right
 # of the axis, turned over: name model size d g s b
 set bias_devices {
+    park_vbn nfet_01v8 hold vbn_gate power_down vss vss
     hold_vbn nfet_01v8 hold vbn_local power_down_b vbn_gate vss
     bias_unit nfet_01v8 bias_unit vbn_local vbn_local vss vss
+    park_bias nfet_01v8 hold bias_gate power_down vss vss
     hold_bias nfet_01v8 hold bias power_down_b bias_gate vss
     bias_diode pfet_01v8 bias_diode bias bias vdd vdd
     bias_copy pfet_01v8 bias_copy vbn_local bias vdd vdd

@@ -67,6 +67,17 @@ def test_column_power_adds_sink_current():
     assert values["power_uw"] == pytest.approx(16.2)
 
 
+def test_column_power_taken_over_second_pass():
+    # vdd draws 10.8 uW through the first pass and 9.0 uW through the second
+    values = figures(column, "column_power_start_high.dat")
+    assert values["power_vdd_uw"] == pytest.approx(9.0)
+    assert values["power_uw"] == pytest.approx(16.2)
+
+
+def test_column_wrong_decision_in_second_pass_counts():
+    assert figures(column, "column_wrong_second_pass.dat")["correct_pct"] == pytest.approx(100 * 31 / 32)
+
+
 @pytest.mark.parametrize("case, worst", [("column_correct.dat", "ar"), ("column_reset_main_slower.dat", "a")])
 def test_column_reset_end(case, worst):
     values = figures(column, case)
@@ -90,7 +101,7 @@ def test_column_without_cells_netlist_fails(tmp_path):
 
 def test_column_missing_decision_counts_as_wrong():
     with pytest.raises(MeasurementError, match="valid conversions"):
-        column.measure(CASES / "column_correct.dat", VDD, intended=column.COLUMN_BITS * 2)
+        column.measure(CASES / "column_correct.dat", VDD, intended=column.COLUMN_BITS * 3)
 
 
 def test_pattern_needs_both_orders():

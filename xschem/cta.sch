@@ -489,7 +489,7 @@ C {devices/lab_pin.sym} 2420 1500 0 1 {name=l220 lab=vpre_n}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=hold_bias L=0.15 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {opens in power-down, so the source gates keep their level while the diode drifts,
+T {opens in power-down, so that park_bias holds the source gates alone,
 and the bias port has only the diode and bias_copy to settle at wake-up} -60 2645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l221 lab=power_down_b}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l222 lab=bias}
@@ -503,6 +503,23 @@ C {devices/lab_pin.sym} 580 2600 0 0 {name=l225 lab=power_down_b}
 C {devices/lab_pin.sym} 620 2570 0 1 {name=l226 lab=vbn_local}
 C {devices/lab_pin.sym} 620 2630 0 1 {name=l227 lab=vbn_gate}
 C {devices/lab_pin.sym} 620 2600 0 1 {name=l228 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2900 0 0 {name=park_bias L=0.15 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {parks the source gates at vss in power-down, so that they leave it from the same level
+after a power-up, a long idle or a short power-down; as small as hold_bias} -60 2945 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l245 lab=power_down}
+C {devices/lab_pin.sym} 20 2870 0 1 {name=l246 lab=bias_gate}
+C {devices/lab_pin.sym} 20 2930 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 20 2900 0 1 {name=l248 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2900 0 0 {name=park_vbn L=0.15 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as park_bias, for the sink gates} 540 2945 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 580 2900 0 0 {name=l249 lab=power_down}
+C {devices/lab_pin.sym} 620 2870 0 1 {name=l250 lab=vbn_gate}
+C {devices/lab_pin.sym} 620 2930 0 1 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 620 2900 0 1 {name=l252 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2600 0 0 {name=inv_power_down_p L=0.25 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -8,26 +8,6 @@ T {reference branch} 0 -260 0 0 0.3 0.3 {}
 T {output branch, 1:6} 320 -260 0 0 0.3 0.3 {}
 T {power-down} 640 -260 0 0 0.3 0.3 {}
 T {cta bias copy, 0.5 uA} 960 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -120 0 0 {name=Mbcas
-L=1
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 -150 0 1 {name=l30 lab=bias}
-C {devices/lab_pin.sym} 1020 -120 0 0 {name=l31 lab=ibias}
-C {devices/lab_pin.sym} 1060 -90 0 1 {name=l32 lab=bmid}
-C {devices/lab_pin.sym} 1060 -120 0 1 {name=l33 lab=vss}
-T {cascode keeps the cta's reset switching off vbn; small, so its source sits low enough to leave it saturated with bias at 0.5 V} 1090 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=Mbias
 L=2
 W=1
@@ -43,21 +23,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l34 lab=bmid}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l34 lab=bias}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l35 lab=vbn}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l36 lab=sbias}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 lab=vss}
-T {half a unit} 1090 -20 0 0 0.2 0.2 {}
+T {half a unit; no cascode, which the 0.4 V degeneration leaves no headroom for at ss_cold (bias at 0.53 V), where in triode it passed the reset kicks on bias to ibias} 1090 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1060 110 0 0 {name=Rbias
 W=0.35
-L=736
+L=740
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1060 80 0 0 {name=l38 lab=sbias}
 C {devices/lab_pin.sym} 1060 140 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1040 110 0 0 {name=l40 lab=vss}
-T {800 k: 0.4 V at 0.5 uA, as in the mirror} 1080 100 0 0 0.2 0.2 {}
+T {805 k: 0.4 V at 0.5 uA as in the mirror, and 0.5 % over its 800 k, because the drain on bias sits about 0.2 V above a cascoded drain and at tt drew 0.4 % more} 1080 100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=col}
 C {devices/ipin.sym} -200 -160 0 0 {name=p2 lab=ibias}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=power_down}

@@ -31,6 +31,9 @@ The specification allows a threshold sigma of 0.3 mV at tt and ss_cold on the ex
    * - Sources at L = 4 um
      - A sources at W = 170 um, L = 4 um with a restore pfet on each drain, latch isolation gate 1.1 um wide, latch cross-coupled pair and drain precharge at four times their area
      - Drawn and extracted core: 0.241 mV at tt and 0.276 mV at ss_cold with 30 samples, met (design document "Charge-transfer amplifier", section "Mismatch")
+   * - Gates parked in power-down
+     - ``park_bias`` and ``park_vbn`` hold the reset-source gates at vss in power-down, and the sink's bias copy has no cascode (design failure note "Reset-source gates after a power-up")
+     - Drawn and extracted core: 0.290 mV at tt and 0.309 mV at ss_cold with 30 samples, which the changed netlist draws anew, missed at ss_cold. Over 90 samples at ss_cold 0.277 mV, against 0.270 mV on the core before
 
 Before the reset revision, the two A-side reset sources carried 0.35 mV each and the B-side sinks 0.21 mV each at tt, because the tail that out integrates after it floats still depends on the current at the end of reset. The overshoot of the kicked mirror gates had helped the reset to finish, at 1.9 uW of active power that the 20 uW limit could not carry. A Monte Carlo run of out - outr alone over 12 seeds (the shares deck with the kit's mismatch switched on) gives 0.47 mV, so the shares, whose quadrature sum is 0.33 mV, miss part of the spread. Neither the sink, the sampler and the bench followers, which the shares leave out, nor the kit's shared draw for MIM copies made with m accounts for it in the measured shares, and the gap is not explained yet. The latch adds about 0.16 mV (3.4 mV over a gain near 21).
 
@@ -57,7 +60,7 @@ On that core, sample by sample the closure at ss_cold is a cancellation. The see
 Budgets on the drawn core
 -------------------------
 
-With the A sources at L = 4 um the row is met on the drawn and extracted core, 0.241 mV at tt and 0.276 mV at ss_cold (``signoff sim signoff/hatchreadout.toml threshold --corner CORNER --samples 30 -j 3``), but the design target of 0.19 mV is not, and three of the budgets that were set for it are missed. The shares are from ``python3 bench/block/cta_shares.py CORNER --drawn`` for main's devices, and the latch's from bench/block/latch_offset.py on the extracted latch with the column's inputs.
+With the A sources at L = 4 um the row was met on the drawn and extracted core, 0.241 mV at tt and 0.276 mV at ss_cold (``signoff sim signoff/hatchreadout.toml threshold --corner CORNER --samples 30 -j 3``). With the reset-source gates parked in power-down the netlist draws the 30 samples anew, and they read 0.290 and 0.309 mV, so the row is missed at ss_cold, while 90 samples at ss_cold read 0.277 mV against 0.270 mV before. The design target of 0.19 mV is not met, and three of the budgets that were set for it are missed. The shares are from ``python3 bench/block/cta_shares.py CORNER --drawn`` for main's devices, on the core before the gates were parked, and the latch's from bench/block/latch_offset.py on the extracted latch with the column's inputs.
 
 .. list-table::
    :header-rows: 1
@@ -77,13 +80,13 @@ With the A sources at L = 4 um the row is met on the drawn and extracted core, 0
      - The schematic gives 48 and 51 uV. The drawn sinks are twelve units of 1 um, whose narrow-width term raises their kit sigma by 1.16 and their sensitivity by 1.27, and the rest (1.37) is not traced. A drawing of four 3 um units gave 63 uV at tt, but the wider fingers carry more current from the same diode, and on the schematic the column's power rose by 0.32 uW at tt, which the power margin below does not leave (design document "Charge-transfer amplifier", section "Layout").
    * - Latch at the column
      - 0.1 mV
-     - 0.162 and 0.139 mV
+     - 0.161 and 0.138 mV
      - The input pair and the boost capacitors hold 2.91 mV of the offset and set the gain, so sizing cannot reach 0.1 mV. Offset cancellation while out and outr sit at VOUT is sketched but not built (design failure note "Latch spread in the column").
    * - Power at tt, margin under 20 uW
      - 0.5 uW
-     - 0.08 uW (19.92 uW)
-     - The schematic draws 18.57 uW. The drawing adds 1.36 uW: the wiring of the A block (86 fF on each ``source_a``, recharged to vdd every period, 0.36 uW), the local inverters' outputs (0.54 uW), the drawn latch (about 0.38 uW with its larger devices) and 0.11 uW on vout that is not traced. Cutting the static bias between resets would also free about 1.3 uW here.
+     - 0.007 uW (19.99 uW, running column)
+     - The schematic draws 18.65 uW over the same conversions. The drawing adds 1.34 uW: the wiring of the A block (86 fF on each ``source_a``, recharged to vdd every period, 0.36 uW), the local inverters' outputs (0.54 uW), the drawn latch (about 0.38 uW with its larger devices) and about 0.1 uW on vout that is not traced. Cutting the static bias between resets would also free about 1.3 uW here.
    * - Drawn gain against the schematic's
      - 80 %
-     - 80 % at tt, 81 % at ss_cold, 75 % at ff_hot
+     - 80 % at tt, 81 % at ss_cold, 76 % at ff_hot
      - The drawing acts as 39 fF more on ``out`` at ff_hot against 22 fF at tt, not traced (design failure note "First cta layout", section "Gain at ff_hot at the final reset sizes").

@@ -132,17 +132,28 @@ def column_signal(name, time, state, slopes=RESET_SLOPES):
 COLUMN = ("strobe", "transfer", "precharge", "reset", "valid", "dout", "col", "a", "b", "ar", "br", "out", "outr",
           "i_vdd", "i_jot", "i_vss", "i_vpre_p", "i_vpre_n", "p_vdd", "p_vpre_p", "p_vpre_n", "p_vout", "p_ref", "p_vbias")
 COLUMN_BITS = (0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0)
+# the column testbench runs the pattern twice
+COLUMN_PATTERN = COLUMN_BITS * 2
 
 
-def column_case(name, bits, decisions, steps=None, thresholds=(0.5, 0.5), memory=0.0, slopes=RESET_SLOPES):
+def column_case(name, bits, decisions, steps=None, thresholds=(0.5, 0.5), memory=0.0, slopes=RESET_SLOPES,
+                start_power=None):
     """An init conversion, then the valid ones; steps default to the intended bits.
 
-    thresholds are those of the jot of the init conversion and of the other jot.
+    thresholds are those of the jot of the init conversion and of the other jot; start_power, in W,
+    replaces the vdd power until a slot before the second pass of the pattern begins.
     """
     steps = [1.0 * bit for bit in bits] if steps is None else steps
     rows = build((0,) + tuple(steps), (0,) + tuple(decisions), (0,) + (1,) * len(bits), thresholds=thresholds,
                  memory=memory)
-    write(name, rows, COLUMN, lambda column, time, state: column_signal(column, time, state, slopes))
+    second_pass = 1e-6 + (1 + len(COLUMN_BITS)) * 20 * SLOT - SLOT
+
+    def signal(column, time, state):
+        if column == "p_vdd" and start_power is not None and time < second_pass:
+            return -start_power
+        return column_signal(column, time, state, slopes)
+
+    write(name, rows, COLUMN, signal)
 
 
 def threshold_case(name, threshold_mv, trials_mv=None):
@@ -232,16 +243,18 @@ def latch_column_case(name):
 
 
 def main():
-    column_case("column_correct.dat", COLUMN_BITS, COLUMN_BITS)
-    column_case("column_reset_main_slower.dat", COLUMN_BITS, COLUMN_BITS,
+    column_case("column_correct.dat", COLUMN_PATTERN, COLUMN_PATTERN)
+    column_case("column_reset_main_slower.dat", COLUMN_PATTERN, COLUMN_PATTERN,
                 slopes={"a": 0.7e6, "ar": 0.5e6, "b": -0.2e6, "br": -0.3e6})
-    column_case("column_jots_apart.dat", COLUMN_BITS, COLUMN_BITS, thresholds=(0.4, 0.6))
-    column_case("column_memory.dat", COLUMN_BITS, COLUMN_BITS, memory=0.2)
-    column_case("column_jots_apart_swapped.dat", COLUMN_BITS, COLUMN_BITS, thresholds=(0.6, 0.4))
-    column_case("column_flipped.dat", COLUMN_BITS, [1 - bit for bit in COLUMN_BITS])
-    column_case("column_stuck_low.dat", COLUMN_BITS, [0] * len(COLUMN_BITS))
-    column_case("column_stuck_high.dat", COLUMN_BITS, [1] * len(COLUMN_BITS))
-    column_case("column_dead_sink.dat", COLUMN_BITS, [0] * len(COLUMN_BITS), steps=[0.0] * len(COLUMN_BITS))
+    column_case("column_jots_apart.dat", COLUMN_PATTERN, COLUMN_PATTERN, thresholds=(0.4, 0.6))
+    column_case("column_memory.dat", COLUMN_PATTERN, COLUMN_PATTERN, memory=0.2)
+    column_case("column_jots_apart_swapped.dat", COLUMN_PATTERN, COLUMN_PATTERN, thresholds=(0.6, 0.4))
+    column_case("column_flipped.dat", COLUMN_PATTERN, [1 - bit for bit in COLUMN_PATTERN])
+    column_case("column_stuck_low.dat", COLUMN_PATTERN, [0] * len(COLUMN_PATTERN))
+    column_case("column_stuck_high.dat", COLUMN_PATTERN, [1] * len(COLUMN_PATTERN))
+    column_case("column_dead_sink.dat", COLUMN_PATTERN, [0] * len(COLUMN_PATTERN), steps=[0.0] * len(COLUMN_PATTERN))
+    column_case("column_power_start_high.dat", COLUMN_PATTERN, COLUMN_PATTERN, start_power=VDD * 6e-6)
+    column_case("column_wrong_second_pass.dat", COLUMN_PATTERN, COLUMN_BITS + (1,) + COLUMN_BITS[1:])
     threshold_case("threshold_half.dat", 0.5)
     threshold_case("threshold_one.dat", 1.0)
     threshold_case("threshold_negative.dat", -0.2)

@@ -24,23 +24,23 @@ The figures below were made with `signoff sim signoff/hatchreadout.toml BENCH --
 |---|---|---|---|---|
 | Correct decisions, typical | at least 100 % | 100 % | tt | met, extracted cta and latch |
 | Correct decisions, every corner | at least 100 % | 100 % | all three | met, extracted cta and latch |
-| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.372 mV | ff_hot | met, extracted cta and latch (0.489 mV at tt, 0.591 mV at ss_cold) |
-| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.276 mV | ss_cold | met, extracted cta and latch (0.241 mV at tt) |
+| Decision threshold referred to the column | 0.3 to 0.7 mV | 0.372 mV | ff_hot | met, extracted cta and latch (0.490 mV at tt, 0.550 mV at ss_cold) |
+| Threshold mismatch sigma, 30 samples | at most 0.3 mV | 0.309 mV | ss_cold | not met, extracted cta and latch (0.290 mV at tt): the netlist that parks the reset-source gates draws every fixed-seed sample anew, and 90 samples at ss_cold read 0.277 mV against 0.270 mV on the core before (design failure note "Reset-source gates after a power-up", section "Threshold spread"), listed in signoff/pending |
 | Input-referred noise | at most 0.12 mV | about 0.148 mV | ff_hot | not met, schematic, the CTA-node term from bench/block/cta_node_noise.py with the noise testbench's other terms (about 0.130 mV at tt, design review J1); the noise testbench's estimate from .noise plus sampled kT/C, which refers that term through f·ΣCT and reads low, gives 0.114 mV on the extracted cta and latch (0.099 mV at tt, 0.084 mV at ss_cold) |
-| Active power per column, sink included | at most 20 uW | 19.92 uW | tt | met, extracted cta and latch; about 20.00 uW once running, because the testbench's 16 conversions start from power-down with the reset-source gates above their level (design failure note "Reset-source gates after a power-up") |
-| Power-down current per column | at most 50 nA | 3.7 nA | ff_hot | met, extracted cta and latch |
+| Active power per column, sink included | at most 20 uW | 19.99 uW | tt | met, extracted cta and latch, over conversions 17 to 32 of the column testbench, where the column runs (20.05 uW over conversions 1 to 16, while the reset-source gates return from vss) |
+| Power-down current per column | at most 50 nA | 4.0 nA | ff_hot | met, extracted cta and latch |
 | Power-down release to the first correct decision | at most 2 us | 1.70 us | ss_cold | met, extracted cta and latch |
-| Power-down release to the first correct decision, after a power-up from 0 V | at most 2 us | no figure | all three | not met, extracted cta and latch: the floating reset-source gates start near vdd, and the first valid decisions are wrong at tt and ss_cold (design failure note "Reset-source gates after a power-up"), listed in signoff/pending |
-| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.033 mV | ff_hot | met, extracted cta and latch (0.0033 mV at tt, 0.023 mV at ss_cold) |
-| Model threshold against the transistors' | at most 0.1 mV | 0.035 mV | tt | met, model fed by the extracted cta and latch (model 0.524 mV, transistors 0.489 mV; 0.012 mV at ss_cold and 0.047 mV at ff_hot, printed only) |
-| Model threshold inside the threshold window (project row) | 0.3 to 0.7 mV | 0.524 mV | tt | met, model |
-| Model bit error rate, median column, 0.15 mV read noise (stretch) | at most 1 % | 0.288 % | tt | printed only, model |
-| Threshold mismatch sigma, 30 samples (stretch) | at most 0.2 mV | 0.276 mV | ss_cold | printed only, not reached, extracted cta and latch (0.241 mV at tt) |
+| Power-down release to the first correct decision, after a power-up from 0 V | at most 2 us | 1.69 us | all three | met, extracted cta and latch (1.69 us at every corner) |
+| Threshold difference between two alternating jots (project row) | at most 0.04 mV | 0.032 mV | ff_hot | met, extracted cta and latch (0.0031 mV at tt, 0.023 mV at ss_cold) |
+| Model threshold against the transistors' | at most 0.1 mV | 0.006 mV | tt | met, model fed by the extracted cta and latch (model 0.484 mV, transistors 0.490 mV; 0.019 mV at ss_cold and 0.003 mV at ff_hot, printed only) |
+| Model threshold inside the threshold window (project row) | 0.3 to 0.7 mV | 0.484 mV | tt | met, model |
+| Model bit error rate, median column, 0.15 mV read noise (stretch) | at most 1 % | 0.270 % | tt | printed only, model |
+| Threshold mismatch sigma, 30 samples (stretch) | at most 0.2 mV | 0.309 mV | ss_cold | printed only, not reached, extracted cta and latch (0.290 mV at tt) |
 | Sequencer testbench and reset test | 0 failures | 0 | none | met, RTL (Verilator against a reference model, Icarus reset test) |
 | Sequencer worst slack, slow and fast corners, 5 % derate | at least 0 ns | 0.116 ns | fast | met, routed layout |
 | Sequencer routing, antenna and electrical violations | 0 | 0 | none | met, routed layout |
 
-The column testbench also prints the gain (19.5 at tt, 21.3 at ss_cold, 15.9 at ff_hot, against 24.4, 26.2 and 21.3 on the schematic), the memory of the previous decision (0.04, 0.06 and 0.02 mV), the headroom of the reset sources at the end of reset (0.31 V for the A source and 0.29 V for the B sink at ss_cold), each reset source's current at the end of reset (3.80 uA into A and 4.67 uA out of B at tt), the level shifters' shares of it, and the shortfall of the current into A and B against their sources (`reset_end_pct`: 27.6 %, 30.5 % and 24.7 % at tt, ss_cold and ff_hot, set by the B side), because the reset does not finish. The design document "Charge-transfer amplifier", section "Reset", models that shortfall and the threshold shares of the reset sources by hand, and its section "Mismatch" accounts for the threshold spread device by device.
+The column testbench also prints, over the first pass of its pattern, the gain (19.7 at tt, 21.4 at ss_cold, 16.3 at ff_hot, against 24.5, 26.4 and 21.4 on the schematic), the memory of the previous decision (0.04, 0.05 and 0.02 mV) and the headroom of the reset sources at the end of reset (0.29 V for the A source and 0.27 V for the B sink at ss_cold), and over the second pass, where the column runs, each reset source's current at the end of reset (3.88 uA into A and 4.78 uA out of B at tt), the level shifters' shares of it, and the shortfall of the current into A and B against their sources (`reset_end_pct`: 26.6 %, 29.7 % and 23.4 % at tt, ss_cold and ff_hot, set by the B side), because the reset does not finish. The design document "Charge-transfer amplifier", section "Reset", models that shortfall and the threshold shares of the reset sources by hand, and its section "Mismatch" accounts for the threshold spread device by device.
 
 The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-down row on the drawn cta, and signoff/latch.toml passes DRC, LVS and its decision row on the drawn latch at every corner. The column testbenches simulate both drawn cells from their extracted netlists.
 
@@ -52,7 +52,7 @@ The cta and the latch are drawn. signoff/cta.toml passes DRC, LVS and its power-
 
 The datasheet (doc/datasheet.rst) is the reference manual, with the pins, operating conditions, every row, the supply current, the peak precharge current, the areas and the plots. The error and noise model is described in the design document "Error and noise model".
 
-Every part of the specification is built, and two rows are missed: the input-referred noise, whose CTA-node term reads 1.6 times the noise estimate's in a transient run (design review J1), and the wake-up after a power-up from 0 V (design failure note "Reset-source gates after a power-up"). signoff/pending, which CI prints, lists both, and the project's jot_change at one crossing of the ranges outside CI (ff, 1.98 V, 85 C with high passives), from the design document "Crossings". The budgets set for the threshold spread that the drawn core misses are listed in the design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core".
+Every part of the specification is built, and two rows are missed: the input-referred noise, whose CTA-node term reads 1.5 to 1.6 times the noise estimate's in a transient run (design review J1), and the threshold spread at ss_cold, whose 30 fixed-seed samples the netlist with the parked reset-source gates draws anew, 0.309 mV against 0.3 mV, while 90 samples read 0.277 mV (design failure note "Reset-source gates after a power-up", section "Threshold spread"). signoff/pending, which CI prints, lists both, and the project's jot_change at one crossing of the ranges outside CI (ff, 1.98 V, 85 C with high passives), from the design document "Crossings". The budgets set for the threshold spread that the drawn core misses are listed in the design failure note "Threshold mismatch above its limit", section "Budgets on the drawn core".
 
 ## Set-up and tests
 
@@ -70,7 +70,7 @@ The project needs the tools of this machine kind: ngspice 45, xschem, Magic, Net
 | `make datasheet-plots` | Runs the transfer curve (signoff/plots), 30 threshold samples at tt and ss_cold and the wake-up at ss_cold, and redraws doc/transfer.png, doc/threshold.png and doc/wakeup.png (not part of CI) |
 | `make test` | Builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI: bench/block/cta_shares.py (threshold share of every device, `python3 bench/block/cta_shares.py tt`, with `--drawn` for the extracted cta and latch, and its replay and projection of the threshold testbench's samples), bench/block/reset_model.py (the hand model of the reset shares from the column and noise runs at a corner), bench/block/cta_node_noise.py (the CTA-node noise in transient from seeded channel shot noise, `python3 bench/block/cta_node_noise.py tt --seed 1`, one run folder per corner and seed), the latch's offset script, and the latch decks, which run through `signoff sim signoff/latch.toml latch_decide --corner tt`. Decks that include spice/sequencer.spice name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first. On this 8-core machine `.ci/run` on a fresh clone beside a copy of shared/ with an empty HOME took 1035 s in `make test` on commit 368d41b, before the power-up testbench was added, which runs once at each corner in about a minute. Most of it is the spec check of signoff/hatchreadout.toml (762 s), led by the 60 mismatch samples of the threshold testbench on the extracted cta and latch, and its four planted faults take 130 s.
+`.ci/run` installs the Python packages in requirements.txt and calls `make test`. The block testbenches in bench/block are not part of CI: bench/block/cta_shares.py (threshold share of every device, `python3 bench/block/cta_shares.py tt`, with `--drawn` for the extracted cta and latch, and its replay and projection of the threshold testbench's samples), bench/block/reset_model.py (the hand model of the reset shares from the column and noise runs at a corner), bench/block/cta_node_noise.py (the CTA-node noise in transient from seeded channel shot noise, `python3 bench/block/cta_node_noise.py tt --seed 1`, one run folder per corner and seed), the latch's offset script, and the latch decks, which run through `signoff sim signoff/latch.toml latch_decide --corner tt`. Decks that include spice/sequencer.spice name the d_cosim library through `$ROOT`, which signoff replaces with the project root and ngspice does not, so by hand `$ROOT` must be replaced in a copy first. On this 8-core machine `.ci/run` on a fresh clone beside a copy of shared/ with an empty HOME took 1035 s in `make test` on commit 368d41b, before the power-up testbench was added, which runs once at each corner in about a minute, and before the column testbench ran its pattern twice, which doubles the length of its runs. Most of it is the spec check of signoff/hatchreadout.toml (762 s), led by the 60 mismatch samples of the threshold testbench on the extracted cta and latch, and its four planted faults take 130 s.
 
 ## Contents
 
